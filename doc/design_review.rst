@@ -1,0 +1,151 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review findings on the column plan
+.. ---------------------------------------------------------------------------
+
+=====================================
+Yarcol column: design review findings
+=====================================
+
+1. Scope
+========
+
+The column plan was reviewed before design work by reviewers who had no part in
+it and worked from the requirements and the plan alone. They traced concrete
+cases by hand (headroom, range, start-up and timing at the worst corner, budgets,
+the logic's sequences and the CPU time of the longest run). Nothing was simulated
+in the review itself. The plan was then revised, and a second reading of the
+revised plan added cases S1 to S3.
+
+Each row below gives the failing case, its severity, the fix taken in the design,
+and the bench or run that covers it. Bench names are those of
+``signoff/yarcol.toml``. "Not yet run" marks a covering run that does not exist
+yet; such a part is also listed in ``signoff/pending``.
+
+2. Findings
+===========
+
+The table lists every finding with the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 12 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L1
+     - The SAR table registered a decision at phi2, before the MSB was decided.
+       A stale DOUT of 1 from the previous frame set bit 4, the early stop
+       fired, and every later frame read 16. An unknown DOUT after power-up
+       spread into DAC and CODE.
+     - Blocks codes and the reset test
+     - phi2 registers nothing; phi3 to phi7 register the previous low half's
+       decision; reset and RUN low give phi0's outputs; the SR stage starts in
+       a defined state.
+     - ``column`` runs the frame sequence 1, 0, 16, 0, 15. The reset test in
+       Icarus is not yet run.
+   * - O1, L2
+     - At 1.71 V and -20 C a mid-rail CMOS equalizer is below threshold at the
+       latch's metastable point while the latch devices conduct, so the
+       shorted state is unstable and a 19 mV input repeats the previous bit.
+     - Blocks codes at ss_cold and sf_cold
+     - Equalizer conductance at the metastable point at least three times
+       (gm - g)/2 of the latch at every corner.
+     - ``eq_latch`` at all five corners: residue after EQ from either previous
+       state, and ten alternating +-2 mV decisions with no repeat.
+   * - O2, L3, B2
+     - A long-channel pfet_01v8 input pair has too little headroom at an input
+       common mode of 0.60 V at cold, and an lvt pair with its well on its
+       source triodes at 0.01 V against the diode loads.
+     - Blocks codes (counts 13 to 16) and offset_2to1
+     - Headroom window written into the budgets; flavour, length and well of
+       the pair chosen to fit it.
+     - ``preamp_op`` at all five corners; ``offset`` at CM 0.02 and 0.62 V.
+   * - L5, B2
+     - The skewed corner cards were read backwards, so the worst write point
+       (slow access NMOS against a fast pull-up, cold, 1.71 V) was never run.
+     - Erodes margin
+     - Corner fs_cold replaces fs_hot.
+     - ``cell_write`` at all five corners; ``column`` write and read-back at
+       fs_cold.
+   * - L4
+     - The half unit as two series MIMs leaves a node touched only by
+       capacitors: a singular matrix or an arbitrary start.
+     - Blocks codes
+     - The half unit is one MIM of half area, sized with the kit's dw.
+     - ``thresholds``: DH step and a log free of singular-matrix messages.
+   * - B1
+     - 13.5 Cu of RL padding is not whole units, and a compact RL against a
+       long CL wire differs by about 4 fF (6 mV at the MSB trial).
+     - Blocks codes at count 16
+     - Half-area MIM in the padding; RL drawn and loaded as CL's twin.
+     - ``thresholds``: each trial's error against the midpoint.
+   * - O3
+     - When WADDR and WDATA change on one edge, WBL flips before the decoded
+       WWL falls and the previous row is overwritten. d_cosim switches both at
+       once, so the column bench cannot see it.
+     - Blocks read-back in silicon
+     - WBL and WBLB launch at the rising edge; WWL is a clock-gate pulse in
+       the CLK-low half. See also S1.
+     - Write and read-back on the routed gate netlist at ff_hot and ss_cold:
+       not yet run.
+   * - O4
+     - Equalizer release charge (unequal overlaps, EQB one inverter late)
+       leaves 0.5 to 1.3 mV at the input, its sign following the load order.
+     - Erodes offset_2to1
+     - EQ and EQB paths of equal depth, overlaps balanced.
+     - ``eq_latch`` zero-input release at 10/20, 20/10 and 15/15 fF;
+       ``offset`` in both load orders.
+   * - O5, B3
+     - The decision budget did not close before capacitor mismatch and noise,
+       and the input pair's gate capacitance was left out of the 45 Cu.
+     - Erodes margin
+     - Budget closes for comparator sigma up to 4.0 mV (goal 4.0, target
+       3); the 45 Cu counts the input pair.
+     - ``offset`` (40 samples); the whole-column mismatch run at 1.71 V is
+       not yet run.
+   * - B4
+     - The synthesised netlist has no clock tree and the latch's injection
+       pair was left out, so power was under-estimated.
+     - Erodes margin
+     - Budget recomputed with levers; CLK through a kit buffer.
+     - ``power`` on the synthesised netlist; the routed netlist is not yet run.
+   * - B5
+     - About 26 column-length runs and 50 comparator runs take about 2 h in
+       series.
+     - Erodes the 30-minute aim
+     - Benches run side by side; faults aim at short benches; one column deck
+       of at most 24 conversions.
+     - One timed whole sign-off run on 8 cores, minutes in the README.
+   * - Resolve probe
+     - Resolution was timed from EQ release, but EQ was internal to the latch;
+       timed from EN it adds up to 3 ns at ss_cold.
+     - Blocks resolve on the extracted core
+     - EQ is a port of comparator_core, labelled in the layout's top cell.
+     - ``resolve`` on the schematic now; on the extracted core not yet run.
+   * - S1
+     - A write of row 3 followed by row 4: row 3's WWL pulse ends on the edge
+       that launches row 4's data, so WBL may flip before WWL is low and row 3
+       takes row 4's data.
+     - Blocks read-back in silicon
+     - WBL, WBLB and the row select are held one cycle past the pulse; WE is
+       taken every second cycle and an early one sets WERR.
+     - ``column`` writes consecutive rows; routed order at both library
+       corners not yet run.
+   * - S2
+     - The bias is off while RUN is low, and the MSB decision came 87.5 ns
+       after RUN rises. With 400 fF on the IBIAS wire the bias needs about
+       160 ns, so a first count of 16 can read 15 or less.
+     - Blocks codes after a RUN pause
+     - phi0 is held 8 cycles (200 ns) after RUN rises; the IBIAS wire load is
+       budgeted at 0.4 pF.
+     - ``bias_startup``; ``column`` converts count 16 first after RUN rises.
+   * - S3
+     - The power row had no defined count, and at count 16 the search stops
+       after the MSB, so the latch's share is a fifth of its usual value.
+     - Erodes the power row
+     - Power is measured at count 15 with all weights 1 (five EN pulses) and
+       at count 16; the larger counts.
+     - ``power`` prints both.
