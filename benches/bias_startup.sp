@@ -1,0 +1,43 @@
+* ---------------------------------------------------------------------------
+* bias_startup  preamp tail settling after RUN rises
+* ---------------------------------------------------------------------------
+
+* ------------------------------- supplies ----------------------------------
+vdd     vdd  0    {vdd}
+vruns   runs 0    pulse(0 {vdd} 20n 100p 100p 1 1)
+rrun    runs run  1k
+iibias  ib   0    2.5u
+ribias  ib   0    10meg
+* IBIAS wire estimate
+cibias  ib   0    0.4p
+xbias   ib run vbp vdd 0 bias
+
+* ------------------------------- core --------------------------------------
+vcm     inp  0    0.32
+rshort  inp  inn  1
+ven     en   0    0
+xcore   inp inn vbp en lp ln eqo dout doutb vdd 0 comparator_core
+cloadp  lp   0    10f
+cloadn  ln   0    20f
+
+.option method=gear
+.control
+save v(vdd) v(run) v(vbp) @m.xcore.xpre.xmtail1.msky130_fd_pr__pfet_01v8[id]
+tran 100p 520n
+let itail = 4*abs(@m.xcore.xpre.xmtail1.msky130_fd_pr__pfet_01v8[id])
+let final = itail[length(itail) - 1]
+meas tran run_rise when v(run)={vdd/2} rise=1
+let settle_high = 0
+let settle_low = 0
+meas tran settle_high when itail={1.01*final} cross=last
+meas tran settle_low when itail={0.99*final} cross=last
+let settled = settle_high
+if settle_low > settle_high
+  let settled = settle_low
+end
+let t_bias_ns = 1e9*(settled - run_rise)
+let tail_ua = final*1e6
+print tail_ua
+print t_bias_ns
+.endc
+.end

@@ -1,0 +1,114 @@
+* ---------------------------------------------------------------------------
+* eq_latch  equalizer residual, repeats and release residue
+* ---------------------------------------------------------------------------
+
+* ------------------------------- supplies ----------------------------------
+vdd     vdd  0    {vdd}
+vrun    run  0    {vdd}
+iibias  ib   0    2.5u
+ribias  ib   0    10meg
+cibias  ib   0    0.4p
+xbias   ib run vbp vdd 0 bias
+
+* ------------------------------- inputs ------------------------------------
+* pattern: +30 mV, 0, -30 mV, 0, then ten decisions alternating +-2 mV
+vpat    pat  0    pwl(0 30m 20n 30m 20.1n 0 45n 0 45.1n -30m 70n -30m 70.1n 0 95n 0 95.1n 2m
++                     120n 2m 120.1n -2m 145n -2m 145.1n 2m 170n 2m 170.1n -2m 195n -2m 195.1n 2m
++                     220n 2m 220.1n -2m 245n -2m 245.1n 2m 270n 2m 270.1n -2m 295n -2m 295.1n 2m
++                     320n 2m 320.1n -2m)
+vuse    use  0    1
+vtest   test 0    0
+vkick   kick 0    pulse(1 0 20n 100p 100p 1 1)
+bdif    dif  0    v = v(use)*v(pat) + (1 - v(use))*(-0.03*v(kick) + v(test))
+bsp     sp   0    v = 0.32 + 0.5*v(dif)
+bsn     sn   0    v = 0.32 - 0.5*v(dif)
+rsp     sp   inp  1k
+rsn     sn   inn  1k
+clinep  inp  0    414f
+clinen  inn  0    414f
+
+* ------------------------------- clock -------------------------------------
+ven     ens  0    pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
+ren     ens  en   500
+
+* ------------------------------- core --------------------------------------
+xcore   inp inn vbp en lp ln eqo dout doutb vdd 0 comparator_core
+cloadp  lp   0    10f
+cloadn  ln   0    20f
+cdout   dout 0    5f
+cdoutb  doutb 0   5f
+
+.option method=gear maxstep=20p
+.control
+* residual at EQ end (EQ at 90 % on its falling edge) after each rail, its
+* difference between the two rails (memory), then repeats
+tran 20p 345n
+meas tran eq_end_high when v(eqo)={0.9*vdd} fall=2
+meas tran eq_end_low when v(eqo)={0.9*vdd} fall=4
+meas tran lp_high find v(lp) at=eq_end_high
+meas tran ln_high find v(ln) at=eq_end_high
+meas tran lp_low find v(lp) at=eq_end_low
+meas tran ln_low find v(ln) at=eq_end_low
+let eq_residual_mv = 1000*abs(lp_high - ln_high)
+print eq_residual_mv
+let eq_residual_mv = 1000*abs(lp_low - ln_low)
+print eq_residual_mv
+let eq_memory_mv = 1000*abs((lp_high - ln_high) - (lp_low - ln_low))
+print eq_memory_mv
+let previous = -1
+let repeats = 0
+let n = 0
+while n < 10
+  let t_sample = (5 + 25*(n + 4) + 12.3)*1e-9
+  let k = 0
+  while time[k] < t_sample
+    let k = k + 1
+  end
+  let decision = 0
+  if v(dout)[k] > v(vdd)[k]/2
+    let decision = 1
+  end
+  if decision = previous
+    let repeats = repeats + 1
+  end
+  let previous = decision
+  let n = n + 1
+end
+print repeats
+destroy all
+
+* release residue at zero input, referred by the 1 mV response
+alter vuse dc = 0
+let loads = vector(6)
+let loads[0] = 10f
+let loads[1] = 20f
+let loads[2] = 20f
+let loads[3] = 10f
+let loads[4] = 15f
+let loads[5] = 15f
+let c = 0
+while c < 3
+  alter cloadp capacitance = loads[2*c]
+  alter cloadn capacitance = loads[2*c + 1]
+  alter vtest dc = 0
+  tran 20p 36n
+  meas tran release when v(eqo)={vdd/2} fall=2
+  let t_after = release + 50p
+  meas tran zero_lp find v(lp) at=t_after
+  meas tran zero_ln find v(ln) at=t_after
+  let zero_diff = zero_lp - zero_ln
+  set zero_diff = "$&zero_diff"
+  destroy all
+  alter vtest dc = 1m
+  tran 20p 36n
+  meas tran release when v(eqo)={vdd/2} fall=2
+  let t_after = release + 50p
+  meas tran one_lp find v(lp) at=t_after
+  meas tran one_ln find v(ln) at=t_after
+  let release_input_mv = abs($zero_diff/((one_lp - one_ln) - $zero_diff))
+  print release_input_mv
+  destroy all
+  let c = c + 1
+end
+.endc
+.end

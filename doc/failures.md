@@ -38,3 +38,47 @@ does not, and the half unit reads 0.518 Cu: the step is -20.01 mV against
 ## Array: Loop index inside a node name
 ngspice's control language does not expand $&k inside v(xarray.xcell$&k.q);
 the measure failed on every cell. The disturb checks are written out per cell.
+
+## Comparator: first cut
+
+- eq_latch, memory kick: previous latch state swung LP/LN by ~1 V at EN rise and coupled through the
+  injection pair's Cgd into OP/ON (~70 mV differential), so a +2 mV input repeated the old decision.
+  Fix (partial): cross-coupled neutralizing dummies (S=D on the opposite latch node). Remaining kick
+  ~10 mV differential at release; offset searched from the two sides still differs by several mV.
+- eq_latch, common-mode kick: T and LP/LN motion at EN rise kick OP/ON in common mode; with 10/20 fF
+  loads the decaying common-mode injection current turns into a differential signal (first decision
+  at +2 mV came out negative). Not fixed: needs a settled preamp common mode at EQ release.
+- sr_stage: low-side detectors (nfet inverters) fired at ~0.5 V, too close to the metastable point
+  (~0.7 V) and gave DOUT before the latch had decided. Fix: high-threshold pfet detectors on LP/LN.
+- eq_latch, wider equalizer (W 3 um) made the zero-input residue worse (release charge); reverted to 1 um.
+
+## Comparator: equalized latch rework
+
+- eq_latch, EQ polarity: the delay chain had an even count before the NAND, so EQ fell at EN's rise and
+  rose again a delay later (latch decided during EQ, then was re-shorted). Fix: four long-L inverters,
+  then DB and D sharp, EQ = NAND(EN, D), EQB = NOR(ENB, DB through a pass gate).
+- eq_latch, CMOS equalizer release charge: nfet lvt (Vov ~0.55 V at Vm 0.74 V) against pfet lvt
+  (Vov ~0.2 V, L 0.35) left ~-0.3 fC a node; with 10/20 fF loads LP - LN = -7.6 mV 50 ps after release
+  (cm -13.6 mV). Widening the pfet barely moved it. Fix: half-size dummies on EQB (nfet) and EQ (pfet).
+- eq_latch, latch mismatch against a weak injection: preamp gain 0.77 (diode loads, both sides in weak
+  inversion) and a 2.5 uA injection put the latch's own mismatch at the input unreduced: 20 samples at tt
+  gave sigma ~16 mV (many saturated at +-20 mV). Fix: cross-coupled preamp loads (gain ~2.4), 4.6 uA
+  injection, latch devices with area (nfet 4/0.3, pfet 8/0.3).
+- preamp, slow differential settling: cross-coupled loads at L = 1 (gain 4.6) gave a 6-8 ns differential
+  time constant; the +-30 mV decision before a zero-input one left 4.4 mV on LP - LN at EQ end and
+  5-6 mV offset searched from the two sides. Fix: loads at L 0.5 (same W/L), injection 6/0.25, positive
+  feedback ratio 0.6: gain 2.4, tau 1.4 ns.
+- eq_latch, nfet-only equalizer with floating nodes: while EN was low LP/LN floated to ~1-1.6 V, where
+  the lvt nfet is off at fs_cold and ff_hot; the previous decision (120-200 mV) survived EN low. Fix:
+  pfet reset of LP/LN to VDD while EN is low, and a pfet lvt in the equalizer.
+- eq_latch, equalizer too weak at ff_hot: with the 4 um tail switch the latch gm at Vm (~1 mS) beat the
+  0.84 um nfet equalizer; the latch split by 200 mV during EQ. Fix: tail 1/0.3 (limits the latch current),
+  equalizer nfet 1.26 um plus pfet 0.84 um.
+- eq_latch, common-mode fall at EN rise: from the VDD reset the nodes fall to Vm in ~0.3 ns; with 10/20 fF
+  loads this swings LP - LN by up to 350 mV, which the equalizer needs ~8 time constants to remove; with a
+  1.5 ns EQ at ff_hot 1.5 mV was left at release. Fix: longer EQ (delay inverters L 1.15: 1.9 ns at
+  ff_hot, 2.8 ns at ss_cold) and the stronger equalizer above.
+- offset bench, shortened transient: stopping at 31 ns read DOUT before a ss_cold decision (release at
+  28.9 ns + 3.2 ns) and showed +-6.6 mV hysteresis. Fix: stop at 36 ns.
+- offset bench, fallback loop: the wide-window fallback could trigger itself again and looped (973
+  transients on the faulted copy). Fix: one fallback at most.
