@@ -23,19 +23,46 @@ all: netlists rtl
 netlists: $(NETLISTS)
 
 # xschem needs its own folder under HOME, and runs started together need the
-# in-memory undo buffer.
-$(BUILD)/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
+# in-memory undo buffer. A netlist holds every cell below its top, so each one
+# depends on every schematic.
+$(BUILD)/xschem/%.spice: cells/%.sch $(SCHEMATICS) $(wildcard cells/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells" -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; rm -f $@; exit 1; }
 
 # --------------------------------- logic ----------------------------------
 
+SC_HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SC_LIB     := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SC_SPICE   := $(SC_HD)/spice/sky130_fd_sc_hd.spice
+SC_MODELS  := -l $(SC_HD)/verilog/primitives.v -l $(SC_HD)/verilog/sky130_fd_sc_hd.v
+DONT_USE   := $(foreach cell,lpflow_* probe_* clkdlybuf* dlygate* dlymetal*,-dont_use sky130_fd_sc_hd__$(cell))
+YOSYS_MAP  := read_liberty -lib $(SC_LIB); read_verilog -sv rtl/sar_ctrl.sv; \
+              synth -flatten -top sar_ctrl; \
+              dfflibmap $(DONT_USE) -liberty $(SC_LIB); \
+              abc $(DONT_USE) -liberty $(SC_LIB); \
+              opt_clean -purge; splitnets; opt_clean -purge; \
+              stat -liberty $(SC_LIB); write_verilog -noattr -noexpr
+
+.PHONY: synth
+all: synth
+
 rtl: $(BUILD)/rtl/sar_ctrl.vvp
 
-$(BUILD)/rtl/sar_ctrl.vvp: $(RTL)
+# The kit's functional models of its clock-gate cell go in as libraries.
+$(BUILD)/rtl/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sar_ctrl -o $@ $< $(SC_MODELS)
+
+synth: $(BUILD)/synth/sar_ctrl.v $(BUILD)/synth/sar_ctrl.spice
+
+$(BUILD)/synth/sar_ctrl.v: rtl/sar_ctrl.sv
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/yosys.log -p "$(YOSYS_MAP) $@"
+	@grep -q "^module sar_ctrl" $@ || { echo "yosys wrote no netlist"; rm -f $@; exit 1; }
+
+$(BUILD)/synth/sar_ctrl.spice: $(BUILD)/synth/sar_ctrl.v tools/gates_to_spice.py
+	python3 tools/gates_to_spice.py $< $(SC_SPICE) $@
 
 # -------------------------------- sign-off --------------------------------
 

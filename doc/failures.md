@@ -82,3 +82,49 @@ the measure failed on every cell. The disturb checks are written out per cell.
   28.9 ns + 3.2 ns) and showed +-6.6 mV hysteresis. Fix: stop at 36 ns.
 - offset bench, fallback loop: the wide-window fallback could trigger itself again and looped (973
   transients on the faulted copy). Fix: one fallback at most.
+
+## Column and logic
+
+## Gate mapping chose a power-gating cell for the enable gate
+The first synthesis of sar_ctrl mapped part of the comparator-enable gate
+logic onto sky130_fd_sc_hd__lpflow_isobufsrc_1, an isolation cell meant for
+power-gated domains. Cause: abc sees every cell of the liberty file. Fix: the
+synth target passes -dont_use for lpflow, probe and delay cells to dfflibmap
+and abc.
+
+## Column codes off by one near every threshold (comparator, tt)
+First whole-column run at tt (column bench, drawn core): 17 of 22 codes wrong.
+Column and reference lines were right (40.8 mV a count, read-back 8/0/8), but
+the comparator returned 0 for CL - RL = +19.5 mV whenever its previous
+decision was 0 (count 16 MSB at CM 0.64 V, count 1 LSB at CM 0.03 V), and
+-19.5 mV decisions were right. The latch repeats its previous state at a
+half-count input, which points at the equalizer or the SR stage. The fix
+belongs to the comparator core; the column bench is the test. A later run at
+tt, after the comparator cells had changed, gave wrong_codes = 0 with every
+decision at least 19.5 mV from its trial level.
+
+## Reference steps move the column line through the input pair
+In the same run CL fell 7.4 mV when RL stepped from 633 mV to 307 mV at the
+bit-3 trial (count 16), and drifted 3 mV over the count-1 frame. The RL step
+reaches CL through the preamp's common source and the pair's gate
+capacitances; it eats into the 19-20 mV half count at the late decisions.
+Open: needs a fix in the preamp (cascode or isolated input pair) or a larger
+line capacitance.
+
+## Power deck printed its figures from .meas results in the control section
+The first power deck computed p_uw in the control section from .meas results.
+ngspice keeps .meas results out of the vector list, so the print failed and
+the run gave no figure (its log also shows a second, unwanted
+analysis, 18 minutes in all). Fix: the window ends sit on constant nodes, and the
+control section measures the averages itself with meas, once per count.
+
+## Latch decisions in the power bench depended on the time step
+With the synthesised logic as transistors, every count-15 frame of the power
+bench converted to 16: the MSB decision at CL - RL = -19.3 mV came out 1.
+The same inputs decided right in the RTL column bench. Cause: the gate-level
+deck has no digital breakpoints, so the step had grown to 0.4-0.5 ns across
+the equalizer release and the latch trajectory was integrated wrongly
+(trapezoidal ringing on LP; with gear alone, even +292 mV decided 0). The RTL
+deck gets small steps from its bridge edges. Fix: the power deck uses gear
+with a 0.1 ns maximum step. The comparator's own benches already run at a
+50 ps maximum step.

@@ -1,0 +1,10 @@
+# eq_release: zero-input release residue referred to the input, limit 0.5 mV
+
+Bench eq_latch, schematic, loads 10/20, 20/10 and 15/15 fF, 50 ps after EQ.
+
+| attempt | design | figure (mV) | why it fell short |
+|---|---|---|---|
+| 1 | CMOS equalizer without dummies | about 14 referred (7.6 on LP - LN) | NMOS and PMOS channel charges differ about threefold at the metastable point |
+| 2 | NMOS equalizer with half-size dummies, weak latch | 2 to 14 referred | the weak injection referred the node residue at a low gain |
+| 3 | preamp gain 4.6 (L 1 cross-coupled loads) | 0.16 at tt | the preamp's differential settling grew to 6 to 8 ns, so the last decision leaked into the next; rejected |
+| 4 | gain 2.4, CMOS equalizer with dummies sized at tt | tt 0.42, ss_cold 0.06, ff_hot 0.52, sf_cold 0.26, fs_cold 0.45 | the dummy width that balances the charge moves with the corner |
