@@ -11,12 +11,11 @@ XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
-RTL        := $(wildcard rtl/*.sv)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl unit test signoff pending clean
+.PHONY: all netlists rtl synth unit test signoff pending clean
 
-all: netlists rtl
+all: netlists rtl synth
 
 # ------------------------------- schematics -------------------------------
 
@@ -44,9 +43,6 @@ YOSYS_MAP  := read_liberty -lib $(SC_LIB); read_verilog -sv rtl/sar_ctrl.sv; \
               opt_clean -purge; splitnets; opt_clean -purge; \
               stat -liberty $(SC_LIB); write_verilog -noattr -noexpr
 
-.PHONY: synth
-all: synth
-
 rtl: $(BUILD)/rtl/sar_ctrl.vvp
 
 # The kit's functional models of its clock-gate cell go in as libraries.
@@ -66,11 +62,16 @@ $(BUILD)/synth/sar_ctrl.spice: $(BUILD)/synth/sar_ctrl.v tools/gates_to_spice.py
 
 # -------------------------------- sign-off --------------------------------
 
+# Every configuration is run, and the pending list printed, before a
+# failure is passed on.
 signoff: all
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run -j $(JOBS) $$config || exit 1; \
-	done
+	  signoff run -j $(JOBS) $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 unit:
 	python3 -m pytest -q tests
@@ -78,7 +79,7 @@ unit:
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: all unit signoff pending
+test: all unit signoff
 
 clean:
 	rm -rf $(BUILD)
