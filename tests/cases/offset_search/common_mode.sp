@@ -1,0 +1,14 @@
+* ---------------------------------------------------------------------------
+* common_mode  offset moving -20 mV per volt of common mode
+* ---------------------------------------------------------------------------
+
+.param  off_1020_high = 3m
+.param  off_1020_low  = 3m
+.param  off_2010_high = -1.5m
+.param  off_2010_low  = -1.5m
+.param  off_cm_slope  = -20m
+.param  dout_stuck    = -1
+
+.include body.sp
+
+.end

@@ -1,0 +1,14 @@
+* ---------------------------------------------------------------------------
+* known  +3 mV at loads 10/20, -1.5 mV at 20/10
+* ---------------------------------------------------------------------------
+
+.param  off_1020_high = 3m
+.param  off_1020_low  = 3m
+.param  off_2010_high = -1.5m
+.param  off_2010_low  = -1.5m
+.param  off_cm_slope  = 0
+.param  dout_stuck    = -1
+
+.include body.sp
+
+.end

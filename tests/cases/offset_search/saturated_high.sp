@@ -1,0 +1,14 @@
+* ---------------------------------------------------------------------------
+* saturated_high  +100 mV at 10/20, beyond every window
+* ---------------------------------------------------------------------------
+
+.param  off_1020_high = 100m
+.param  off_1020_low  = 100m
+.param  off_2010_high = -1.5m
+.param  off_2010_low  = -1.5m
+.param  off_cm_slope  = 0
+.param  dout_stuck    = -1
+
+.include body.sp
+
+.end

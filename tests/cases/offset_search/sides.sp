@@ -1,0 +1,14 @@
+* ---------------------------------------------------------------------------
+* sides  worst side first at 10/20, second at 20/10
+* ---------------------------------------------------------------------------
+
+.param  off_1020_high = 3m
+.param  off_1020_low  = 1m
+.param  off_2010_high = 0.5m
+.param  off_2010_low  = -2m
+.param  off_cm_slope  = 0
+.param  dout_stuck    = -1
+
+.include body.sp
+
+.end

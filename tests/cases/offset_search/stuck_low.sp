@@ -1,0 +1,14 @@
+* ---------------------------------------------------------------------------
+* stuck_low  DOUT stuck at ground
+* ---------------------------------------------------------------------------
+
+.param  off_1020_high = 3m
+.param  off_1020_low  = 3m
+.param  off_2010_high = -1.5m
+.param  off_2010_low  = -1.5m
+.param  off_cm_slope  = 0
+.param  dout_stuck    = 0
+
+.include body.sp
+
+.end

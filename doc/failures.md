@@ -128,3 +128,21 @@ the equalizer release and the latch trajectory was integrated wrongly
 deck gets small steps from its bridge edges. Fix: the power deck uses gear
 with a 0.1 ns maximum step. The comparator's own benches already run at a
 50 ps maximum step.
+
+## Offset search
+
+### test stand-in with an XSPICE flip-flop held no decision after the first run
+Cause: a behavioural comparator built from adc_bridge, d_dff and dac_bridge decided
+correctly in the first `tran` of the search's control loop, but in every later `tran`
+the flip-flop never clocked (DOUT stayed low), so all cases read as saturated. XSPICE
+event state carries over from one `tran` to the next in one control block.
+Fix: the stand-in holds its decision on analog nodes (a B-source current into 1 pF,
+on for about 0.7 ns after EN rises; a second such stage keeps the previous decision
+while EN is high). The search itself needs no `reset` between runs.
+
+### a trip beyond the window read as a finite offset
+Cause: the first +-16 mV bisection never checked whether it ended at its edge, and the
+last window's edge was printed as the offset; a DOUT that never changes read as 16 mV.
+Fix: every pass ending within two steps of its edge is redone wider (+-16 mV, then
++-64 mV); the widest ending there prints "saturated", and a run without a clean
+decision (no DOUT vector, short run, DOUT off the rails) prints "undecided".
