@@ -44,8 +44,8 @@ The table lists every finding with the test that covers it.
      - phi2 registers nothing; phi3 to phi7 register the previous low half's
        decision; reset and RUN low give phi0's outputs; the SR stage starts in
        a defined state.
-     - ``column`` runs the frame sequence 1, 0, 16, 0, 15. The reset test in
-       Icarus is not yet run.
+     - ``column`` runs the frame sequence 1, 0, 16, 0, 15 at all five
+       corners. The reset test in Icarus is not yet run.
    * - O1, L2
      - At 1.71 V and -20 C a mid-rail CMOS equalizer is below threshold at the
        latch's metastable point while the latch devices conduct, so the
@@ -53,8 +53,10 @@ The table lists every finding with the test that covers it.
      - Blocks codes at ss_cold and sf_cold
      - Equalizer conductance at the metastable point at least three times
        (gm - g)/2 of the latch at every corner.
-     - ``eq_latch`` at all five corners: residue after EQ from either previous
-       state, and ten alternating +-2 mV decisions with no repeat.
+     - ``eq_latch`` at all five corners: residue at the end of EQ from either
+       previous state, and ten alternating +-2 mV decisions with no repeat.
+       The two previous states leave the same residue within 0.005 mV, but
+       the residue itself is unmet (row ``eq_residual``, listed).
    * - O2, L3, B2
      - A long-channel pfet_01v8 input pair has too little headroom at an input
        common mode of 0.60 V at cold, and an lvt pair with its well on its
@@ -75,7 +77,9 @@ The table lists every finding with the test that covers it.
        capacitors: a singular matrix or an arbitrary start.
      - Blocks codes
      - The half unit is one MIM of half area, sized with the kit's dw.
-     - ``thresholds``: DH step and a log free of singular-matrix messages.
+     - ``thresholds``: a log free of singular-matrix messages (row
+       ``dac_singular``) and the DH step (row ``dh_step``, unmet at the
+       capacitor corners, listed).
    * - B1
      - 13.5 Cu of RL padding is not whole units, and a compact RL against a
        long CL wire differs by about 4 fF (6 mV at the MSB trial).
@@ -96,8 +100,9 @@ The table lists every finding with the test that covers it.
        leaves 0.5 to 1.3 mV at the input, its sign following the load order.
      - Erodes offset_2to1
      - EQ and EQB paths of equal depth, overlaps balanced.
-     - ``eq_latch`` zero-input release at 10/20, 20/10 and 15/15 fF;
-       ``offset`` in both load orders.
+     - ``eq_latch`` zero-input release at 10/20, 20/10 and 15/15 fF (row
+       ``eq_release``, unmet at ff_hot, listed); ``offset`` in both load
+       orders.
    * - O5, B3
      - The decision budget did not close before capacitor mismatch and noise,
        and the input pair's gate capacitance was left out of the 45 Cu.
@@ -132,8 +137,8 @@ The table lists every finding with the test that covers it.
      - Blocks read-back in silicon
      - WBL, WBLB and the row select are held one cycle past the pulse; WE is
        taken every second cycle and an early one sets WERR.
-     - ``column`` writes consecutive rows; routed order at both library
-       corners not yet run.
+     - ``column`` writes all 16 rows in turn and reads them back; the routed
+       order at both library corners is not yet run.
    * - S2
      - The bias is off while RUN is low, and the MSB decision came 87.5 ns
        after RUN rises. With 400 fF on the IBIAS wire the bias needs about
@@ -141,7 +146,9 @@ The table lists every finding with the test that covers it.
      - Blocks codes after a RUN pause
      - phi0 is held 8 cycles (200 ns) after RUN rises; the IBIAS wire load is
        budgeted at 0.4 pF.
-     - ``bias_startup``; ``column`` converts count 16 first after RUN rises.
+     - ``bias_startup`` at all five corners (the bias parks IBIAS in a twin
+       diode while RUN is low, so the wire keeps its level); ``column``
+       converts count 16 first after RUN rises.
    * - S3
      - The power row had no defined count, and at count 16 the search stops
        after the MSB, so the latch's share is a fifth of its usual value.

@@ -3,7 +3,9 @@
 Each entry is a design failure met while building the column, with its cause and
 the fix that was taken. Figures name the bench and corner that showed them.
 
-## Array: Threshold bench read the lines in separate frames
+## Weight array and reference DAC
+
+### Threshold bench read the lines in separate frames
 The first threshold bench read CL(n) and RL(c) once per frame (n = c) and
 took the midpoint from CL(c-1) of the frame before. With the comparator core
 on the lines, the PMOS input pair couples CL and RL through its tail, so a
@@ -12,14 +14,14 @@ tt (row 1 mV) although the decision itself is balanced. Fix: trial c meets
 counts c-1 and c in two frames with both lines in place, and the error is the
 mean of the two line differences (0.03 mV at tt).
 
-## Array: Padding sized for a 30 fF comparator estimate
+### Padding sized for a 30 fF comparator estimate
 With 30 fF a side the 24 padding units gave 40.3 mV a count. The real input
 pair loads the common mode with about 23 fF but the difference with about
 55 fF: 41.0 mV common-mode and 39.0 mV differential a count. One more unit
 (25) gave 40.1 mV common-mode, 38.2 mV at the gates and a half-unit step of
 19.63 mV (dh_step missed at tt by 0.37 mV). Back to 24 units.
 
-## Array: Half unit and the MIM dw corner
+### Half unit and the MIM dw corner
 The half unit is one MIM of 1.37 um square, solved for the nominal dw of
 0.15 um. At the cap-high card (dw 0.245 um) it gives 0.518 Cu and at cap-low
 (dw 0.055 um) 0.481 Cu, since its perimeter share is larger than the unit's.
@@ -29,70 +31,96 @@ the 0.5 mV static budget not). Not fixed: one half-area MIM cannot track dw
 1 x 1 um MIM rising on DH cancels dw to first order, at the cost of a second
 switched MIM.
 
-## Array: Half-unit step at cap corners
-dh_step compares the DH step with 20 mV x VDD/1.8. At ss_cold Cu rises 21.6 %
+### Half-unit step at cap corners
+Dh_step compares the DH step with 20 mV x VDD/1.8. At ss_cold Cu rises 21.6 %
 (ca and dw) against about 40 fF of wire, switch and input-pair capacitance that
 does not, and the half unit reads 0.518 Cu: the step is -20.01 mV against
 -19.0 mV. Not fixable with MIM sizes; the thresholds, which are ratios, hold.
 
-## Array: Loop index inside a node name
-ngspice's control language does not expand $&k inside v(xarray.xcell$&k.q);
+### Loop index inside a node name
+Ngspice's control language does not expand $&k inside v(xarray.xcell$&k.q);
 the measure failed on every cell. The disturb checks are written out per cell.
 
-## Comparator: first cut
+## Comparator core
 
-- eq_latch, memory kick: previous latch state swung LP/LN by ~1 V at EN rise and coupled through the
-  injection pair's Cgd into OP/ON (~70 mV differential), so a +2 mV input repeated the old decision.
-  Fix (partial): cross-coupled neutralizing dummies (S=D on the opposite latch node). Remaining kick
-  ~10 mV differential at release; offset searched from the two sides still differs by several mV.
-- eq_latch, common-mode kick: T and LP/LN motion at EN rise kick OP/ON in common mode; with 10/20 fF
-  loads the decaying common-mode injection current turns into a differential signal (first decision
-  at +2 mV came out negative). Not fixed: needs a settled preamp common mode at EQ release.
-- sr_stage: low-side detectors (nfet inverters) fired at ~0.5 V, too close to the metastable point
-  (~0.7 V) and gave DOUT before the latch had decided. Fix: high-threshold pfet detectors on LP/LN.
-- eq_latch, wider equalizer (W 3 um) made the zero-input residue worse (release charge); reverted to 1 um.
+The first four entries are from the first cut of the core. The rework that
+follows them (steered injection, equalizer held while EN is low) removed the
+kicks that they describe.
 
-## Comparator: equalized latch rework
+### eq_latch: memory kick
+Previous latch state swung LP/LN by ~1 V at EN rise and coupled through the
+injection pair's Cgd into OP/ON (~70 mV differential), so a +2 mV input repeated the old decision.
+Fix (partial): cross-coupled neutralizing dummies (S=D on the opposite latch node). Remaining kick
+~10 mV differential at release; offset searched from the two sides still differs by several mV.
 
-- eq_latch, EQ polarity: the delay chain had an even count before the NAND, so EQ fell at EN's rise and
-  rose again a delay later (latch decided during EQ, then was re-shorted). Fix: four long-L inverters,
-  then DB and D sharp, EQ = NAND(EN, D), EQB = NOR(ENB, DB through a pass gate).
-- eq_latch, CMOS equalizer release charge: nfet lvt (Vov ~0.55 V at Vm 0.74 V) against pfet lvt
-  (Vov ~0.2 V, L 0.35) left ~-0.3 fC a node; with 10/20 fF loads LP - LN = -7.6 mV 50 ps after release
-  (cm -13.6 mV). Widening the pfet barely moved it. Fix: half-size dummies on EQB (nfet) and EQ (pfet).
-- eq_latch, latch mismatch against a weak injection: preamp gain 0.77 (diode loads, both sides in weak
-  inversion) and a 2.5 uA injection put the latch's own mismatch at the input unreduced: 20 samples at tt
-  gave sigma ~16 mV (many saturated at +-20 mV). Fix: cross-coupled preamp loads (gain ~2.4), 4.6 uA
-  injection, latch devices with area (nfet 4/0.3, pfet 8/0.3).
-- preamp, slow differential settling: cross-coupled loads at L = 1 (gain 4.6) gave a 6-8 ns differential
-  time constant; the +-30 mV decision before a zero-input one left 4.4 mV on LP - LN at EQ end and
-  5-6 mV offset searched from the two sides. Fix: loads at L 0.5 (same W/L), injection 6/0.25, positive
-  feedback ratio 0.6: gain 2.4, tau 1.4 ns.
-- eq_latch, nfet-only equalizer with floating nodes: while EN was low LP/LN floated to ~1-1.6 V, where
-  the lvt nfet is off at fs_cold and ff_hot; the previous decision (120-200 mV) survived EN low. Fix:
-  pfet reset of LP/LN to VDD while EN is low, and a pfet lvt in the equalizer.
-- eq_latch, equalizer too weak at ff_hot: with the 4 um tail switch the latch gm at Vm (~1 mS) beat the
-  0.84 um nfet equalizer; the latch split by 200 mV during EQ. Fix: tail 1/0.3 (limits the latch current),
-  equalizer nfet 1.26 um plus pfet 0.84 um.
-- eq_latch, common-mode fall at EN rise: from the VDD reset the nodes fall to Vm in ~0.3 ns; with 10/20 fF
-  loads this swings LP - LN by up to 350 mV, which the equalizer needs ~8 time constants to remove; with a
-  1.5 ns EQ at ff_hot 1.5 mV was left at release. Fix: longer EQ (delay inverters L 1.15: 1.9 ns at
-  ff_hot, 2.8 ns at ss_cold) and the stronger equalizer above.
-- offset bench, shortened transient: stopping at 31 ns read DOUT before a ss_cold decision (release at
-  28.9 ns + 3.2 ns) and showed +-6.6 mV hysteresis. Fix: stop at 36 ns.
-- offset bench, fallback loop: the wide-window fallback could trigger itself again and looped (973
-  transients on the faulted copy). Fix: one fallback at most.
+### eq_latch: common-mode kick
+T and LP/LN motion at EN rise kick OP/ON in common mode; with 10/20 fF
+loads the decaying common-mode injection current turns into a differential signal (first decision
+at +2 mV came out negative). Not fixed: needs a settled preamp common mode at EQ release.
 
-## Column and logic
+### sr_stage: detectors too close to the metastable point
+Low-side detectors (nfet inverters) fired at ~0.5 V, too close to the metastable point
+(~0.7 V) and gave DOUT before the latch had decided. Fix: high-threshold pfet detectors on LP/LN.
 
-## Gate mapping chose a power-gating cell for the enable gate
+### eq_latch: wider equalizer
+Wider equalizer (W 3 um) made the zero-input residue worse (release charge); reverted to 1 um.
+
+### eq_latch: EQ polarity
+The delay chain had an even count before the NAND, so EQ fell at EN's rise and
+rose again a delay later (latch decided during EQ, then was re-shorted). Fix: four long-L inverters,
+then DB and D sharp, EQ = NAND(EN, D), EQB = NOR(ENB, DB through a pass gate).
+
+### eq_latch: CMOS equalizer release charge
+Nfet lvt (Vov ~0.55 V at Vm 0.74 V) against pfet lvt
+(Vov ~0.2 V, L 0.35) left ~-0.3 fC a node; with 10/20 fF loads LP - LN = -7.6 mV 50 ps after release
+(cm -13.6 mV). Widening the pfet barely moved it. Fix: half-size dummies on EQB (nfet) and EQ (pfet).
+
+### eq_latch: latch mismatch against a weak injection
+Preamp gain 0.77 (diode loads, both sides in weak
+inversion) and a 2.5 uA injection put the latch's own mismatch at the input unreduced: 20 samples at tt
+gave sigma ~16 mV (many saturated at +-20 mV). Fix: cross-coupled preamp loads (gain ~2.4), 4.6 uA
+injection, latch devices with area (nfet 4/0.3, pfet 8/0.3).
+
+### preamp: slow differential settling
+Cross-coupled loads at L = 1 (gain 4.6) gave a 6-8 ns differential
+time constant; the +-30 mV decision before a zero-input one left 4.4 mV on LP - LN at EQ end and
+5-6 mV offset searched from the two sides. Fix: loads at L 0.5 (same W/L), injection 6/0.25, positive
+feedback ratio 0.6: gain 2.4, tau 1.4 ns.
+
+### eq_latch: nfet-only equalizer with floating nodes
+While EN was low LP/LN floated to ~1-1.6 V, where
+the lvt nfet is off at fs_cold and ff_hot; the previous decision (120-200 mV) survived EN low. Fix:
+pfet reset of LP/LN to VDD while EN is low, and a pfet lvt in the equalizer.
+
+### eq_latch: equalizer too weak at ff_hot
+With the 4 um tail switch the latch gm at Vm (~1 mS) beat the
+0.84 um nfet equalizer; the latch split by 200 mV during EQ. Fix: tail 1/0.3 (limits the latch current),
+equalizer nfet 1.26 um plus pfet 0.84 um.
+
+### eq_latch: common-mode fall at EN rise
+From the VDD reset the nodes fall to Vm in ~0.3 ns; with 10/20 fF
+loads this swings LP - LN by up to 350 mV, which the equalizer needs ~8 time constants to remove; with a
+1.5 ns EQ at ff_hot 1.5 mV was left at release. Fix: longer EQ (delay inverters L 1.15: 1.9 ns at
+ff_hot, 2.8 ns at ss_cold) and the stronger equalizer above.
+
+### Offset bench: shortened transient
+Stopping at 31 ns read DOUT before a ss_cold decision (release at
+28.9 ns + 3.2 ns) and showed +-6.6 mV hysteresis. Fix: stop at 36 ns.
+
+### Offset bench: fallback loop
+The wide-window fallback could trigger itself again and looped (973
+transients on the faulted copy). Fix: one fallback at most.
+
+## Column, logic and power bench
+
+### Gate mapping chose a power-gating cell for the enable gate
 The first synthesis of sar_ctrl mapped part of the comparator-enable gate
 logic onto sky130_fd_sc_hd__lpflow_isobufsrc_1, an isolation cell meant for
 power-gated domains. Cause: abc sees every cell of the liberty file. Fix: the
 synth target passes -dont_use for lpflow, probe and delay cells to dfflibmap
 and abc.
 
-## Column codes off by one near every threshold (comparator, tt)
+### Column codes off by one near every threshold (comparator, tt)
 First whole-column run at tt (column bench, drawn core): 17 of 22 codes wrong.
 Column and reference lines were right (40.8 mV a count, read-back 8/0/8), but
 the comparator returned 0 for CL - RL = +19.5 mV whenever its previous
@@ -103,7 +131,7 @@ belongs to the comparator core; the column bench is the test. A later run at
 tt, after the comparator cells had changed, gave wrong_codes = 0 with every
 decision at least 19.5 mV from its trial level.
 
-## Reference steps move the column line through the input pair
+### Reference steps move the column line through the input pair
 In the same run CL fell 7.4 mV when RL stepped from 633 mV to 307 mV at the
 bit-3 trial (count 16), and drifted 3 mV over the count-1 frame. The RL step
 reaches CL through the preamp's common source and the pair's gate
@@ -111,14 +139,14 @@ capacitances; it eats into the 19-20 mV half count at the late decisions.
 Open: needs a fix in the preamp (cascode or isolated input pair) or a larger
 line capacitance.
 
-## Power deck printed its figures from .meas results in the control section
+### Power deck printed its figures from .meas results in the control section
 The first power deck computed p_uw in the control section from .meas results.
 ngspice keeps .meas results out of the vector list, so the print failed and
 the run gave no figure (its log also shows a second, unwanted
 analysis, 18 minutes in all). Fix: the window ends sit on constant nodes, and the
 control section measures the averages itself with meas, once per count.
 
-## Latch decisions in the power bench depended on the time step
+### Latch decisions in the power bench depended on the time step
 With the synthesised logic as transistors, every count-15 frame of the power
 bench converted to 16: the MSB decision at CL - RL = -19.3 mV came out 1.
 The same inputs decided right in the RTL column bench. Cause: the gate-level
@@ -129,9 +157,15 @@ deck gets small steps from its bridge edges. Fix: the power deck uses gear
 with a 0.1 ns maximum step. The comparator's own benches already run at a
 50 ps maximum step.
 
-## Offset search
+### Power bench with weights preset by initial conditions
+An attempt to shorten the power bench set the sixteen storage nodes with .ic
+in place of the 800 ns of writes. The run at tt took as long (22 minutes of
+processor time, the conversions dominate it) and converted count 15 to 14 and
+count 16 to 15. Not pursued: the bench writes its weights through the logic.
 
-### test stand-in with an XSPICE flip-flop held no decision after the first run
+## Offset bench
+
+### Test stand-in with an XSPICE flip-flop held no decision after the first run
 Cause: a behavioural comparator built from adc_bridge, d_dff and dac_bridge decided
 correctly in the first `tran` of the search's control loop, but in every later `tran`
 the flip-flop never clocked (DOUT stayed low), so all cases read as saturated. XSPICE
@@ -140,7 +174,7 @@ Fix: the stand-in holds its decision on analog nodes (a B-source current into 1 
 on for about 0.7 ns after EN rises; a second such stage keeps the previous decision
 while EN is high). The search itself needs no `reset` between runs.
 
-### a trip beyond the window read as a finite offset
+### A trip beyond the window read as a finite offset
 Cause: the first +-16 mV bisection never checked whether it ended at its edge, and the
 last window's edge was printed as the offset; a DOUT that never changes read as 16 mV.
 Fix: every pass ending within two steps of its edge is redone wider (+-16 mV, then

@@ -1,0 +1,137 @@
+# Yarcol: charge-domain compute-in-memory column on SKY130
+
+Yarcol is one compute-in-memory column for an image-sensor chip that runs binary
+feature filters beside the pixel array. Sixteen stored weights multiply sixteen
+binary activations in the charge domain, and a 5-bit successive-approximation
+converter turns the count of products that are 1 (0 to 16) into its exact code at
+5 MS/s. It is built on sky130A at 1.8 V (1.71 to 1.89 V, -20 to 85 C).
+
+The comparator's latch is equalized to its own metastable point before each
+decision, and the preamplifier then drives it apart. A rail-precharged latch has
+an offset that follows the imbalance of its output loads; the equalized latch
+starts every decision on its metastable line, so unequal latch loads add no
+offset ("Precise Final State Determination of Mismatched CMOS Latches", Van
+Noije, Liu and Navarro, IEEE JSSC 1995, Sections II and III).
+
+## 1. Block diagram
+
+```
+ ACT[15:0] RUN WE WADDR[3:0] WDATA    CLK RST_N               IBIAS (2.5 uA sink)
+      |                                 |                        |
+ +----v---------------------------------v----+              +----v-----+
+ | sar_ctrl  (SystemVerilog, sky130_fd_sc_hd) |              | bias     |
+ +--+-------+--------+---------+-------+-----+              +----+-----+
+    | RWL   | WWL    | RSTC    | DAC   | DH, EN                   | VBP
+ +--v-------v--+     |     +---v-------v--+          +------------v----------------------+
+ | cim_array   |     +---->| ref_dac      |          | comparator_core                   |
+ | 16 cim_cell |           | 16 8 4 2 1 Cu|          | preamp -> eq_latch -> sr_stage    |
+ | + CL reset  |           | + Cu/2, pads |          | INP = CL   INN = RL   DOUT ------>+--> sar_ctrl
+ +------+------+           +------+-------+          +-----------------------------------+
+        | CL (40 mV a count)      | RL (40c - 20 mV), CL's twin wire    CODE[4:0] VALID WERR
+```
+
+Every weight cell drives the bottom plate of one MIM capacitor (Cu) whose top
+plate is the column line CL; a cell whose weight and activation are both 1 lifts
+its plate to VDD, so CL steps 40 mV a count. The reference DAC builds RL on an
+equal line from binary MIM units and a half unit, so trial code c sits midway
+between counts c-1 and c. Array drivers and DAC switch from the same supply, so
+the codes are ratiometric.
+
+
+The key parameters are given below (schematic, tt, from the benches named).
+
+| parameter | value | source |
+|---|---|---|
+| resolution | 5 bits, counts 0 to 16 | |
+| conversion rate | 5 MS/s, 8 cycles of a 40 MHz clock | |
+| supply, temperature | 1.71 to 1.89 V, -20 to 85 C | |
+| unit capacitor Cu | 9.245 fF (cap_mim_m3_1, 2 um square) | kit model |
+| line capacitance | 40.5 Cu of MIM and 8 fF of wire on each line | cim_array, ref_dac |
+| column step | 41.0 mV a count (common mode), 39.0 mV at the gates | thresholds |
+| preamp tail | 10.1 uA from a 2.5 uA reference | bias_startup |
+| EQ release after EN rises | 2.3 ns (1.9 to 2.8 ns over corners) | eq_latch |
+| synthesised control | 140 cells, 41 flip-flops, 5 clock gates | make synth |
+
+## 2. Results
+
+The table gives each row of the specification with its latest figure. Every
+figure names the run that made it and the view it was simulated on (schematic
+means transistor netlists from the xschem cells with estimated wire loads).
+
+The comparator core is not drawn yet, so every figure below is from the
+schematic netlists (xschem cells with junction areas and estimated wire
+loads), made by one whole sign-off run (`make test`, all five corners) unless
+the row says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
+-20 C, passives high), ff_hot (1.89 V, 85 C, passives low), sf_cold and
+fs_cold (1.71 V, -20 C).
+
+| row | limit | figure | worst at | status |
+|---|---|---|---|---|
+| codes_typ: wrong codes, counts 0..16 and read-back | 0 | 0 | tt | met |
+| codes: the same, every corner | 0 | 0 | all five | met (schematic core) |
+| codes_schematic | 0 | 0 | all five | met |
+| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | OFFSET_2TO1 mV | OFFSET_2TO1_AT | met |
+| offset_sigma: 40 samples | 5 mV | OFFSET_SIGMA mV | tt | unmet |
+| noise: .noise estimate over the decision window | 0.6 mV rms | NOISE mV rms | ff_hot | unmet |
+| resolve: 1 mV to full level from EQ release | 4 ns | RESOLVE ns | ss_cold, -20 C | met |
+| power at 5 MS/s, count 15 and count 16 | 120 uW | POWER uW | tt, count 15 | met |
+| model_codes, model_vcol | 0, 5 mV | no model yet | | not built |
+| noise stretch | 0.3 mV rms | NOISE mV rms | ff_hot | unmet (stretch) |
+| resolve stretch | 2 ns | RESOLVE ns | ss_cold, -20 C | unmet (stretch) |
+
+The block rows of the project's own review (section 2 of `doc/design_review.rst`)
+are judged by the same run at every corner:
+
+| row | limit | figure | status |
+|---|---|---|---|
+| thresholds: trial level against the count midpoint | 1 mV | THRESHOLDS mV | met |
+| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | DH_STEP mV (ff_hot) | unmet at ss_cold and ff_hot |
+| eq_residual: LP - LN at the end of EQ | 0.1 mV | EQ_RESIDUAL mV (ff_hot) | unmet |
+| eq_repeats: alternating +-2 mV decisions | 0 | 0 | met |
+| eq_release: zero-input release residue at the input | 0.5 mV | EQ_RELEASE mV (ff_hot) | unmet at ff_hot |
+| preamp_tail, preamp_pair: V_SD in the headroom window | 0.15 V, 0.1 V | PREAMP_TAIL V, PREAMP_PAIR V | met |
+| bias_startup: RUN to tail current within 1 % | 200 ns | BIAS_STARTUP ns | met |
+| rl_settle, cl_settle | 0.2 mV | RL_SETTLE mV, CL_SETTLE mV | met |
+| cell_write: failed writes at fs_cold and every corner | 0 | 0 | met |
+
+Every unmet row and every part not built yet is listed, with its best figure
+and reason, in `signoff/pending`; attempts on unmet rows are recorded in
+`doc/attempts/`.
+
+## 3. Set-up and test
+
+The project needs the chip machine's tools on the PATH: ngspice 45 (with its
+d_cosim code model and Icarus's ivlng), xschem, Icarus Verilog, Yosys, Python 3
+with pytest and NumPy, the sky130A kit under PDK_ROOT, and `signoff`, the
+sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that every failing item is on the pending list
+(`signoff/pending`), which CI prints.
+
+    python3 -m pip install pytest numpy
+    make
+
+The test command, which CI runs after building everything from source:
+
+    make test
+
+It runs the unit tests of the project's own measurements, then `signoff run` on
+each configuration in `signoff/`, then prints `signoff/pending`.
+
+BENCH_MINUTES
+
+## 4. Layout of the sources
+
+| folder | contents |
+|---|---|
+| cells/ | xschem leaf cells (.sch, .sym), one block a file |
+| column/ | hand-written SPICE above the cells: cim_array, column |
+| rtl/ | sar_ctrl.sv, the conversion control and write path |
+| benches/ | ngspice decks, one a bench, and their post scripts |
+| tools/ | scripts that type out regular schematics and the gate netlist |
+| signoff/ | configuration, locked limits, parts, pending list |
+| tests/ | unit tests; cases/ holds their inputs, faults/ the planted bugs |
+| doc/ | design review, failure notes, attempts |
+
+Generated schematics say so in their banner and name their generator
+(`tools/array_cells.py`, `tools/comparator_cells.py`); edit the generator and
+run it from the project root.
