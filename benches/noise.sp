@@ -27,7 +27,10 @@ cloadn  ln   0    20f
 * silent in transient. The preamp output noise is referred to INP and integrated
 * from 10 kHz to 1/(2 Tw), the noise bandwidth of a Tw = 2 ns decision window in
 * which the latch integrates the injected current.
-.options klu=0
+* The noise analysis's own operating point needs more than ngspice's default
+* 100 iterations at the cold corners (op and ac converge within them); with
+* fewer it falls back to a transient op, and the figure moves by up to 1.5 %.
+.options klu=0 itl1=1000
 .control
 noise v(xcore.op, xcore.on) vinp dec 40 10k 250meg
 setplot noise2

@@ -123,7 +123,8 @@ The table lists every finding with the test that covers it.
      - Erodes the 30-minute aim
      - Benches run side by side; faults aim at short benches; one column deck
        of at most 24 conversions.
-     - One timed whole sign-off run on 8 cores, minutes in the README.
+     - One timed whole CI run on a clean clone, 25.8 minutes on 8 cores;
+       each bench's minutes in the README.
    * - Resolve probe
      - Resolution was timed from EQ release, but EQ was internal to the latch;
        timed from EN it adds up to 3 ns at ss_cold.

@@ -60,8 +60,8 @@ means transistor netlists from the xschem cells with estimated wire loads).
 
 The comparator core is not drawn yet, so every figure below is from the
 schematic netlists (xschem cells with junction areas and estimated wire
-loads), made by one whole sign-off run (`make test`, all five corners) unless
-the row says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
+loads), made by one whole sign-off run (`make test` in `.ci/run` on a clean
+clone, all five corners, 2026-12-25) unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
 -20 C, passives high), ff_hot (1.89 V, 85 C, passives low), sf_cold and
 fs_cold (1.71 V, -20 C).
 
@@ -70,28 +70,28 @@ fs_cold (1.71 V, -20 C).
 | codes_typ: wrong codes, counts 0..16 and read-back | 0 | 0 | tt | met |
 | codes: the same, every corner | 0 | 0 | all five | met (schematic core) |
 | codes_schematic | 0 | 0 | all five | met |
-| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | OFFSET_2TO1 mV | OFFSET_2TO1_AT | met |
-| offset_sigma: 40 samples | 5 mV | OFFSET_SIGMA mV | tt | unmet |
-| noise: .noise estimate over the decision window | 0.6 mV rms | NOISE mV rms | ff_hot | unmet |
-| resolve: 1 mV to full level from EQ release | 4 ns | RESOLVE ns | ss_cold, -20 C | met |
-| power at 5 MS/s, count 15 and count 16 | 120 uW | POWER uW | tt, count 15 | met |
+| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 0.25 mV | sf_cold | met |
+| offset_sigma: 40 samples | 5 mV | 9.82 mV | tt | unmet |
+| noise: .noise estimate over the decision window | 0.6 mV rms | 0.663 mV rms | ff_hot | unmet |
+| resolve: 1 mV to full level from EQ release | 4 ns | 3.21 ns | ss_cold, -20 C | met |
+| power at 5 MS/s, count 15 and count 16 | 120 uW | 99.5 uW (83.1 at count 16) | tt, count 15 | met |
 | model_codes, model_vcol | 0, 5 mV | no model yet | | not built |
-| noise stretch | 0.3 mV rms | NOISE mV rms | ff_hot | unmet (stretch) |
-| resolve stretch | 2 ns | RESOLVE ns | ss_cold, -20 C | unmet (stretch) |
+| noise stretch | 0.3 mV rms | 0.663 mV rms | ff_hot | unmet (stretch) |
+| resolve stretch | 2 ns | 3.21 ns | ss_cold, -20 C | unmet (stretch) |
 
 The block rows of the project's own review (section 2 of `doc/design_review.rst`)
 are judged by the same run at every corner:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| thresholds: trial level against the count midpoint | 1 mV | THRESHOLDS mV | met |
-| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | DH_STEP mV (ff_hot) | unmet at ss_cold and ff_hot |
-| eq_residual: LP - LN at the end of EQ | 0.1 mV | EQ_RESIDUAL mV (ff_hot) | unmet |
+| thresholds: trial level against the count midpoint | 1 mV | 0.79 mV (ff_hot) | met |
+| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 1.22 mV (ff_hot) | unmet at ss_cold and ff_hot |
+| eq_residual: LP - LN at the end of EQ | 0.1 mV | 1.31 mV (ff_hot) | unmet |
 | eq_repeats: alternating +-2 mV decisions | 0 | 0 | met |
-| eq_release: zero-input release residue at the input | 0.5 mV | EQ_RELEASE mV (ff_hot) | unmet at ff_hot |
-| preamp_tail, preamp_pair: V_SD in the headroom window | 0.15 V, 0.1 V | PREAMP_TAIL V, PREAMP_PAIR V | met |
-| bias_startup: RUN to tail current within 1 % | 200 ns | BIAS_STARTUP ns | met |
-| rl_settle, cl_settle | 0.2 mV | RL_SETTLE mV, CL_SETTLE mV | met |
+| eq_release: zero-input release residue at the input | 0.5 mV | 0.522 mV (ff_hot) | unmet at ff_hot |
+| preamp_tail, preamp_pair: V_SD in the headroom window | 0.15 V, 0.1 V | 0.183 V (sf_cold), 0.177 V (ff_hot) | met |
+| bias_startup: RUN to tail current within 1 % | 200 ns | 97.4 ns (ff_hot) | met |
+| rl_settle, cl_settle | 0.2 mV | 0.030 mV, 0.014 mV (sf_cold) | met |
 | cell_write: failed writes at fs_cold and every corner | 0 | 0 | met |
 
 Every unmet row and every part not built yet is listed, with its best figure
@@ -117,7 +117,26 @@ The test command, which CI runs after building everything from source:
 It runs the unit tests of the project's own measurements, then `signoff run` on
 each configuration in `signoff/`, then prints `signoff/pending`.
 
-BENCH_MINUTES
+One whole CI run on a clean clone (`.ci/run`, 2026-12-25) took 25.8 minutes
+of wall time on the chip machine's eight cores: 35 s to build and unit-test,
+23.1 minutes for the specification rows and 2.1 minutes for the planted
+fault. Each bench's minutes in that run, from its run folders:
+
+| bench | runs | longest run, min | all runs, min |
+|---|---|---|---|
+| column (comparator core as configured) | 5 | 6.6 | 32.1 |
+| column_schematic | 5 | 6.5 | 29.5 |
+| power (tt, logic as 140 kit cells) | 1 | 13.8 | 13.8 |
+| offset (2:1 at 5 corners, 40 mismatch samples) | 45 | 0.5 | 17.0 |
+| eq_latch | 5 | 0.6 | 3.0 |
+| thresholds | 5 | 0.5 | 2.3 |
+| settle | 5 | 0.1 | 0.6 |
+| cell_write | 5 | 0.1 | 0.6 |
+| noise, preamp_op, bias_startup, resolve | 17 | under 0.1 | 0.3 |
+| fault eq_off (offset at 5 corners) | 5 | 2.1 | 9.9 |
+
+The power run starts once a column run has ended, so it sets the end of the
+run.
 
 ## 4. Layout of the sources
 

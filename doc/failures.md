@@ -111,6 +111,16 @@ Stopping at 31 ns read DOUT before a ss_cold decision (release at
 The wide-window fallback could trigger itself again and looped (973
 transients on the faulted copy). Fix: one fallback at most.
 
+### Noise bench: operating point by the transient fallback
+In the whole sign-off run, signoff noted that the noise bench's operating
+point converged only by ngspice's transient fallback, at ss_cold and sf_cold.
+Plain op and ac on the same deck converged directly; the noise analysis's own
+operating point did not within ngspice's default 100 iterations, and gmin and
+source stepping failed too. The fallback's point moved the figure by up to
+1.5 % (ss_cold 0.457 against 0.464 mV). A nodeset on the SR stage's outputs
+did not help. Fix: itl1=1000 in the noise deck; every corner now converges
+directly (`signoff sim signoff/yarcol.toml noise`, each corner).
+
 ## Column, logic and power bench
 
 ### Gate mapping chose a power-gating cell for the enable gate
