@@ -34,3 +34,6 @@ T {RWL} -95 22.5 0 0 0.15 0.15 {}
 T {P} 85 -67.5 0 0 0.15 0.15 {}
 T {VDD} 5 -77.5 0 0 0.15 0.15 {}
 T {VSS} 5 62.5 0 0 0.15 0.15 {}
+T {------------------------------------------------------------
+cim_cell  8T weight cell and plate driver
+------------------------------------------------------------} -100 120 0 0 0.1 0.1 {}

@@ -1,222 +1,260 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+N -620 -440 -300 -440 {}
+N -300 -440 -120 -440 {}
+N -120 -440 60 -440 {}
+N 60 -440 240 -440 {}
+N -300 -380 -270 -380 {}
+N -300 -410 -300 -440 {}
+N -340 -380 -360 -380 {}
+N -360 -380 -360 -300 {}
+N -300 -350 -300 -240 {}
+N -120 -380 -90 -380 {}
+N -120 -410 -120 -440 {}
+N -160 -380 -180 -380 {}
+N -180 -380 -180 -300 {}
+N -120 -350 -120 -240 {}
+N 60 -380 90 -380 {}
+N 60 -410 60 -440 {}
+N 20 -380 0 -380 {}
+N 0 -380 0 -300 {}
+N 60 -350 60 -240 {}
+N 240 -380 270 -380 {}
+N 240 -410 240 -440 {}
+N 200 -380 180 -380 {}
+N 180 -380 180 -300 {}
+N 240 -350 240 -240 {}
+N -620 -300 -360 -300 {}
+N -360 -300 -180 -300 {}
+N -180 -300 0 -300 {}
+N 0 -300 180 -300 {}
+N -460 -240 -300 -240 {}
+N -300 -240 -120 -240 {}
+N -120 -240 0 -240 {}
+N 0 -240 60 -240 {}
+N 60 -240 240 -240 {}
+N 240 -240 460 -240 {}
+N -460 -160 -430 -160 {}
+N -460 -190 -460 -240 {}
+N -500 -160 -620 -160 {}
+N 460 -160 430 -160 {}
+N 460 -190 460 -240 {}
+N 500 -160 620 -160 {}
+N -460 -130 -460 -90 {}
+N -460 -90 -460 -70 {}
+N -460 -70 -460 -40 {}
+N -460 -40 -460 10 {}
+N 460 -130 460 -90 {}
+N 460 -90 460 -70 {}
+N 460 -70 460 -40 {}
+N 460 -40 460 10 {}
+N -460 -90 -620 -90 {}
+N 460 -90 620 -90 {}
+N -460 40 -430 40 {}
+N -500 40 -520 40 {}
+N -520 40 -520 -40 {}
+N -520 -40 -460 -40 {}
+N 460 40 430 40 {}
+N 500 40 520 40 {}
+N 520 40 520 -40 {}
+N 520 -40 460 -40 {}
+N -100 40 -130 40 {}
+N -100 10 -100 -70 {}
+N -100 -70 -460 -70 {}
+N -60 40 -30 40 {}
+N -30 40 -30 -40 {}
+N -30 -40 100 -40 {}
+N 100 40 130 40 {}
+N 100 10 100 -70 {}
+N 100 -70 460 -70 {}
+N 60 40 30 40 {}
+N 30 40 30 -50 {}
+N 30 -50 -100 -50 {}
+N -620 150 -460 150 {}
+N -460 150 -100 150 {}
+N -100 150 100 150 {}
+N 100 150 460 150 {}
+N -460 70 -460 150 {}
+N -100 70 -100 150 {}
+N 100 70 100 150 {}
+N 460 70 460 150 {}
+C {ipin.sym} -620 -160 0 0 {name=p1 lab=INP}
+C {ipin.sym} 620 -160 0 1 {name=p2 lab=INN}
+C {ipin.sym} -620 -300 0 0 {name=p3 lab=VBP}
+C {opin.sym} 620 -90 0 0 {name=p4 lab=OP}
+C {opin.sym} -620 -90 0 1 {name=p5 lab=ON}
+C {iopin.sym} -620 -440 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -620 150 0 1 {name=p7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -320 -380 0 0 {name=MTAIL1
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -270 -380 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -140 -380 0 0 {name=MTAIL2
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -90 -380 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 -380 0 0 {name=MTAIL3
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 90 -380 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -380 0 0 {name=MTAIL4
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 270 -380 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 0 -240 0 0 {name=l5 sig_type=std_logic lab=TAIL}
+C {sky130_fd_pr/pfet_01v8.sym} -480 -160 0 0 {name=MINP
+W=48
+L=0.18
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -430 -160 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -160 0 1 {name=MINN
+W=48
+L=0.18
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 430 -160 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -480 40 0 0 {name=MLOADN
+W=3.75
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -430 40 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 480 40 0 1 {name=MLOADP
+W=3.75
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 430 40 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -80 40 0 1 {name=MFBN
+W=2.25
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -130 40 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 80 40 0 0 {name=MFBP
+W=2.25
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 130 40 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {---------------------------------------------------------------------------
-preamp  PMOS-input preamp with diode loads, generated by tools/comparator_cells.py
----------------------------------------------------------------------------} 0 -400 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -300 0 0 {name=p0 lab=INP}
-C {ipin.sym} -300 -280 0 0 {name=p1 lab=INN}
-C {ipin.sym} -300 -260 0 0 {name=p2 lab=VBP}
-C {opin.sym} -300 -240 0 0 {name=p3 lab=OP}
-C {opin.sym} -300 -220 0 0 {name=p4 lab=ON}
-C {iopin.sym} -300 -200 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -300 -180 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MTAIL1
-L=1
-W=4
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {10 uA tail: 4 bias units} 50 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MTAIL2
-L=1
-W=4
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 30 0 0 {name=l5 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 440 -30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {tail unit} 470 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MTAIL3
-L=1
-W=4
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 30 0 0 {name=l9 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 860 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {tail unit} 890 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MTAIL4
-L=1
-W=4
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 30 0 0 {name=l13 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1280 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {tail unit} 1310 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MINP
-L=0.18
-W=48
-nf=8
-mult=1
-ad=6.96
-pd=50.32
-as=8.7
-ps=62.9
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 230 0 0 {name=l17 sig_type=std_logic lab=ON}
-C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 20 170 0 0 {name=l19 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 20 200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {short-L pfet_01v8, well on VDD: |Vt| fits CM 0.01..0.62 V; area for offset, ~35 fF gate} 50 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=MINN
-L=0.18
-W=48
-nf=8
-mult=1
-ad=6.96
-pd=50.32
-as=8.7
-ps=62.9
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 230 0 0 {name=l21 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 400 200 0 0 {name=l22 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 440 170 0 0 {name=l23 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 440 200 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {pair twin} 470 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=MLOADP
-L=0.5
-W=3.75
-nf=1
-mult=1
-ad=1.0875
-pd=8.08
-as=1.0875
-ps=8.08
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 170 0 0 {name=l25 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 820 200 0 0 {name=l26 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 860 230 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 860 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {diode load; weak inversion keeps pair V_SD at CM 0.01 V} 890 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=MLOADN
-L=0.5
-W=3.75
-nf=1
-mult=1
-ad=1.0875
-pd=8.08
-as=1.0875
-ps=8.08
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 170 0 0 {name=l29 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1240 200 0 0 {name=l30 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1280 230 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 200 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {diode load twin} 1310 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MFBP
-L=0.5
-W=2.25
-nf=1
-mult=1
-ad=0.6525
-pd=5.08
-as=0.6525
-ps=5.08
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 370 0 0 {name=l33 sig_type=std_logic lab=OP}
-C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 20 430 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {cross-coupled load: cancels part of the diode gm, differential gain ~3, common mode as before} 50 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MFBN
-L=0.5
-W=2.25
-nf=1
-mult=1
-ad=0.6525
-pd=5.08
-as=0.6525
-ps=5.08
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 370 0 0 {name=l37 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 400 400 0 0 {name=l38 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 440 430 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 400 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {cross-coupled twin} 470 375 0 0 0.2 0.2 {}
-C {capa.sym} 0 700 0 0 {name=CWOP
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 670 0 0 {name=l41 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 0 730 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {wire estimate, OP to latch} 30 690 0 0 0.2 0.2 {}
-C {capa.sym} 420 700 0 0 {name=CWON
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 420 670 0 0 {name=l43 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 420 730 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {wire estimate, ON to latch} 450 690 0 0 0.2 0.2 {}
+preamp  PMOS-input preamp with diode and cross-coupled loads
+---------------------------------------------------------------------------} -620 -620 0 0 0.3 0.3 {}
+T {10 uA tail: 4 bias units} -290 -356 0 0 0.15 0.15 {}
+T {tail unit} -110 -356 0 0 0.15 0.15 {}
+T {tail unit} 70 -356 0 0 0.15 0.15 {}
+T {tail unit} 250 -356 0 0 0.15 0.15 {}
+T {short-L pfet_01v8, well on VDD: |Vt| fits
+CM 0.01..0.62 V; area for offset, ~35 fF gate} -450 -136 0 0 0.15 0.15 {}
+T {pair twin} 450 -136 0 1 0.15 0.15 {}
+T {diode load twin} -450 64 0 0 0.15 0.15 {}
+T {diode load; weak inversion keeps
+pair V_SD at CM 0.01 V} 450 64 0 1 0.15 0.15 {}
+T {cross-coupled twin} -110 64 0 1 0.15 0.15 {}
+T {cross-coupled load: cancels part of
+the diode gm, differential gain ~3,
+common mode as before} 110 64 0 0 0.15 0.15 {}
+T {OP and ON carry no wire load here: the comparator core holds their wire estimates.} -620 200 0 0 0.2 0.2 {}

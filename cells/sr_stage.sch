@@ -1,321 +1,407 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+N -300 -480 -240 -480 {}
+N -240 -480 -240 -400 {}
+N -240 -400 20 -400 {}
+N 20 -400 220 -400 {}
+N 220 -400 520 -400 {}
+N 520 -400 720 -400 {}
+N -240 -400 -240 0 {}
+N -240 0 20 0 {}
+N 20 0 220 0 {}
+N 220 0 520 0 {}
+N 520 0 720 0 {}
+N -300 520 520 520 {}
+N -300 -420 -200 -420 {}
+N -200 -420 -200 -100 {}
+N -200 -100 -200 350 {}
+N -300 420 -160 420 {}
+N -160 420 -160 300 {}
+N -160 300 -160 -20 {}
+N -160 -20 -160 -50 {}
+N -300 460 -120 460 {}
+N -120 460 -120 200 {}
+N -120 200 -120 80 {}
+N -120 80 -120 -200 {}
+N -120 -200 -120 -320 {}
+N 20 -320 50 -320 {}
+N 220 -320 250 -320 {}
+N 20 -200 50 -200 {}
+N 20 -100 50 -100 {}
+N 20 -350 20 -400 {}
+N 220 -350 220 -400 {}
+N 20 -290 20 -260 {}
+N 20 -260 20 -230 {}
+N 220 -290 220 -260 {}
+N 220 -260 20 -260 {}
+N 20 -170 20 -130 {}
+N -20 -320 -120 -320 {}
+N -20 -200 -120 -200 {}
+N 20 80 50 80 {}
+N 220 80 250 80 {}
+N 20 200 50 200 {}
+N 20 300 50 300 {}
+N 20 50 20 0 {}
+N 220 50 220 0 {}
+N 20 110 20 140 {}
+N 20 140 20 170 {}
+N 220 110 220 140 {}
+N 220 140 20 140 {}
+N 20 230 20 270 {}
+N -20 80 -120 80 {}
+N -20 200 -120 200 {}
+N -20 -100 -200 -100 {}
+N 20 -70 20 -50 {}
+N 20 -50 -160 -50 {}
+N -20 300 -160 300 {}
+N 20 330 20 350 {}
+N 20 350 -200 350 {}
+N 180 -320 160 -320 {}
+N 160 -320 160 -440 {}
+N 160 -440 -200 -440 {}
+N -200 -440 -200 -420 {}
+N 180 80 160 80 {}
+N 160 80 160 -20 {}
+N 160 -20 -160 -20 {}
+N 520 -320 550 -320 {}
+N 720 -320 750 -320 {}
+N 520 -200 550 -200 {}
+N 520 -100 550 -100 {}
+N 520 -350 520 -400 {}
+N 720 -350 720 -400 {}
+N 520 -290 520 -260 {}
+N 520 -260 520 -230 {}
+N 720 -290 720 -260 {}
+N 720 -260 520 -260 {}
+N 520 -170 520 -130 {}
+N 480 -320 460 -320 {}
+N 460 -320 460 -260 {}
+N 460 -260 460 -200 {}
+N 460 -200 480 -200 {}
+N 220 -260 400 -260 {}
+N 400 -260 400 -240 {}
+N 400 -240 460 -240 {}
+N 520 80 550 80 {}
+N 720 80 750 80 {}
+N 520 200 550 200 {}
+N 520 300 550 300 {}
+N 520 50 520 0 {}
+N 720 50 720 0 {}
+N 520 110 520 140 {}
+N 520 140 520 170 {}
+N 720 110 720 140 {}
+N 720 140 520 140 {}
+N 520 230 520 270 {}
+N 480 80 460 80 {}
+N 460 80 460 140 {}
+N 460 140 460 200 {}
+N 460 200 480 200 {}
+N 220 140 400 140 {}
+N 400 140 400 160 {}
+N 400 160 460 160 {}
+N 520 -70 520 -30 {}
+N 520 330 520 520 {}
+N 720 -260 800 -260 {}
+N 800 -260 960 -260 {}
+N 720 140 840 140 {}
+N 840 140 960 140 {}
+N 480 -100 440 -100 {}
+N 440 -100 440 -40 {}
+N 440 -40 840 -40 {}
+N 840 -40 840 140 {}
+N 680 -320 640 -320 {}
+N 640 -320 640 -240 {}
+N 640 -240 840 -240 {}
+N 840 -240 840 -40 {}
+N 480 300 440 300 {}
+N 440 300 440 360 {}
+N 440 360 800 360 {}
+N 800 360 800 20 {}
+N 800 20 800 -260 {}
+N 680 80 640 80 {}
+N 640 80 640 20 {}
+N 640 20 800 20 {}
+C {ipin.sym} -300 -420 0 0 {name=p1 lab=LP}
+C {ipin.sym} -300 420 0 0 {name=p2 lab=LN}
+C {ipin.sym} -300 460 0 0 {name=p3 lab=EN}
+C {opin.sym} 960 -260 0 0 {name=p4 lab=DOUT}
+C {opin.sym} 960 140 0 0 {name=p5 lab=DOUTB}
+C {iopin.sym} -300 -480 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -300 520 0 1 {name=p7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -320 0 0 {name=MHOLDP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 50 -320 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -320 0 0 {name=MPULP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 250 -320 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MGATP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 50 -200 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MDETP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 50 -100 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 20 -150 0 0 {name=l5 sig_type=std_logic lab=XP}
+C {sky130_fd_pr/pfet_01v8.sym} 0 80 0 0 {name=MHOLDN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 50 80 0 1 {name=l6 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 80 0 0 {name=MPULN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 250 80 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MGATN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 50 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MDETN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 50 300 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 20 250 0 0 {name=l10 sig_type=std_logic lab=XN}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -320 0 0 {name=MPAQ
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 550 -320 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -320 0 0 {name=MPBQ
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 750 -320 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MNAQ
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 550 -200 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MNBQ
+W=1.26
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 550 -100 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 520 -150 0 0 {name=l15 sig_type=std_logic lab=Q_mid}
+C {sky130_fd_pr/pfet_01v8.sym} 500 80 0 0 {name=MPAQB
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 550 80 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 700 80 0 0 {name=MPBQB
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 750 80 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MNAQB
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 550 200 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MNBQB
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 550 300 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 520 250 0 0 {name=l20 sig_type=std_logic lab=QB_mid}
+C {lab_pin.sym} 520 -30 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 300 -260 0 0 {name=l22 sig_type=std_logic lab=SETB}
+C {lab_wire.sym} 300 140 0 0 {name=l23 sig_type=std_logic lab=RSTB}
 T {---------------------------------------------------------------------------
-sr_stage  set-reset output stage, generated by tools/comparator_cells.py
----------------------------------------------------------------------------} 0 -400 0 0 0.3 0.3 {}
-C {ipin.sym} -300 -300 0 0 {name=p0 lab=LP}
-C {ipin.sym} -300 -280 0 0 {name=p1 lab=LN}
-C {ipin.sym} -300 -260 0 0 {name=p2 lab=EN}
-C {opin.sym} -300 -240 0 0 {name=p3 lab=DOUT}
-C {opin.sym} -300 -220 0 0 {name=p4 lab=DOUTB}
-C {iopin.sym} -300 -200 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -300 -180 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MDETP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=XP}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=LP}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=LN}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {differential detector: on only when LP is a Vt above LN, off at any common mode} 50 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MGATP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=SETB}
-C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {set only while EN} 470 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MHOLDP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 30 0 0 {name=l9 sig_type=std_logic lab=SETB}
-C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 860 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {holds SETB high while EN is low} 890 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MPULP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 30 0 0 {name=l13 sig_type=std_logic lab=SETB}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=LP}
-C {lab_pin.sym} 1280 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {holds SETB high until LP rises; off once set} 1310 -25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MDETN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=XN}
-C {lab_pin.sym} -20 200 0 0 {name=l18 sig_type=std_logic lab=LN}
-C {lab_pin.sym} 20 230 0 0 {name=l19 sig_type=std_logic lab=LP}
-C {lab_pin.sym} 20 200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {detector twin} 50 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=MGATN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 170 0 0 {name=l21 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 400 200 0 0 {name=l22 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 440 230 0 0 {name=l23 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 440 200 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {reset only while EN} 470 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 200 0 0 {name=MHOLDN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 230 0 0 {name=l25 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 820 200 0 0 {name=l26 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 860 170 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 200 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {hold twin} 890 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=MPULN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 230 0 0 {name=l29 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 1240 200 0 0 {name=l30 sig_type=std_logic lab=LN}
-C {lab_pin.sym} 1280 170 0 0 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 200 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {pull-up twin} 1310 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNAQ
-L=0.15
-W=1.26
-nf=1
-mult=1
-ad=0.3654
-pd=3.1
-as=0.3654
-ps=3.1
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 370 0 0 {name=l33 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} -20 400 0 0 {name=l34 sig_type=std_logic lab=SETB}
-C {lab_pin.sym} 20 430 0 0 {name=l35 sig_type=std_logic lab=Q_mid}
-C {lab_pin.sym} 20 400 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {stronger pull-down: powers up with DOUT low} 50 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MNBQ
-L=0.15
-W=1.26
-nf=1
-mult=1
-ad=0.3654
-pd=3.1
-as=0.3654
-ps=3.1
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 370 0 0 {name=l37 sig_type=std_logic lab=Q_mid}
-C {lab_pin.sym} 400 400 0 0 {name=l38 sig_type=std_logic lab=DOUTB}
-C {lab_pin.sym} 440 430 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 400 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {stronger pull-down: powers up with DOUT low} 470 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=MPAQ
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 430 0 0 {name=l41 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 820 400 0 0 {name=l42 sig_type=std_logic lab=SETB}
-C {lab_pin.sym} 860 370 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 400 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {stronger pull-down: powers up with DOUT low} 890 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 400 0 0 {name=MPBQ
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 430 0 0 {name=l45 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 1240 400 0 0 {name=l46 sig_type=std_logic lab=DOUTB}
-C {lab_pin.sym} 1280 370 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 400 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {stronger pull-down: powers up with DOUT low} 1310 375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNAQB
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 20 570 0 0 {name=l49 sig_type=std_logic lab=DOUTB}
-C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 20 630 0 0 {name=l51 sig_type=std_logic lab=QB_mid}
-C {lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {output NAND latch twin} 50 575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 600 0 0 {name=MNBQB
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 440 570 0 0 {name=l53 sig_type=std_logic lab=QB_mid}
-C {lab_pin.sym} 400 600 0 0 {name=l54 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 440 630 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 600 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {output NAND latch twin} 470 575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 600 0 0 {name=MPAQB
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 860 630 0 0 {name=l57 sig_type=std_logic lab=DOUTB}
-C {lab_pin.sym} 820 600 0 0 {name=l58 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 860 570 0 0 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 860 600 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {output NAND latch twin} 890 575 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 600 0 0 {name=MPBQB
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0 nrs=0
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1280 630 0 0 {name=l61 sig_type=std_logic lab=DOUTB}
-C {lab_pin.sym} 1240 600 0 0 {name=l62 sig_type=std_logic lab=DOUT}
-C {lab_pin.sym} 1280 570 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 600 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {output NAND latch twin} 1310 575 0 0 0.2 0.2 {}
-T {The detectors see LP - LN, not a level: the equalized pair, at any common mode, sets nothing.} 0 1450 0 0 0.25 0.25 {}
+sr_stage  set-reset output stage
+---------------------------------------------------------------------------} -300 -620 0 0 0.3 0.3 {}
+T {holds SETB high while
+EN is low} 30 -296 0 0 0.15 0.15 {}
+T {holds SETB high until LP
+rises; off once set} 230 -296 0 0 0.15 0.15 {}
+T {set only while EN} 30 -176 0 0 0.15 0.15 {}
+T {differential detector: on only
+when LP is a Vt above LN,
+off at any common mode} 30 -76 0 0 0.15 0.15 {}
+T {hold twin} 30 104 0 0 0.15 0.15 {}
+T {pull-up twin} 230 104 0 0 0.15 0.15 {}
+T {reset only while EN} 30 224 0 0 0.15 0.15 {}
+T {detector twin} 30 324 0 0 0.15 0.15 {}
+T {output NAND latch} 530 -296 0 0 0.15 0.15 {}
+T {output NAND latch} 730 -296 0 0 0.15 0.15 {}
+T {stronger pull-down:
+powers up with DOUT low} 530 -176 0 0 0.15 0.15 {}
+T {stronger pull-down:
+powers up with DOUT low} 530 -76 0 0 0.15 0.15 {}
+T {output NAND latch twin} 530 104 0 0 0.15 0.15 {}
+T {output NAND latch twin} 730 104 0 0 0.15 0.15 {}
+T {output NAND latch twin} 530 224 0 0 0.15 0.15 {}
+T {output NAND latch twin} 530 324 0 0 0.15 0.15 {}
+T {The detectors see LP - LN, not a level: the equalized pair, at any common mode, sets nothing.} -300 600 0 0 0.2 0.2 {}

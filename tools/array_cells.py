@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# array_cells.py  types out the cim_cell and ref_dac schematics
+# array_cells.py  types out the ref_dac schematic's regular units
 # ---------------------------------------------------------------------------
-"""Writes cells/cim_cell.sch and cells/ref_dac.sch from the device lists below.
+"""Writes cells/ref_dac.sch: its binary MIM units, drivers and padding.
 
-Both schematics are generated: edit this file, then run it from the project root.
+The schematic is generated: edit this file, then run it from the project root.
 """
 from pathlib import Path
 
@@ -65,34 +65,6 @@ class Sch:
             f.write(HEAD + "\n".join(self.lines) + "\n")
 
 
-def cim_cell(path):
-    s = Sch()
-    s.text(-400, -560, "---------------------------------------------------------------------------\ncim_cell  8T weight cell and plate driver\n" + NOTE + "\n---------------------------------------------------------------------------", 0.3)
-    for i, (k, n) in enumerate((("ipin", "WWL"), ("ipin", "WBL"), ("ipin", "WBLB"), ("ipin", "RWL"),
-                                ("iopin", "P"), ("iopin", "VDD"), ("iopin", "VSS"))):
-        s.port(k, -380, -440 + 30 * i, n)
-
-    s.text(-200, -460, "storage", 0.3)
-    s.fet("p", "MPL", -100, -320, "Q", "QB", "VDD", "VDD", 0.42, 0.3, "weak pull-up, writable at fs cold")
-    s.fet("n", "MNL", -100, -200, "Q", "QB", "VSS", "VSS", 0.42, 0.15, "pull-down")
-    s.fet("p", "MPR", 300, -320, "QB", "Q", "VDD", "VDD", 0.42, 0.3, "weak pull-up, writable at fs cold")
-    s.fet("n", "MNR", 300, -200, "QB", "Q", "VSS", "VSS", 0.42, 0.15, "pull-down")
-    s.fet("n", "MAL", -100, -60, "WBL", "WWL", "Q", "VSS", 0.55, 0.15, "access, 2x pull-up strength")
-    s.fet("n", "MAR", 300, -60, "WBLB", "WWL", "QB", "VSS", 0.55, 0.15, "access, 2x pull-up strength")
-
-    s.text(-200, 60, "read port  R = NAND(Q, RWL), static", 0.3)
-    s.fet("p", "MPA", -100, 160, "R", "RWL", "VDD", "VDD", 0.42, 0.15, "holds R high while RWL low")
-    s.fet("p", "MPW", 300, 160, "R", "Q", "VDD", "VDD", 0.42, 0.15, "holds R high while Q low")
-    s.fet("n", "MNA", -100, 280, "R", "RWL", "X", "VSS", 0.42, 0.15, "read access, gate only on Q")
-    s.fet("n", "MNW", -100, 400, "X", "Q", "VSS", "VSS", 0.42, 0.15, "read buffer")
-
-    s.text(-200, 480, "plate driver  B = Q and RWL", 0.3)
-    s.fet("p", "MPD", -100, 580, "B", "R", "VDD", "VDD", 0.42, 0.15, "tau 0.1 ns on one unit")
-    s.fet("n", "MND", -100, 700, "B", "R", "VSS", "VSS", 0.42, 0.15, "tau 0.1 ns on one unit")
-    s.mim("C1", 300, 640, "P", "B", 2, 2, "unit Cu, 2 um square drawn")
-    s.write(path)
-
-
 def ref_dac(path, pad_units, half_side):
     s = Sch()
     s.text(-400, -680, "---------------------------------------------------------------------------\nref_dac  binary MIM reference DAC\n" + NOTE + "\n---------------------------------------------------------------------------", 0.3)
@@ -143,5 +115,4 @@ def ref_dac(path, pad_units, half_side):
 
 if __name__ == "__main__":
     root = Path(__file__).resolve().parent.parent
-    cim_cell(root / "cells/cim_cell.sch")
     ref_dac(root / "cells/ref_dac.sch", PAD_UNITS, HALF_SIDE)
