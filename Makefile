@@ -13,13 +13,13 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl synth unit test signoff pending clean
+.PHONY: all netlists rtl synth unit test signoff pending clean layout layout-png
 
-all: netlists rtl synth
+all: netlists rtl synth layout
 
 # ------------------------------- schematics -------------------------------
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/xschem/eq_latch_eqports.spice
 
 # xschem needs its own folder under HOME, and runs started together need the
 # in-memory undo buffer. A netlist holds every cell below its top, so each one
@@ -28,6 +28,11 @@ $(BUILD)/xschem/%.spice: cells/%.sch $(SCHEMATICS) $(wildcard cells/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells" -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; rm -f $@; exit 1; }
+
+# eq_latch with EQ and EQB as undriven ports, for the noise bench
+$(BUILD)/xschem/eq_latch_eqports.spice: $(BUILD)/xschem/eq_latch.spice tools/undriven_ports.py
+	python3 tools/undriven_ports.py $< eq_latch_eqports EQ EQB > $@.tmp
+	mv $@.tmp $@
 
 # --------------------------------- logic ----------------------------------
 
@@ -59,6 +64,33 @@ $(BUILD)/synth/sar_ctrl.v: rtl/sar_ctrl.sv
 
 $(BUILD)/synth/sar_ctrl.spice: $(BUILD)/synth/sar_ctrl.v tools/gates_to_spice.py
 	python3 tools/gates_to_spice.py $< $(SC_SPICE) $@
+
+# --------------------------------- layout ---------------------------------
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS   := $(BUILD)/layout/comparator_core.gds
+
+layout: $(CORE_GDS) $(BUILD)/layout/comparator_core.spice
+
+# The script writes the .mag cells and the GDS last, so a GDS means it ran
+# to its end; Magic exits 0 even after a Tcl error.
+$(CORE_GDS): layout/comparator_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 < /dev/null
+	@grep "^comparator_core:" $(@D)/magic.log
+	@test -s $@ || { echo "Magic wrote no GDS; see $(@D)/magic.log"; exit 1; }
+
+# The schematic that LVS compares: the core's netlist without its ideal
+# wire-estimate capacitors, which a layout has no device for.
+$(BUILD)/layout/comparator_core.spice: $(BUILD)/xschem/comparator_core.spice
+	@mkdir -p $(@D)
+	sed -E '/^C[^ ]* /d' $< > $@
+
+# Outside CI: a picture of the core for the datasheet.
+layout-png: $(CORE_GDS)
+	klayout -zz -rd gds=$(CORE_GDS) -rd png=doc/comparator_core_layout.png -rd width=700 \
+	  -r layout/render_png.py
 
 # -------------------------------- sign-off --------------------------------
 

@@ -12,19 +12,24 @@ ribias  ib   0    10meg
 cibias  ib   0    0.4p
 xbias   ib run vbp vdd 0 bias
 
-* ------------------------------- core --------------------------------------
+* ------------------------------- core, cell by cell ------------------------
+* as in comparator_core, the preamp loaded by its latch; the preamp's supply
+* runs through an ammeter, since the tail is all that it feeds
 vcm     inp  0    0.32
 rshort  inp  inn  1
 ven     en   0    0
-xcore   inp inn vbp en lp ln eqo dout doutb vdd 0 comparator_core
+vtail   vdd  vddpre 0
+xpre    inp inn vbp op on vddpre 0 preamp
+xlat    op on en lp ln eqo vdd 0 eq_latch
+xsr     lp ln en dout doutb vdd 0 sr_stage
 cloadp  lp   0    10f
 cloadn  ln   0    20f
 
 .option method=gear
 .control
-save v(vdd) v(run) v(vbp) @m.xcore.xpre.xmtail1.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(run) v(vbp) i(vtail)
 tran 100p 520n
-let itail = 4*abs(@m.xcore.xpre.xmtail1.msky130_fd_pr__pfet_01v8[id])
+let itail = abs(i(vtail))
 let final = itail[length(itail) - 1]
 meas tran run_rise when v(run)={vdd/2} rise=1
 let settle_high = 0

@@ -38,22 +38,25 @@ cloadn  ln   0    20f
 cdout   dout 0    5f
 cdoutb  doutb 0   5f
 
-.option method=gear maxstep=20p
+* tolerances from the convergence check, doc/convergence.md
+.option method=gear reltol=1e-5 maxstep=20p
 .control
-* residual at EQ end (EQ at 90 % on its falling edge) after each rail, its
-* difference between the two rails (memory), then repeats
+* residual just before EQ starts to fall, after each rail: 250 ps before EQ's
+* 90 % point, since EQB's rise leads EQ and kicks it up first (tens of ps at
+* tt); then its difference between the two rails (memory), then repeats
 tran 20p 345n
-meas tran eq_end_high when v(eqo)={0.9*vdd} fall=2
-meas tran eq_end_low when v(eqo)={0.9*vdd} fall=4
-meas tran lp_high find v(lp) at=eq_end_high
-meas tran ln_high find v(ln) at=eq_end_high
-meas tran lp_low find v(lp) at=eq_end_low
-meas tran ln_low find v(ln) at=eq_end_low
-let eq_residual_mv = 1000*abs(lp_high - ln_high)
+let split = v(lp) - v(ln)
+meas tran eq_fall_high when v(eqo)={0.9*vdd} fall=2
+meas tran eq_fall_low when v(eqo)={0.9*vdd} fall=4
+let eq_end_high = eq_fall_high - 250p
+let eq_end_low = eq_fall_low - 250p
+meas tran split_high find split at=$&eq_end_high
+meas tran split_low find split at=$&eq_end_low
+let eq_residual_mv = 1000*abs(split_high)
 print eq_residual_mv
-let eq_residual_mv = 1000*abs(lp_low - ln_low)
+let eq_residual_mv = 1000*abs(split_low)
 print eq_residual_mv
-let eq_memory_mv = 1000*abs((lp_high - ln_high) - (lp_low - ln_low))
+let eq_memory_mv = 1000*abs(split_high - split_low)
 print eq_memory_mv
 let previous = -1
 let repeats = 0
@@ -92,20 +95,20 @@ while c < 3
   alter cloadn capacitance = loads[2*c + 1]
   alter vtest dc = 0
   tran 20p 36n
+  let split = v(lp) - v(ln)
   meas tran release when v(eqo)={vdd/2} fall=2
   let t_after = release + 50p
-  meas tran zero_lp find v(lp) at=t_after
-  meas tran zero_ln find v(ln) at=t_after
-  let zero_diff = zero_lp - zero_ln
+  meas tran zero_split find split at=$&t_after
+  let zero_diff = zero_split
   set zero_diff = "$&zero_diff"
   destroy all
   alter vtest dc = 1m
   tran 20p 36n
+  let split = v(lp) - v(ln)
   meas tran release when v(eqo)={vdd/2} fall=2
   let t_after = release + 50p
-  meas tran one_lp find v(lp) at=t_after
-  meas tran one_ln find v(ln) at=t_after
-  let release_input_mv = abs($zero_diff/((one_lp - one_ln) - $zero_diff))
+  meas tran one_split find split at=$&t_after
+  let release_input_mv = abs($zero_diff/(one_split - $zero_diff))
   print release_input_mv
   destroy all
   let c = c + 1

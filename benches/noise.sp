@@ -1,40 +1,63 @@
 * ---------------------------------------------------------------------------
-* noise  input-referred preamp noise over the decision window
+* noise  input-referred comparator noise, equalize-phase .noise estimate
 * ---------------------------------------------------------------------------
+* This is a .noise estimate: ngspice has no periodic noise analysis and its
+* devices are silent in transient. It is taken at the equalize phase's operating
+* point (EN high, EQ high, EQB low), where preamp, injection pair, latch and
+* equalizer all conduct, across LP - LN, referred to INP by the small-signal gain
+* from INP to LP - LN, and integrated from 10 kHz to 1/(2 Tw) = 250 MHz, Tw = 2 ns
+* being the decision window. A static EN would turn EQ off inside eq_latch, so
+* the bench holds EQ and EQB through eq_latch_eqports, the build's copy of
+* eq_latch with those nets as undriven ports. The bench's own resistors are
+* silent (noisy=0). benches/noise_shares.py splits the figure by device group.
 
 * ------------------------------- supplies ----------------------------------
 vdd     vdd  0    {vdd}
 vrun    run  0    {vdd}
 iibias  ib   0    2.5u
-ribias  ib   0    10meg
+ribias  ib   0    10meg noisy=0
 xbias   ib run vbp vdd 0 bias
 
 * ------------------------------- inputs ------------------------------------
 vinp    sp   0    dc 0.32 ac 1
 vinn    sn   0    dc 0.32
-rsp     sp   inp  1k
-rsn     sn   inn  1k
+rsp     sp   inp  1k noisy=0
+rsn     sn   inn  1k noisy=0
 clinep  inp  0    414f
 clinen  inn  0    414f
-ven     en   0    0
 
-* ------------------------------- core --------------------------------------
-xcore   inp inn vbp en lp ln eqo dout doutb vdd 0 comparator_core
+* ------------------------------- equalize phase ----------------------------
+ven     en   0    {vdd}
+veq     eq   0    {vdd}
+veqb    eqb  0    0
+
+* ------------------------------- core, cell by cell ------------------------
+xpre    inp inn vbp op on vdd 0 preamp
+xlat    op on en lp ln eq vdd 0 eqb eq_latch_eqports
+xsr     lp ln en dout doutb vdd 0 sr_stage
 cloadp  lp   0    10f
 cloadn  ln   0    20f
+cdout   dout 0    5f
+cdoutb  doutb 0   5f
 
-* This is an estimate: ngspice has no periodic noise analysis and its devices are
-* silent in transient. The preamp output noise is referred to INP and integrated
-* from 10 kHz to 1/(2 Tw), the noise bandwidth of a Tw = 2 ns decision window in
-* which the latch integrates the injected current.
+* The SR stage holds either state; start it in one.
+.nodeset v(dout)=0 v(doutb)=1.8
+
 * The noise analysis's own operating point needs more than ngspice's default
 * 100 iterations at the cold corners (op and ac converge within them); with
 * fewer it falls back to a transient op, and the figure moves by up to 1.5 %.
 .options klu=0 itl1=1000
 .control
-noise v(xcore.op, xcore.on) vinp dec 40 10k 250meg
+* gain from INP to LP - LN in the band, for the log
+ac dec 10 1meg 1meg
+let gain_lp_ln = abs(v(lp) - v(ln))
+print gain_lp_ln
+destroy all
+noise v(lp, ln) vinp dec 40 10k 250meg 1
 setplot noise2
 let noise_mv_rms = 1000*inoise_total
 print noise_mv_rms
+* each device's input-referred share, for benches/noise_shares.py
+print all > noise_parts.txt
 .endc
 .end

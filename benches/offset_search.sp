@@ -2,24 +2,30 @@
 * offset_search  comparator trip-point search, loads, inputs, clock
 * ---------------------------------------------------------------------------
 * The including deck holds the supply vdd, the core (nodes inp inn en lp ln dout)
-* and its other loads. Each case prints offset_abs_mv, the worse |trip| of the two
-* previous-decision sides; offset_mv (CM 0.32 V, loads 10/20 fF) is the mean of the
-* two sides. A trip found at the edge of the widest window prints "saturated", and
-* a run with no clean decision prints "undecided": neither reads as a number.
+* and its other loads. A corner run prints offset_abs_mv for each case, the worse
+* |trip| of the two previous-decision sides, and offset_mv (CM 0.32 V, loads
+* 10/20 fF), the mean of the two sides. A mismatch sample (MC_MM_SWITCH = 1) runs
+* that case alone and prints offset_mv only. A trip found at the edge of the widest
+* window prints "saturated"; a run with no clean decision prints "undecided":
+* neither reads as a number.
 
 * ------------------------------- inputs ------------------------------------
-* The first EN pulse decides a +-30 mV kick, so the second one starts from a known
-* previous state; the second decides the searched difference.
+* The first EN pulse decides a +-100 mV kick, beyond the widest window (+-64 mV),
+* so the second one starts from a known previous state; the second decides the
+* searched difference.
 vcm     cm   0    0.32
 vside   side 0    1
 vdiff   dif  0    0
 vkick   kick 0    pulse(1 0 16n 100p 100p 1 1)
-bsp     sp   0    v = v(cm) + 0.5*(0.03*v(side)*v(kick) + v(dif))
-bsn     sn   0    v = v(cm) - 0.5*(0.03*v(side)*v(kick) + v(dif))
+bsp     sp   0    v = v(cm) + 0.5*(0.1*v(side)*v(kick) + v(dif))
+bsn     sn   0    v = v(cm) - 0.5*(0.1*v(side)*v(kick) + v(dif))
 rsp     sp   inp  1k
 rsn     sn   inn  1k
 clinep  inp  0    414f
 clinen  inn  0    414f
+
+* sample or corner run, read by the search
+vsample sample 0  {MC_MM_SWITCH}
 
 * ------------------------------- clock -------------------------------------
 ven     ens  0    pulse(0 {vdd} 1n 100p 100p 12.4n 25n)
@@ -30,35 +36,74 @@ ren     ens  en   500
 cloadp  lp   0    10f
 cloadn  ln   0    20f
 
-.option method=gear maxstep=100p
+* tolerances from the convergence check, doc/convergence.md
+.option method=gear reltol=1e-4 maxstep=100p
 
 * ------------------------------- search ------------------------------------
-* Windows: the first case (CM 0.32 V, loads 10/20, from above) bisects +-16 mV in
-* 7 steps and sets the centre; the others bisect +-2 mV around it in 4 steps. A pass
-* that ends within two steps of its edge is redone wider: +-16 mV in 8 steps, then
-* +-64 mV in 10 steps; the widest one ending there is saturated.
+* Bisection brackets end at 0.125 mV in a corner run (a sixteenth of the 2 mV
+* limit) and 0.5 mV in a sample (a tenth of 5 mV). The first side of the first
+* case bisects +-16 mV and sets the centre; the others bisect +-2 mV around it
+* (+-4 mV in a sample, whose two sides may differ by a few millivolts).
+* A pass that ends within two steps of its edge is redone wider: +-16 mV, then
+* +-64 mV; the widest one ending there is saturated.
+* Each run is read 10 ns after each EN rise: the kick's decision must match the
+* kick's sign, and a decision is clean only if DOUT is at a rail and the latch
+* nodes are split by more than half the supply on the same side (the SR stage
+* holds DOUT when the latch does not resolve).
 .control
 let narrow = 2m
 let wide = 16m
 let widest = 64m
+let tstep = 30p
 let tstop = 36n
+let kick_read = 11n
 let cms = vector(3)
 let cms[0] = 0.32
 let cms[1] = 0.02
 let cms[2] = 0.62
 let centre = 0
 let offset_mv = 0
-let mean_bad = 0
+let mean_state = 0
 let broken = 0
 * read after each run; made here so that destroying the run keeps them
-let decided = -1
-let rail = -1
-let stop = -1
+let sample_run = -10
+let decided = -10
+let split = -10
+let kicked = -10
+let kick_split = -10
+let rail = -10
+let stop = -10
+let index = 0
+
+* sample or corner: one operating point reads the switch
+op
+let sample_run = v(sample)
+destroy all
+let ncm = 3
+let norders = 2
+let steps_first = 8
+let steps_narrow = 5
+let steps_wide = 8
+let steps_widest = 10
+if sample_run > 0.5
+  let ncm = 1
+  let norders = 1
+  let narrow = 4m
+  let steps_first = 6
+  let steps_narrow = 4
+  let steps_wide = 6
+  let steps_widest = 8
+else
+  if sample_run < -0.5
+    let broken = 1
+  end
+end
+
 let ic = 0
-while ic < 3
+while ic < ncm
   alter vcm dc = cms[ic]
   let order = 0
-  while order < 2
+  while order < norders
     if order = 0
       alter cloadp capacitance = 10f
       alter cloadn capacitance = 20f
@@ -68,7 +113,8 @@ while ic < 3
     end
     let worst = 0
     let sum = 0
-    let case_bad = 0
+    * 0 found, 1 saturated, 2 undecided
+    let case_state = 0
     let sideval = 1
     while sideval > -2
       alter vside dc = sideval
@@ -80,12 +126,12 @@ while ic < 3
       let level = 0
       let base = centre
       let span = narrow
-      let steps = 4
+      let steps = steps_narrow
       if first = 1
         let level = 1
         let base = 0
         let span = wide
-        let steps = 7
+        let steps = steps_first
       end
       let searching = 1
       while searching = 1
@@ -94,26 +140,50 @@ while ic < 3
         let k = 0
         while k < steps
           let mid = (low + high)/2
-          if broken = 0
+          if broken = 0 & case_state < 2
             alter vdiff dc = mid
-            tran 30p $&tstop
+            tran $&tstep $&tstop
             * sentinels: a read that fails keeps them
-            let decided = -1
-            let rail = -1
-            let stop = -1
-            let decided = v(dout)[length(v(dout)) - 1]
-            let rail = v(vdd)[length(v(vdd)) - 1]
+            let decided = -10
+            let split = -10
+            let kicked = -10
+            let kick_split = -10
+            let rail = -10
+            let stop = -10
             let stop = time[length(time) - 1]
+            let rail = v(vdd)[length(v(vdd)) - 1]
+            let decided = v(dout)[length(v(dout)) - 1]
+            let split = v(lp)[length(v(lp)) - 1] - v(ln)[length(v(ln)) - 1]
+            let index = floor(mean(time lt kick_read)*length(time) + 0.5)
+            let kicked = v(dout)[index]
+            let kick_split = v(lp)[index] - v(ln)[index]
             destroy all
-            if rail <= 0 | stop < tstop*0.9999
+            if rail <= 0 | stop < tstop*0.9999 | decided < -1 | kicked < -1 | split < -5 | kick_split < -5
               let broken = 1
             end
-            if decided < 0.1*rail | decided > 0.9*rail
-              if decided < 0
-                let broken = 1
+            * the kick: DOUT at the kick's rail, latch split the same way
+            if sideval > 0
+              if kicked < 0.9*rail | kick_split < rail/2
+                let case_state = 2
               end
             else
-              let broken = 1
+              if kicked > 0.1*rail | kick_split > -rail/2
+                let case_state = 2
+              end
+            end
+            * the searched decision
+            if decided > 0.9*rail
+              if split < rail/2
+                let case_state = 2
+              end
+            else
+              if decided < 0.1*rail
+                if split > -rail/2
+                  let case_state = 2
+                end
+              else
+                let case_state = 2
+              end
             end
           end
           if decided > rail/2
@@ -125,19 +195,19 @@ while ic < 3
         end
         let trip = (low + high)/2
         let searching = 0
-        if abs(trip - base) > span - 2*(high - low)
+        if abs(trip - base) > span - 2*(high - low) & case_state = 0
           if level = 2
-            let case_bad = 1
+            let case_state = 1
           else
             let searching = 1
             let level = level + 1
             let base = 0
             if level = 1
               let span = wide
-              let steps = 8
+              let steps = steps_wide
             else
               let span = widest
-              let steps = 10
+              let steps = steps_widest
             end
           end
         end
@@ -152,27 +222,29 @@ while ic < 3
       let sideval = sideval - 2
     end
     let offset_abs_mv = worst*1000
-    if broken = 1
-      echo offset_abs_mv = undecided
-    else
-      if case_bad = 1
-        echo offset_abs_mv = saturated
+    if sample_run < 0.5
+      if broken = 1 | case_state = 2
+        echo offset_abs_mv = undecided
       else
-        print offset_abs_mv
+        if case_state = 1
+          echo offset_abs_mv = saturated
+        else
+          print offset_abs_mv
+        end
       end
     end
     if ic = 0 & order = 0
       let offset_mv = sum*500
-      let mean_bad = case_bad
+      let mean_state = case_state
     end
     let order = order + 1
   end
   let ic = ic + 1
 end
-if broken = 1
+if broken = 1 | mean_state = 2
   echo offset_mv = undecided
 else
-  if mean_bad = 1
+  if mean_state = 1
     echo offset_mv = saturated
   else
     print offset_mv

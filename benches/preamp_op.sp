@@ -14,24 +14,29 @@ vcm     inp  0    0.32
 rshort  inp  inn  1
 ven     en   0    0
 
-* ------------------------------- core --------------------------------------
-xcore   inp inn vbp en lp ln eqo dout doutb vdd 0 comparator_core
+* ------------------------------- core, cell by cell ------------------------
+* as in comparator_core, the preamp loaded by its latch; the cells are named
+* here so that their devices keep their schematic names when the core is
+* simulated from its layout
+xpre    inp inn vbp op on vdd 0 preamp
+xlat    op on en lp ln eqo vdd 0 eq_latch
+xsr     lp ln en dout doutb vdd 0 sr_stage
 cloadp  lp   0    10f
 cloadn  ln   0    20f
 
 .control
-save all @m.xcore.xpre.xmtail1.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xcore.xpre.xminp.msky130_fd_pr__pfet_01v8[vdsat] @m.xcore.xpre.xminn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xcore.xpre.xmloadp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xpre.xmloadn.msky130_fd_pr__nfet_01v8[vdsat]
+save all @m.xpre.xmtail1.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xpre.xminp.msky130_fd_pr__pfet_01v8[vdsat] @m.xpre.xminn.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xpre.xmloadp.msky130_fd_pr__nfet_01v8[vdsat] @m.xpre.xmloadn.msky130_fd_pr__nfet_01v8[vdsat]
 foreach cm 0.02 0.32 0.62
   alter vcm dc = $cm
   op
-  let tail = v(vdd) - v(xcore.xpre.tail)
-  let pairp = v(xcore.xpre.tail) - v(xcore.on)
-  let pairn = v(xcore.xpre.tail) - v(xcore.op)
-  let margin_tail_v = tail - abs(@m.xcore.xpre.xmtail1.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin_pair_v = pairp - abs(@m.xcore.xpre.xminp.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin_load_v = v(xcore.op) - @m.xcore.xpre.xmloadp.msky130_fd_pr__nfet_01v8[vdsat]
+  let tail = v(vdd) - v(xpre.tail)
+  let pairp = v(xpre.tail) - v(on)
+  let pairn = v(xpre.tail) - v(op)
+  let margin_tail_v = tail - abs(@m.xpre.xmtail1.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_pair_v = pairp - abs(@m.xpre.xminp.msky130_fd_pr__pfet_01v8[vdsat])
+  let margin_load_v = v(op) - @m.xpre.xmloadp.msky130_fd_pr__nfet_01v8[vdsat]
   print margin_tail_v margin_pair_v margin_load_v
   if $cm = 0.62
     let tail_vsd_v = tail

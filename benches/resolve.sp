@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* resolve  1 mV overdrive, EQ release to DOUT at 90 and 10 %
+* resolve  1 mV overdrive, EQ release and EN to DOUT
 * ---------------------------------------------------------------------------
 
 * ------------------------------- supplies ----------------------------------
@@ -42,5 +42,12 @@ let t_resolve_ns = 1e9*(dout_high - release_rise)
 print t_resolve_ns
 let t_resolve_ns = 1e9*(dout_low - release_fall)
 print t_resolve_ns
+* the whole frame: EN rising at 50 % to DOUT at 90 % (+1 mV) and 10 % (-1 mV)
+meas tran en_rise_high when v(en)={vdd/2} rise=2
+meas tran en_rise_low when v(en)={vdd/2} rise=3
+let t_en_dout_ns = 1e9*(dout_high - en_rise_high)
+print t_en_dout_ns
+let t_en_dout_ns = 1e9*(dout_low - en_rise_low)
+print t_en_dout_ns
 .endc
 .end

@@ -140,13 +140,26 @@ while c < 17
   let c = c + 1
 end
 
-* one count at the gates, at trials 1, 8 and 15
-let gate_step = 1000*((rl_v[1] - cl_v[1]) - (rl_v[2] - cl_v[2]))
+* differential step at the gates, V(INP) - V(INN), for counts 1, 8 and 15
+* (from counts 0, 7 and 14 at trials 1, 8 and 15), the preamp on both lines
+let gate_step = 1000*((cl_v[2] - rl_v[2]) - (cl_v[1] - rl_v[1]))
 echo "gate_step_mv = $&gate_step"
-let gate_step = 1000*((rl_v[15] - cl_v[15]) - (rl_v[16] - cl_v[16]))
+let gate_step = 1000*((cl_v[16] - rl_v[16]) - (cl_v[15] - rl_v[15]))
 echo "gate_step_mv = $&gate_step"
-let gate_step = 1000*((rl_v[29] - cl_v[29]) - (rl_v[30] - cl_v[30]))
+let gate_step = 1000*((cl_v[30] - rl_v[30]) - (cl_v[29] - rl_v[29]))
 echo "gate_step_mv = $&gate_step"
+
+* smallest decision margin, |V(INP) - V(INN)| over every trial's two counts
+let gate_margin = 1000*abs(cl_v[1] - rl_v[1])
+let f = 2
+while f < 33
+  let margin = 1000*abs(cl_v[f] - rl_v[f])
+  if margin < gate_margin
+    let gate_margin = margin
+  end
+  let f = f + 1
+end
+echo "gate_margin_mv = $&gate_margin"
 
 * half-unit step alone, frame 0: no cell, code 0
 meas tran rl_before find v(rl) at=37n

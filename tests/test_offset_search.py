@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "offset_search"
 SEARCH = ROOT / "benches" / "offset_search.sp"
 
-# half a bisection step: 0.25 mV steps narrow, 0.125 mV after a fallback
-RESOLUTION_MV = 0.126
+# half the last bracket: 0.125 mV in a corner run, 0.5 mV in a sample
+RESOLUTION_MV = 0.065
+SAMPLE_RESOLUTION_MV = 0.26
 FIGURE = re.compile(r"^\s*(offset_abs_mv|offset_mv)\s*=\s*(\S*)\s*$", re.M)
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
@@ -49,10 +50,15 @@ def search(name):
     return figures(log), log
 
 
-def close(values, expected):
+def close(values, expected, resolution=RESOLUTION_MV):
     assert len(values) == len(expected), values
     for value, wanted in zip(values, expected):
-        assert abs(value - wanted) < RESOLUTION_MV, (values, expected)
+        assert abs(value - wanted) < resolution, (values, expected)
+
+
+def runs(log):
+    """Transient runs in a log (the operating point that reads the switch is not one)."""
+    return len(re.findall(r"(?m)^Initial Transient Solution", log))
 
 
 # ------------------------------- the shared search --------------------------
@@ -64,9 +70,15 @@ def test_bench_includes_the_search():
 
 
 def test_cases_include_the_bench_search():
-    body = (CASES / "body.sp").read_text()
-    included = re.search(r"(?m)^\.include\s+(\S*offset_search\.sp)\s*$", body)
-    assert included and (CASES / included[1]).resolve() == SEARCH
+    for name in ["body", "no_dout", "series_40mv", "kick_short"]:
+        deck = (CASES / f"{name}.sp").read_text()
+        included = re.search(r"(?m)^\.include\s+(\S*offset_search\.sp)\s*$", deck)
+        assert included and (CASES / included[1]).resolve() == SEARCH, name
+
+
+def test_search_reads_the_sample_switch():
+    search = SEARCH.read_text()
+    assert re.search(r"(?mi)^v\w*\s+\w+\s+0\s+\{MC_MM_SWITCH\}\s*$", search)
 
 
 # ------------------------------- known answers ------------------------------
@@ -96,6 +108,65 @@ def test_widened_window():
     found, _ = search("wide")
     close(found["offset_abs_mv"], [40, 1.5] * 3)
     close(found["offset_mv"], [40])
+
+
+# ------------------------------- previous state ------------------------------
+
+def test_both_previous_states_beyond_the_old_kick():
+    # 40 mV in series with INP: each side trips at 40 mV plus its own previous
+    # state's shift (+1/-1 mV at 10/20, +0.5/-0.5 at 20/10); a kick that does not
+    # cross 40 mV starts both sides low and reads 39 and 39.5
+    found, _ = search("series_40mv")
+    close(found["offset_abs_mv"], [41, 40.5] * 3)
+    close(found["offset_mv"], [40])
+
+
+def test_kick_that_decides_wrong_is_undecided():
+    found, log = search("kick_short")
+    assert len(found["offset_abs_mv"]) == 6
+    assert not finite(found["offset_abs_mv"]), found
+    assert not finite(found["offset_mv"]), found
+    assert len(re.findall(r"(?m)^offset_abs_mv = undecided$", log)) == 6
+
+
+def test_unresolved_latch_is_undecided():
+    # DOUT decides cleanly, but LP - LN is 0.18 V at the sampling time
+    found, log = search("latch_unresolved")
+    assert len(found["offset_abs_mv"]) == 6
+    assert not finite(found["offset_abs_mv"]), found
+    assert re.search(r"(?m)^offset_mv = undecided$", log)
+
+
+# ------------------------------- mismatch samples ----------------------------
+
+def test_sample_runs_the_signed_case_alone():
+    found, log = search("sample_known")
+    assert "offset_abs_mv" not in found
+    close(found["offset_mv"], [2.5], SAMPLE_RESOLUTION_MV)
+    # 6 steps from above, 4 from below at +-4 mV around 3.1 mV; the corner
+    # path's other five cases would take far more
+    assert runs(log) == 10, runs(log)
+
+
+def test_sample_keeps_its_sign():
+    found, _ = search("sample_negative")
+    assert "offset_abs_mv" not in found
+    close(found["offset_mv"], [-3.5], SAMPLE_RESOLUTION_MV)
+
+
+def test_sample_saturated_is_no_number():
+    found, log = search("sample_saturated")
+    assert "offset_abs_mv" not in found
+    assert not finite(found["offset_mv"]), found
+    assert re.search(r"(?m)^offset_mv = saturated$", log)
+
+
+def test_corner_run_steps():
+    # 8 steps for the first side, 5 for each other side at +-2 mV, no fallback
+    found, log = search("sides_near")
+    close(found["offset_abs_mv"], [3, 2.5] * 3)
+    close(found["offset_mv"], [2.5])
+    assert runs(log) == 8 + 11*5, runs(log)
 
 
 # ------------------------------- no figure ----------------------------------
@@ -141,6 +212,12 @@ def test_missing_output_vector_fails():
     assert re.search(r"(?m)^offset_mv = undecided$", log)
     assert found.get("offset_abs_mv") and not finite(found["offset_abs_mv"]), found
     assert found.get("offset_mv") and not finite(found["offset_mv"]), found
+
+
+def test_missing_switch_fails():
+    code, log = simulate(CASES / "no_switch.sp")
+    assert code != 0
+    assert not figures(log)
 
 
 def test_missing_deck_fails(tmp_path):

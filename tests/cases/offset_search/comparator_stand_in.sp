@@ -9,21 +9,24 @@
 *   off_2010_high  off_2010_low   LP 20 fF, LN 10 fF
 *   off_cm_slope                  volts per volt of common mode away from 0.32 V
 *   dout_stuck                    below 0: decides; else DOUT = dout_stuck*VDD
+*   latch_split                   LP - LN of a decision, as a share of VDD
+* While EN is high the latch nodes split by latch_split*VDD towards the decision
+* (LP high for DOUT high); while EN is low they sit at VDD.
 
 .subckt comparator_core INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS
 
-* load order: one step through equal 10 fF caps, the lighter load rises more
-vstep   step    VSS     pulse(0 1 0.2n 100p 100p 1 2)
-cstepp  step    LP      10f
-cstepn  step    LN      10f
-rleakp  LP      VSS     1e12
-rleakn  LN      VSS     1e12
+* load order: equal currents into both latch nodes from 0.1 to 0.5 ns, the
+* lighter load rises more; the order is held after that
+vwindow window  VSS     pulse(0 1 0.1n 10p 10p 0.4n 1)
+border  VSS     order   i = v(window) > 0.5 ? 10m*((v(LP) > v(LN) ? 1 : 0) - v(order)) : 0
+corder  order   VSS     1p
+rorder  order   VSS     1e12
 req     EQ      VSS     1meg
 rvbp    VBP     VSS     1meg
 
 * offset and the wanted decision, from the decision held before this EN pulse
-boff    off     VSS     v = (v(LP) > v(LN) ? (v(prev) > 0.5 ? {off_1020_high} : {off_1020_low})
-+                                          : (v(prev) > 0.5 ? {off_2010_high} : {off_2010_low}))
+boff    off     VSS     v = (v(order) > 0.5 ? (v(prev) > 0.5 ? {off_1020_high} : {off_1020_low})
++                                           : (v(prev) > 0.5 ? {off_2010_high} : {off_2010_low}))
 +                           + {off_cm_slope}*((v(INP) + v(INN))/2 - 0.32)
 bwant   want    VSS     v = v(INP, INN) > v(off) ? 1 : 0
 
@@ -38,6 +41,14 @@ rheld   held    VSS     1e12
 bprev   VSS     prev    i = v(EN, VSS) < v(VDD, VSS)/2 ? 10m*(v(held) - v(prev)) : 0
 cprev   prev    VSS     1p
 rprev   prev    VSS     1e12
+
+* latch nodes: 10 uA each in the window, else driven through 1 mS to their level
+bnodep  VSS     LP      i = v(window) > 0.5 ? 10u : 1m*((v(EN, VSS) > v(VDD, VSS)/2
++                           ? v(VDD, VSS)*(0.5 + {latch_split}*(v(held) - 0.5)) : v(VDD, VSS)) - v(LP, VSS))
+bnoden  VSS     LN      i = v(window) > 0.5 ? 10u : 1m*((v(EN, VSS) > v(VDD, VSS)/2
++                           ? v(VDD, VSS)*(0.5 - {latch_split}*(v(held) - 0.5)) : v(VDD, VSS)) - v(LN, VSS))
+rleakp  LP      VSS     1e12
+rleakn  LN      VSS     1e12
 
 * outputs
 bdout   DOUT    VSS     v = {dout_stuck} < 0 ? v(held)*v(VDD, VSS) : {dout_stuck}*v(VDD, VSS)

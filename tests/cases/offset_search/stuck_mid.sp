@@ -8,6 +8,8 @@
 .param  off_2010_low  = -1.5m
 .param  off_cm_slope  = 0
 .param  dout_stuck    = 0.5
+.param  latch_split   = 1
+.param  MC_MM_SWITCH  = 0
 
 .include body.sp
 

@@ -1,0 +1,16 @@
+* ---------------------------------------------------------------------------
+* latch_unresolved  DOUT decides while the latch nodes stay 0.18 V apart
+* ---------------------------------------------------------------------------
+
+.param  off_1020_high = 3m
+.param  off_1020_low  = 3m
+.param  off_2010_high = -1.5m
+.param  off_2010_low  = -1.5m
+.param  off_cm_slope  = 0
+.param  dout_stuck    = -1
+.param  latch_split   = 0.1
+.param  MC_MM_SWITCH  = 0
+
+.include body.sp
+
+.end

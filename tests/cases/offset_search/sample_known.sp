@@ -1,0 +1,18 @@
+* ---------------------------------------------------------------------------
+* sample_known  mismatch sample: +3.1 and +1.9 mV at 10/20, others unreachable
+* ---------------------------------------------------------------------------
+* A sample searches CM 0.32 V at loads 10/20 alone; the 20/10 loads and the other
+* common modes would saturate.
+
+.param  off_1020_high = 3.1m
+.param  off_1020_low  = 1.9m
+.param  off_2010_high = -100m
+.param  off_2010_low  = -100m
+.param  off_cm_slope  = 300m
+.param  dout_stuck    = -1
+.param  latch_split   = 1
+.param  MC_MM_SWITCH  = 1
+
+.include body.sp
+
+.end

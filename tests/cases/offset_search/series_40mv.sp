@@ -1,0 +1,28 @@
+* ---------------------------------------------------------------------------
+* series_40mv  40 mV series source on INP, +-1 mV from the previous state
+* ---------------------------------------------------------------------------
+* The stand-in trips at 40 mV plus 1 mV (10/20) or 0.5 mV (20/10) after a high
+* decision and minus as much after a low one, so each side's trip shows which
+* previous state it started from.
+
+.param  vdd           = 1.8
+.param  off_1020_high = 1m
+.param  off_1020_low  = -1m
+.param  off_2010_high = 0.5m
+.param  off_2010_low  = -0.5m
+.param  off_cm_slope  = 0
+.param  dout_stuck    = -1
+.param  latch_split   = 1
+.param  MC_MM_SWITCH  = 0
+.temp   27
+
+vdd     vdd  0    {vdd}
+vseries inp  inp_core 40m
+xcore   inp_core inn vbp en lp ln eqo dout doutb vdd 0 comparator_core
+cdout   dout 0    5f
+cdoutb  doutb 0   5f
+
+.include comparator_stand_in.sp
+.include ../../../benches/offset_search.sp
+
+.end

@@ -1,0 +1,16 @@
+* ---------------------------------------------------------------------------
+* sides_near  every case within the narrow window of the first
+* ---------------------------------------------------------------------------
+
+.param  off_1020_high = 3m
+.param  off_1020_low  = 2m
+.param  off_2010_high = 1.5m
+.param  off_2010_low  = 2.5m
+.param  off_cm_slope  = 0
+.param  dout_stuck    = -1
+.param  latch_split   = 1
+.param  MC_MM_SWITCH  = 0
+
+.include body.sp
+
+.end

@@ -151,6 +151,6 @@ run.
 | tests/ | unit tests; cases/ holds their inputs, faults/ the planted bugs |
 | doc/ | design review, failure notes, attempts |
 
-Generated schematics say so in their banner and name their generator
-(`tools/array_cells.py`, `tools/comparator_cells.py`); edit the generator and
-run it from the project root.
+The one generated schematic, `cells/ref_dac.sch` (the DAC's regular units),
+says so in its banner and names its generator, `tools/array_cells.py`; edit the
+generator and run it from the project root.
