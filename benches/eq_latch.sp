@@ -11,14 +11,15 @@ cibias  ib   0    0.4p
 xbias   ib run vbp vdd 0 bias
 
 * ------------------------------- inputs ------------------------------------
-* pattern: +30 mV, 0, -30 mV, 0, then ten decisions alternating +-2 mV
-vpat    pat  0    pwl(0 30m 20n 30m 20.1n 0 45n 0 45.1n -30m 70n -30m 70.1n 0 95n 0 95.1n 2m
-+                     120n 2m 120.1n -2m 145n -2m 145.1n 2m 170n 2m 170.1n -2m 195n -2m 195.1n 2m
-+                     220n 2m 220.1n -2m 245n -2m 245.1n 2m 270n 2m 270.1n -2m 295n -2m 295.1n 2m
-+                     320n 2m 320.1n -2m)
+* pattern: +30 mV, 0, -30 mV, 0, then ten decisions alternating +-2 mV; the
+* input steps as EN falls, as the reference DAC does in the column
+vpat    pat  0    pwl(0 30m 17.5n 30m 17.6n 0 42.5n 0 42.6n -30m 67.5n -30m 67.6n 0 92.5n 0 92.6n 2m
++                     117.5n 2m 117.6n -2m 142.5n -2m 142.6n 2m 167.5n 2m 167.6n -2m 192.5n -2m 192.6n 2m
++                     217.5n 2m 217.6n -2m 242.5n -2m 242.6n 2m 267.5n 2m 267.6n -2m 292.5n -2m 292.6n 2m
++                     317.5n 2m 317.6n -2m)
 vuse    use  0    1
 vtest   test 0    0
-vkick   kick 0    pulse(1 0 20n 100p 100p 1 1)
+vkick   kick 0    pulse(1 0 17.5n 100p 100p 1 1)
 bdif    dif  0    v = v(use)*v(pat) + (1 - v(use))*(-0.03*v(kick) + v(test))
 bsp     sp   0    v = 0.32 + 0.5*v(dif)
 bsn     sn   0    v = 0.32 - 0.5*v(dif)

@@ -4,12 +4,14 @@
 * This is a .noise estimate: ngspice has no periodic noise analysis and its
 * devices are silent in transient. It is taken at the equalize phase's operating
 * point (EN high, EQ high, EQB low), where preamp, injection pair, latch and
-* equalizer all conduct, across LP - LN, referred to INP by the small-signal gain
-* from INP to LP - LN, and integrated from 10 kHz to 1/(2 Tw) = 250 MHz, Tw = 2 ns
-* being the decision window. A static EN would turn EQ off inside eq_latch, so
-* the bench holds EQ and EQB through eq_latch_eqports, the build's copy of
-* eq_latch with those nets as undriven ports. The bench's own resistors are
-* silent (noisy=0). benches/noise_shares.py splits the figure by device group.
+* equalizer all conduct, across LP - LN, integrated from 10 kHz to 1/(2 Tw) =
+* 250 MHz, Tw = 2 ns being the decision window, and referred to INP by the
+* in-band gain from INP to LP - LN (1 MHz). The input is held for the whole
+* decision, so the signal sees that gain, while the noise is integrated where
+* the decision sees it. A static EN would turn EQ off inside eq_latch, so the
+* bench holds EQ and EQB through eq_latch_eqports, the build's copy of eq_latch
+* with those nets as undriven ports. The bench's own resistors are silent
+* (noisy=0). benches/noise_shares.py splits the figure by device group.
 
 * ------------------------------- supplies ----------------------------------
 vdd     vdd  0    {vdd}
@@ -48,16 +50,18 @@ cdoutb  doutb 0   5f
 * fewer it falls back to a transient op, and the figure moves by up to 1.5 %.
 .options klu=0 itl1=1000
 .control
-* gain from INP to LP - LN in the band, for the log
+* in-band gain from INP to LP - LN
 ac dec 10 1meg 1meg
 let gain_lp_ln = abs(v(lp) - v(ln))
 print gain_lp_ln
+set gain_value = "$&gain_lp_ln"
 destroy all
 noise v(lp, ln) vinp dec 40 10k 250meg 1
 setplot noise2
-let noise_mv_rms = 1000*inoise_total
+let gain_lp_ln = $gain_value
+let noise_mv_rms = 1000*onoise_total/gain_lp_ln
 print noise_mv_rms
-* each device's input-referred share, for benches/noise_shares.py
+* each device's output share and the gain, for benches/noise_shares.py
 print all > noise_parts.txt
 .endc
 .end

@@ -5,7 +5,8 @@
 """Split the noise bench's input-referred figure by device group.
 
 Runs after benches/noise.sp in $SIGNOFF_DIR (or the folder given), reads the
-per-device totals that the deck wrote to noise_parts.txt, finds each device in
+per-device output totals across LP - LN and the in-band gain that the deck wrote
+to noise_parts.txt, refers each total to the input by that gain, finds each device in
 the deck (run.sp) and the cells it includes, and prints one line a group:
 
     noise_share_pair_mv_rms = 0.41
@@ -26,7 +27,8 @@ from pathlib import Path
 
 GROUPS = ["pair", "tail", "loads", "cross_loads", "injection", "latch_nmos", "latch_pmos", "equalizer", "rest"]
 ASSIGNMENT = re.compile(r"""\S+\s*=\s*(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S+)""")
-PART = re.compile(r"^\s*inoise_total(?:[._](\S+))?\s*=\s*(\S+)\s*$")
+PART = re.compile(r"^\s*onoise_total(?:[._](\S+))?\s*=\s*(\S+)\s*$")
+GAIN = re.compile(r"^\s*gain_lp_ln\s*=\s*(\S+)\s*$", re.M)
 
 
 class SharesError(Exception):
@@ -36,14 +38,23 @@ class SharesError(Exception):
 # --------------------------------- reading ---------------------------------
 
 def read_parts(text):
-    """(total, {device path: volts rms}) from ngspice's print of the noise2 plot."""
+    """(total, {device path: volts rms}) at the input, from the deck's print of the noise2 plot."""
+    gains = GAIN.findall(text)
+    if len(gains) != 1:
+        raise SharesError("no single gain_lp_ln line")
+    try:
+        gain = float(gains[0])
+    except ValueError:
+        raise SharesError(f"unreadable gain: {gains[0]}")
+    if not math.isfinite(gain) or gain <= 0:
+        raise SharesError(f"not a gain: {gains[0]}")
     total, parts = None, {}
     for line in text.splitlines():
         match = PART.match(line)
         if not match:
             continue
         try:
-            value = float(match[2])
+            value = float(match[2]) / gain
         except ValueError:
             raise SharesError(f"unreadable value: {line.strip()}")
         if not math.isfinite(value) or value < 0:
@@ -53,7 +64,7 @@ def read_parts(text):
         else:
             parts[match[1].lower()] = value
     if total is None or not parts:
-        raise SharesError("no inoise_total lines")
+        raise SharesError("no onoise_total lines")
     # a generator inside a device is its name and .suffix (or _suffix): keep whole devices
     devices = {name: value for name, value in parts.items()
                if not any(name.startswith((other + ".", other + "_")) for other in parts if other != name)}

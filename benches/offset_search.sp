@@ -11,12 +11,13 @@
 
 * ------------------------------- inputs ------------------------------------
 * The first EN pulse decides a +-100 mV kick, beyond the widest window (+-64 mV),
-* so the second one starts from a known previous state; the second decides the
-* searched difference.
+* so the second one starts from a known previous state. The kick steps to the
+* searched difference as EN falls, as the reference DAC does, and the second
+* pulse decides that difference.
 vcm     cm   0    0.32
 vside   side 0    1
 vdiff   dif  0    0
-vkick   kick 0    pulse(1 0 16n 100p 100p 1 1)
+vkick   kick 0    pulse(1 0 13.5n 100p 100p 1 1)
 bsp     sp   0    v = v(cm) + 0.5*(0.1*v(side)*v(kick) + v(dif))
 bsn     sn   0    v = v(cm) - 0.5*(0.1*v(side)*v(kick) + v(dif))
 rsp     sp   inp  1k

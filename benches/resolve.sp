@@ -12,7 +12,7 @@ xbias   ib run vbp vdd 0 bias
 
 * ------------------------------- inputs ------------------------------------
 * Each decision follows one of the opposite sign: -30 mV, then +1 mV, then -1 mV.
-vdiff   dif  0    pwl(0 -30m 20n -30m 20.1n 1m 45n 1m 45.1n -1m)
+vdiff   dif  0    pwl(0 -30m 17.5n -30m 17.6n 1m 42.5n 1m 42.6n -1m)
 bsp     sp   0    v = 0.32 + 0.5*v(dif)
 bsn     sn   0    v = 0.32 - 0.5*v(dif)
 rsp     sp   inp  1k

@@ -265,6 +265,31 @@ N 1860 820 1840 820 {}
 N 1840 820 1840 740 {}
 N 1840 740 1600 740 {}
 N 1600 740 1600 700 {}
+N 2220 560 2250 560 {}
+N 2220 680 2250 680 {}
+N 2220 820 2250 820 {}
+N 2420 820 2450 820 {}
+N 2220 590 2220 650 {}
+N 2220 710 2220 760 {}
+N 2220 760 2220 790 {}
+N 2220 760 2420 760 {}
+N 2420 760 2420 790 {}
+N 2420 760 2500 760 {}
+N 2220 850 2220 880 {}
+N 2420 850 2420 880 {}
+N 2220 880 2420 880 {}
+N 2200 480 2220 480 {}
+N 2220 480 2220 530 {}
+N 2180 560 2160 560 {}
+N 2160 560 2160 820 {}
+N 2160 820 2180 820 {}
+N 2160 630 2120 630 {}
+N 2180 680 2120 680 {}
+N 2380 820 2360 820 {}
+N 2200 230 2200 200 {}
+N 2200 290 2200 320 {}
+N 2180 260 2140 260 {}
+N 2200 260 2230 260 {}
 C {ipin.sym} -900 260 0 0 {name=p1 lab=ON}
 C {ipin.sym} 900 260 0 1 {name=p2 lab=OP}
 C {ipin.sym} -900 940 0 0 {name=p3 lab=EN}
@@ -367,7 +392,7 @@ spiceprefix=X
 C {lab_pin.sym} 350 -420 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 160 -360 0 0 {name=l9 sig_type=std_logic lab=T}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -310 0 0 {name=MTAIL
-W=1
+W=0.5
 L=0.3
 nf=1
 mult=1
@@ -548,7 +573,7 @@ C {lab_pin.sym} 430 130 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 80 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 130 0 1 {name=l36 sig_type=std_logic lab=ENB}
 C {sky130_fd_pr/nfet_01v8.sym} -740 260 0 0 {name=MINJP
-W=6
+W=18
 L=0.25
 nf=1
 mult=1
@@ -563,7 +588,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -690 260 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 740 260 0 1 {name=MINJN
-W=6
+W=18
 L=0.25
 nf=1
 mult=1
@@ -1037,3 +1062,99 @@ T {LP and LN are reset to VDD while EN is low; EQ shorts them from then until a 
 so each decision starts from the latch's own metastable point whatever the last one was,
 and unequal loads add no offset. The injection pair conducts all the time; EN only steers its drains,
 so OP and ON see no step. LP and LN carry no wire load here: the comparator core holds their wire estimates.} -880 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 560 0 0 {name=MPAPR
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2250 560 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 680 0 0 {name=MPBPR
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2250 680 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 820 0 0 {name=MNAPR
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2250 820 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 820 0 0 {name=MNBPR
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2450 820 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2220 624 0 0 {name=l105 sig_type=std_logic lab=PR_mid}
+C {lab_pin.sym} 2500 760 0 1 {name=l106 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2220 480 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 880 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 630 0 0 {name=l109 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2120 680 0 0 {name=l110 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 2360 820 0 0 {name=l111 sig_type=std_logic lab=DB}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 260 0 0 {name=MRST
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2200 200 0 1 {name=l112 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 2200 320 0 1 {name=l113 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 2140 260 0 0 {name=l114 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 2230 260 0 1 {name=l115 sig_type=std_logic lab=VSS}
+T {PR = EN low and D still high:
+a pulse from EN falling until
+the delayed EN falls} 2230 584 0 0 0.15 0.15 {}
+T {PR NOR pfet twin} 2230 704 0 0 0.15 0.15 {}
+T {PR NOR nfets: minimum width,
+PR drives one gate} 2260 900 0 0 0.15 0.15 {}
+T {preamp output reset: shorts OP to ON for
+about 2 ns after each decision, so the
+latch's kick leaves no memory in the preamp;
+W = 1 settles 100 mV in 0.2 ns, small enough
+that its release charge is under 0.1 fC} 2240 180 0 0 0.15 0.15 {}

@@ -151,9 +151,9 @@ spiceprefix=X
 C {lab_pin.sym} 270 -380 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 0 -240 0 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/pfet_01v8.sym} -480 -160 0 0 {name=MINP
-W=48
+W=128
 L=0.18
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -166,9 +166,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} -430 -160 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -160 0 1 {name=MINN
-W=48
+W=128
 L=0.18
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -181,8 +181,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 430 -160 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -480 40 0 0 {name=MLOADN
-W=3.75
-L=0.5
+W=7.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,8 +196,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} -430 40 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 480 40 0 1 {name=MLOADP
-W=3.75
-L=0.5
+W=7.5
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -211,8 +211,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 430 40 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -80 40 0 1 {name=MFBN
-W=2.25
-L=0.5
+W=6
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -226,8 +226,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} -130 40 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 80 40 0 0 {name=MFBP
-W=2.25
-L=0.5
+W=6
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

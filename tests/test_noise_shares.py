@@ -15,9 +15,10 @@ CASE = ROOT / "tests" / "cases" / "noise_shares"
 SCRIPT = ROOT / "benches" / "noise_shares.py"
 LINE = re.compile(r"^noise_share_(\w+)_mv_rms = (\S+)$", re.M)
 
-# mV rms of each group in the case (rest: latch tail, SR detector, bias diode)
-EXPECTED = {"pair": 0.5, "tail": 0.1, "loads": 0.2, "cross_loads": 0.6, "injection": 0.7,
-            "latch_nmos": 0.8, "latch_pmos": 0.9, "equalizer": 1.1, "rest": 0.2193}
+# mV rms at the input of each group in the case, its output totals over the
+# gain of 0.5 (rest: latch tail, SR detector, bias diode)
+EXPECTED = {"pair": 1.0, "tail": 0.2, "loads": 0.4, "cross_loads": 1.2, "injection": 1.4,
+            "latch_nmos": 1.6, "latch_pmos": 1.8, "equalizer": 2.2, "rest": 0.4386}
 
 
 def run(folder):
@@ -39,7 +40,7 @@ def test_each_group_from_its_nets():
     found = {name: float(value) for name, value in LINE.findall(out)}
     assert list(found) == list(EXPECTED)
     for name, wanted in EXPECTED.items():
-        assert abs(found[name] - wanted) < 0.002, (name, found[name], wanted)
+        assert abs(found[name] - wanted) < 0.004, (name, found[name], wanted)
 
 
 def test_group_follows_nets_not_names(tmp_path):
@@ -51,7 +52,7 @@ def test_group_follows_nets_not_names(tmp_path):
     code, out, err = run(case)
     assert code == 0, err
     found = {name: float(value) for name, value in LINE.findall(out)}
-    assert abs(found["loads"] - 0.6) < 0.002 and abs(found["cross_loads"] - 0.2) < 0.002, found
+    assert abs(found["loads"] - 1.2) < 0.004 and abs(found["cross_loads"] - 0.4) < 0.004, found
 
 
 # ------------------------------- refusals ------------------------------------
@@ -78,7 +79,7 @@ def test_shares_that_miss_the_total_fail(tmp_path):
     # a device line lost: the groups no longer add up to the deck's total
     case = folder(tmp_path)
     parts = [line for line in (case / "noise_parts.txt").read_text().splitlines()
-             if not line.startswith("inoise_total.m.xlat.xmeqn.msky130_fd_pr__nfet_01v8_lvt =")]
+             if not line.startswith("onoise_total.m.xlat.xmeqn.msky130_fd_pr__nfet_01v8_lvt =")]
     (case / "noise_parts.txt").write_text("\n".join(parts) + "\n")
     code, out, err = run(case)
     assert code != 0
@@ -91,3 +92,13 @@ def test_empty_parts_fail(tmp_path):
     (case / "noise_parts.txt").write_text("")
     code, _, _ = run(case)
     assert code != 0
+
+
+@pytest.mark.parametrize("line", ["", "gain_lp_ln = 0\n", "gain_lp_ln = 0.5x\n"])
+def test_missing_or_bad_gain_fails(tmp_path, line):
+    case = folder(tmp_path)
+    parts = (case / "noise_parts.txt").read_text().replace("gain_lp_ln = 5.0000000000e-01\n", line)
+    (case / "noise_parts.txt").write_text(parts)
+    code, out, _ = run(case)
+    assert code != 0
+    assert not LINE.findall(out)
