@@ -5,11 +5,15 @@
 #   layout/comparator_core.tcl
 # writes build/layout/comparator_core.mag and build/layout/comparator_core.gds.
 #
-# Every device finger is one nf=1 device from the kit's generator. Rows run
-# left to right about x = 0; a row's right half mirrors its left half, so each
-# P-side net has an N-side twin with the same wiring. Each row has a channel of
-# gate tracks below it and a channel of source/drain tracks above it (metal2),
-# reached by metal1 stubs; vertical metal3 spines join a net's tracks.
+# Analog rows: every device finger is one nf=1 device from the kit's
+# generator. Rows run left to right about x = 0; a row's right half mirrors
+# its left half, so each P-side net has an N-side twin with the same wiring.
+# Each row has a channel of gate tracks below it and a channel of source/drain
+# tracks above it (metal2), reached by metal1 stubs; vertical metal3 spines
+# join a net's tracks.
+# Logic row: the EQ delay chain and its gates drawn as one standard-cell
+# style row (N under P, gates joined through a local-interconnect channel),
+# so that each stage-to-stage node is a micron or two of li.
 
 # ------------------------------- sizes --------------------------------------
 # Taken from build/xschem/comparator_core.spice. W is the device's total
@@ -20,21 +24,22 @@ set devices {
   MTAIL2   pfet_01v8      4      1     1        TAIL     VBP      VDD
   MTAIL3   pfet_01v8      4      1     1        TAIL     VBP      VDD
   MTAIL4   pfet_01v8      4      1     1        TAIL     VBP      VDD
-  MINP     pfet_01v8      48     0.18  8        ON       INP      TAIL
-  MINN     pfet_01v8      48     0.18  8        OP       INN      TAIL
-  MLOADP   nfet_01v8      3.75   0.5   1        OP       OP       VSS
-  MLOADN   nfet_01v8      3.75   0.5   1        ON       ON       VSS
-  MFBP     nfet_01v8      2.25   0.5   1        OP       ON       VSS
-  MFBN     nfet_01v8      2.25   0.5   1        ON       OP       VSS
-  MINJP    nfet_01v8      6      0.25  2        IP       ON       VSS
-  MINJN    nfet_01v8      6      0.25  2        IN       OP       VSS
+  MINP     pfet_01v8      128    0.18  16       ON       INP      TAIL
+  MINN     pfet_01v8      128    0.18  16       OP       INN      TAIL
+  MLOADP   nfet_01v8      7.5    1     2        OP       OP       VSS
+  MLOADN   nfet_01v8      7.5    1     2        ON       ON       VSS
+  MFBP     nfet_01v8      6      1     2        OP       ON       VSS
+  MFBN     nfet_01v8      6      1     2        ON       OP       VSS
+  MRST     nfet_01v8      1      0.15  1        OP       PR       ON
+  MINJP    nfet_01v8      18     0.25  2        IP       ON       VSS
+  MINJN    nfet_01v8      18     0.25  2        IN       OP       VSS
   MSTP     nfet_01v8      0.42   0.15  1        LP       EN       IP
   MSTN     nfet_01v8      0.42   0.15  1        LN       EN       IN
   MDUP     nfet_01v8      0.42   0.15  1        VDD      ENB      IP
   MDUN     nfet_01v8      0.42   0.15  1        VDD      ENB      IN
-  MTAIL    nfet_01v8      1      0.3   2        T        EN       VSS
-  MXNP     nfet_01v8      4      0.3   1        LP       LN       T
-  MXNN     nfet_01v8      4      0.3   1        LN       LP       T
+  MTAIL    nfet_01v8      0.5    0.3   1        T        EN       VSS
+  MXNP     nfet_01v8      4      0.3   2        LP       LN       T
+  MXNN     nfet_01v8      4      0.3   2        LN       LP       T
   MXPP     pfet_01v8      8      0.3   2        LP       LN       VDD
   MXPN     pfet_01v8      8      0.3   2        LN       LP       VDD
   MPREP    pfet_01v8      0.42   0.15  1        LP       EN       VDD
@@ -69,6 +74,10 @@ set devices {
   MNBEQB   nfet_01v8      0.42   0.15  1        EQB      DBS      VSS
   MPAEQB   pfet_01v8      1.68   0.15  1        EQB_mid  ENB      VDD
   MPBEQB   pfet_01v8      1.68   0.15  1        EQB      DBS      EQB_mid
+  MNAPR    nfet_01v8      0.42   0.15  1        PR       EN       VSS
+  MNBPR    nfet_01v8      0.42   0.15  1        PR       DB       VSS
+  MPAPR    pfet_01v8      0.84   0.15  1        PR_mid   EN       VDD
+  MPBPR    pfet_01v8      0.84   0.15  1        PR       DB       PR_mid
   MDETP    nfet_01v8      0.42   0.15  1        XP       LP       LN
   MGATP    nfet_01v8      0.42   0.15  1        SETB     EN       XP
   MHOLDP   pfet_01v8      0.42   0.15  1        SETB     EN       VDD
@@ -90,22 +99,43 @@ set devices {
 # ------------------------------- rows ---------------------------------------
 # Bottom to top. Each device's fingers are shared out evenly over its places.
 # Left, centre and right parts; the right part's fingers are mirrored, so the
-# drain of a P-side finger and of its N-side twin both face outward.
+# drain of a P-side finger and of its N-side twin both face outward. A device
+# named on both sides has one finger each side of the axis (common centroid).
 # "dummy" is a finger sized as its neighbour, tied off to the row's rail.
-# row        kind  left                                   centre  right
+# The equalizer sits with the SR stage, next to the logic row that drives it;
+# the latch rows follow, so that LP and LN stay short.
+# row        kind   left                                  centre  right
 set rows {
-  sr_n       n  {MDETP MGATP MNAQ MNBQ}                 {}      {MNBQB MNAQB MGATN MDETN}
-  sr_p       p  {MPULP MHOLDP MPAQ MPBQ}                {}      {MPBQB MPAQB MHOLDN MPULN}
-  eq_p       p  {MPENB MPDLY1 MPDLY2 MPDLY3 MPDLY4 MPDLY5 MPDLY6 MSKP
-                 MPBEQ MPAEQ MPAEQB MPBEQB} {} {}
-  eq_n       n  {MNENB MNDLY1 MNDLY2 MNDLY3 MNDLY4 MNDLY5 MNDLY6 MSKN
-                 MNBEQ MNAEQ MNAEQB MNBEQB} {} {}
-  loads      n  {dummy MFBP MLOADP}                     {}      {MLOADN MFBN dummy}
-  latch_n    n  {dummy MDUP MSTP MINJP MXNP MTAIL MEQDP} {MEQN} {MEQDN MTAIL MXNN MINJN MSTN MDUN dummy}
-  latch_p    p  {dummy MPREP MXPP MEQDPP}               {MEQP}  {MEQDPN MXPN MPREN dummy}
-  pair_lower p  {dummy MINP MINN}                       {}      {MINN MINP dummy}
-  pair_upper p  {dummy MINN MINP}                       {}      {MINP MINN dummy}
-  tail       p  {dummy MTAIL1 MTAIL2}                   {}      {MTAIL3 MTAIL4 dummy}
+  logic      logic  {}                                    {}      {}
+  sr_n       n  {MDETP MGATP MNAQ MNBQ MEQDP}              {MEQN}  {MEQDN MNBQB MNAQB MGATN MDETN}
+  sr_p       p  {MPULP MHOLDP MPAQ MPBQ MEQDPP}            {MEQP}  {MEQDPN MPBQB MPAQB MHOLDN MPULN}
+  latch_p    p  {dummy MPREP MXPP MXPN}                    {}      {MXPN MXPP MPREN dummy}
+  latch_n    n  {dummy MINJP MINJN MXNP MXNN MSTP MDUP}    {MTAIL} {MDUN MSTN MXNN MXNP MINJN MINJP dummy}
+  loads      n  {dummy MFBP MLOADP MLOADN MFBN}            {MRST}  {MFBN MLOADN MLOADP MFBP dummy}
+  pair_lower p  {dummy MINP MINN}                          {}      {MINN MINP dummy}
+  pair_upper p  {dummy MINN MINP}                          {}      {MINP MINN dummy}
+  tail       p  {dummy MTAIL1 MTAIL2}                      {}      {MTAIL3 MTAIL4 dummy}
+}
+
+# Logic row, left to right: one column a gate, its N device under its P
+# device. A name ending in ~ puts the drain on the left, else the source.
+# Neighbours that meet on one net (and one width) share that diffusion.
+# column: N device   P device
+set logic {
+  MNENB~   MPENB~
+  MNDLY1   MPDLY1
+  MNDLY2~  MPDLY2~
+  MNDLY3   MPDLY3
+  MNDLY4~  MPDLY4~
+  MNDLY5   MPDLY5
+  MSKN     MSKP
+  MNDLY6~  MPDLY6~
+  MNBEQ    MPBEQ
+  MNAEQ    MPAEQ~
+  MNAPR    MPAPR
+  MNBPR~   MPBPR
+  MNAEQB   MPAEQB
+  MNBEQB~  MPBEQB
 }
 
 # ------------------------------- nets ---------------------------------------
@@ -113,13 +143,13 @@ set rows {
 # shield track of the row's rail, so that each twin pair has the same
 # neighbours; nets not named here follow in alphabetical order.
 set track_order {VSS VDD | OP ON | LP LN | IP IN | INP INN | XP XN | SETB RSTB |
-                 DOUT DOUTB | T TAIL EN ENB EQ EQB VBP}
+                 DOUT DOUTB | T TAIL EN ENB EQ EQB PR VBP}
 # Metal3 spines join a net's tracks. Twin pairs take slots mirrored about
 # x = 0 (P side left); centre nets take x = 0, or a mirrored pair of slots;
 # the rails run at both outer edges; any other net takes the free slot
-# nearest its own devices, so the delay chain keeps short wires.
+# nearest its own devices.
 set twins   {OP ON  LP LN  INP INN  DOUT DOUTB}
-set centred {EQ EQB EN ENB TAIL}
+set centred {EN TAIL}
 set edges   {VSS VDD}
 # Labels: the ports, and inner nets that benches probe (flat names).
 set ports {INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS}
@@ -136,6 +166,12 @@ set stub_w     0.26   ;# metal1 stub
 set spine_w    0.40   ;# metal3 spine
 set spine_p    0.70
 set out_dir    build/layout
+# logic row
+set lc_gap     0.08   ;# gate edge to contact edge (0.055 rule; room for gate pads)
+set lc_end     0.08   ;# diffusion past an end contact
+set lc_island  0.34   ;# between diffusion islands
+set lc_track   0.45   ;# li track pitch in the channel between N and P
+set lc_rail    0.55   ;# diffusion edge to rail tap centre
 
 # ------------------------------- helpers ------------------------------------
 proc grid {v} { return [expr {round($v / 0.005) * 0.005}] }
@@ -223,6 +259,9 @@ foreach {row kind left centre right} $rows {
         if {$name ne "dummy"} {incr places($name)}
     }
 }
+foreach {n p} $logic {
+    foreach name [list $n $p] { set places([string trimright $name ~]) 1 }
+}
 foreach name [dict keys $device] {
     set fingers [dict get $device $name fingers]
     if {$places($name) == 0 || $fingers % $places($name) != 0} {
@@ -270,12 +309,306 @@ proc in_order {nets} {
     return $list
 }
 
+# ------------------------------- logic row ----------------------------------
+# One standard-cell style row: VSS tap rail, N devices, a channel of li
+# tracks (gate contacts, metal1 drops from the contacts), P devices, VDD tap
+# rail. Nets that leave the row rise on metal1 over a VDD contact or a long
+# gate; returns those terminals for the channel above, and the row's extent.
+proc logic_row {y0 outside} {
+    global logic device lc_gap lc_end lc_island lc_track lc_rail
+    set cols {}
+    foreach {nn pn} $logic {
+        set col {}
+        foreach name [list $nn $pn] {
+            set d [dict get $device [string trimright $name ~]]
+            if {[string match *~ $name]} {
+                set lr [list [dict get $d d] [dict get $d s]]
+            } else {
+                set lr [list [dict get $d s] [dict get $d d]]
+            }
+            lappend col [dict create w [dict get $d w] l [dict get $d l] g [dict get $d g] \
+                left [lindex $lr 0] right [lindex $lr 1]]
+        }
+        lappend cols $col
+    }
+    # Places along x: contacts (side net x w), gates (x N P), islands.
+    set x 0.0; set contacts {}; set gates {}; set islands {}
+    set prev ""
+    foreach col $cols {
+        set share [expr {$prev ne ""}]
+        if {$share} {
+          foreach a $prev b $col {
+            if {[dict get $a right] ne [dict get $b left] || [dict get $a w] != [dict get $b w]} {set share 0}
+          }
+        }
+        if {$share} {
+            set x [expr {$x + $lc_gap}]
+        } else {
+            if {$prev ne ""} {
+                set x [expr {$x + $lc_gap}]
+                foreach a $prev side {n p} {lappend contacts [list $side [dict get $a right] [expr {$x + 0.085}] [dict get $a w]]}
+                set x [expr {$x + 0.17 + $lc_end}]
+                foreach a $prev side {n p} {lappend islands [list $side $start $x [dict get $a w]]}
+                set x [expr {$x + $lc_island}]
+            }
+            set start $x
+            set x [expr {$x + $lc_end}]
+        }
+        foreach a $col side {n p} {lappend contacts [list $side [dict get $a left] [expr {$x + 0.085}] [dict get $a w]]}
+        set x [expr {$x + 0.17 + $lc_gap}]
+        set l [expr {max([dict get [lindex $col 0] l], [dict get [lindex $col 1] l])}]
+        lappend gates [list [expr {$x + $l / 2.0}] {*}$col]
+        set x [expr {$x + $l}]
+        set prev $col
+    }
+    set x [expr {$x + $lc_gap}]
+    foreach a $prev side {n p} {lappend contacts [list $side [dict get $a right] [expr {$x + 0.085}] [dict get $a w]]}
+    set x [expr {$x + 0.17 + $lc_end}]
+    foreach a $prev side {n p} {lappend islands [list $side $start $x [dict get $a w]]}
+    set shift [grid [expr {-$x / 2.0}]]
+    set xl $shift; set xr [expr {$shift + $x}]
+
+    # Gap terminals: net x kind (pc, pcn, pcp, n, p); rail contacts apart.
+    set wn 0.0; set wp 0.0
+    foreach is $islands {
+        lassign $is side x1 x2 w
+        if {$side eq "n"} {set wn [expr {max($wn, $w)}]} else {set wp [expr {max($wp, $w)}]}
+    }
+    set terms {}; set railx {n {} p {}}
+    foreach c $contacts {
+        lassign $c side net cx w
+        set cx [expr {$cx + $shift}]
+        if {$net eq ($side eq "n" ? "VSS" : "VDD")} {
+            dict lappend railx $side $cx
+        } else {
+            lappend terms [list $net $cx $side]
+        }
+    }
+    set longx {}
+    foreach g $gates {
+        lassign $g gx a b
+        set gx [expr {$gx + $shift}]
+        if {[dict get $a g] eq [dict get $b g]} {
+            lappend terms [list [dict get $a g] $gx pc]
+        } else {
+            lappend terms [list [dict get $a g] $gx pcn] [list [dict get $b g] $gx pcp]
+        }
+        if {min([dict get $a l], [dict get $b l]) >= 0.6} {lappend longx $gx}
+    }
+    set count {}
+    foreach t $terms {dict incr count [lindex $t 0]}
+    set nets {}
+    dict for {net k} $count {
+        if {$k > 1 || $net in $outside || $net in {VDD VSS}} {lappend nets $net}
+    }
+    # Risers: nets that leave the row, and gate ties to the rails.
+    set rise {}
+    foreach net $nets {
+        if {$net eq "VDD"} {dict set rise $net [dict get $railx p]
+        } elseif {$net eq "VSS"} {dict set rise $net [dict get $railx n]
+        } elseif {$net in $outside} {dict set rise $net [concat [dict get $railx p] $longx]}
+    }
+    set bad {}
+    for {set try 0} {$try < 200} {incr try} {
+        # Each riser takes the free place nearest its net's terminals.
+        set taken {}; set at {}
+        foreach net [dict keys $rise] {
+            set xs {}
+            foreach t $terms {if {[lindex $t 0] eq $net} {lappend xs [lindex $t 1]}}
+            set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+            set best ""
+            foreach cx [dict get $rise $net] {
+                if {"$net $cx" in $bad || $cx in $taken} continue
+                if {$best eq "" || abs($cx - $mid) < abs($best - $mid)} {set best $cx}
+            }
+            if {$best eq ""} {error "logic row: no place for the riser of $net"}
+            lappend taken $best; dict set at $net $best
+        }
+        # Tracks: VDD ties lowest, VSS ties highest, the rest packed by span.
+        set spans {}
+        foreach net $nets {
+            set xs {}
+            foreach t $terms {if {[lindex $t 0] eq $net} {lappend xs [lindex $t 1]}}
+            if {[dict exists $at $net]} {lappend xs [dict get $at $net]}
+            lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+        set track {}; set ends {}
+        if {"VDD" in $nets} {dict set track VDD 0; lappend ends 1e9}
+        foreach s [lsort -real -index 1 $spans] {
+            lassign $s net lo hi
+            if {$net in {VDD VSS}} continue
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] > $lo - 0.6} {incr k}
+            if {$k == [llength $ends]} {lappend ends $hi} else {lset ends $k $hi}
+            dict set track $net $k
+        }
+        if {"VSS" in $nets} {dict set track VSS [llength $ends]; lappend ends 1e9}
+        set ntracks [llength $ends]
+        set y_vss [expr {$y0 + 0.3}]
+        set y_ntop [expr {$y_vss + $lc_rail + $wn}]
+        set y_pbot [expr {$y_ntop + 1.0 + ($ntracks - 1) * $lc_track}]
+        set y_vdd [expr {$y_pbot + $wp + $lc_rail}]
+        set top [expr {$y_vdd + 0.4}]
+        # Metal1 columns: net x y1 y2 riser.
+        set m1 {}
+        foreach t $terms {
+            lassign $t net cx kind
+            if {$net ni $nets} continue
+            set ty [expr {$y_ntop + 0.5 + [dict get $track $net] * $lc_track}]
+            if {$kind eq "n"} {lappend m1 [list $net $cx [expr {$y_ntop - 0.29}] [expr {$ty + 0.145}] 0]}
+            if {$kind eq "p"} {lappend m1 [list $net $cx [expr {$ty - 0.145}] [expr {$y_pbot + 0.29}] 0]}
+        }
+        dict for {net cx} $at {
+            set ty [expr {$y_ntop + 0.5 + [dict get $track $net] * $lc_track}]
+            switch $net {
+                VSS {lappend m1 [list $net $cx $y_vss [expr {$ty + 0.145}] 1]}
+                VDD {lappend m1 [list $net $cx [expr {$ty - 0.145}] $y_vdd 1]}
+                default {lappend m1 [list $net $cx [expr {$ty - 0.145}] $top 1]}
+            }
+        }
+        set clash ""
+        foreach a $m1 {
+            foreach b $m1 {
+                lassign $a na xa a1 a2 ra; lassign $b nb xb b1 b2 rb
+                if {$na eq $nb || abs($xa - $xb) >= 0.38} continue
+                if {$a1 > $b2 + 0.15 || $b1 > $a2 + 0.15} continue
+                if {$ra} {set clash "$na $xa"} elseif {$rb} {set clash "$nb $xb"} else {
+                    error "logic row: $na and $nb meet at x = $xa"
+                }
+            }
+        }
+        if {$clash eq ""} break
+        lappend bad $clash
+    }
+    if {$clash ne ""} {error "logic row: risers do not fit"}
+
+    # Draw: diffusion, poly, li, contacts, metal1.
+    foreach is $islands {
+        lassign $is side x1 x2 w
+        set x1 [expr {$x1 + $shift}]; set x2 [expr {$x2 + $shift}]
+        if {$side eq "n"} {rect ndiff $x1 [expr {$y_ntop - $w}] $x2 $y_ntop
+        } else {rect pdiff $x1 $y_pbot $x2 [expr {$y_pbot + $w}]}
+    }
+    foreach g $gates {
+        lassign $g gx a b
+        set gx [expr {$gx + $shift}]
+        set tn [expr {$y_ntop + 0.5 + [dict get $track [dict get $a g]] * $lc_track}]
+        set tp [expr {$y_ntop + 0.5 + [dict get $track [dict get $b g]] * $lc_track}]
+        set hn [expr {[dict get $a l] / 2.0}]; set hp [expr {[dict get $b l] / 2.0}]
+        rect poly [expr {$gx - $hn}] [expr {$y_ntop - [dict get $a w] - 0.13}] [expr {$gx + $hn}] [expr {$tn + 0.165}]
+        rect poly [expr {$gx - $hp}] [expr {$tp - 0.165}] [expr {$gx + $hp}] [expr {$y_pbot + [dict get $b w] + 0.13}]
+        foreach ty [lsort -unique [list $tn $tp]] {
+            set h [expr {max($hn, $hp, 0.135)}]
+            rect poly [expr {$gx - $h}] [expr {$ty - 0.165}] [expr {$gx + $h}] [expr {$ty + 0.165}]
+            rect pc [expr {$gx - 0.085}] [expr {$ty - 0.085}] [expr {$gx + 0.085}] [expr {$ty + 0.085}]
+        }
+    }
+    foreach c $contacts {
+        lassign $c side net cx w
+        set cx [expr {$cx + $shift}]
+        if {$side eq "n"} {
+            set c1 [expr {$y_ntop - $w + 0.06}]; set c2 [expr {$y_ntop - 0.06}]
+            set l1 [expr {$net eq "VSS" ? $y_vss : $c1 - 0.08}]; set l2 [expr {$c2 + 0.08}]
+            set type ndc; set m [list [expr {$c2 - 0.17}] $c2]
+        } else {
+            set c1 [expr {$y_pbot + 0.06}]; set c2 [expr {$y_pbot + $w - 0.06}]
+            set l1 [expr {$c1 - 0.08}]; set l2 [expr {$net eq "VDD" ? $y_vdd : $c2 + 0.08}]
+            set type pdc; set m [list $c1 [expr {$c1 + 0.17}]]
+        }
+        rect li [expr {$cx - 0.085}] $l1 [expr {$cx + 0.085}] $l2
+        rect $type [expr {$cx - 0.085}] $c1 [expr {$cx + 0.085}] $c2
+        if {$net in $nets && $net ni {VDD VSS}} {
+            rect mcon [expr {$cx - 0.085}] [lindex $m 0] [expr {$cx + 0.085}] [lindex $m 1]
+        }
+    }
+    foreach s $spans {
+        lassign $s net lo hi
+        set ty [expr {$y_ntop + 0.5 + [dict get $track $net] * $lc_track}]
+        rect li [expr {$lo - 0.165}] [expr {$ty - 0.085}] [expr {$hi + 0.165}] [expr {$ty + 0.085}]
+    }
+    foreach c $m1 {
+        lassign $c net cx y1 y2
+        rect m1 [expr {$cx - 0.115}] $y1 [expr {$cx + 0.115}] $y2
+        set ty [expr {$y_ntop + 0.5 + [dict get $track $net] * $lc_track}]
+        rect mcon [expr {$cx - 0.085}] [expr {$ty - 0.085}] [expr {$cx + 0.085}] [expr {$ty + 0.085}]
+    }
+
+    # Rails, well, and the terminals that the channel above joins.
+    set out {}
+    tap_rail n [expr {$xl - 0.3}] [expr {$xr + 0.3}] $y_vss [list [expr {$xl - 1.0}] [expr {$xr + 1.0}]]
+    foreach vx [list [expr {$xl - 0.9}] [expr {$xr + 0.9}]] {
+        rect m1 [expr {$vx - 0.13}] [expr {$y_vss - 0.145}] [expr {$vx + 0.13}] $top
+        lappend out [list VSS $vx $top up]
+    }
+    set cuts {}
+    dict for {net cx} $at {
+        if {$net ni {VDD VSS}} {lappend cuts $cx; lappend out [list $net $cx $top up]}
+    }
+    foreach seg [tap_rail p [expr {$xl - 0.3}] [expr {$xr + 0.3}] $y_vdd {} $cuts] {
+        lassign $seg a b
+        if {$b - $a > 0.8} {lappend out [list VDD [expr {($a + $b) / 2.0}] [expr {$y_vdd + 0.1}] up]}
+    }
+    rect nwell [expr {$xl - 0.6}] [expr {$y_pbot - 0.3}] [expr {$xr + 0.6}] [expr {$y_vdd + 0.45}]
+    return [dict create terminals $out top $top nwell_top [expr {$y_vdd + 0.45}] \
+        left [expr {$xl - 1.1}] right [expr {$xr + 1.1}]]
+}
+
+# A rail: tap diffusion and li from x1 to x2, metal1 over it from m1 ends
+# (default x1, x2) broken at the cuts; returns the metal1 pieces.
+proc tap_rail {kind x1 x2 y ends {cuts {}}} {
+    if {$kind eq "n"} {set contact psc; set diff psd} else {set contact nsc; set diff nsd}
+    rect $diff $x1 [expr {$y - 0.125}] $x2 [expr {$y + 0.125}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    if {$ends eq ""} {set ends [list $x1 $x2]}
+    set pieces {}; set a [lindex $ends 0]
+    foreach c [lsort -real $cuts] {
+        lappend pieces [list $a [expr {$c - 0.4}]]
+        set a [expr {$c + 0.4}]
+    }
+    lappend pieces [list $a [lindex $ends 1]]
+    set out {}
+    foreach p $pieces {
+        lassign $p a b
+        if {$b - $a < 0.4} continue
+        rect m1 $a [expr {$y - 0.145}] $b [expr {$y + 0.145}]
+        rect mcon [expr {max($a, $x1 + 0.12) + 0.06}] [expr {$y - 0.085}] [expr {min($b, $x2 - 0.12) - 0.06}] [expr {$y + 0.085}]
+        lappend out $p
+    }
+    return $out
+}
+
 # Place the rows; record each terminal as net, x and the channel it joins.
 set y 0.0
 set channel 0
 set nwell_top ""
 set shields {}
+set in_logic {}
+foreach {n p} $logic {lappend in_logic [string trimright $n ~] [string trimright $p ~]}
+set outside {}
+dict for {name d} $device {
+    if {$name ni $in_logic} {lappend outside [dict get $d d] [dict get $d g] [dict get $d s]}
+}
 foreach {row kind left centre right} $rows {
+    if {$kind eq "logic"} {
+        set r [logic_row $y $outside]
+        set sd_channel $channel; incr channel
+        set terminals($sd_channel) [dict get $r terminals]
+        set sd_nets {}
+        foreach t [dict get $r terminals] {lappend sd_nets [lindex $t 0]}
+        set sd_nets [in_order [lsort -unique $sd_nets]]
+        set i 0
+        foreach net $sd_nets {
+            set ty [expr {[dict get $r top] + 0.75 + $i * $track_p}]
+            if {$net eq "|"} {lappend shields [list $ty VSS]} else {dict set track $sd_channel $net $ty}
+            incr i
+        }
+        set nwell_top [dict get $r nwell_top]
+        lappend extent_left [dict get $r left]
+        lappend extent_right [dict get $r right]
+        set y [expr {[dict get $r top] + 0.75 + ($i - 1) * $track_p + 0.8}]
+        continue
+    }
     set fingers [row_fingers $kind $left $centre $right]
     set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set gate_nets {}; set sd_nets [list $rail]

@@ -13,10 +13,10 @@ ibias   vbp  0    2.5u
 xdiode  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------- inputs ------------------------------------
-* +2 mV first; the sign changes while EN is low (17.5 to 30 ns of each 25 ns).
-vdiff   dif  0    pwl(0 2m 20n 2m 20.1n -2m 45n -2m 45.1n 2m 70n 2m 70.1n -2m
-+                     95n -2m 95.1n 2m 120n 2m 120.1n -2m 145n -2m 145.1n 2m
-+                     170n 2m 170.1n -2m)
+* +2 mV first; the sign changes as EN falls (17.5 ns, then every 25 ns).
+vdiff   dif  0    pwl(0 2m 17.5n 2m 17.6n -2m 42.5n -2m 42.6n 2m 67.5n 2m 67.6n -2m
++                     92.5n -2m 92.6n 2m 117.5n 2m 117.6n -2m 142.5n -2m 142.6n 2m
++                     167.5n 2m 167.6n -2m)
 bsp     sp   0    v = 0.32 + 0.5*v(dif)
 bsn     sn   0    v = 0.32 - 0.5*v(dif)
 rsp     sp   inp  1k
