@@ -39,8 +39,10 @@ cloadn  ln   0    20f
 cdout   dout 0    5f
 cdoutb  doutb 0   5f
 
-* tolerances from the convergence check, doc/convergence.md
-.option method=gear reltol=1e-5 maxstep=20p
+* reltol from the convergence check, doc/convergence.md (1e-4 moves the release
+* residue 0.066 mV at ff_hot); ngspice ignores .option maxstep, so the 20 ps tran
+* step bounds the time step
+.option method=gear reltol=1e-5
 .control
 * residual just before EQ starts to fall, after each rail: 250 ps before EQ's
 * 90 % point, since EQB's rise leads EQ and kicks it up first (tens of ps at

@@ -37,8 +37,9 @@ ren     ens  en   500
 cloadp  lp   0    10f
 cloadn  ln   0    20f
 
-* tolerances from the convergence check, doc/convergence.md
-.option method=gear reltol=1e-4 maxstep=100p
+* reltol from the convergence check, doc/convergence.md (1e-4 is within 0.09 mV
+* of 1e-6); ngspice ignores .option maxstep, so tran's step (tstep, 30 ps) bounds it
+.option method=gear reltol=1e-4
 
 * ------------------------------- search ------------------------------------
 * Bisection brackets end at 0.125 mV in a corner run (a sixteenth of the 2 mV

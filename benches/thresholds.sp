@@ -113,6 +113,9 @@ Xbrwl14 rwl14_a vss vss vdd vdd rwl14 sky130_fd_sc_hd__buf_2
 Xbrwl15 rwl15_a vss vss vdd vdd rwl15 sky130_fd_sc_hd__buf_2
 
 * -------------------------------- analysis --------------------------------
+* reltol from the convergence check, doc/convergence.md (ngspice's default,
+* within 0.03 mV of 1e-6); the 0.5 ns tran step bounds the time step
+.option reltol=1e-3
 .tran 0.5n 2475n
 .save v(cl) v(rl) v(vdd)
 
