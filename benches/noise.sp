@@ -39,6 +39,12 @@ xlat    op on en lp ln eq vdd 0 eqb eq_latch_eqports
 xsr     lp ln en dout doutb vdd 0 sr_stage
 cloadp  lp   0    10f
 cloadn  ln   0    20f
+* wiring of the drawn core, from its extraction (make layout; signoff run
+* signoff/comparator_core.toml), since the cells here are schematics
+cwireop op   0    50f
+cwireon on   0    50f
+cwirelp lp   0    25f
+cwireln ln   0    25f
 cdout   dout 0    5f
 cdoutb  doutb 0   5f
 

@@ -392,7 +392,7 @@ spiceprefix=X
 C {lab_pin.sym} 350 -420 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 160 -360 0 0 {name=l9 sig_type=std_logic lab=T}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -310 0 0 {name=MTAIL
-W=0.5
+W=0.75
 L=0.3
 nf=1
 mult=1
@@ -606,7 +606,7 @@ C {lab_pin.sym} -900 480 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -900 880 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -760 560 0 0 {name=MPDLY1
 W=0.42
-L=1.15
+L=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -621,7 +621,7 @@ spiceprefix=X
 C {lab_pin.sym} -710 560 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -760 700 0 0 {name=MNDLY1
 W=0.42
-L=1.15
+L=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -636,7 +636,7 @@ spiceprefix=X
 C {lab_pin.sym} -710 700 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -540 560 0 0 {name=MPDLY2
 W=0.42
-L=1.15
+L=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -651,7 +651,7 @@ spiceprefix=X
 C {lab_pin.sym} -490 560 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -540 700 0 0 {name=MNDLY2
 W=0.42
-L=1.15
+L=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -667,7 +667,7 @@ C {lab_pin.sym} -490 700 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -650 630 0 0 {name=l45 sig_type=std_logic lab=D1}
 C {sky130_fd_pr/pfet_01v8.sym} -320 560 0 0 {name=MPDLY3
 W=0.42
-L=1.15
+L=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -682,7 +682,7 @@ spiceprefix=X
 C {lab_pin.sym} -270 560 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -320 700 0 0 {name=MNDLY3
 W=0.42
-L=1.15
+L=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -698,7 +698,7 @@ C {lab_pin.sym} -270 700 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -430 630 0 0 {name=l48 sig_type=std_logic lab=D2}
 C {sky130_fd_pr/pfet_01v8.sym} -100 560 0 0 {name=MPDLY4
 W=0.42
-L=1.15
+L=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -713,7 +713,7 @@ spiceprefix=X
 C {lab_pin.sym} -50 560 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -100 700 0 0 {name=MNDLY4
 W=0.42
-L=1.15
+L=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -989,12 +989,12 @@ T {cross-coupled pfet: twice the
 nfet width, Vm near mid-rail} -330 -536 0 1 0.15 0.15 {}
 T {cross-coupled twin} 330 -536 0 0 0.15 0.15 {}
 T {cross-coupled nfet: W/L for resolve at
-ss_cold, area for a mismatch current
-small against the injection} -330 -396 0 1 0.15 0.15 {}
+ss_cold; wider raises its gm at the
+metastable point, and so its offset} -330 -396 0 1 0.15 0.15 {}
 T {cross-coupled twin} 330 -396 0 0 0.15 0.15 {}
-T {latch tail: on only while EN; narrow and long
-so the latch gm at Vm stays within the
-equalizer at ff_hot} 10 -286 0 0 0.15 0.15 {}
+T {latch tail: on only while EN; its current
+sets the latch gm at Vm (offset) against
+the regeneration (resolve at ss_cold)} 10 -286 0 0 0.15 0.15 {}
 T {dummy on EQB: takes back the charge LP
 gets at release; width set by the
 zero-input residue at tt} -470 -156 0 0 0.15 0.15 {}
@@ -1014,13 +1014,14 @@ T {dumps it to VDD while EN is low:
 IP stays near VDD - Vgs, OP and ON
 see no step} -450 154 0 0 0.15 0.15 {}
 T {dump twin} 450 154 0 1 0.15 0.15 {}
-T {injection: ON load density at short L,
-small gate on ON; conducts whenever
-the bias is on} -710 284 0 0 0.15 0.15 {}
+T {injection: 18/0.25 carries about 8 uA,
+so it keeps pushing through regeneration
+(resolve); conducts whenever the bias is on} -710 284 0 0 0.15 0.15 {}
 T {injection twin} 710 284 0 1 0.15 0.15 {}
-T {delay: long L sets
-the EQ length} -730 584 0 0 0.15 0.15 {}
-T {delay: long L sets
+T {delay: L = 0.9 sets
+the EQ length with the
+drawn row's 3 fF a node} -730 584 0 0 0.15 0.15 {}
+T {delay: L = 0.9 sets
 the EQ length} -730 724 0 0 0.15 0.15 {}
 T {delay stage} -510 584 0 0 0.15 0.15 {}
 T {delay stage} -510 724 0 0 0.15 0.15 {}
@@ -1061,7 +1062,7 @@ DB as EQ} 1910 770 0 0 0.15 0.15 {}
 T {LP and LN are reset to VDD while EN is low; EQ shorts them from then until a delay after EN rises,
 so each decision starts from the latch's own metastable point whatever the last one was,
 and unequal loads add no offset. The injection pair conducts all the time; EN only steers its drains,
-so OP and ON see no step. LP and LN carry no wire load here: the comparator core holds their wire estimates.} -880 1080 0 0 0.2 0.2 {}
+so OP and ON see no step. LP and LN carry no wire load here: the drawn core carries its own, and comparator_core_sch its estimates. PR resets OP to ON from EN falling until the delayed EN falls.} -880 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 560 0 0 {name=MPAPR
 W=0.84
 L=0.15

@@ -151,7 +151,7 @@ spiceprefix=X
 C {lab_pin.sym} 270 -380 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 0 -240 0 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/pfet_01v8.sym} -480 -160 0 0 {name=MINP
-W=128
+W=96
 L=0.18
 nf=16
 mult=1
@@ -166,7 +166,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -430 -160 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -160 0 1 {name=MINN
-W=128
+W=96
 L=0.18
 nf=16
 mult=1
@@ -247,14 +247,16 @@ T {10 uA tail: 4 bias units} -290 -356 0 0 0.15 0.15 {}
 T {tail unit} -110 -356 0 0 0.15 0.15 {}
 T {tail unit} 70 -356 0 0 0.15 0.15 {}
 T {tail unit} 250 -356 0 0 0.15 0.15 {}
-T {short-L pfet_01v8, well on VDD: |Vt| fits
-CM 0.01..0.62 V; area for offset, ~35 fF gate} -450 -136 0 0 0.15 0.15 {}
+T {short-L pfet_01v8, well on VDD: |Vt| keeps the
+tail's V_SD at CM 0.62 V (sf_cold); W for offset
+(2.0 mV of sigma), capped by the lines' 45 Cu} -450 -136 0 0 0.15 0.15 {}
 T {pair twin} 450 -136 0 1 0.15 0.15 {}
 T {diode load twin} -450 64 0 0 0.15 0.15 {}
-T {diode load; weak inversion keeps
-pair V_SD at CM 0.01 V} 450 64 0 1 0.15 0.15 {}
+T {diode load: L = 1 for area (mismatch)
+at a gm well below the pair's; V_GS
+keeps pair V_SD at CM 0.01 V} 450 64 0 1 0.15 0.15 {}
 T {cross-coupled twin} -110 64 0 1 0.15 0.15 {}
-T {cross-coupled load: cancels part of
-the diode gm, differential gain ~3,
-common mode as before} 110 64 0 0 0.15 0.15 {}
-T {OP and ON carry no wire load here: the comparator core holds their wire estimates.} -620 200 0 0 0.2 0.2 {}
+T {cross-coupled load: 0.8 of the diode,
+differential gain about 5 ahead of the
+injection, common mode as before} 110 64 0 0 0.15 0.15 {}
+T {OP and ON carry no wire load here: the drawn core carries its own, and comparator_core_sch its estimates.} -620 200 0 0 0.2 0.2 {}

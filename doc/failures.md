@@ -190,3 +190,87 @@ last window's edge was printed as the offset; a DOUT that never changes read as 
 Fix: every pass ending within two steps of its edge is redone wider (+-16 mV, then
 +-64 mV); the widest ending there prints "saturated", and a run without a clean
 decision (no DOUT vector, short run, DOUT off the rails) prints "undecided".
+
+## Comparator resize
+
+### Preamp memory after the gain was raised
+Cause: the cross-coupled loads at 0.8 of the diode load raise the preamp's gain
+to about 5 but slow its differential settling to a time constant of about 5 ns.
+The latch's kick at each decision stayed in OP - ON, and the offset search read
+a trip that moved with the previous decision by 2.1 mV at tt (offset_2to1 missed;
+`signoff sim signoff/yarcol.toml offset --corner tt`, schematic). Fix: an NMOS
+(MRST, 1/0.15) shorts OP to ON from EN falling until the delayed EN falls (the
+PR pulse from a NOR in eq_latch), and the benches step their input as EN falls,
+as the reference DAC does in the column. offset_2to1 then read 0.375 mV at tt.
+
+### A wider latch raised its own offset
+Cause: the latch at 6/0.3 (NMOS) and 12/0.3 (PMOS), for area, doubled the
+latch's trip shift per millivolt at its gate (0.40 to 0.82 mV, 1 mV series
+source, tools/mismatch_shares.py), since the tail-limited latch carries more gm at
+the metastable point for the same current; sigma read 5.71 mV against 4.74 mV
+before (40 samples, tt, schematic). Fix: back to 4/0.3 and 8/0.3. A wider
+injection pair (18/0.25 against 12/0.25) left the latch's shift unchanged: the
+extra injection current flows through the PMOS halves and raises their gm too.
+
+### Longer input pair out of the headroom window
+Cause: the pair at 96/0.25 had a larger |Vt| than at L = 0.18, and the tail's
+V_SD at CM 0.62 V fell to 0.139 V at sf_cold (row preamp_tail, 0.15 V). Fix: L back
+to 0.18 (0.225 V at sf_cold with 128/0.18).
+
+### Input pair too large for the step at the gates
+Cause: at 128/0.18 the pair's coupling between the lines (its gate-drain overlap
+times the preamp's gain, and the common source) added about 140 fF to each line's
+differential load; the step at the gates fell to 31.9 mV a count at tt, and even
+no RL padding at all would give only 37.9 mV against the 40 mV (within 1 %) that
+the budget needs. Fix: the pair at 96/0.18, RL padding 1 unit and CL padding 16.5
+units: 39.8 to 40.0 mV at the gates at tt (`thresholds`, schematic core).
+
+### Decision tail switched on at release
+Cause: a second latch tail (1.5/0.3) gated by the delayed EN, to regenerate fast
+while the current at the metastable point stays low, steps the latch's common
+mode at release; with 10/20 fF loads the step became an offset of 2.2 to 2.4 mV
+(offset_2to1 missed at tt, schematic). Rejected; the single tail is 0.75/0.3.
+
+## Comparator core layout
+
+### Delay chain slowed by its wiring
+Cause: in the first draw the L = 1.15 um delay inverters ran in separate rows, with
+7 to 16 fF of wire on each node; EQ released 7.3 ns after EN and the drawn core
+decided wrongly with DOUT read 10 ns after EN. Fix: the chain and the EQ, EQB and
+PR gates drawn as one logic row (2.0 to 3.6 fF a node), and the chain's L cut to
+0.9 um for the drawn row's load.
+
+### Latch and preamp nodes carried tens of femtofarads
+Cause: rows stacked 120 um high with spines joining them put 37 to 41 fF on LP and
+LN and 81 fF on OP and ON; the extracted core resolved 1 mV in 8.3 ns at ss_cold
+(-20 C) against 4 ns. Schematic runs with added node capacitance showed LP and LN
+set it: 10 fF on LP/LN with 50 fF on OP/ON gives 3.8 ns, 25 fF on LP/LN 4.6 ns.
+Fix: the pair's rows fold so their drains meet in the middle, the injection pair
+sits beside the loads, and the latch devices, equalizer and SR inputs form one
+compact block.
+
+### Pair fingers too long for the well taps
+Cause: eight 16 um fingers a side put the bottom of each finger more than 15 um
+from its well tap (latch-up rule LU.3). Fix: sixteen fingers a side.
+
+### EQ and EQB mirrored about the axis
+Cause: mirroring the EQ and EQB spines about the core's axis cut their coupling to
+1.3 fF but made the release charge differ between LP and LN, and three decisions at
+ff_hot came out wrong in the drawn core's own bench. Fix: reverted; PR runs between
+EQ and EQB instead.
+
+## Benches
+
+### Noise referred at each frequency by a gain that falls above 30 MHz
+Cause: the equalize-phase noise bench first integrated ngspice's input-referred
+density from 10 kHz to 250 MHz. The gain from INP to LP - LN falls above the
+preamp's pole (about 30 MHz with the larger pair), so the referred density of
+every latch-side device rose toward the band edge and the integral read 1.08 to
+1.30 mV rms, although the output noise across LP - LN is 0.17 mV. Fix: the noise is
+integrated across LP - LN over the window's band and referred to the input by the
+in-band gain (1 MHz), since the input is held for the whole decision.
+
+### Measures of a difference of node voltages in the control section
+Cause: `meas tran ... find v(lp,ln)` inside .control reads vectors, and v(lp,ln)
+is none; the eq_latch bench failed at every corner. Fix: the difference is made a
+vector (`let split = v(lp) - v(ln)`) before the measures.
