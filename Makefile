@@ -13,7 +13,8 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl synth unit test signoff pending clean layout layout-png
+.PHONY: all netlists rtl synth unit test signoff pending clean layout layout-png \
+        crossings column-mismatch
 
 all: netlists rtl synth layout
 
@@ -103,6 +104,80 @@ signoff: all
 	  signoff run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+# ------------------------------- outside CI -------------------------------
+
+# Runs made once and recorded in doc/, from configurations in sweeps/ that CI
+# does not read. signoff sim runs only the corners named, so the locked corners
+# of the included configuration are left out. SIM_JOBS cores, one ngspice
+# thread a run; CPU and wall seconds of each command go beside its log.
+SIM_JOBS   ?= 2
+TIMED      := /usr/bin/time -f "%U %S %e" -o
+# The commit and changed sources before a run, and a digest of the netlists
+# before and after it: others may rebuild build/xschem while it runs.
+SOURCES    := cells column benches rtl signoff sweeps
+SOURCE_STATE = { git rev-parse --short HEAD; git status --porcelain --untracked-files=all -- $(SOURCES); \
+               echo "netlists $$(cat $(BUILD)/xschem/*.spice | sha1sum | cut -c1-12)"; }
+NETLIST_DIGEST = echo "netlists $$(cat $(BUILD)/xschem/*.spice | sha1sum | cut -c1-12)"
+
+# Each block's shortest benches once at each crossing, at the crossing's own
+# temperature (--at overrides the rows' temperature sweeps), offset as a
+# corner run (--samples 0), every cell as its schematic (--schematic).
+CROSS_BENCHES := cell_write settle thresholds bias_startup preamp_op resolve eq_latch offset noise
+CROSS_COLD    := x_ss_cold,x_ss_rc_low
+CROSS_HOT     := x_ff_hot_low,x_ff_rc_high
+CROSS_OUT     := $(BUILD)/crossings
+CROSS_SIM     := signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --schematic --samples 0 -j $(SIM_JOBS)
+CROSS_RUNS    := "$(CROSS_SIM) --corner $(CROSS_COLD) --at temp=-20 --out $(CROSS_OUT)/cold" \
+                 "$(CROSS_SIM) --corner $(CROSS_HOT) --at temp=85 --out $(CROSS_OUT)/hot"
+
+crossings: netlists
+	@rm -rf $(CROSS_OUT); mkdir -p $(CROSS_OUT)
+	@$(SOURCE_STATE) > $(CROSS_OUT)/state
+	@status=0; runs=(); \
+	for run in $(CROSS_RUNS); do \
+	  out=$${run##* }; runs+=(--run "$$run"); \
+	  echo "== $$run"; \
+	  $(TIMED) $$out.time $$run > $$out.log 2>&1 \
+	    || { status=1; echo "signoff sim: a row missed or a run failed; see $$out.log"; }; \
+	  grep "^row " $$out.log; \
+	done; \
+	$(NETLIST_DIGEST) > $(CROSS_OUT)/state_after; \
+	python3 tools/crossings_table.py sweeps/crossings.toml --benches "$(CROSS_BENCHES)" \
+	  --values $(CROSS_OUT)/cold/spec/values.csv $(CROSS_OUT)/hot/spec/values.csv \
+	  --times $(CROSS_OUT)/cold.time $(CROSS_OUT)/hot.time "$${runs[@]}" \
+	  --command "$(strip make crossings $(MAKEOVERRIDES))" --state $(CROSS_OUT)/state $(CROSS_OUT)/state_after \
+	  > $(CROSS_OUT)/crossings.md || status=1; \
+	if [ -s $(CROSS_OUT)/crossings.md ]; then cp $(CROSS_OUT)/crossings.md doc/crossings.md; \
+	  echo "== doc/crossings.md written"; fi; \
+	exit $$status
+
+# The whole schematic-core column over fixed-seed mismatch samples at tt,
+# 1.71 V, 27 C; each sample prints its wrong codes and its worst trial margin.
+MISMATCH_SAMPLES ?= 40
+MISMATCH_OUT     := $(BUILD)/column_mismatch
+MISMATCH_RUN     := signoff sim sweeps/column_mismatch.toml column_margin --corner tt_low --schematic \
+                    --samples $(MISMATCH_SAMPLES) -j $(SIM_JOBS) --out $(MISMATCH_OUT)/sim
+
+column-mismatch: netlists rtl
+	@rm -rf $(MISMATCH_OUT); mkdir -p $(MISMATCH_OUT)
+	@$(SOURCE_STATE) > $(MISMATCH_OUT)/state
+	@status=0; \
+	echo "== $(MISMATCH_RUN)"; \
+	$(TIMED) $(MISMATCH_OUT)/sim.time $(MISMATCH_RUN) > $(MISMATCH_OUT)/sim.log 2>&1 \
+	  || { status=1; echo "signoff sim: a row missed or a run failed; see $(MISMATCH_OUT)/sim.log"; }; \
+	for log in $(MISMATCH_OUT)/sim/spec/column_margin/*_sample_*/post.log; do \
+	  echo "$$log: $$(grep -E '^(wrong_codes|trial_margin_mv) =' $$log | tr '\n' ' ')"; \
+	done; \
+	$(NETLIST_DIGEST) > $(MISMATCH_OUT)/state_after; \
+	python3 tools/column_mismatch_table.py $(MISMATCH_OUT)/sim/spec/column_margin \
+	  --samples $(MISMATCH_SAMPLES) --times $(MISMATCH_OUT)/sim.time --run "$(MISMATCH_RUN)" \
+	  --command "$(strip make column-mismatch $(MAKEOVERRIDES))" --state $(MISMATCH_OUT)/state $(MISMATCH_OUT)/state_after \
+	  > $(MISMATCH_OUT)/column_mismatch.md || status=1; \
+	if [ -s $(MISMATCH_OUT)/column_mismatch.md ]; then \
+	  cp $(MISMATCH_OUT)/column_mismatch.md doc/column_mismatch.md; \
+	  echo "== doc/column_mismatch.md written"; fi; \
 	exit $$status
 
 unit:

@@ -74,3 +74,9 @@ def test_deck_without_the_sample_switch_fails():
 
 def test_missing_run_folder_fails(tmp_path):
     assert tool.main(["mismatch_shares", str(tmp_path)]) == 1
+
+
+def test_sizes_read_in_either_case():
+    # sign-off writes the parameters in lower case
+    _, _, width, length = tool.find_device(CELLS, "eq_latch", "XMXNN")
+    assert (width, length) == (4.0, 0.3)

@@ -52,7 +52,7 @@ GROUPS = [
 ]
 
 OFFSET = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.M)
-SIZE = re.compile(r"\b([WL])=([0-9.eE+-]+)")
+SIZE = re.compile(r"\b([WLwl])=([0-9.eE+-]+)")
 
 
 class SharesError(Exception):
@@ -102,7 +102,7 @@ def find_device(cells, cell, device):
             inside = None
         elif inside == cell and words[0] == device:
             model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
-            sizes = dict(SIZE.findall(line))
+            sizes = {key.upper(): value for key, value in SIZE.findall(line)}
             if model is None or "W" not in sizes or "L" not in sizes:
                 raise SharesError(f"{cell}.{device}: no model or size on its line")
             return words, model, float(sizes["W"]), float(sizes["L"])
