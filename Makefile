@@ -14,7 +14,7 @@ NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl synth unit test signoff pending clean layout layout-png \
-        crossings column-mismatch
+        crossings column-mismatch mismatch-shares
 
 all: netlists rtl synth layout
 
@@ -179,6 +179,18 @@ column-mismatch: netlists rtl
 	  cp $(MISMATCH_OUT)/column_mismatch.md doc/column_mismatch.md; \
 	  echo "== doc/column_mismatch.md written"; fi; \
 	exit $$status
+
+# Each device group's share of the offset sigma at tt: the offset bench's
+# signed case with a 1 mV source in series with one gate at a time, schematic
+# core. The table goes to doc/comparator.md by hand, with its date.
+SHARES_OUT := $(BUILD)/mismatch_shares
+
+mismatch-shares: netlists
+	@rm -rf $(SHARES_OUT); mkdir -p $(SHARES_OUT)
+	signoff sim signoff/yarcol.toml offset --corner tt --schematic --samples 0 -j 1 \
+	  --out $(SHARES_OUT)/sim > $(SHARES_OUT)/sim.log 2>&1 || { cat $(SHARES_OUT)/sim.log; exit 1; }
+	python3 tools/mismatch_shares.py $(SHARES_OUT)/sim/spec/offset/tt --jobs $(SIM_JOBS) \
+	  --work $(SHARES_OUT)/runs | tee $(SHARES_OUT)/table.md
 
 unit:
 	python3 -m pytest -q tests

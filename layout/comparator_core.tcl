@@ -10,10 +10,13 @@
 # its left half, so each P-side net has an N-side twin with the same wiring.
 # Each row has a channel of gate tracks below it and a channel of source/drain
 # tracks above it (metal2), reached by metal1 stubs; vertical metal3 spines
-# join a net's tracks.
-# Logic row: the EQ delay chain and its gates drawn as one standard-cell
-# style row (N under P, gates joined through a local-interconnect channel),
-# so that each stage-to-stage node is a micron or two of li.
+# join a net's tracks. The upper input pair row is drawn upside down, so both
+# pair rows' drains meet in one channel, with the loads and the injection
+# pair in the row just below. Wires are of minimum width.
+# Logic row: the EQ delay chain, its gates and the SR stage's output NANDs
+# drawn as one standard-cell style row (N under P, gates joined through a
+# local-interconnect channel), so that each stage-to-stage node is a micron
+# or two of li.
 
 # ------------------------------- sizes --------------------------------------
 # Taken from build/xschem/comparator_core.spice. W is the device's total
@@ -24,22 +27,22 @@ set devices {
   MTAIL2   pfet_01v8      4      1     1        TAIL     VBP      VDD
   MTAIL3   pfet_01v8      4      1     1        TAIL     VBP      VDD
   MTAIL4   pfet_01v8      4      1     1        TAIL     VBP      VDD
-  MINP     pfet_01v8      128    0.18  16       ON       INP      TAIL
-  MINN     pfet_01v8      128    0.18  16       OP       INN      TAIL
+  MINP     pfet_01v8      96     0.18  16       ON       INP      TAIL
+  MINN     pfet_01v8      96     0.18  16       OP       INN      TAIL
   MLOADP   nfet_01v8      7.5    1     2        OP       OP       VSS
   MLOADN   nfet_01v8      7.5    1     2        ON       ON       VSS
   MFBP     nfet_01v8      6      1     2        OP       ON       VSS
   MFBN     nfet_01v8      6      1     2        ON       OP       VSS
   MRST     nfet_01v8      1      0.15  1        OP       PR       ON
-  MINJP    nfet_01v8      18     0.25  2        IP       ON       VSS
-  MINJN    nfet_01v8      18     0.25  2        IN       OP       VSS
+  MINJP    nfet_01v8      18     0.25  4        IP       ON       VSS
+  MINJN    nfet_01v8      18     0.25  4        IN       OP       VSS
   MSTP     nfet_01v8      0.42   0.15  1        LP       EN       IP
   MSTN     nfet_01v8      0.42   0.15  1        LN       EN       IN
   MDUP     nfet_01v8      0.42   0.15  1        VDD      ENB      IP
   MDUN     nfet_01v8      0.42   0.15  1        VDD      ENB      IN
-  MTAIL    nfet_01v8      0.5    0.3   1        T        EN       VSS
-  MXNP     nfet_01v8      4      0.3   2        LP       LN       T
-  MXNN     nfet_01v8      4      0.3   2        LN       LP       T
+  MTAIL    nfet_01v8      0.75   0.3   1        T        EN       VSS
+  MXNP     nfet_01v8      4      0.3   1        LP       LN       T
+  MXNN     nfet_01v8      4      0.3   1        LN       LP       T
   MXPP     pfet_01v8      8      0.3   2        LP       LN       VDD
   MXPN     pfet_01v8      8      0.3   2        LN       LP       VDD
   MPREP    pfet_01v8      0.42   0.15  1        LP       EN       VDD
@@ -52,14 +55,14 @@ set devices {
   MEQDPN   pfet_01v8_lvt  0.42   0.35  1        LN       EQ       LN
   MNENB    nfet_01v8      0.42   0.15  1        ENB      EN       VSS
   MPENB    pfet_01v8      0.84   0.15  1        ENB      EN       VDD
-  MNDLY1   nfet_01v8      0.42   1.15  1        D1       EN       VSS
-  MPDLY1   pfet_01v8      0.42   1.15  1        D1       EN       VDD
-  MNDLY2   nfet_01v8      0.42   1.15  1        D2       D1       VSS
-  MPDLY2   pfet_01v8      0.42   1.15  1        D2       D1       VDD
-  MNDLY3   nfet_01v8      0.42   1.15  1        D3       D2       VSS
-  MPDLY3   pfet_01v8      0.42   1.15  1        D3       D2       VDD
-  MNDLY4   nfet_01v8      0.42   1.15  1        D4       D3       VSS
-  MPDLY4   pfet_01v8      0.42   1.15  1        D4       D3       VDD
+  MNDLY1   nfet_01v8      0.42   0.9   1        D1       EN       VSS
+  MPDLY1   pfet_01v8      0.42   0.9   1        D1       EN       VDD
+  MNDLY2   nfet_01v8      0.42   0.9   1        D2       D1       VSS
+  MPDLY2   pfet_01v8      0.42   0.9   1        D2       D1       VDD
+  MNDLY3   nfet_01v8      0.42   0.9   1        D3       D2       VSS
+  MPDLY3   pfet_01v8      0.42   0.9   1        D3       D2       VDD
+  MNDLY4   nfet_01v8      0.42   0.9   1        D4       D3       VSS
+  MPDLY4   pfet_01v8      0.42   0.9   1        D4       D3       VDD
   MNDLY5   nfet_01v8      0.42   0.15  1        DB       D4       VSS
   MPDLY5   pfet_01v8      0.84   0.15  1        DB       D4       VDD
   MNDLY6   nfet_01v8      0.42   0.15  1        D        DB       VSS
@@ -102,18 +105,20 @@ set devices {
 # drain of a P-side finger and of its N-side twin both face outward. A device
 # named on both sides has one finger each side of the axis (common centroid).
 # "dummy" is a finger sized as its neighbour, tied off to the row's rail.
-# The equalizer sits with the SR stage, next to the logic row that drives it;
-# the latch rows follow, so that LP and LN stay short.
+# Latch block: every device on LP and LN in two rows just above the logic
+# row that drives EQ and EQB, the P row drawn upside down on the N row's
+# source/drain channel. Latch halves are mirrored (one side each). The SR
+# stage's P-side inputs (MDETP, MGATP, MPULP, MHOLDP) sit right of the axis,
+# by the other gates on LP, so that each LP track runs on one side only.
+# MTAIL, one finger, shares the centre with MEQN.
 # row        kind   left                                  centre  right
 set rows {
   logic      logic  {}                                    {}      {}
-  sr_n       n  {MDETP MGATP MNAQ MNBQ MEQDP}              {MEQN}  {MEQDN MNBQB MNAQB MGATN MDETN}
-  sr_p       p  {MPULP MHOLDP MPAQ MPBQ MEQDPP}            {MEQP}  {MEQDPN MPBQB MPAQB MHOLDN MPULN}
-  latch_p    p  {dummy MPREP MXPP MXPN}                    {}      {MXPN MXPP MPREN dummy}
-  latch_n    n  {dummy MINJP MINJN MXNP MXNN MSTP MDUP}    {MTAIL} {MDUN MSTN MXNN MXNP MINJN MINJP dummy}
-  loads      n  {dummy MFBP MLOADP MLOADN MFBN}            {MRST}  {MFBN MLOADN MLOADP MFBP dummy}
+  latch_n    n  {dummy MGATN MDUP MSTP MDETN MXNP MEQDP} {MEQN MTAIL} {MEQDN MXNN MDETP MSTN MDUN MGATP dummy}
+  latch_p    p^ {dummy MHOLDN MPREP MPULN MXPP MEQDPP}    {MEQP}        {MEQDPN MXPN MPULP MPREN MHOLDP dummy}
+  loads      n  {dummy MINJP MINJN MFBP MLOADP MLOADN MFBN} {MRST}  {MFBN MLOADN MLOADP MFBP MINJN MINJP dummy}
   pair_lower p  {dummy MINP MINN}                          {}      {MINN MINP dummy}
-  pair_upper p  {dummy MINN MINP}                          {}      {MINP MINN dummy}
+  pair_upper p^ {dummy MINN MINP}                          {}      {MINP MINN dummy}
   tail       p  {dummy MTAIL1 MTAIL2}                      {}      {MTAIL3 MTAIL4 dummy}
 }
 
@@ -136,6 +141,10 @@ set logic {
   MNBPR~   MPBPR
   MNAEQB   MPAEQB
   MNBEQB~  MPBEQB
+  MNBQ     MPBQ
+  MNAQ     MPAQ~
+  MNBQB    MPBQB
+  MNAQB    MPAQB~
 }
 
 # ------------------------------- nets ---------------------------------------
@@ -143,13 +152,16 @@ set logic {
 # shield track of the row's rail, so that each twin pair has the same
 # neighbours; nets not named here follow in alphabetical order.
 set track_order {VSS VDD | OP ON | LP LN | IP IN | INP INN | XP XN | SETB RSTB |
-                 DOUT DOUTB | T TAIL EN ENB EQ EQB PR VBP}
+                 DOUT DOUTB | T TAIL EN ENB EQ PR EQB VBP}
+# Quiet nets: an empty track and an empty spine slot each side, as their
+# load sets the latch's regeneration time.
+set quiet {LP LN}
 # Metal3 spines join a net's tracks. Twin pairs take slots mirrored about
 # x = 0 (P side left); centre nets take x = 0, or a mirrored pair of slots;
 # the rails run at both outer edges; any other net takes the free slot
 # nearest its own devices.
-set twins   {OP ON  LP LN  INP INN  DOUT DOUTB}
-set centred {EN TAIL}
+set twins   {OP ON  LP LN  INP INN  DOUT DOUTB  IP IN  XN XP  RSTB SETB}
+set centred {EQ EN TAIL EQB}
 set edges   {VSS VDD}
 # Labels: the ports, and inner nets that benches probe (flat names).
 set ports {INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS}
@@ -160,10 +172,10 @@ set to_top {INP INN}
 # ------------------------------- rules --------------------------------------
 set unit_gap   0.30   ;# between fingers of one flavour
 set flavour_gap 0.80  ;# between lvt and standard fingers (implant edges)
-set track_w    0.30   ;# metal2 track
+set track_w    0.14   ;# metal2 track
 set track_p    0.46
-set stub_w     0.26   ;# metal1 stub
-set spine_w    0.40   ;# metal3 spine
+set stub_w     0.14   ;# metal1 stub
+set spine_w    0.30   ;# metal3 spine
 set spine_p    0.70
 set out_dir    build/layout
 # logic row
@@ -214,10 +226,12 @@ proc finger_cell {model w l} {
     global cache
     set key "$model $w $l"
     if {[info exists cache($key)]} {return $cache($key)}
-    # The generator reads the box in internal units.
+    # The generator reads the box in internal units. Metal1 covers only the
+    # top tenth of each source/drain stripe (li carries the rest): full
+    # stripes doubled the drain-to-source coupling of the input pair.
     units internal
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-                  w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]
+                  w $w l $l nf 1 m 1 guard 0 topc 0 botc 1 viasrc -10 viadrn -10]
     units microns
     load $cell
     select top cell
@@ -296,7 +310,7 @@ proc row_fingers {kind left centre right} {
 }
 
 proc in_order {nets} {
-    global track_order
+    global track_order quiet
     set list {}
     foreach net [concat $track_order | [lsort $nets]] {
         if {$net eq "|"} {
@@ -306,7 +320,19 @@ proc in_order {nets} {
         }
     }
     if {[lindex $list end] eq "|"} {set list [lrange $list 0 end-1]}
-    return $list
+    # An empty slot each side of a quiet net.
+    set out {}
+    foreach net $list {
+        if {$net in $quiet} {
+            if {[lindex $out end] ne "-"} {lappend out -}
+            lappend out $net -
+        } elseif {$net eq "|" && [lindex $out end] eq "-"} {
+            continue
+        } else {
+            lappend out $net
+        }
+    }
+    return $out
 }
 
 # ------------------------------- logic row ----------------------------------
@@ -585,7 +611,7 @@ set nwell_top ""
 set shields {}
 set in_logic {}
 foreach {n p} $logic {lappend in_logic [string trimright $n ~] [string trimright $p ~]}
-set outside {}
+set outside $ports
 dict for {name d} $device {
     if {$name ni $in_logic} {lappend outside [dict get $d d] [dict get $d g] [dict get $d s]}
 }
@@ -600,7 +626,7 @@ foreach {row kind left centre right} $rows {
         set i 0
         foreach net $sd_nets {
             set ty [expr {[dict get $r top] + 0.75 + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty VSS]} else {dict set track $sd_channel $net $ty}
+            if {$net eq "|"} {lappend shields [list $ty VSS]} elseif {$net eq "-"} {} else {dict set track $sd_channel $net $ty}
             incr i
         }
         set nwell_top [dict get $r nwell_top]
@@ -609,6 +635,10 @@ foreach {row kind left centre right} $rows {
         set y [expr {[dict get $r top] + 0.75 + ($i - 1) * $track_p + 0.8}]
         continue
     }
+    # A kind ending in ^ is drawn upside down on the row below's
+    # source/drain channel, its gate channel above it.
+    set flip [string match *^ $kind]
+    set kind [string trimright $kind ^]
     set fingers [row_fingers $kind $left $centre $right]
     set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set gate_nets {}; set sd_nets [list $rail]
@@ -623,18 +653,42 @@ foreach {row kind left centre right} $rows {
         set last $model
         lappend gate_nets $g; lappend sd_nets $d $s
     }
+    if {$flip} {lappend gate_nets $rail}
     set gate_nets [in_order [lsort -unique $gate_nets]]
     set sd_nets [in_order [lsort -unique $sd_nets]]
 
-    # Gate channel below the row, nearest track last.
-    set gate_channel $channel; incr channel
-    set i 0
-    foreach net [lreverse $gate_nets] {
-        set ty [expr {$y + 0.3 + $i * $track_p}]
-        if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $gate_channel $net $ty}
-        incr i
+    if {$flip} {
+        # Source/drain tracks stacked on the row below's, in mirrored order,
+        # so that no stub of one row crosses a stub of the other; the two
+        # channels' innermost net, if the same, shares one track.
+        set last_net ""; set last_y -1e9
+        dict for {net ty} [dict get $track $sd_channel] {
+            if {$ty > $last_y} {set last_net $net; set last_y $ty}
+        }
+        set up_channel $channel; incr channel
+        set i 0
+        foreach net [lreverse $sd_nets] {
+            if {$i == 0 && $net eq $last_net} {
+                dict set track $up_channel $net $last_y
+                continue
+            }
+            incr i
+            set ty [expr {$last_y + $i * $track_p}]
+            if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net eq "-"} {} else {dict set track $up_channel $net $ty}
+        }
+        set gate_channel $channel; incr channel
+        set row_y [expr {$last_y + $i * $track_p + 0.65}]
+    } else {
+        # Gate channel below the row, nearest track last.
+        set gate_channel $channel; incr channel
+        set i 0
+        foreach net [lreverse $gate_nets] {
+            set ty [expr {$y + 0.3 + $i * $track_p}]
+            if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net eq "-"} {} else {dict set track $gate_channel $net $ty}
+            incr i
+        }
+        set row_y [expr {$y + 0.3 + ($i - 1) * $track_p + 0.65}]
     }
-    set row_y [expr {$y + 0.3 + ($i - 1) * $track_p + 0.65}]
 
     set x [grid [expr {-$width / 2.0}]]
     set row_left $x
@@ -649,23 +703,59 @@ foreach {row kind left centre right} $rows {
         box values [grid $x]um [grid $row_y]um [grid $x]um [grid $row_y]um
         getcell [dict get $c cell]
         set origin [expr {[grid $x] - [dict get $c x1]}]
-        set lift [expr {[grid $row_y] - [dict get $c y1]}]
-        set stripe_top [expr {$lift + [dict get $c stripe_hi]}]
         set sx [dict get $c sx]
-        lappend terminals($gate_channel) [list $g $origin [expr {$lift + [dict get $c gate_y]}] down]
-        lappend pending [list $d [expr {$origin - $sx}] $stripe_top]
-        lappend pending [list $s [expr {$origin + $sx}] $stripe_top]
+        if {$flip} {
+            # Mirror in y about the cell's own box, then set it back in place.
+            upsidedown
+            lassign [select bbox] bx1 by1
+            move [grid [expr {$x - $bx1}]]um [grid [expr {$row_y - $by1}]]um
+            set base [expr {[grid $row_y] + [dict get $c height] + [dict get $c y1]}]
+            set stripe_end [expr {$base - [dict get $c stripe_hi]}]
+            lappend terminals($gate_channel) [list $g $origin [expr {$base - [dict get $c gate_y]}] up]
+            lappend terminals($up_channel) [list $d [expr {$origin - $sx}] $stripe_end down]
+            lappend terminals($up_channel) [list $s [expr {$origin + $sx}] $stripe_end down]
+        } else {
+            set lift [expr {[grid $row_y] - [dict get $c y1]}]
+            set stripe_top [expr {$lift + [dict get $c stripe_hi]}]
+            lappend terminals($gate_channel) [list $g $origin [expr {$lift + [dict get $c gate_y]}] down]
+            lappend pending [list $d [expr {$origin - $sx}] $stripe_top]
+            lappend pending [list $s [expr {$origin + $sx}] $stripe_top]
+        }
         set top [expr {max($top, [grid $row_y] + [dict get $c height])}]
         set x [expr {$x + [dict get $c width]}]
     }
     set row_right $x
 
-    # Tap strip and the source/drain channel above the row.
-    set sd_channel $channel; incr channel
     set tap_y [expr {$top + 0.3}]
     set tap_left [expr {$row_left - 0.6}]
     set tap_right [expr {$row_right + 0.6}]
     tap_strip $kind $tap_left $tap_right $tap_y
+    if {$flip} {
+        # Tap strip, then the gate channel above the row, nearest track first.
+        foreach xt [list [expr {$tap_left + 0.085}] [expr {$tap_right - 0.085}]] {
+            lappend terminals($gate_channel) [list $rail $xt $tap_y up]
+        }
+        set i 0
+        foreach net $gate_nets {
+            set ty [expr {$tap_y + 0.75 + $i * $track_p}]
+            if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net eq "-"} {} else {dict set track $gate_channel $net $ty}
+            incr i
+        }
+        if {$kind eq "p"} {
+            if {$nwell_top eq ""} {set nwell_top $row_y}
+            rect nwell [expr {$tap_left - 0.4}] $nwell_top [expr {$tap_right + 0.4}] [expr {$tap_y + 0.45}]
+            set nwell_top [expr {$tap_y + 0.45}]
+        } else {
+            set nwell_top ""
+        }
+        lappend extent_left $tap_left
+        lappend extent_right $tap_right
+        set y [expr {$tap_y + 0.75 + ($i - 1) * $track_p + 0.8}]
+        continue
+    }
+
+    # The source/drain channel above the row.
+    set sd_channel $channel; incr channel
     foreach t $pending {
         lappend terminals($sd_channel) [list {*}$t up]
     }
@@ -676,7 +766,7 @@ foreach {row kind left centre right} $rows {
     set i 0
     foreach net $sd_nets {
         set ty [expr {$tap_y + 0.75 + $i * $track_p}]
-        if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $sd_channel $net $ty}
+        if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net eq "-"} {} else {dict set track $sd_channel $net $ty}
         incr i
     }
     if {$kind eq "p"} {
@@ -737,10 +827,24 @@ foreach net [array names spans] {
 }
 foreach {p n} $twins {
     if {$p ni $needed} continue
-    set k 1
-    while {![free $k [span_of $p]] || ![free -$k [span_of $n]]} {incr k}
+    set q [expr {$p in $quiet}]
+    set k [expr {1 + $q}]
+    while {1} {
+        set ok 1
+        foreach j [expr {$q ? [list [expr {$k - 1}] $k [expr {$k + 1}]] : [list $k]}] {
+            if {![free $j [span_of $p]] || ![free -$j [span_of $n]]} {set ok 0}
+        }
+        if {$ok} break
+        incr k
+    }
     take $p -$k [expr {-$k * $spine_p}]
     take $n $k [expr {$k * $spine_p}]
+    if {$q} {
+        foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
+            lappend used(-$j) [span_of $p]
+            lappend used($j) [span_of $n]
+        }
+    }
 }
 foreach net $centred {
     if {$net ni $needed} continue
@@ -793,6 +897,11 @@ foreach ch [lsort -integer [dict keys $track]] {
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
         rect m2 $x1 [expr {$ty - $track_w / 2}] $x2 [expr {$ty + $track_w / 2}]
+        # Via pads are taller than a track: join pads closer than a spacing.
+        set xs [lsort -real $xs]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.7} {rect m2 $a [expr {$ty - 0.14}] $b [expr {$ty + 0.14}]}
+        }
         if {![info exists label_at($net)]} {
             set label_at($net) [list m2 [expr {($x1 + $x2) / 2}] $ty]
         }
