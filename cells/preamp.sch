@@ -211,7 +211,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 430 40 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -80 40 0 1 {name=MFBN
-W=6
+W=5.2
 L=1
 nf=1
 mult=1
@@ -226,7 +226,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -130 40 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 80 40 0 0 {name=MFBP
-W=6
+W=5.2
 L=1
 nf=1
 mult=1
@@ -256,7 +256,7 @@ T {diode load: L = 1 for area (mismatch)
 at a gm well below the pair's; V_GS
 keeps pair V_SD at CM 0.01 V} 450 64 0 1 0.15 0.15 {}
 T {cross-coupled twin} -110 64 0 1 0.15 0.15 {}
-T {cross-coupled load: 0.8 of the diode,
-differential gain about 5 ahead of the
-injection, common mode as before} 110 64 0 0 0.15 0.15 {}
+T {cross-coupled load: 0.7 of the diode,
+differential gain about 4; more slows the
+preamp enough that CL drifts past 0.2 mV} 110 64 0 0 0.15 0.15 {}
 T {OP and ON carry no wire load here: the drawn core carries its own, and comparator_core_sch its estimates.} -620 200 0 0 0.2 0.2 {}

@@ -28,9 +28,8 @@ Xcell14 WWL14 WBL WBLB RWL14 CL VDD VSS cim_cell
 Xcell15 WWL15 WBL WBLB RWL15 CL VDD VSS cim_cell
 
 * --------------------------------- padding ---------------------------------
-* 16 units and one half-area unit: the line then carries the same MIM as RL
-* (31 bit units, the switched half unit and 1 padding unit), 32.5 Cu, which
-* with the input pair's share sets the step at the gates to 40 mV. First pin c0
+* 24 units and one half-area unit: the line then carries the same MIM as RL
+* (31 bit units, the switched half unit and 9 padding units). First pin c0
 * is the top plate, on the line; bottom plates sit on VSS.
 
 Xpad0  CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
@@ -49,6 +48,14 @@ Xpad12 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
 Xpad13 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
 Xpad14 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
 Xpad15 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
+Xpad16 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
+Xpad17 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
+Xpad18 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
+Xpad19 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
+Xpad20 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
+Xpad21 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
+Xpad22 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
+Xpad23 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
 Xhalf  CL VSS sky130_fd_pr__cap_mim_m3_1 W=1.37 L=1.37 MF=1 m=1
 
 * ---------------------------------- reset ----------------------------------

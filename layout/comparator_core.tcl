@@ -31,8 +31,8 @@ set devices {
   MINN     pfet_01v8      96     0.18  16       OP       INN      TAIL
   MLOADP   nfet_01v8      7.5    1     2        OP       OP       VSS
   MLOADN   nfet_01v8      7.5    1     2        ON       ON       VSS
-  MFBP     nfet_01v8      6      1     2        OP       ON       VSS
-  MFBN     nfet_01v8      6      1     2        ON       OP       VSS
+  MFBP     nfet_01v8      5.2    1     2        OP       ON       VSS
+  MFBN     nfet_01v8      5.2    1     2        ON       OP       VSS
   MRST     nfet_01v8      1      0.15  1        OP       PR       ON
   MINJP    nfet_01v8      18     0.25  4        IP       ON       VSS
   MINJN    nfet_01v8      18     0.25  4        IN       OP       VSS

@@ -194,8 +194,9 @@ decision (no DOUT vector, short run, DOUT off the rails) prints "undecided".
 ## Comparator resize
 
 ### Preamp memory after the gain was raised
-Cause: the cross-coupled loads at 0.8 of the diode load raise the preamp's gain
-to about 5 but slow its differential settling to a time constant of about 5 ns.
+Cause: the cross-coupled loads at 0.8 of the diode load (since set to 0.7) raise
+the preamp's gain to about 5 but slow its differential settling to a time
+constant of about 5 ns.
 The latch's kick at each decision stayed in OP - ON, and the offset search read
 a trip that moved with the previous decision by 2.1 mV at tt (offset_2to1 missed;
 `signoff sim signoff/yarcol.toml offset --corner tt`, schematic). Fix: an NMOS
@@ -221,9 +222,28 @@ to 0.18 (0.225 V at sf_cold with 128/0.18).
 Cause: at 128/0.18 the pair's coupling between the lines (its gate-drain overlap
 times the preamp's gain, and the common source) added about 140 fF to each line's
 differential load; the step at the gates fell to 31.9 mV a count at tt, and even
-no RL padding at all would give only 37.9 mV against the 40 mV (within 1 %) that
-the budget needs. Fix: the pair at 96/0.18, RL padding 1 unit and CL padding 16.5
-units: 39.8 to 40.0 mV at the gates at tt (`thresholds`, schematic core).
+no RL padding at all would give only 37.9 mV against the 40 mV that the budget
+needs. With the pair at 96/0.18, RL padding of 1 unit and CL padding of 16.5 gave
+39.8 to 40.0 mV at the gates at tt, but the lines then step 47 mV a count in
+common mode, count 16 sits at 0.70 to 0.75 V, the preamp tail nears the edge of
+saturation there (0.137 V at 0.72 V, sf_cold) and RL settled to 0.22 to 2.5 mV
+instead of 0.2 mV. Fix: the pair at 96/0.18 with the padding as before (9 and
+24.5 units); the step at the gates stays below 40 mV (open, see the review table).
+
+### Preamp feedback against line settling
+Cause: with the cross-coupled loads at 0.8 of the diode loads the preamp, driven
+to its limit by the 20 mV of the settling bench with EN low, slews for tens of
+nanoseconds, and its gate-drain overlap drags CL: cl_settle read 0.22 to 0.38 mV
+against 0.2 mV (schematic, ss_cold). Fix: the ratio at 0.7 (5.2/1 against 7.5/1):
+0.054 mV at worst over the five corners, for about 0.8 mV more offset sigma.
+
+### Wire estimates of the core an order below the drawn core
+Cause: the schematic core carried 2 fF on OP and ON and 1 fF on LP and LN; the
+drawn core, extracted, carries 45 fF and 17 to 19 fF. With the drawn figures the
+schematic resolves 1 mV in 4.5 to 5.6 ns at ss_cold (-20 C) against 4 ns, for
+every latch tail tried (0.75 to 3 um). Fix so far: the schematic core and the
+noise bench carry the drawn core's loads (46 fF and 20 fF), so the rows see them;
+resolve is open (doc/attempts/resolve.md).
 
 ### Decision tail switched on at release
 Cause: a second latch tail (1.5/0.3) gated by the delayed EN, to regenerate fast

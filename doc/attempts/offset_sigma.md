@@ -7,6 +7,14 @@ Bench offset, schematic, row offset_sigma (signed offset at CM 0.32 V, loads 10/
 | 1 | preamp gain 0.77, injection 2.5 uA, latch 1/0.3 and 2/0.3 | about 16 (20 samples, many at the search window's edge) | the latch's own mismatch reached the input almost unreduced |
 | 2 | gain 2.4 cross-coupled loads, injection 4.6 uA, latch 4/0.3 and 8/0.3 | 7.98 with the search capped at 16 mV; 9.82 once the search widens to 64 mV (four samples from 18.6 to 32.0 mV) | hand estimate at the input: latch about 4, pair 2.0, loads 1.9 (area cut fourfold for settling), injection 1.1, and the small lvt equalizer and dummies through the release charge, not estimated |
 
-Next directions: longer-L lvt equalizer and dummies with the charge balance kept,
-a lower latch current at the metastable point against the injection, and larger
-loads with the cross-coupled ratio kept.
+| 3 | pair 96/0.18 nf 16, diode loads 5.25/0.7, cross-coupled 4.2/0.7, injection 12/0.25, latch tail 0.5/0.3, preamp output reset after each decision | 4.74 (schematic, 1 to 2 fF wire estimates) | per group (1 mV gate sources): pair 2.0, latch PMOS 2.0, latch NMOS 1.7, loads 1.7, cross-coupled 1.5, injection 0.7 mV |
+| 4 | loads 7.5/1, cross-coupled 6/1, injection 18/0.25 | 4.14 at tail 0.5 (schematic, 1 to 2 fF); 4.60 with the pair at 128/0.18 and 4.93 on the drawn core extracted (tail 0.75) | the latch halves still lead (2.1 and 2.5 mV); a wider latch (6/0.3, 12/0.3) doubled their shift per millivolt (5.71); a wider injection pair left it unchanged; the drawn core's 17 to 19 fF on LP and LN then forced a stronger tail (5.3 at tail 1 with those loads) |
+| 5 | present: cross-coupled loads at 0.7 of the diode (5.2/1) for line settling, latch tail 0.75/0.3, the drawn core's loads on the schematic (46 fF OP/ON, 20 fF LP/LN) | see signoff/pending | less preamp gain ahead of the latch (about 4 against 5) raises the latch's share; 0.6 of the diode gave 6.26 |
+
+The share of each group is kept current in doc/comparator.md (`make
+mismatch-shares`).
+
+Next directions: more gain ahead of the latch without slowing the preamp (a
+second preamp stage, or a faster load with the positive feedback kept), a latch
+PMOS of lower gm per current (longer L, narrower W), and a drawn latch block with
+under 10 fF on LP and LN so that the tail can stay small.
