@@ -200,7 +200,7 @@ EXTRACTED_BENCHES := offset resolve eq_latch thresholds settle
 
 extracted: netlists layout
 	@rm -rf $(EXTRACTED_OUT); mkdir -p $(EXTRACTED_OUT)
-	signoff sim sweeps/extracted.toml $(EXTRACTED_BENCHES) -j $(SIM_JOBS) --out $(EXTRACTED_OUT) \
+	signoff sim sweeps/extracted.toml $(EXTRACTED_BENCHES) -j $(SIM_JOBS) --out $(EXTRACTED_OUT)/sim \
 	  > $(EXTRACTED_OUT)/sim.log 2>&1; status=$$?; grep "^row " $(EXTRACTED_OUT)/sim.log; exit $$status
 
 unit:

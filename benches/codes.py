@@ -121,16 +121,22 @@ def report(found, expected):
     return lines, wrong
 
 
-def main(argv):
+def table_path(argv, tool, usage):
+    """The column table named on the command line, else the one in $SIGNOFF_DIR."""
     if len(argv) > 2:
-        print(__doc__, file=sys.stderr)
-        return 2
+        print(usage, file=sys.stderr)
+        return None
     if len(argv) == 2:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "column_codes.txt")
-    else:
-        print("codes: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return argv[1]
+    if os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], "column_codes.txt")
+    print(f"{tool}: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
+    return None
+
+
+def main(argv):
+    path = table_path(argv, "codes", __doc__)
+    if path is None:
         return 2
     try:
         found = conversions(read_table(path))

@@ -117,15 +117,8 @@ def report(measured):
 
 
 def main(argv):
-    if len(argv) > 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    if len(argv) == 2:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "column_codes.txt")
-    else:
-        print("column_margin: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
+    path = codes.table_path(argv, "column_margin", __doc__)
+    if path is None:
         return 2
     expected = column_sequence.expected_codes(column_sequence.column_sequence())
     try:

@@ -14,7 +14,9 @@ it and worked from the requirements and the plan alone. They traced concrete
 cases by hand (headroom, range, start-up and timing at the worst corner, budgets,
 the logic's sequences and the CPU time of the longest run). Nothing was simulated
 in the review itself. The plan was then revised, and a second reading of the
-revised plan added cases S1 to S3.
+revised plan added cases S1 to S3. The first cut on transistors was then read
+the same way (its netlists, benches, pending list and waveforms), which added
+findings R1 to R9 in section 3.
 
 Each row below gives the failing case, its severity, the fix taken in the design,
 and the bench or run that covers it. Bench names are those of
@@ -157,3 +159,90 @@ The table lists every finding with the test that covers it.
      - Power is measured at count 15 with all weights 1 (five EN pulses) and
        at count 16; the larger counts.
      - ``power`` prints both.
+
+3. Review of the first cut
+==========================
+
+The table lists the findings on the first cut with the test or run that covers
+each. Figures are from the schematic core at the five corners (2026-12-25)
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 12 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - Offset sigma 9.82 mV against 5 mV: the budget was never split by device
+       group, and the latch halves reached the input through a gain of about 3.
+     - Blocks offset_sigma and the column's margin
+     - Pair 96/0.18, loads at L = 1, injection 18/0.25, preamp output reset;
+       a per-group table (doc/comparator.md). Sigma is 5.65 mV, still unmet:
+       the latch halves lead (2.9 and 2.5 mV) and more preamp gain failed CL
+       settling (doc/attempts/offset_sigma.md).
+     - ``offset`` (40 samples); ``make mismatch-shares``; ``make
+       column-mismatch`` (doc/column_mismatch.md).
+   * - R2
+     - Resolve was timed from EQ release, so a slow EQ pulse could push DOUT
+       past the registering edge unseen.
+     - Hides a frame-timing failure
+     - Own row resolve_frame, EN rising to DOUT at full level, at most 10 ns.
+     - ``resolve`` prints both times: EN to DOUT 5.45 ns at worst (ss_cold,
+       -20 C).
+   * - R3
+     - The noise bench left out the injection pair, latch and equalizer, and
+       counted its own source resistors.
+     - Understates an unmet row
+     - Estimate at the equalize phase across LP - LN, referred by the in-band
+       gain, source resistors silent; per-group table.
+     - ``noise`` at all five corners: 0.472 mV rms at worst (ff_hot), met.
+   * - R4
+     - The +-30 mV kick that sets the previous decision was smaller than an
+       offset above 30 mV, so a sample's two sides could start alike.
+     - Corrupts offset_sigma
+     - Kick of +-100 mV, beyond the widest window (+-64 mV); the kick's own
+       decision checked on DOUT and the latch nodes, else undecided.
+     - tests/test_offset_search.py (series_40mv, kick_short); on the schematic
+       core with 40 mV in series with INP at tt, all six cases read 40.5 to
+       41.1 mV, so both previous states were reached.
+   * - R5
+     - eq_residual was read at EQ's 0.9 VDD point, after the release had begun.
+     - Row measured the wrong event
+     - Read 250 ps before EQ's 90 % point; EQ and EQB of equal depth.
+     - ``eq_latch`` at all five corners; the row is unmet (0.20 to 0.77 mV),
+       listed.
+   * - R6
+     - CI may run on 2 cores within 120 minutes.
+     - CI may stop landing
+     - Whole run under 160 CPU-minutes; mismatch samples run only the signed
+       case; faults on short benches.
+     - The README's table of runs and CPU-minutes from one whole run.
+   * - R7
+     - The comparator cells and cim_cell were grids of devices with net labels.
+     - Blocks review
+     - Leaf cells drawn in xschem with wires and the reasons for their sizes;
+       netlists compared device by device with the first cut before the resize.
+     - Reading each cell in xschem.
+   * - R8
+     - The step at the gates was about 39 mV a count, and a larger pair couples
+       more.
+     - Erodes the decision margin
+     - Not fixed: with the 96/0.18 pair the step is 34.7 mV at tt (margins 16.2
+       to 17.3 mV). Padding retuned to 40 mV raised count 16's common mode to
+       0.75 V and failed RL settling, so the padding stays (listed as
+       gate_step).
+     - ``thresholds`` prints the step for counts 1, 8 and 15 and the smallest
+       margin.
+   * - R9
+     - Sub-millivolt figures were judged at the default tolerance, the search
+       ended on a 0.25 mV step, and an undecided latch was looked for on DOUT
+       only.
+     - A row reads better than the circuit is
+     - Tolerances from a convergence check (doc/convergence.md); search steps of
+       0.125 mV (corner) and 0.5 mV (sample); undecided read on the latch nodes.
+     - ``offset`` and ``eq_latch``: offset_2to1 1.44 mV at worst (fs_cold), met.
+       On the drawn core, extracted, the row is not met (``make extracted``).

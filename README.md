@@ -47,62 +47,80 @@ The key parameters are given below (schematic, tt, from the benches named).
 | supply, temperature | 1.71 to 1.89 V, -20 to 85 C | |
 | unit capacitor Cu | 9.245 fF (cap_mim_m3_1, 2 um square) | kit model |
 | line capacitance | 40.5 Cu of MIM and 8 fF of wire on each line | cim_array, ref_dac |
-| column step | 41.0 mV a count (common mode), 39.0 mV at the gates | thresholds |
+| column step | 38.8 mV a count (common mode), 34.7 mV at the gates | thresholds |
 | preamp tail | 10.1 uA from a 2.5 uA reference | bias_startup |
-| EQ release after EN rises | 2.3 ns (1.9 to 2.8 ns over corners) | eq_latch |
+| EQ release after EN rises | 1.6 ns (1.3 to 2.0 ns over corners) | resolve |
+| comparator core, drawn | 32.1 x 93.2 um, 2992 um^2 | signoff/comparator_core.toml |
 | synthesised control | 140 cells, 41 flip-flops, 5 clock gates | make synth |
 
 ## 2. Results
 
 The table gives each row of the specification with its latest figure. Every
-figure names the run that made it and the view it was simulated on (schematic
-means transistor netlists from the xschem cells with estimated wire loads).
-
-The comparator core is not drawn yet, so every figure below is from the
-schematic netlists (xschem cells with junction areas and estimated wire
-loads), made by one whole sign-off run (`make test` in `.ci/run` on a clean
-clone, all five corners, 2026-12-25) unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
--20 C, passives high), ff_hot (1.89 V, 85 C, passives low), sf_cold and
-fs_cold (1.71 V, -20 C).
+figure is from the schematic netlists (xschem cells with junction areas and
+estimated wire loads; the comparator core as schematic), made by `signoff sim`
+of each bench at all five corners on 2026-12-25 unless the row says otherwise.
+The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, passives high),
+ff_hot (1.89 V, 85 C, passives low), sf_cold and fs_cold (1.71 V, -20 C).
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
-| codes_typ: wrong codes, counts 0..16 and read-back | 0 | 0 | tt | met |
-| codes: the same, every corner | 0 | 0 | all five | met (schematic core) |
-| codes_schematic | 0 | 0 | all five | met |
-| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 0.25 mV | sf_cold | met |
-| offset_sigma: 40 samples | 5 mV | 9.82 mV | tt | unmet |
-| noise: .noise estimate over the decision window | 0.6 mV rms | 0.663 mV rms | ff_hot | unmet |
-| resolve: 1 mV to full level from EQ release | 4 ns | 3.21 ns | ss_cold, -20 C | met |
-| power at 5 MS/s, count 15 and count 16 | 120 uW | 99.5 uW (83.1 at count 16) | tt, count 15 | met |
+| codes_typ: wrong codes, counts 0..16 and read-back | 0 | 0 | tt | met (whole CI run) |
+| codes: the same, every corner | 0 | 0 | all five | met (whole CI run) |
+| codes_schematic | 0 | 0 | all five | met (whole CI run) |
+| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 1.44 mV | fs_cold | met |
+| offset_sigma: 40 samples | 5 mV | 5.65 mV | tt | unmet |
+| noise: .noise estimate over the decision window | 0.6 mV rms | 0.472 mV rms | ff_hot | met |
+| resolve: 1 mV to full level from EQ release | 4 ns | 3.48 ns | ss_cold, -20 C | met |
+| power at 5 MS/s, count 15 and count 16 | 120 uW | see the whole CI run | tt, count 15 | met |
 | model_codes, model_vcol | 0, 5 mV | no model yet | | not built |
-| noise stretch | 0.3 mV rms | 0.663 mV rms | ff_hot | unmet (stretch) |
-| resolve stretch | 2 ns | 3.21 ns | ss_cold, -20 C | unmet (stretch) |
+| noise stretch | 0.3 mV rms | 0.472 mV rms | ff_hot | unmet (stretch) |
+| resolve stretch | 2 ns | 3.48 ns | ss_cold, -20 C | unmet (stretch) |
+
+The drawn comparator core (`layout/comparator_core.tcl`) is DRC and LVS clean
+and signed off in its own configuration, `signoff/comparator_core.toml`, where
+the extracted core alone decides alternating 2 mV inputs with no error at tt,
+ss_cold and ff_hot. Judged against the column's rows it is not yet good enough:
+its latch nodes carry 17 to 19 fF and its preamp outputs 45 fF of wiring, so
+`make extracted` finds resolve, offset_2to1, thresholds and RL settling missed
+(doc/comparator.md). The column's rows therefore judge the schematic core, and
+the layout stays on the pending list.
 
 The block rows of the project's own review (section 2 of `doc/design_review.rst`)
-are judged by the same run at every corner:
+are judged by the same runs at every corner:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| thresholds: trial level against the count midpoint | 1 mV | 0.79 mV (ff_hot) | met |
-| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 1.22 mV (ff_hot) | unmet at ss_cold and ff_hot |
-| eq_residual: LP - LN at the end of EQ | 0.1 mV | 1.31 mV (ff_hot) | unmet |
+| thresholds: trial level against the count midpoint | 1 mV | 0.69 mV (ff_hot) | met |
+| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 2.86 mV (ff_hot) | unmet |
+| eq_residual: LP - LN just before EQ falls | 0.1 mV | 0.77 mV (fs_cold) | unmet |
 | eq_repeats: alternating +-2 mV decisions | 0 | 0 | met |
-| eq_release: zero-input release residue at the input | 0.5 mV | 0.522 mV (ff_hot) | unmet at ff_hot |
-| preamp_tail, preamp_pair: V_SD in the headroom window | 0.15 V, 0.1 V | 0.183 V (sf_cold), 0.177 V (ff_hot) | met |
-| bias_startup: RUN to tail current within 1 % | 200 ns | 97.4 ns (ff_hot) | met |
-| rl_settle, cl_settle | 0.2 mV | 0.030 mV, 0.014 mV (sf_cold) | met |
+| eq_release: zero-input release residue at the input | 0.5 mV | 0.95 mV (fs_cold) | unmet |
+| resolve_frame: EN rising to DOUT at full level | 10 ns | 5.45 ns (ss_cold, -20 C) | met |
+| preamp_tail, preamp_pair: V_SD in the headroom window | 0.15 V, 0.1 V | 0.215 V (sf_cold), 0.172 V (ff_hot) | met |
+| bias_startup: RUN to tail current within 1 % | 200 ns | 97.6 ns (ff_hot) | met |
+| rl_settle, cl_settle | 0.2 mV | 0.101 mV (ff_hot), 0.028 mV (sf_cold) | met |
 | cell_write: failed writes at fs_cold and every corner | 0 | 0 | met |
 
 Every unmet row and every part not built yet is listed, with its best figure
 and reason, in `signoff/pending`; attempts on unmet rows are recorded in
-`doc/attempts/`.
+`doc/attempts/`, design failures in `doc/failures.md`, and the comparator's
+offset and noise budgets in `doc/comparator.md`.
+
+Runs outside CI, each recorded in doc/ with its date and command:
+
+| target | what it runs | record |
+|---|---|---|
+| `make mismatch-shares` | each device group's share of the offset sigma (1 mV gate sources) | doc/comparator.md |
+| `make extracted` | the comparator and line benches on the drawn core, extracted | doc/comparator.md |
+| `make crossings` | each block's short benches at the corner crossings | doc/crossings.md |
+| `make column-mismatch` | the whole column over 40 mismatch samples at 1.71 V | doc/column_mismatch.md |
+| `make layout-png` | the picture of the drawn core | doc/comparator_core_layout.png |
 
 ## 3. Set-up and test
 
 The project needs the chip machine's tools on the PATH: ngspice 45 (with its
 d_cosim code model and Icarus's ivlng), xschem, Icarus Verilog, Yosys, Python 3
-with pytest and NumPy, the sky130A kit under PDK_ROOT, and `signoff`, the
+with pytest and NumPy, Magic, Netgen and KLayout, the sky130A kit under PDK_ROOT, and `signoff`, the
 sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the pending list
 (`signoff/pending`), which CI prints.
@@ -146,10 +164,12 @@ run.
 | column/ | hand-written SPICE above the cells: cim_array, column |
 | rtl/ | sar_ctrl.sv, the conversion control and write path |
 | benches/ | ngspice decks, one a bench, and their post scripts |
-| tools/ | scripts that type out regular schematics and the gate netlist |
+| layout/ | Magic Tcl script that draws the comparator core, its own bench and picture script |
+| sweeps/ | configurations of the runs outside CI (crossings, column mismatch, extracted core) |
+| tools/ | scripts that type out regular schematics and the gate netlist, and the record writers |
 | signoff/ | configuration, locked limits, parts, pending list |
 | tests/ | unit tests; cases/ holds their inputs, faults/ the planted bugs |
-| doc/ | design review, failure notes, attempts |
+| doc/ | design review, failure notes, attempts, comparator budgets, convergence check, records of the runs outside CI |
 
 The one generated schematic, `cells/ref_dac.sch` (the DAC's regular units),
 says so in its banner and names its generator, `tools/array_cells.py`; edit the

@@ -1,0 +1,74 @@
+# Comparator: budgets and drawn core
+
+## 1. Circuit
+
+The comparator is a PMOS-input preamp (input pair 96/0.18 in 16 fingers, 10 uA
+tail), diode loads 7.5/1 with cross-coupled loads 5.2/1 (0.7 of the diode, a
+differential gain of about 4), an injection pair 18/0.25 that steers the preamp's
+output current into the latch while EN is high, the equalized latch (NMOS 4/0.3,
+PMOS 8/0.3, tail 0.75/0.3) and the SR stage. Each decision starts with EQ
+shorting LP to LN for 1.3 to 2.0 ns after EN rises (schematic; the delay chain is
+sized for the drawn row's load), so that the latch sits on its
+own metastable point, and after each decision an NMOS (1/0.15) shorts OP to ON
+from EN falling until the delayed EN falls, so that the latch's kick leaves no
+memory in the preamp. Sizes and their reasons are written beside the devices in
+cells/preamp.sch and cells/eq_latch.sch.
+
+## 2. Offset budget
+
+The table below gives each device group's share of the offset sigma at tt. A
+1 mV source was put in series with the gate of the group's INP-side device in a
+copy of the offset deck's signed case, without mismatch, and the trip shift was
+multiplied by the device's threshold sigma (the continuous models' coefficient
+over the square root of its area) and by the square root of 2 for the pair.
+Made by `make mismatch-shares` on 2026-12-25, schematic core.
+
+| group | device | W/L (um) | sigma of one device (mV) | trip shift per mV | share at the input (mV) |
+|---|---|---|---|---|---|
+| input pair | preamp.MINP | 96/0.18 | 1.409 | -1.000 | 1.99 |
+| diode loads | preamp.MLOADP | 7.5/1 | 1.225 | +0.672 | 1.16 |
+| cross-coupled loads | preamp.MFBP | 5.2/1 | 1.472 | +0.434 | 0.90 |
+| injection pair | eq_latch.MINJP | 18/0.25 | 1.582 | +0.340 | 0.76 |
+| latch NMOS | eq_latch.MXNP | 4/0.3 | 3.064 | +0.566 | 2.45 |
+| latch PMOS | eq_latch.MXPP | 8/0.3 | 3.780 | +0.543 | 2.90 |
+| steering switches | eq_latch.MSTP | 0.42/0.15 | 13.371 | -0.008 | 0.15 |
+| equalizer | eq_latch.MEQN | 1.26/0.15 | 12.550 | +0.000 | 0.00 |
+| root-sum-square | | | | | 4.60 |
+
+The 40-sample run of the offset bench reads 5.65 mV at tt (schematic, 2026-12-25),
+above the threshold-only sum, since the models also vary the current factor. The
+specification's limit is 5 mV and the design goal 3 mV; the latch halves lead
+because the gain ahead of the latch is only about 4 (doc/attempts/offset_sigma.md).
+
+## 3. Noise
+
+The noise bench is a .noise estimate at the equalize phase, across LP - LN,
+integrated from 10 kHz to 250 MHz and referred to the input by the in-band gain.
+It runs the schematic cells with the drawn core's wiring on OP, ON, LP and LN.
+The table gives each group's share in mV rms at each corner (signoff sim of the
+noise bench, 2026-12-25).
+
+| corner | total | pair | loads | cross-coupled | injection | latch NMOS | latch PMOS | equalizer |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.382 | 0.083 | 0.146 | 0.116 | 0.096 | 0.163 | 0.099 | 0.242 |
+| ss_cold | 0.315 | 0.072 | 0.127 | 0.099 | 0.087 | 0.039 | 0.060 | 0.235 |
+| ff_hot | 0.472 | 0.098 | 0.168 | 0.135 | 0.107 | 0.264 | 0.135 | 0.259 |
+| sf_cold | 0.366 | 0.074 | 0.128 | 0.101 | 0.088 | 0.044 | 0.060 | 0.297 |
+| fs_cold | 0.340 | 0.074 | 0.128 | 0.099 | 0.095 | 0.090 | 0.080 | 0.246 |
+
+The tail and the rest of the devices add under 0.02 mV rms.
+
+## 4. Timing
+
+The resolve bench gives, on the schematic core with its wire estimates (2 fF on
+OP and ON, 1 fF on LP and LN), the time from EQ release to DOUT at full level for
+a 1 mV input, and from EN rising to DOUT (signoff sim, 2026-12-25).
+
+| corner | release to DOUT (ns) | EN to DOUT (ns) |
+|---|---|---|
+| tt | 1.35 to 1.45 | 2.91 to 3.01 |
+| ss_cold, -20 C | 3.09 to 3.48 | 5.06 to 5.45 |
+| ss_cold, 85 C | 1.60 to 1.64 | 3.81 to 3.85 |
+| ff_hot | 0.89 to 0.98 | 2.18 to 2.28 |
+| sf_cold | 2.79 to 3.35 | 4.62 to 5.17 |
+| fs_cold | 2.23 to 2.55 | 3.83 to 4.16 |
