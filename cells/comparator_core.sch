@@ -93,7 +93,7 @@ C {lab_pin.sym} 600 160 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {---------------------------------------------------------------------------
 comparator_core  preamp, equalized latch and output stage
 ---------------------------------------------------------------------------} -300 -320 0 0 0.3 0.3 {}
-T {CWOP: wire estimate, OP to latch; goes when the core's layout is extracted} -300 200 0 0 0.15 0.15 {}
-T {CWON: wire estimate, ON to latch; goes when the core's layout is extracted} -300 218 0 0 0.15 0.15 {}
-T {CWLP: wire estimate, LP; goes when the core's layout is extracted} -300 236 0 0 0.15 0.15 {}
-T {CWLN: wire estimate, LN; goes when the core's layout is extracted} -300 254 0 0 0.15 0.15 {}
+T {CWOP: wire estimate, OP to latch; goes when the column's rows judge the extracted core} -300 200 0 0 0.15 0.15 {}
+T {CWON: wire estimate, ON to latch; goes when the column's rows judge the extracted core} -300 218 0 0 0.15 0.15 {}
+T {CWLP: wire estimate, LP; goes when the column's rows judge the extracted core} -300 236 0 0 0.15 0.15 {}
+T {CWLN: wire estimate, LN; goes when the column's rows judge the extracted core} -300 254 0 0 0.15 0.15 {}
