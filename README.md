@@ -71,7 +71,7 @@ ff_hot (1.89 V, 85 C, passives low), sf_cold and fs_cold (1.71 V, -20 C).
 | offset_sigma: 40 samples | 5 mV | 5.65 mV | tt | unmet |
 | noise: .noise estimate over the decision window | 0.6 mV rms | 0.472 mV rms | ff_hot | met |
 | resolve: 1 mV to full level from EQ release | 4 ns | 3.48 ns | ss_cold, -20 C | met |
-| power at 5 MS/s, count 15 and count 16 | 120 uW | see the whole CI run | tt, count 15 | met |
+| power at 5 MS/s, count 15 and count 16 | 120 uW | 101.6 uW | tt, count 15 | met (whole CI run) |
 | model_codes, model_vcol | 0, 5 mV | no model yet | | not built |
 | noise stretch | 0.3 mV rms | 0.472 mV rms | ff_hot | unmet (stretch) |
 | resolve stretch | 2 ns | 3.48 ns | ss_cold, -20 C | unmet (stretch) |
@@ -135,26 +135,28 @@ The test command, which CI runs after building everything from source:
 It runs the unit tests of the project's own measurements, then `signoff run` on
 each configuration in `signoff/`, then prints `signoff/pending`.
 
-One whole CI run on a clean clone (`.ci/run`, 2026-12-25) took 25.8 minutes
-of wall time on the chip machine's eight cores: 35 s to build and unit-test,
-23.1 minutes for the specification rows and 2.1 minutes for the planted
-fault. Each bench's minutes in that run, from its run folders:
+One whole CI run on a clean clone (`.ci/run` in a folder with nothing beside
+it, empty HOME, 2026-12-25) took 33.5 minutes of wall time on the chip
+machine's eight cores, which other simulations shared during the run, and
+103.5 CPU-minutes (101.8 user, 1.7 system) over all its processes, against the
+160 CPU-minutes that a 2-core CI machine allows. The drawn core's own
+configuration took under a minute. Each bench's runs in that run, timed from
+its run folders; these are wall minutes of one-thread runs on the shared
+machine, so they overstate each bench's CPU time (their sum is 180 minutes):
 
 | bench | runs | longest run, min | all runs, min |
 |---|---|---|---|
-| column (comparator core as configured) | 5 | 6.6 | 32.1 |
-| column_schematic | 5 | 6.5 | 29.5 |
-| power (tt, logic as 140 kit cells) | 1 | 13.8 | 13.8 |
-| offset (2:1 at 5 corners, 40 mismatch samples) | 45 | 0.5 | 17.0 |
-| eq_latch | 5 | 0.6 | 3.0 |
-| thresholds | 5 | 0.5 | 2.3 |
-| settle | 5 | 0.1 | 0.6 |
-| cell_write | 5 | 0.1 | 0.6 |
-| noise, preamp_op, bias_startup, resolve | 17 | under 0.1 | 0.3 |
-| fault eq_off (offset at 5 corners) | 5 | 2.1 | 9.9 |
-
-The power run starts once a column run has ended, so it sets the end of the
-run.
+| column (comparator core as configured) | 5 | 14.9 | 73.2 |
+| column_schematic | 5 | 15.2 | 62.4 |
+| power (tt, logic as 140 kit cells) | 1 | 14.9 | 14.9 |
+| offset (2:1 at 5 corners, 40 mismatch samples of the signed case) | 45 | 1.5 | 13.2 |
+| eq_latch | 5 | 1.4 | 6.7 |
+| thresholds | 5 | 1.1 | 5.1 |
+| settle, cell_write | 10 | 0.3 | 2.5 |
+| resolve, bias_startup, noise, preamp_op | 22 | 0.1 | 1.1 |
+| comparator_core: decision (extracted, 3 corners) | 3 | 0.2 | 0.7 |
+| faults: eq_off (offset_2to1 at 5 corners, side by side) | 5 | | 0.8 of wall time |
+| faults: latch_gate_net (LVS of the drawn core) | 1 | | under 0.1 |
 
 ## 4. Layout of the sources
 

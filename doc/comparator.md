@@ -72,3 +72,38 @@ a 1 mV input, and from EN rising to DOUT (signoff sim, 2026-12-25).
 | ff_hot | 0.89 to 0.98 | 2.18 to 2.28 |
 | sf_cold | 2.79 to 3.35 | 4.62 to 5.17 |
 | fs_cold | 2.23 to 2.55 | 3.83 to 4.16 |
+
+## 5. Drawn core
+
+The core is drawn by `layout/comparator_core.tcl` (Magic, the kit's devices) in
+32.1 x 93.2 um (2992 um^2). Its own configuration, `signoff/comparator_core.toml`,
+finds no DRC error, an LVS match of 74 devices and 11 ports, and no wrong
+decision of the extracted core alone for alternating 2 mV inputs at tt, ss_cold
+and ff_hot. The extraction puts 17 to 19 fF of wiring on LP and LN, 44 to 46 fF
+on OP and ON, 12 fF on EQ and 21 fF on EQB, and 2.2 to 3.8 fF on each node of
+the EQ delay chain (from the extraction of the same script with the cross-coupled
+loads at 6/1, before they went to 5.2/1).
+
+The table below gives the column's rows of the comparator and the lines with the
+drawn core, extracted with capacitance, in place of its schematic, from `make
+extracted` on 2026-12-25 (sweeps/extracted.toml; signoff sim labels these runs
+"on the schematic", but the cell list that it prints leaves the core out, which
+the layout key replaces). These are the figures that keep the layout on the
+pending list: the rows of `signoff/yarcol.toml` judge the schematic core.
+
+| row | limit | extracted core | schematic core |
+|---|---|---|---|
+| offset_2to1 | 2 mV | 3.69 (tt), 4.69 (ff_hot), 3.56 (fs_cold); no clean decision at ss_cold and sf_cold | 1.44 (fs_cold) |
+| offset_sigma (40 samples, tt) | 5 mV | 5.24 | 5.65 |
+| resolve (ss_cold, -20 C) | 4 ns | 4.87 | 3.48 |
+| resolve_frame (EN to DOUT) | 10 ns | 8.30 | 5.45 |
+| thresholds | 1 mV | 1.57 (ff_hot) | 0.69 (ff_hot) |
+| rl_settle | 0.2 mV | 0.42 to 0.89 | 0.06 to 0.10 |
+| cl_settle | 0.2 mV | 0.06 to 0.10 | 0.01 to 0.03 |
+| eq_release | 0.5 mV | 2.0 to 11.7 | 0.01 to 0.95 |
+| eq_repeats | 0 | 0 | 0 |
+
+The systematic offset of the drawn core (3.6 to 4.7 mV with 10/20 fF loads) comes
+from its unequal twins (LN carries about 2 fF more than LP) and the equalizer's
+release on those unequal nodes; the slow decisions at the cold corners and the
+resolve time come from the latch nodes' load.
