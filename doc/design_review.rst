@@ -111,8 +111,9 @@ The table lists every finding with the test that covers it.
      - Erodes margin
      - Budget closes for comparator sigma up to 4.0 mV (goal 4.0, target
        3); the 45 Cu counts the input pair.
-     - ``offset`` (40 samples); the whole-column mismatch run at 1.71 V is
-       not yet run.
+     - ``offset`` (40 samples); ``make column-mismatch``, the whole column over
+       40 samples at 1.71 V: no wrong code, smallest trial margin 15.68 mV
+       (doc/column_mismatch.md).
    * - B4
      - The synthesised netlist has no clock tree and the latch's injection
        pair was left out, so power was under-estimated.
