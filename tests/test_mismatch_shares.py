@@ -80,3 +80,12 @@ def test_sizes_read_in_either_case():
     # sign-off writes the parameters in lower case
     _, _, width, length = tool.find_device(CELLS, "eq_latch", "XMXNN")
     assert (width, length) == (4.0, 0.3)
+
+
+def test_missing_start_up_file_fails(tmp_path):
+    # a run folder without sign-off's spice/.spiceinit three levels up
+    run = tmp_path / "out" / "spec" / "offset" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("* deck\nMC_MM_SWITCH=0\n")
+    (run / "cells.spice").write_text(CELLS)
+    assert tool.main(["mismatch_shares", str(run), "--work", str(tmp_path / "work")]) == 1

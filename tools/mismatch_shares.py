@@ -143,11 +143,11 @@ def sample_deck(run):
 
 # ---------------------------------- runs -----------------------------------
 
-def simulate(folder, deck, cells):
+def simulate(folder, deck, cells, spiceinit):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
     (folder / "cells.spice").write_text(cells)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(spiceinit)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     if done.returncode != 0:
@@ -163,9 +163,13 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     try:
         source = Path(args.run)
-        for name in ("run.sp", "cells.spice"):
-            if not (source / name).exists():
-                raise SharesError(f"{source / name} is missing")
+        # sign-off's start-up file (one thread, its ngbehavior) sits in the run's
+        # spice/ folder, three levels up: the runs here use it as signoff does
+        init = source.parent.parent.parent / "spice" / ".spiceinit"
+        for path in (source / "run.sp", source / "cells.spice", init):
+            if not path.exists():
+                raise SharesError(f"{path} is missing")
+        spiceinit = init.read_text()
         deck = sample_deck((source / "run.sp").read_text())
         cells = (source / "cells.spice").read_text()
         work = Path(args.work)
@@ -173,7 +177,7 @@ def main(argv):
         cases = [("none", cells)] + [
             (name, insert_source(cells, cell, device, gate, SOURCE_MV / 1000)) for name, cell, device, gate in GROUPS]
         with ThreadPoolExecutor(args.jobs) as pool:
-            trips = list(pool.map(lambda case: simulate(work / case[0].replace(" ", "_"), deck, case[1]), cases))
+            trips = list(pool.map(lambda case: simulate(work / case[0].replace(" ", "_"), deck, case[1], spiceinit), cases))
     except (OSError, SharesError) as error:
         print(f"mismatch_shares: {error}", file=sys.stderr)
         return 1

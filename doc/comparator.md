@@ -26,14 +26,14 @@ Made by `make mismatch-shares` on 2026-12-25, schematic core.
 | group | device | W/L (um) | sigma of one device (mV) | trip shift per mV | share at the input (mV) |
 |---|---|---|---|---|---|
 | input pair | preamp.MINP | 96/0.18 | 1.409 | -1.000 | 1.99 |
-| diode loads | preamp.MLOADP | 7.5/1 | 1.225 | +0.672 | 1.16 |
-| cross-coupled loads | preamp.MFBP | 5.2/1 | 1.472 | +0.434 | 0.90 |
+| diode loads | preamp.MLOADP | 7.5/1 | 1.225 | +0.676 | 1.17 |
+| cross-coupled loads | preamp.MFBP | 5.2/1 | 1.472 | +0.438 | 0.91 |
 | injection pair | eq_latch.MINJP | 18/0.25 | 1.582 | +0.340 | 0.76 |
 | latch NMOS | eq_latch.MXNP | 4/0.3 | 3.064 | +0.566 | 2.45 |
-| latch PMOS | eq_latch.MXPP | 8/0.3 | 3.780 | +0.543 | 2.90 |
-| steering switches | eq_latch.MSTP | 0.42/0.15 | 13.371 | -0.008 | 0.15 |
+| latch PMOS | eq_latch.MXPP | 8/0.3 | 3.780 | +0.547 | 2.92 |
+| steering switches | eq_latch.MSTP | 0.42/0.15 | 13.371 | -0.012 | 0.22 |
 | equalizer | eq_latch.MEQN | 1.26/0.15 | 12.550 | +0.000 | 0.00 |
-| root-sum-square | | | | | 4.60 |
+| root-sum-square | | | | | 4.62 |
 
 The 40-sample run of the offset bench reads 5.65 mV at tt (schematic, 2026-12-25),
 above the threshold-only sum, since the models also vary the current factor. The
