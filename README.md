@@ -64,7 +64,7 @@ ff_hot (1.89 V, 85 C, passives low), sf_cold and fs_cold (1.71 V, -20 C).
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
-| codes_typ: wrong codes, counts 0..16 and read-back | 0 | 0 | tt | met (whole CI run) |
+| codes_typ: wrong codes, counts 0..16 and read-back | 0 | 0 | tt | met (whole CI run, 766697c) |
 | codes: the same, every corner | 0 | 0 | all five | met (whole CI run) |
 | codes_schematic | 0 | 0 | all five | met (whole CI run) |
 | offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 1.44 mV | fs_cold | met |
@@ -135,27 +135,25 @@ The test command, which CI runs after building everything from source:
 It runs the unit tests of the project's own measurements, then `signoff run` on
 each configuration in `signoff/`, then prints `signoff/pending`.
 
-One whole CI run on a clean clone (`.ci/run` in a folder with nothing beside
-it, empty HOME, 2026-12-25) took 33.5 minutes of wall time on the chip
-machine's eight cores, which other simulations shared during the run, and
-103.5 CPU-minutes (101.8 user, 1.7 system) over all its processes, against the
-160 CPU-minutes that a 2-core CI machine allows. The drawn core's own
-configuration took under a minute. Each bench's runs in that run, timed from
-its run folders; these are wall minutes of one-thread runs on the shared
-machine, so they overstate each bench's CPU time (their sum is 180 minutes):
+One whole CI run on a clean clone beside the project's shared folder (`.ci/run`
+with an empty HOME, 2026-12-25, commit 766697c) took 19.5 minutes of wall time
+on the chip machine's eight cores and 78.0 CPU-minutes (76.7 user, 1.3 system)
+over all its processes, against the 160 CPU-minutes that a 2-core CI machine
+allows. The drawn core's own configuration took under a minute. Each bench's
+runs in that run, timed from its run folders (one thread a run):
 
 | bench | runs | longest run, min | all runs, min |
 |---|---|---|---|
-| column (comparator core as configured) | 5 | 14.9 | 73.2 |
-| column_schematic | 5 | 15.2 | 62.4 |
-| power (tt, logic as 140 kit cells) | 1 | 14.9 | 14.9 |
-| offset (2:1 at 5 corners, 40 mismatch samples of the signed case) | 45 | 1.5 | 13.2 |
-| eq_latch | 5 | 1.4 | 6.7 |
-| thresholds | 5 | 1.1 | 5.1 |
-| settle, cell_write | 10 | 0.3 | 2.5 |
-| resolve, bias_startup, noise, preamp_op | 22 | 0.1 | 1.1 |
-| comparator_core: decision (extracted, 3 corners) | 3 | 0.2 | 0.7 |
-| faults: eq_off (offset_2to1 at 5 corners, side by side) | 5 | | 0.8 of wall time |
+| column (comparator core as configured) | 5 | 5.6 | 27.1 |
+| column_schematic | 5 | 5.3 | 24.6 |
+| power (tt, logic as 140 kit cells) | 1 | 11.7 | 11.7 |
+| offset (2:1 at 5 corners, 40 mismatch samples of the signed case) | 45 | 0.7 | 6.0 |
+| eq_latch | 5 | 0.7 | 3.3 |
+| thresholds | 5 | 0.4 | 1.9 |
+| settle, cell_write | 10 | 0.1 | 1.0 |
+| resolve, bias_startup, noise, preamp_op | 22 | under 0.1 | 0.5 |
+| comparator_core: decision (extracted, 3 corners) | 3 | 0.2 | 0.6 |
+| faults: eq_off (offset_2to1 at 5 corners, side by side) | 5 | | 0.6 of wall time |
 | faults: latch_gate_net (LVS of the drawn core) | 1 | | under 0.1 |
 
 ## 4. Layout of the sources
