@@ -606,7 +606,7 @@ C {lab_pin.sym} -900 480 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -900 880 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -760 560 0 0 {name=MPDLY1
 W=0.42
-L=0.9
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -621,7 +621,7 @@ spiceprefix=X
 C {lab_pin.sym} -710 560 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -760 700 0 0 {name=MNDLY1
 W=0.42
-L=0.9
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -636,7 +636,7 @@ spiceprefix=X
 C {lab_pin.sym} -710 700 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -540 560 0 0 {name=MPDLY2
 W=0.42
-L=0.9
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -651,7 +651,7 @@ spiceprefix=X
 C {lab_pin.sym} -490 560 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -540 700 0 0 {name=MNDLY2
 W=0.42
-L=0.9
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -667,7 +667,7 @@ C {lab_pin.sym} -490 700 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -650 630 0 0 {name=l45 sig_type=std_logic lab=D1}
 C {sky130_fd_pr/pfet_01v8.sym} -320 560 0 0 {name=MPDLY3
 W=0.42
-L=0.9
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -682,7 +682,7 @@ spiceprefix=X
 C {lab_pin.sym} -270 560 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -320 700 0 0 {name=MNDLY3
 W=0.42
-L=0.9
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -698,7 +698,7 @@ C {lab_pin.sym} -270 700 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -430 630 0 0 {name=l48 sig_type=std_logic lab=D2}
 C {sky130_fd_pr/pfet_01v8.sym} -100 560 0 0 {name=MPDLY4
 W=0.42
-L=0.9
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -713,7 +713,7 @@ spiceprefix=X
 C {lab_pin.sym} -50 560 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -100 700 0 0 {name=MNDLY4
 W=0.42
-L=0.9
+L=0.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1018,10 +1018,10 @@ T {injection: 18/0.25 carries about 8 uA,
 so it keeps pushing through regeneration
 (resolve); conducts whenever the bias is on} -710 284 0 0 0.15 0.15 {}
 T {injection twin} 710 284 0 1 0.15 0.15 {}
-T {delay: L = 0.9 sets
+T {delay: L = 0.8 sets
 the EQ length with the
-drawn row's 3 fF a node} -730 584 0 0 0.15 0.15 {}
-T {delay: L = 0.9 sets
+drawn row's 2.5 fF a node} -730 584 0 0 0.15 0.15 {}
+T {delay: L = 0.8 sets
 the EQ length} -730 724 0 0 0.15 0.15 {}
 T {delay stage} -510 584 0 0 0.15 0.15 {}
 T {delay stage} -510 724 0 0 0.15 0.15 {}

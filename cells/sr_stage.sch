@@ -163,7 +163,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 250 -320 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MGATP
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -178,7 +178,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 50 -200 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MDETP
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -224,7 +224,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 250 80 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MGATN
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -239,7 +239,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 50 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MDETN
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -386,10 +386,13 @@ T {holds SETB high while
 EN is low} 30 -296 0 0 0.15 0.15 {}
 T {holds SETB high until LP
 rises; off once set} 230 -296 0 0 0.15 0.15 {}
-T {set only while EN} 30 -176 0 0 0.15 0.15 {}
+T {set only while EN; 0.84 wide,
+as the detector} 30 -176 0 0 0.15 0.15 {}
 T {differential detector: on only
 when LP is a Vt above LN,
-off at any common mode} 30 -76 0 0 0.15 0.15 {}
+off at any common mode; 0.84
+wide, as SETB's pull-down sets
+the last 0.1 ns of the resolve time} 30 -76 0 0 0.15 0.15 {}
 T {hold twin} 30 104 0 0 0.15 0.15 {}
 T {pull-up twin} 230 104 0 0 0.15 0.15 {}
 T {reset only while EN} 30 224 0 0 0.15 0.15 {}

@@ -13,6 +13,8 @@
 # join a net's tracks. The upper input pair row is drawn upside down, so both
 # pair rows' drains meet in one channel, with the loads and the injection
 # pair in the row just below. Wires are of minimum width.
+# Latch block: every device on LP and LN, drawn by hand in four strips about
+# x = 0 (latch_block below), so that LP and LN stay on local interconnect.
 # Logic row: the EQ delay chain, its gates and the SR stage's output NANDs
 # drawn as one standard-cell style row (N under P, gates joined through a
 # local-interconnect channel), so that each stage-to-stage node is a micron
@@ -20,7 +22,8 @@
 
 # ------------------------------- sizes --------------------------------------
 # Taken from build/xschem/comparator_core.spice. W is the device's total
-# width; each finger is one nf=1 device of width W/fingers.
+# width; each finger is one nf=1 device of width W/fingers. The latch block's
+# devices are sized where latch_block draws them.
 # device   model          W      L     fingers  drain    gate     source
 set devices {
   MTAIL1   pfet_01v8      4      1     1        TAIL     VBP      VDD
@@ -34,35 +37,16 @@ set devices {
   MFBP     nfet_01v8      5.2    1     2        OP       ON       VSS
   MFBN     nfet_01v8      5.2    1     2        ON       OP       VSS
   MRST     nfet_01v8      1      0.15  1        OP       PR       ON
-  MINJP    nfet_01v8      18     0.25  4        IP       ON       VSS
-  MINJN    nfet_01v8      18     0.25  4        IN       OP       VSS
-  MSTP     nfet_01v8      0.42   0.15  1        LP       EN       IP
-  MSTN     nfet_01v8      0.42   0.15  1        LN       EN       IN
-  MDUP     nfet_01v8      0.42   0.15  1        VDD      ENB      IP
-  MDUN     nfet_01v8      0.42   0.15  1        VDD      ENB      IN
-  MTAIL    nfet_01v8      0.75   0.3   1        T        EN       VSS
-  MXNP     nfet_01v8      4      0.3   1        LP       LN       T
-  MXNN     nfet_01v8      4      0.3   1        LN       LP       T
-  MXPP     pfet_01v8      8      0.3   2        LP       LN       VDD
-  MXPN     pfet_01v8      8      0.3   2        LN       LP       VDD
-  MPREP    pfet_01v8      0.42   0.15  1        LP       EN       VDD
-  MPREN    pfet_01v8      0.42   0.15  1        LN       EN       VDD
-  MEQN     nfet_01v8_lvt  1.26   0.15  1        LP       EQ       LN
-  MEQDP    nfet_01v8_lvt  0.95   0.15  1        LP       EQB      LP
-  MEQDN    nfet_01v8_lvt  0.95   0.15  1        LN       EQB      LN
-  MEQP     pfet_01v8_lvt  0.84   0.35  1        LP       EQB      LN
-  MEQDPP   pfet_01v8_lvt  0.42   0.35  1        LP       EQ       LP
-  MEQDPN   pfet_01v8_lvt  0.42   0.35  1        LN       EQ       LN
   MNENB    nfet_01v8      0.42   0.15  1        ENB      EN       VSS
   MPENB    pfet_01v8      0.84   0.15  1        ENB      EN       VDD
-  MNDLY1   nfet_01v8      0.42   0.9   1        D1       EN       VSS
-  MPDLY1   pfet_01v8      0.42   0.9   1        D1       EN       VDD
-  MNDLY2   nfet_01v8      0.42   0.9   1        D2       D1       VSS
-  MPDLY2   pfet_01v8      0.42   0.9   1        D2       D1       VDD
-  MNDLY3   nfet_01v8      0.42   0.9   1        D3       D2       VSS
-  MPDLY3   pfet_01v8      0.42   0.9   1        D3       D2       VDD
-  MNDLY4   nfet_01v8      0.42   0.9   1        D4       D3       VSS
-  MPDLY4   pfet_01v8      0.42   0.9   1        D4       D3       VDD
+  MNDLY1   nfet_01v8      0.42   0.8   1        D1       EN       VSS
+  MPDLY1   pfet_01v8      0.42   0.8   1        D1       EN       VDD
+  MNDLY2   nfet_01v8      0.42   0.8   1        D2       D1       VSS
+  MPDLY2   pfet_01v8      0.42   0.8   1        D2       D1       VDD
+  MNDLY3   nfet_01v8      0.42   0.8   1        D3       D2       VSS
+  MPDLY3   pfet_01v8      0.42   0.8   1        D3       D2       VDD
+  MNDLY4   nfet_01v8      0.42   0.8   1        D4       D3       VSS
+  MPDLY4   pfet_01v8      0.42   0.8   1        D4       D3       VDD
   MNDLY5   nfet_01v8      0.42   0.15  1        DB       D4       VSS
   MPDLY5   pfet_01v8      0.84   0.15  1        DB       D4       VDD
   MNDLY6   nfet_01v8      0.42   0.15  1        D        DB       VSS
@@ -81,14 +65,6 @@ set devices {
   MNBPR    nfet_01v8      0.42   0.15  1        PR       DB       VSS
   MPAPR    pfet_01v8      0.84   0.15  1        PR_mid   EN       VDD
   MPBPR    pfet_01v8      0.84   0.15  1        PR       DB       PR_mid
-  MDETP    nfet_01v8      0.42   0.15  1        XP       LP       LN
-  MGATP    nfet_01v8      0.42   0.15  1        SETB     EN       XP
-  MHOLDP   pfet_01v8      0.42   0.15  1        SETB     EN       VDD
-  MPULP    pfet_01v8      0.42   0.15  1        SETB     LP       VDD
-  MDETN    nfet_01v8      0.42   0.15  1        XN       LN       LP
-  MGATN    nfet_01v8      0.42   0.15  1        RSTB     EN       XN
-  MHOLDN   pfet_01v8      0.42   0.15  1        RSTB     EN       VDD
-  MPULN    pfet_01v8      0.42   0.15  1        RSTB     LN       VDD
   MNAQ     nfet_01v8      1.26   0.15  1        DOUT     SETB     Q_mid
   MNBQ     nfet_01v8      1.26   0.15  1        Q_mid    DOUTB    VSS
   MPAQ     pfet_01v8      0.84   0.15  1        DOUT     SETB     VDD
@@ -105,18 +81,12 @@ set devices {
 # drain of a P-side finger and of its N-side twin both face outward. A device
 # named on both sides has one finger each side of the axis (common centroid).
 # "dummy" is a finger sized as its neighbour, tied off to the row's rail.
-# Latch block: every device on LP and LN in two rows just above the logic
-# row that drives EQ and EQB, the P row drawn upside down on the N row's
-# source/drain channel. Latch halves are mirrored (one side each). The SR
-# stage's P-side inputs (MDETP, MGATP, MPULP, MHOLDP) sit right of the axis,
-# by the other gates on LP, so that each LP track runs on one side only.
-# MTAIL, one finger, shares the centre with MEQN.
+# The latch block sits just above the logic row that drives EQ and EQB.
 # row        kind   left                                  centre  right
 set rows {
   logic      logic  {}                                    {}      {}
-  latch_n    n  {dummy MGATN MDUP MSTP MDETN MXNP MEQDP} {MEQN MTAIL} {MEQDN MXNN MDETP MSTN MDUN MGATP dummy}
-  latch_p    p^ {dummy MHOLDN MPREP MPULN MXPP MEQDPP}    {MEQP}        {MEQDPN MXPN MPULP MPREN MHOLDP dummy}
-  loads      n  {dummy MINJP MINJN MFBP MLOADP MLOADN MFBN} {MRST}  {MFBN MLOADN MLOADP MFBP MINJN MINJP dummy}
+  latch      block  {}                                    {}      {}
+  loads      n  {dummy MFBP MLOADP MLOADN MFBN} {MRST}  {MFBN MLOADN MLOADP MFBP dummy}
   pair_lower p  {dummy MINP MINN}                          {}      {MINN MINP dummy}
   pair_upper p^ {dummy MINN MINP}                          {}      {MINP MINN dummy}
   tail       p  {dummy MTAIL1 MTAIL2}                      {}      {MTAIL3 MTAIL4 dummy}
@@ -127,7 +97,6 @@ set rows {
 # Neighbours that meet on one net (and one width) share that diffusion.
 # column: N device   P device
 set logic {
-  MNENB~   MPENB~
   MNDLY1   MPDLY1
   MNDLY2~  MPDLY2~
   MNDLY3   MPDLY3
@@ -135,33 +104,39 @@ set logic {
   MNDLY5   MPDLY5
   MSKN     MSKP
   MNDLY6~  MPDLY6~
+  MNBQB    MPBQB
+  MNAQB    MPAQB~
+  MNAQ~    MPAQ
+  MNBQ~    MPBQ~
   MNBEQ    MPBEQ
   MNAEQ    MPAEQ~
   MNAPR    MPAPR
   MNBPR~   MPBPR
   MNAEQB   MPAEQB
   MNBEQB~  MPBEQB
-  MNBQ     MPBQ
-  MNAQ     MPAQ~
-  MNBQB    MPBQB
-  MNAQB    MPAQB~
+  MNENB~   MPENB~
 }
 
 # ------------------------------- nets ---------------------------------------
 # Track order in a channel, first nearest the devices' own side. A "|" is a
 # shield track of the row's rail, so that each twin pair has the same
 # neighbours; nets not named here follow in alphabetical order.
-set track_order {VSS VDD | OP ON | LP LN | IP IN | INP INN | XP XN | SETB RSTB |
-                 DOUT DOUTB | T TAIL EN ENB EQ PR EQB VBP}
-# Quiet nets: an empty track and an empty spine slot each side, as their
-# load sets the latch's regeneration time.
-set quiet {LP LN}
+set track_order {VSS VDD | OP | ON | INP INN | SETB RSTB |
+                 DOUT DOUTB | TAIL EN ENB EQ PR EQB VBP}
+# Rows whose gate channel takes two nets in the other order: INP and INN,
+# so that each lies next to the pair rows' gates once; VBP above the tail
+# row's VDD track, which shields the lines from the bias.
+set swap_gate_tracks {pair_upper {INP INN}  tail {VDD VBP}}
 # Metal3 spines join a net's tracks. Twin pairs take slots mirrored about
 # x = 0 (P side left); centre nets take x = 0, or a mirrored pair of slots;
 # the rails run at both outer edges; any other net takes the free slot
 # nearest its own devices.
-set twins   {OP ON  LP LN  INP INN  DOUT DOUTB  IP IN  XN XP  RSTB SETB}
-set centred {EQ EN TAIL EQB}
+set twins   {OP ON  INP INN  DOUT DOUTB  RSTB SETB}
+# OP and ON reach the injection pair's gates beside the latch block; their
+# spines keep clear of the EQ and EN spines on the axis, since each femtofarad
+# from EQ kicks the pair's gates at release.
+set spine_from {OP 8}
+set centred {EQ EN TAIL EQB PR}
 set edges   {VSS VDD}
 # Labels: the ports, and inner nets that benches probe (flat names).
 set ports {INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS}
@@ -247,9 +222,25 @@ proc finger_cell {model w l} {
     lassign [select bbox] - gate_lo - gate_hi
     select clear
     set cache($key) [dict create cell $cell x1 $x1 y1 $y1 width [expr {$x2 - $x1}] \
-        height [expr {$y2 - $y1}] sx $sx stripe_hi $stripe_hi gate_y [expr {($gate_lo + $gate_hi) / 2.0}]]
+        height [expr {$y2 - $y1}] sx $sx stripe_hi $stripe_hi gate_y [expr {($gate_lo + $gate_hi) / 2.0}] \
+        gate_h [expr {$gate_hi - $gate_lo}]]
     load comparator_core
     return $cache($key)
+}
+
+# Space from one finger's cell to the next: a finger of the same device
+# kind and gate whose left stripe is on its neighbour's right-stripe net shares that
+# source or drain (the cells overlap by one diffusion stripe), as in a
+# multi-finger device; otherwise the gap of the rules above.
+proc finger_step {prev f} {
+    global unit_gap flavour_gap
+    lassign $prev pm pw pl pd pg ps
+    lassign $f model w l d g s
+    if {$pm eq $model && $pw == $w && $pl == $l && $ps eq $d && $pg eq $g && $d ni {VDD VSS}} {
+        set c [finger_cell $model $w $l]
+        return [expr {2 * [dict get $c sx] - [dict get $c width]}]
+    }
+    return [expr {$pm eq $model ? $unit_gap : $flavour_gap}]
 }
 
 proc mirror_net {name} {
@@ -306,11 +297,20 @@ proc row_fingers {kind left centre right} {
         set near [lindex $list [expr {$i == 0 ? 1 : $i - 1}]]
         lset list $i [list [lindex $near 0] [lindex $near 1] [lindex $near 2] $rail $rail $rail]
     }
+    # Every other finger, counted from the axis, turned about, so that
+    # neighbours face each other drain to drain and source to source.
+    set n [llength $list]
+    for {set i 0} {$i < $n} {incr i} {
+        if {int(floor(abs($i - ($n - 1) / 2.0))) % 2 == 1} {
+            lassign [lindex $list $i] model w l d g s
+            lset list $i [list $model $w $l $s $g $d]
+        }
+    }
     return $list
 }
 
 proc in_order {nets} {
-    global track_order quiet
+    global track_order
     set list {}
     foreach net [concat $track_order | [lsort $nets]] {
         if {$net eq "|"} {
@@ -320,19 +320,7 @@ proc in_order {nets} {
         }
     }
     if {[lindex $list end] eq "|"} {set list [lrange $list 0 end-1]}
-    # An empty slot each side of a quiet net.
-    set out {}
-    foreach net $list {
-        if {$net in $quiet} {
-            if {[lindex $out end] ne "-"} {lappend out -}
-            lappend out $net -
-        } elseif {$net eq "|" && [lindex $out end] eq "-"} {
-            continue
-        } else {
-            lappend out $net
-        }
-    }
-    return $out
+    return $list
 }
 
 # ------------------------------- logic row ----------------------------------
@@ -604,6 +592,426 @@ proc tap_rail {kind x1 x2 y ends {cuts {}}} {
     return $out
 }
 
+# ------------------------------- latch block --------------------------------
+# Every device on LP and LN, drawn by hand about x = 0 as four diffusion
+# strips: equalizer N (with the EN switches to IP and IN), latch N (with the
+# SR stage's N inputs), latch P (with the SR stage's pull-ups) and equalizer
+# P (with the precharge), the tail switch between the two N strips. LP and LN
+# stay on local interconnect inside the block, so that each carries a few
+# femtofarads and its twin the same; the other nets reach the channel below
+# (terminals down) or above (terminals up) on metal1.
+
+# One strip of gates and contacts, mirrored about x = 0, bottom edge at y0.
+# centre: {c NET}, {g NET W L FLAVOUR PCY} or {gap X} (two strips, their
+# inner edges at -X and X); side, from the axis outward:
+# {c NET}, {g NET W L FLAVOUR PCY} and {sp GAP} (the next step's gap). Where
+# two gates of unequal width share a contact, the wider part of the
+# diffusion stops short of the narrower gate's poly. Returns the contacts
+# {net x y1 y2} and the gates {net x}.
+proc strip {kind y0 centre side {gap 0.08}} {
+    set x 0.0
+    set left {}
+    set mid {}
+    if {[lindex $centre 0] eq "c"} {
+        set mid [list [list c [lindex $centre 1] 0.0]]
+        set x 0.085
+    } elseif {[lindex $centre 0] eq "gap"} {
+        set x [lindex $centre 1]
+    } else {
+        set mid [list [list g {*}[lrange $centre 1 5] 0.0]]
+        set x [expr {[lindex $centre 3] / 2.0}]
+    }
+    set step $gap
+    foreach it $side {
+        switch [lindex $it 0] {
+            sp { set step [lindex $it 1]; continue }
+            c {
+                set x [expr {$x + $step}]
+                lappend left [list c [lindex $it 1] [expr {-($x + 0.085)}]]
+                set x [expr {$x + 0.17}]
+            }
+            g {
+                set l [lindex $it 3]
+                set x [expr {$x + $step}]
+                lappend left [list g {*}[lrange $it 1 5] [expr {-($x + $l / 2.0)}]]
+                set x [expr {$x + $l}]
+            }
+        }
+        set step $gap
+    }
+    set all [concat [lreverse $left] $mid]
+    foreach e $left {
+        if {[lindex $e 0] eq "c"} {
+            lappend all [list c [mirror_net [lindex $e 1]] [expr {-[lindex $e 2]}]]
+        } else {
+            lappend all [list g [mirror_net [lindex $e 1]] {*}[lrange $e 2 5] [expr {-[lindex $e 6]}]]
+        }
+    }
+    set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$kind eq "n" ? "ndc" : "pdc"}]
+    set contacts {}; set gates {}
+    set n [llength $all]
+    for {set i 0} {$i < $n} {incr i} {
+        set e [lindex $all $i]
+        if {[lindex $e 0] eq "g"} {
+            lassign $e - net w l flavour pcy gx
+            set h [expr {$l / 2.0}]
+            rect $diff [expr {$gx - $h}] $y0 [expr {$gx + $h}] [expr {$y0 + $w}]
+            set p1 [expr {$y0 - 0.13}]; set p2 [expr {$y0 + $w + 0.13}]
+            if {$pcy ne ""} {
+                set p1 [expr {min($p1, $pcy)}]; set p2 [expr {max($p2, $pcy)}]
+                pc_at $gx $pcy
+            }
+            rect poly [expr {$gx - $h}] $p1 [expr {$gx + $h}] $p2
+            if {$flavour eq "lvt"} {
+                rect [expr {$kind eq "n" ? "nfetlvt" : "pfetlvt"}] [expr {$gx - $h}] $y0 [expr {$gx + $h}] [expr {$y0 + $w}]
+            }
+            lappend gates [list $net $gx $y0 [expr {$y0 + $w}]]
+            continue
+        }
+        lassign $e - net cx
+        set a [expr {$i > 0 ? [lindex $all [expr {$i - 1}]] : ""}]
+        set b [expr {$i < $n - 1 ? [lindex $all [expr {$i + 1}]] : ""}]
+        if {[lindex $a 0] ne "g"} {set a ""}
+        if {[lindex $b 0] ne "g"} {set b ""}
+        set x1 [expr {$a ne "" ? [lindex $a 6] + [lindex $a 3] / 2.0 : $cx - 0.165}]
+        set x2 [expr {$b ne "" ? [lindex $b 6] - [lindex $b 3] / 2.0 : $cx + 0.165}]
+        set wa [expr {$a ne "" ? [lindex $a 2] : ""}]
+        set wb [expr {$b ne "" ? [lindex $b 2] : ""}]
+        set ws {}
+        foreach w [list $wa $wb] { if {$w ne ""} {lappend ws $w} }
+        set narrow [tcl::mathfunc::min {*}$ws]
+        rect $diff $x1 $y0 $x2 [expr {$y0 + $narrow}]
+        if {$wa ne "" && $wb ne "" && $wa != $wb} {
+            if {$wa > $wb} {
+                rect $diff $x1 $y0 [expr {$x2 - 0.075}] [expr {$y0 + $wa}]
+            } else {
+                rect $diff [expr {$x1 + 0.075}] $y0 $x2 [expr {$y0 + $wb}]
+            }
+        }
+        # A contact between unequal gates runs the wider gate's full width,
+        # clear of the narrower gate's poly by its gap less 0.075.
+        set c1 [expr {$y0 + 0.06}]; set c2 [expr {$y0 + [tcl::mathfunc::max {*}$ws] - 0.06}]
+        rect $cont [expr {$cx - 0.085}] $c1 [expr {$cx + 0.085}] $c2
+        rect li [expr {$cx - 0.085}] [expr {$c1 - 0.08}] [expr {$cx + 0.085}] [expr {$c2 + 0.08}]
+        lappend contacts [list $net $cx [expr {$c1 - 0.08}] [expr {$c2 + 0.08}]]
+    }
+    return [dict create contacts $contacts gates $gates \
+        left [expr {-($x + 0.08)}] right [expr {$x + 0.08}]]
+}
+
+# Poly contact with its li pad, centred at (x, y); the pad runs on 0.08
+# past the contact along x (h), along y (v), or 0.16 up or down.
+proc pc_at {x y {dir h}} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    switch $dir {
+        h    { rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}] }
+        v    { rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}] }
+        up   { rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.245}] }
+        down { rect li [expr {$x - 0.085}] [expr {$y - 0.245}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
+    }
+}
+# li to metal1, and metal1 to metal2, centred at (x, y).
+proc mcon_at {x y} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+proc m1m2_at {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+# Wires by centre line: li 0.17, poly 0.15, metal2 0.14 wide.
+proc li_wire {x1 y1 x2 y2} {
+    rect li [expr {min($x1, $x2) - 0.085}] [expr {min($y1, $y2) - 0.085}] \
+            [expr {max($x1, $x2) + 0.085}] [expr {max($y1, $y2) + 0.085}]
+}
+proc poly_wire {x1 y1 x2 y2} {
+    rect poly [expr {min($x1, $x2) - 0.075}] [expr {min($y1, $y2) - 0.075}] \
+              [expr {max($x1, $x2) + 0.075}] [expr {max($y1, $y2) + 0.075}]
+}
+proc m2_wire {x1 y1 x2 y2} {
+    rect m2 [expr {min($x1, $x2) - 0.07}] [expr {min($y1, $y2) - 0.07}] \
+            [expr {max($x1, $x2) + 0.07}] [expr {max($y1, $y2) + 0.07}]
+}
+proc contact_of {strip net x} {
+    foreach c [dict get $strip contacts] {
+        if {[lindex $c 0] eq $net && abs([lindex $c 1] - $x) < 0.01} {return $c}
+    }
+    error "no contact of $net at $x"
+}
+proc contacts_of {strip net} {
+    set out {}
+    foreach c [dict get $strip contacts] { if {[lindex $c 0] eq $net} {lappend out $c} }
+    return $out
+}
+proc gates_of {strip net} {
+    set out {}
+    foreach g [dict get $strip gates] { if {[lindex $g 0] eq $net} {lappend out $g} }
+    return $out
+}
+
+# Both halves of a piece of wiring: draw it as given (P side, x < 0) and
+# mirrored about x = 0.
+proc both {cmd args} {
+    $cmd {*}$args
+    set m {}
+    foreach {x y} $args { lappend m [expr {-$x}] $y }
+    $cmd {*}$m
+}
+
+# x of the k-th gate or contact of a net left of the axis, nearest first.
+proc gate_x {strip net {k 0}} {
+    set xs {}
+    foreach g [dict get $strip gates] {
+        if {[lindex $g 0] eq $net && [lindex $g 1] < -0.001} {lappend xs [lindex $g 1]}
+    }
+    return [lindex [lsort -real -decreasing $xs] $k]
+}
+proc contact_x {strip net {k 0}} {
+    set xs {}
+    foreach c [dict get $strip contacts] {
+        if {[lindex $c 0] eq $net && [lindex $c 1] < 0.001} {lappend xs [lindex $c 1]}
+    }
+    return [lindex [lsort -real -decreasing $xs] $k]
+}
+proc contact_top {strip net {k 0}} {
+    set x [contact_x $strip $net $k]
+    foreach c [dict get $strip contacts] {
+        if {[lindex $c 0] eq $net && abs([lindex $c 1] - $x) < 0.001} {return [lindex $c 3]}
+    }
+}
+
+# Draws the block with its VSS tap's centre at y0; returns the terminals
+# that the channels below and above join, and the block's extent.
+proc latch_block {y0} {
+    set down {}; set up {}
+
+    # ---- equalizer N: MEQN in the centre, its dummies, the EN switch to IP
+    set yd [expr {$y0 + 1.6}]
+    set D [strip n $yd {g EQ 1.26 0.15 lvt {}} {
+        {sp 0.18} {c LP} {sp 0.13} {g EQB 0.95 0.15 lvt {}} {sp 0.13} {c LP}
+        {sp 0.2} {g EN 0.42 0.15 std {}} {c IP}}]
+    set d_top [expr {$yd + 1.26}]
+
+    # EQ: MEQN's gate to a bar below, contacted each side
+    set y_eq [expr {$y0 + 0.5}]
+    poly_wire 0 [expr {$yd - 0.13}] 0 $y_eq
+    poly_wire -0.45 $y_eq 0.45 $y_eq
+    foreach x {-0.45 0.45} {
+        pc_at $x $y_eq v
+        mcon_at $x $y_eq
+        lappend down [list EQ $x $y_eq]
+    }
+    # EQB: each dummy's gate out to a contact below the strip
+    set y_eqb [expr {$yd - 0.55}]
+    set xq [gate_x $D EQB]
+    set x_eqb [expr {$xq - 0.45}]
+    both poly_wire $xq [expr {$yd - 0.13}] $xq $y_eqb
+    both poly_wire $xq $y_eqb $x_eqb $y_eqb
+    both pc_at $x_eqb $y_eqb
+    both mcon_at $x_eqb $y_eqb
+    lappend down [list EQB $x_eqb $y_eqb] [list EQB [expr {-$x_eqb}] $y_eqb]
+    # ---- injection pair: MINJP's four fingers beside the equalizer strip,
+    # sharing IP with the switch MSTP; MDUP holds IP up while EN is low
+    set J [strip n $yd {gap 2.55} {
+        {c IP} {g ON 4.5 0.25 std {}} {c VSS} {g ON 4.5 0.25 std {}} {c IP}
+        {g ON 4.5 0.25 std {}} {c VSS} {g ON 4.5 0.25 std {}} {sp 0.13} {c IP}
+        {sp 0.13} {g ENB 0.42 0.15 std {}} {c VDD}}]
+    set y_on [expr {$yd - 0.4}]
+    set x_on [contact_x $J IP 1]
+    foreach k {0 1 2 3} {
+        set gx [gate_x $J ON $k]
+        foreach x [list $gx [expr {-$gx}]] {
+            rect poly [expr {$x - 0.125}] [expr {$y_on - 0.075}] [expr {$x + 0.125}] $yd
+        }
+    }
+    both poly_wire [gate_x $J ON 0] $y_on [gate_x $J ON 3] $y_on
+    set y_onpc [expr {$y_on - 0.2}]
+    both pc_at $x_on $y_onpc
+    both mcon_at $x_on $y_onpc
+    lappend down [list ON $x_on $y_onpc] [list OP [expr {-$x_on}] $y_onpc]
+    set gx [gate_x $J ENB]
+    set x_enb [expr {$gx + 0.45}]
+    set y_enb [expr {$y0 + 0.7}]
+    both poly_wire $gx [expr {$yd - 0.13}] $gx $y_enb
+    both poly_wire $gx $y_enb $x_enb $y_enb
+    both pc_at $x_enb $y_enb
+    both mcon_at $x_enb $y_enb
+    lappend down [list ENB $x_enb $y_enb] [list ENB [expr {-$x_enb}] $y_enb]
+    set xv [contact_x $J VDD]
+    both mcon_at $xv [expr {$yd + 0.21}]
+    lappend down [list VDD $xv [expr {$yd + 0.21}]] [list VDD [expr {-$xv}] [expr {$yd + 0.21}]]
+    foreach k {0 1} {
+        set xs [contact_x $J VSS $k]
+        both li_wire $xs [expr {$yd + 0.1}] $xs $y0
+    }
+    set y_ip [expr {$yd + 4.5 + 0.35}]
+    both li_wire [contact_x $J IP 0] [expr {$yd + 4.4}] [contact_x $J IP 0] $y_ip
+    both li_wire [contact_x $J IP 1] [expr {$yd + 4.4}] [contact_x $J IP 1] $y_ip
+    both li_wire [contact_x $J IP 2] [expr {$yd + 4.4}] [contact_x $J IP 2] $y_ip
+    both li_wire [contact_x $J IP 0] $y_ip [contact_x $J IP 2] $y_ip
+    both li_wire [contact_x $D IP] [expr {$yd + 0.21}] [contact_x $J IP 0] [expr {$yd + 0.21}]
+    # LP: the strip's contacts to a bar above it
+    set y_lpbar [expr {$d_top - 0.01}]
+    set x_in [contact_x $D LP 0]; set x_out [contact_x $D LP 1]
+    both li_wire $x_in [expr {$yd + 0.5}] $x_in $y_lpbar
+    both li_wire $x_out [expr {$yd + 0.3}] $x_out $y_lpbar
+    both li_wire $x_out $y_lpbar $x_in $y_lpbar
+
+    # ---- tail switch, upright under the latch's common source
+    set yt [expr {$d_top + 0.3}]
+    set t_top [expr {$yt + 1.18}]
+    set tg [expr {$yt + 0.59}]
+    rect ndiff -0.375 $yt 0.375 $t_top
+    rect ndc -0.29 [expr {$yt + 0.06}] 0.29 [expr {$yt + 0.23}]
+    rect li -0.29 [expr {$yt - 0.02}] 0.29 [expr {$yt + 0.31}]
+    rect ndc -0.29 [expr {$t_top - 0.23}] 0.29 [expr {$t_top - 0.06}]
+    rect li -0.29 [expr {$t_top - 0.31}] 0.29 [expr {$t_top + 0.02}]
+    rect poly -0.505 [expr {$tg - 0.15}] 0.505 [expr {$tg + 0.15}]
+    # source to the VSS tap, down the axis between LP's and LN's contacts
+    li_wire 0 [expr {$yt + 0.1}] 0 $y0
+
+    # ---- latch N: MXNP, MDETN and MGATN; narrow devices along the bottom
+    set ya [expr {$t_top + 0.3}]
+    set A [strip n $ya {c T} {
+        {sp 0.13} {g LN 4 0.3 std {}} {sp 0.13} {c LP} {sp 0.13}
+        {g LN 0.84 0.15 std {}} {c XN} {g EN 0.84 0.15 std {}} {c RSTB}}]
+    set a_top [expr {$ya + 4}]
+    li_wire 0 [expr {$t_top - 0.1}] 0 [expr {$ya + 0.1}]
+    # EN: the tail's gate, MGATN's and MSTP's, as one poly bar
+    set x_en [expr {[contact_x $A RSTB] - 0.5}]
+    poly_wire $x_en $tg [expr {-$x_en}] $tg
+    both poly_wire [gate_x $D EN] [expr {$yd + 0.42 + 0.13}] [gate_x $D EN] $tg
+    both poly_wire [gate_x $A EN] [expr {$ya - 0.13}] [gate_x $A EN] $tg
+    both pc_at $x_en $tg
+    both mcon_at $x_en $tg
+    lappend down [list EN $x_en $tg] [list EN [expr {-$x_en}] $tg]
+    # LP down from the latch to the equalizer's bar
+    set x_lp [contact_x $A LP]
+    both li_wire $x_lp $y_lpbar $x_lp [expr {$ya + 0.1}]
+    # RSTB and SETB out on metal2 to the block's edge
+    set x_r [contact_x $A RSTB]
+    set y_r [expr {$ya + 0.21}]
+    set x_edge [expr {$x_en - 0.7}]
+    both mcon_at $x_r $y_r
+    both m1m2_at $x_r $y_r
+    both m2_wire $x_r $y_r $x_edge $y_r
+    both m1m2_at $x_edge $y_r
+    lappend down [list RSTB $x_edge $y_r] [list SETB [expr {-$x_edge}] $y_r]
+
+    # ---- cross-coupling between the latch strips
+    set y1 [expr {$a_top + 0.3}]
+    set y2 [expr {$y1 + 0.45}]
+    set yb [expr {$y2 + 0.35}]
+    set B [strip p $yb {c VDD} {
+        {sp 0.13} {g LN 4 0.3 std {}} {sp 0.13} {c LP} {sp 0.13} {g LN 4 0.3 std {}}
+        {sp 0.13} {c VDD} {sp 0.13} {g LN 0.42 0.15 std {}} {c RSTB}
+        {g EN 0.42 0.15 std {}} {c VDD}}]
+    set b_top [expr {$yb + 4}]
+    # first fingers' gates run from strip to strip
+    foreach x [list [gate_x $A LN 0] [expr {-[gate_x $A LN 0]}]] {
+        rect poly [expr {$x - 0.15}] [expr {$a_top + 0.1}] [expr {$x + 0.15}] [expr {$yb - 0.1}]
+    }
+    # left gates (LN) on a bar at y1, right gates (LP) on a bar at y2
+    set xg0 [gate_x $A LN 0]
+    set xm [gate_x $A LN 1]
+    set xf2 [gate_x $B LN 1]
+    set xpu [gate_x $B LN 2]
+    poly_wire $xpu $y1 $xg0 $y1
+    poly_wire [expr {-$xpu}] $y2 [expr {-$xg0}] $y2
+    poly_wire $xm [expr {$ya + 0.84 + 0.13}] $xm $y1
+    poly_wire [expr {-$xm}] [expr {$ya + 0.84 + 0.13}] [expr {-$xm}] $y2
+    rect poly [expr {$xf2 - 0.15}] [expr {$y1 - 0.075}] [expr {$xf2 + 0.15}] $yb
+    rect poly [expr {-$xf2 - 0.15}] [expr {$y2 - 0.075}] [expr {-$xf2 + 0.15}] $yb
+    poly_wire $xpu [expr {$yb - 0.13}] $xpu $y1
+    poly_wire [expr {-$xpu}] [expr {$yb - 0.13}] [expr {-$xpu}] $y2
+    pc_at $xg0 $y1 v
+    pc_at [expr {-$xg0}] $y2 v
+    li_wire $xg0 $y1 [expr {-$x_lp}] $y1
+    li_wire [expr {-$xg0}] $y2 $x_lp $y2
+    # LP through to the P strip
+    both li_wire $x_lp [expr {$a_top - 0.1}] $x_lp [expr {$yb + 0.1}]
+    # RSTB from strip to strip
+    set x_rb [contact_x $B RSTB]
+    set y_mid [expr {($y1 + $y2) / 2.0}]
+    both li_wire $x_r [expr {$ya + 0.3}] $x_r $y_mid
+    both li_wire $x_r $y_mid $x_rb $y_mid
+    both li_wire $x_rb $y_mid $x_rb [expr {$yb + 0.1}]
+
+    # ---- VDD of the P strip on a metal2 bar near its top
+    set y_vdd [expr {$b_top - 0.3}]
+    set x_v0 [contact_x $B VDD 0]; set x_v1 [contact_x $B VDD 1]; set x_v2 [contact_x $B VDD 2]
+    mcon_at 0 $y_vdd; m1m2_at 0 $y_vdd
+    both mcon_at $x_v1 $y_vdd
+    both m1m2_at $x_v1 $y_vdd
+    both li_wire $x_v2 [expr {$yb + 0.3}] $x_v2 $y_vdd
+    both mcon_at $x_v2 $y_vdd
+    both m1m2_at $x_v2 $y_vdd
+    m2_wire $x_v2 $y_vdd [expr {-$x_v2}] $y_vdd
+    lappend up [list VDD $x_v2 $y_vdd] [list VDD [expr {-$x_v2}] $y_vdd]
+
+    # ---- equalizer P: MEQP in the centre, its dummies, the precharge MPREP
+    set yf [expr {$b_top + 0.55}]
+    set F [strip p $yf {g EQB 0.84 0.35 lvt {}} {
+        {sp 0.18} {c LP} {sp 0.13} {g EQ 0.42 0.35 lvt {}} {sp 0.1} {c LP}
+        {sp 0.2} {g EN 0.42 0.15 std {}} {c VDD}}]
+    set f_top [expr {$yf + 0.84}]
+    # LP: the strip's contacts to a bar below it, joined by the latch's
+    set y_fbar [expr {$yf - 0.3}]
+    set x_fin [contact_x $F LP 0]; set x_fout [contact_x $F LP 1]
+    both li_wire $x_fin [expr {$yf + 0.1}] $x_fin $y_fbar
+    both li_wire $x_fout [expr {$yf + 0.1}] $x_fout $y_fbar
+    both li_wire $x_fout $y_fbar $x_fin $y_fbar
+    both li_wire $x_lp [expr {$b_top - 0.1}] $x_lp $y_fbar
+    # EN: MHOLDN's gate joins MPREP's on a bar between the strips
+    set x_ho [gate_x $B EN]; set x_pre [gate_x $F EN]
+    set y_enbar [expr {$b_top + 0.27}]
+    both poly_wire $x_ho [expr {$yb + 0.42 + 0.13}] $x_ho $y_enbar
+    both poly_wire $x_ho $y_enbar $x_pre $y_enbar
+    both poly_wire $x_pre $y_enbar $x_pre [expr {$yf - 0.13}]
+    # gates above the strip: EQB in the centre, EQ each side, EN outside
+    set y_pc [expr {$f_top + 0.35}]
+    rect poly -0.175 [expr {$f_top + 0.1}] 0.175 $y_pc
+    pc_at 0 $y_pc; mcon_at 0 $y_pc
+    lappend up [list EQB 0.0 $y_pc]
+    set xd [gate_x $F EQ]
+    both poly_wire $xd [expr {$yf + 0.42 + 0.13}] $xd $y_pc
+    both pc_at $xd $y_pc
+    both mcon_at $xd $y_pc
+    lappend up [list EQ $xd $y_pc] [list EQ [expr {-$xd}] $y_pc]
+    set x_enp [expr {$x_pre + 0.17}]
+    both poly_wire $x_pre [expr {$yf + 0.42 + 0.13}] $x_pre [expr {$y_pc - 0.2}]
+    both poly_wire $x_pre [expr {$y_pc - 0.2}] $x_enp [expr {$y_pc - 0.2}]
+    both poly_wire $x_enp [expr {$y_pc - 0.2}] $x_enp $y_pc
+    pc_at $x_enp $y_pc v
+    pc_at [expr {-$x_enp}] $y_pc v
+    both mcon_at $x_enp $y_pc
+    lappend up [list EN $x_enp $y_pc] [list EN [expr {-$x_enp}] $y_pc]
+    # precharge's VDD up to the tap
+    set y_tap [expr {$f_top + 0.9}]
+    both li_wire [contact_x $F VDD] [expr {$yf + 0.3}] [contact_x $F VDD] $y_tap
+
+    # ---- taps and well
+    set xl [expr {[contact_x $J VDD] - 0.6}]
+    tap_strip n $xl [expr {-$xl}] $y0
+    tap_strip p $xl [expr {-$xl}] $y_tap
+    foreach x [list [expr {$xl + 0.085}] [expr {-$xl - 0.085}]] {
+        lappend down [list VSS $x $y0]
+        lappend up [list VDD $x $y_tap]
+    }
+    rect nwell [expr {$xl - 0.4}] [expr {$yb - 0.35}] [expr {-$xl + 0.4}] [expr {$y_tap + 0.45}]
+
+    return [dict create down $down up $up top [expr {$y_tap + 0.45}] \
+        left [expr {$xl - 0.4}] right [expr {-$xl + 0.4}] \
+        lp [list $x_lp [expr {$a_top + 0.2}]]]
+}
+# Nets that the latch block takes from the channel below and the one above.
+set latch_down {VSS VDD EQ EQB EN ENB ON OP RSTB SETB}
+set latch_up   {VDD EQ EQB EN}
+
 # Place the rows; record each terminal as net, x and the channel it joins.
 set y 0.0
 set channel 0
@@ -611,7 +1019,7 @@ set nwell_top ""
 set shields {}
 set in_logic {}
 foreach {n p} $logic {lappend in_logic [string trimright $n ~] [string trimright $p ~]}
-set outside $ports
+set outside [concat $ports $latch_down $latch_up]
 dict for {name d} $device {
     if {$name ni $in_logic} {lappend outside [dict get $d d] [dict get $d g] [dict get $d s]}
 }
@@ -626,13 +1034,48 @@ foreach {row kind left centre right} $rows {
         set i 0
         foreach net $sd_nets {
             set ty [expr {[dict get $r top] + 0.75 + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty VSS]} elseif {$net eq "-"} {} else {dict set track $sd_channel $net $ty}
+            if {$net eq "|"} {lappend shields [list $ty VSS]} else {dict set track $sd_channel $net $ty}
             incr i
         }
         set nwell_top [dict get $r nwell_top]
         lappend extent_left [dict get $r left]
         lappend extent_right [dict get $r right]
         set y [expr {[dict get $r top] + 0.75 + ($i - 1) * $track_p + 0.8}]
+        continue
+    }
+    if {$kind eq "block"} {
+        # Channel below, the block, and a channel above for its upper strips.
+        set gate_channel $channel; incr channel
+        set i 0
+        foreach net [lreverse [in_order $latch_down]] {
+            set ty [expr {$y + 0.3 + $i * $track_p}]
+            if {$net eq "|"} {lappend shields [list $ty VSS]} else {dict set track $gate_channel $net $ty}
+            incr i
+        }
+        set block_y [expr {$y + 0.3 + ($i - 1) * $track_p + 0.8}]
+        set r [latch_block $block_y]
+        foreach t [dict get $r down] {lappend terminals($gate_channel) [list {*}$t down]}
+        set sd_channel $channel; incr channel
+        foreach t [dict get $r up] {lappend terminals($sd_channel) [list {*}$t up]}
+        foreach side {down up} list [list $latch_down $latch_up] {
+            set nets {}
+            foreach t [dict get $r $side] {lappend nets [lindex $t 0]}
+            if {[lsort -unique $nets] ne [lsort -unique $list]} {
+                error "latch block: terminals $side on [lsort -unique $nets], not on $list"
+            }
+        }
+        set i 0
+        foreach net [in_order $latch_up] {
+            set ty [expr {[dict get $r top] + 0.3 + $i * $track_p}]
+            if {$net eq "|"} {lappend shields [list $ty VDD]} else {dict set track $sd_channel $net $ty}
+            incr i
+        }
+        set label_at(LP) [list locali {*}[dict get $r lp]]
+        set label_at(LN) [list locali [expr {-[lindex [dict get $r lp] 0]}] [lindex [dict get $r lp] 1]]
+        set nwell_top ""
+        lappend extent_left [dict get $r left]
+        lappend extent_right [dict get $r right]
+        set y [expr {[dict get $r top] + 0.3 + ($i - 1) * $track_p + 0.8}]
         continue
     }
     # A kind ending in ^ is drawn upside down on the row below's
@@ -647,14 +1090,19 @@ foreach {row kind left centre right} $rows {
         lassign $f model w l d g s
         set c [finger_cell $model $w $l]
         if {$last ne ""} {
-            set width [expr {$width + ($model eq $last ? $unit_gap : $flavour_gap)}]
+            set width [expr {$width + [finger_step $last $f]}]
         }
         set width [expr {$width + [dict get $c width]}]
-        set last $model
+        set last $f
         lappend gate_nets $g; lappend sd_nets $d $s
     }
     if {$flip} {lappend gate_nets $rail}
     set gate_nets [in_order [lsort -unique $gate_nets]]
+    if {[dict exists $swap_gate_tracks $row]} {
+        lassign [dict get $swap_gate_tracks $row] a b
+        set ia [lsearch $gate_nets $a]; set ib [lsearch $gate_nets $b]
+        lset gate_nets $ia $b; lset gate_nets $ib $a
+    }
     set sd_nets [in_order [lsort -unique $sd_nets]]
 
     if {$flip} {
@@ -674,7 +1122,7 @@ foreach {row kind left centre right} $rows {
             }
             incr i
             set ty [expr {$last_y + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net eq "-"} {} else {dict set track $up_channel $net $ty}
+            if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $up_channel $net $ty}
         }
         set gate_channel $channel; incr channel
         set row_y [expr {$last_y + $i * $track_p + 0.65}]
@@ -684,7 +1132,7 @@ foreach {row kind left centre right} $rows {
         set i 0
         foreach net [lreverse $gate_nets] {
             set ty [expr {$y + 0.3 + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net eq "-"} {} else {dict set track $gate_channel $net $ty}
+            if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $gate_channel $net $ty}
             incr i
         }
         set row_y [expr {$y + 0.3 + ($i - 1) * $track_p + 0.65}]
@@ -696,10 +1144,13 @@ foreach {row kind left centre right} $rows {
     foreach f $fingers {
         lassign $f model w l d g s
         set c [finger_cell $model $w $l]
+        set shared 0
         if {$last ne ""} {
-            set x [expr {$x + ($model eq $last ? $unit_gap : $flavour_gap)}]
+            set step [finger_step $last $f]
+            set shared [expr {$step < 0}]
+            set x [expr {$x + $step}]
         }
-        set last $model
+        set last $f
         box values [grid $x]um [grid $row_y]um [grid $x]um [grid $row_y]um
         getcell [dict get $c cell]
         set origin [expr {[grid $x] - [dict get $c x1]}]
@@ -711,16 +1162,27 @@ foreach {row kind left centre right} $rows {
             move [grid [expr {$x - $bx1}]]um [grid [expr {$row_y - $by1}]]um
             set base [expr {[grid $row_y] + [dict get $c height] + [dict get $c y1]}]
             set stripe_end [expr {$base - [dict get $c stripe_hi]}]
-            lappend terminals($gate_channel) [list $g $origin [expr {$base - [dict get $c gate_y]}] up]
+            set gate_at [expr {$base - [dict get $c gate_y]}]
+            lappend terminals($gate_channel) [list $g $origin $gate_at up]
             lappend terminals($up_channel) [list $d [expr {$origin - $sx}] $stripe_end down]
             lappend terminals($up_channel) [list $s [expr {$origin + $sx}] $stripe_end down]
         } else {
             set lift [expr {[grid $row_y] - [dict get $c y1]}]
             set stripe_top [expr {$lift + [dict get $c stripe_hi]}]
-            lappend terminals($gate_channel) [list $g $origin [expr {$lift + [dict get $c gate_y]}] down]
+            set gate_at [expr {$lift + [dict get $c gate_y]}]
+            lappend terminals($gate_channel) [list $g $origin $gate_at down]
             lappend pending [list $d [expr {$origin - $sx}] $stripe_top]
             lappend pending [list $s [expr {$origin + $sx}] $stripe_top]
         }
+        # Fingers that share a stripe share a gate: one bar joins their gate
+        # contacts, which stand closer than the contact spacing.
+        if {$shared} {
+            set h [expr {[dict get $c gate_h] / 2.0}]
+            rect m1 $last_origin [expr {$gate_at - $h}] $origin [expr {$gate_at + $h}]
+            rect li $last_origin [expr {$gate_at - 0.085}] $origin [expr {$gate_at + 0.085}]
+            rect poly $last_origin [expr {$gate_at - 0.165}] $origin [expr {$gate_at + 0.165}]
+        }
+        set last_origin $origin
         set top [expr {max($top, [grid $row_y] + [dict get $c height])}]
         set x [expr {$x + [dict get $c width]}]
     }
@@ -738,7 +1200,7 @@ foreach {row kind left centre right} $rows {
         set i 0
         foreach net $gate_nets {
             set ty [expr {$tap_y + 0.75 + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net eq "-"} {} else {dict set track $gate_channel $net $ty}
+            if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $gate_channel $net $ty}
             incr i
         }
         if {$kind eq "p"} {
@@ -766,7 +1228,7 @@ foreach {row kind left centre right} $rows {
     set i 0
     foreach net $sd_nets {
         set ty [expr {$tap_y + 0.75 + $i * $track_p}]
-        if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net eq "-"} {} else {dict set track $sd_channel $net $ty}
+        if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $sd_channel $net $ty}
         incr i
     }
     if {$kind eq "p"} {
@@ -827,24 +1289,10 @@ foreach net [array names spans] {
 }
 foreach {p n} $twins {
     if {$p ni $needed} continue
-    set q [expr {$p in $quiet}]
-    set k [expr {1 + $q}]
-    while {1} {
-        set ok 1
-        foreach j [expr {$q ? [list [expr {$k - 1}] $k [expr {$k + 1}]] : [list $k]}] {
-            if {![free $j [span_of $p]] || ![free -$j [span_of $n]]} {set ok 0}
-        }
-        if {$ok} break
-        incr k
-    }
+    set k [expr {[dict exists $spine_from $p] ? [dict get $spine_from $p] : 1}]
+    while {![free -$k [span_of $p]] || ![free $k [span_of $n]]} {incr k}
     take $p -$k [expr {-$k * $spine_p}]
     take $n $k [expr {$k * $spine_p}]
-    if {$q} {
-        foreach j [list [expr {$k - 1}] [expr {$k + 1}]] {
-            lappend used(-$j) [span_of $p]
-            lappend used($j) [span_of $n]
-        }
-    }
 }
 foreach net $centred {
     if {$net ni $needed} continue
