@@ -68,32 +68,32 @@ C {lab_wire.sym} 200 -30 0 0 {name=l9 sig_type=std_logic lab=OP}
 C {lab_wire.sym} 200 -10 0 0 {name=l10 sig_type=std_logic lab=ON}
 C {capa.sym} 140 110 0 0 {name=CWOP
 m=1
-value=2f
+value=36f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 140 160 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {capa.sym} 260 110 0 0 {name=CWON
 m=1
-value=2f
+value=37f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 260 160 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {capa.sym} 540 110 0 0 {name=CWLP
 m=1
-value=1f
+value=4f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 540 160 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {capa.sym} 600 110 0 0 {name=CWLN
 m=1
-value=1f
+value=4f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 600 160 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {---------------------------------------------------------------------------
 comparator_core  preamp, equalized latch and output stage
 ---------------------------------------------------------------------------} -300 -320 0 0 0.3 0.3 {}
-T {CWOP: wire estimate, OP to latch; goes when the column's rows judge the extracted core} -300 200 0 0 0.15 0.15 {}
+T {CWOP: wire estimate, OP to latch, from the drawn core's extraction; goes when the column's rows judge the extracted core} -300 200 0 0 0.15 0.15 {}
 T {CWON: wire estimate, ON to latch; goes when the column's rows judge the extracted core} -300 218 0 0 0.15 0.15 {}
 T {CWLP: wire estimate, LP; goes when the column's rows judge the extracted core} -300 236 0 0 0.15 0.15 {}
 T {CWLN: wire estimate, LN; goes when the column's rows judge the extracted core} -300 254 0 0 0.15 0.15 {}

@@ -1159,3 +1159,82 @@ about 2 ns after each decision, so the
 latch's kick leaves no memory in the preamp;
 W = 1 settles 100 mV in 0.2 ns, small enough
 that its release charge is under 0.1 fC} 2240 180 0 0 0.15 0.15 {}
+C {capa.sym} -900 1150 0 0 {name=CWD1
+m=1
+value=2.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -900 1120 0 0 {name=l116 sig_type=std_logic lab=D1}
+C {lab_pin.sym} -900 1180 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {capa.sym} -780 1150 0 0 {name=CWD2
+m=1
+value=2.4f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -780 1120 0 0 {name=l118 sig_type=std_logic lab=D2}
+C {lab_pin.sym} -780 1180 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {capa.sym} -660 1150 0 0 {name=CWD3
+m=1
+value=2.6f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -660 1120 0 0 {name=l120 sig_type=std_logic lab=D3}
+C {lab_pin.sym} -660 1180 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {capa.sym} -540 1150 0 0 {name=CWD4
+m=1
+value=2.1f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -540 1120 0 0 {name=l122 sig_type=std_logic lab=D4}
+C {lab_pin.sym} -540 1180 0 0 {name=l123 sig_type=std_logic lab=VSS}
+C {capa.sym} -420 1150 0 0 {name=CWDB
+m=1
+value=4.3f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -420 1120 0 0 {name=l124 sig_type=std_logic lab=DB}
+C {lab_pin.sym} -420 1180 0 0 {name=l125 sig_type=std_logic lab=VSS}
+C {capa.sym} -300 1150 0 0 {name=CWDBS
+m=1
+value=3.6f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -300 1120 0 0 {name=l126 sig_type=std_logic lab=DBS}
+C {lab_pin.sym} -300 1180 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {capa.sym} -180 1150 0 0 {name=CWD
+m=1
+value=2.7f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -180 1120 0 0 {name=l128 sig_type=std_logic lab=D}
+C {lab_pin.sym} -180 1180 0 0 {name=l129 sig_type=std_logic lab=VSS}
+C {capa.sym} -60 1150 0 0 {name=CWEQ
+m=1
+value=11.5f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -60 1120 0 0 {name=l130 sig_type=std_logic lab=EQ}
+C {lab_pin.sym} -60 1180 0 0 {name=l131 sig_type=std_logic lab=VSS}
+C {capa.sym} 60 1150 0 0 {name=CWEQB
+m=1
+value=19.6f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 60 1120 0 0 {name=l132 sig_type=std_logic lab=EQB}
+C {lab_pin.sym} 60 1180 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {capa.sym} 180 1150 0 0 {name=CWENB
+m=1
+value=8.2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 180 1120 0 0 {name=l134 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 180 1180 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {capa.sym} 300 1150 0 0 {name=CWPR
+m=1
+value=14.2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 300 1120 0 0 {name=l136 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 300 1180 0 0 {name=l137 sig_type=std_logic lab=VSS}
+T {CW*: wire estimates of the drawn logic row and its lines to the latch block, from the drawn core's extraction;
+the delay chain's L = 0.8 is set for these loads} -920 1210 0 0 0.15 0.15 {}

@@ -408,3 +408,32 @@ T {output NAND latch twin} 730 104 0 0 0.15 0.15 {}
 T {output NAND latch twin} 530 224 0 0 0.15 0.15 {}
 T {output NAND latch twin} 530 324 0 0 0.15 0.15 {}
 T {The detectors see LP - LN, not a level: the equalized pair, at any common mode, sets nothing.} -300 600 0 0 0.2 0.2 {}
+C {capa.sym} -300 700 0 0 {name=CWSETB
+m=1
+value=7f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -300 670 0 0 {name=l24 sig_type=std_logic lab=SETB}
+C {lab_pin.sym} -300 730 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {capa.sym} -180 700 0 0 {name=CWRSTB
+m=1
+value=7f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -180 670 0 0 {name=l26 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} -180 730 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {capa.sym} -60 700 0 0 {name=CWDOUT
+m=1
+value=3.8f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -60 670 0 0 {name=l28 sig_type=std_logic lab=DOUT}
+C {lab_pin.sym} -60 730 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {capa.sym} 60 700 0 0 {name=CWDOUTB
+m=1
+value=3.7f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 60 670 0 0 {name=l30 sig_type=std_logic lab=DOUTB}
+C {lab_pin.sym} 60 730 0 0 {name=l31 sig_type=std_logic lab=VSS}
+T {CW*: wire estimates of the drawn core, from its extraction} -320 760 0 0 0.15 0.15 {}

@@ -49,56 +49,59 @@ The key parameters are given below (schematic, tt, from the benches named).
 | line capacitance | 40.5 Cu of MIM and 8 fF of wire on each line | cim_array, ref_dac |
 | column step | 38.8 mV a count (common mode), 34.7 mV at the gates | thresholds |
 | preamp tail | 10.1 uA from a 2.5 uA reference | bias_startup |
-| EQ release after EN rises | 1.6 ns (1.3 to 2.0 ns over corners) | resolve |
-| comparator core, drawn | 32.1 x 93.2 um, 2992 um^2 | signoff/comparator_core.toml |
+| EQ release after EN rises | 2.0 ns (1.65 to 2.8 ns over corners) | resolve |
+| comparator core, drawn | 24.5 x 85.7 um, 2105 um^2 | signoff/comparator_core.toml |
 | synthesised control | 140 cells, 41 flip-flops, 5 clock gates | make synth |
 
 ## 2. Results
 
 The table gives each row of the specification with its latest figure. Every
-figure is from the schematic netlists (xschem cells with junction areas and
-estimated wire loads; the comparator core as schematic), made by `signoff sim`
-of each bench at all five corners on 2026-12-25 unless the row says otherwise.
+figure is from the schematic netlists (xschem cells with junction areas and the
+drawn core's extracted wiring as wire estimates; the comparator core as
+schematic), made by `signoff run signoff/yarcol.toml` at all five corners on
+2026-12-25; a figure in brackets is the drawn core's, extracted with capacitance,
+from `make extracted` on the same day.
 The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, passives high),
 ff_hot (1.89 V, 85 C, passives low), sf_cold and fs_cold (1.71 V, -20 C).
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
-| codes_typ: wrong codes, counts 0..16 and read-back | 0 | 0 | tt | met (whole CI run, 766697c) |
-| codes: the same, every corner | 0 | 0 | all five | met (whole CI run) |
-| codes_schematic | 0 | 0 | all five | met (whole CI run) |
-| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 1.44 mV | fs_cold | met |
-| offset_sigma: 40 samples | 5 mV | 5.65 mV | tt | unmet |
-| noise: .noise estimate over the decision window | 0.6 mV rms | 0.472 mV rms | ff_hot | met |
-| resolve: 1 mV to full level from EQ release | 4 ns | 3.48 ns | ss_cold, -20 C | met |
-| power at 5 MS/s, count 15 and count 16 | 120 uW | 101.6 uW | tt, count 15 | met (whole CI run) |
+| codes_typ: wrong codes, counts 0..16 and read-back | 0 | 0 | tt | met |
+| codes: the same, every corner | 0 | 0 | all five | met |
+| codes_schematic | 0 | 0 | all five | met |
+| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 1.63 mV (1.88 extracted, ff_hot) | fs_cold | met |
+| offset_sigma: 40 samples | 5 mV | 5.61 mV (5.85 extracted) | tt | unmet |
+| noise: .noise estimate over the decision window | 0.6 mV rms | 0.475 mV rms | ff_hot | met |
+| resolve: 1 mV to full level from EQ release | 4 ns | 3.67 ns (3.85 extracted) | ss_cold, -20 C | met |
+| power at 5 MS/s, count 15 and count 16 | 120 uW | 108.9 uW | tt, count 15 | met |
 | model_codes, model_vcol | 0, 5 mV | no model yet | | not built |
-| noise stretch | 0.3 mV rms | 0.472 mV rms | ff_hot | unmet (stretch) |
-| resolve stretch | 2 ns | 3.48 ns | ss_cold, -20 C | unmet (stretch) |
+| noise stretch | 0.3 mV rms | 0.475 mV rms | ff_hot | unmet (stretch) |
+| resolve stretch | 2 ns | 3.67 ns | ss_cold, -20 C | unmet (stretch) |
 
 The drawn comparator core (`layout/comparator_core.tcl`) is DRC and LVS clean
 and signed off in its own configuration, `signoff/comparator_core.toml`, where
 the extracted core alone decides alternating 2 mV inputs with no error at tt,
-ss_cold and ff_hot. Judged against the column's rows it is not yet good enough:
-its latch nodes carry 17 to 19 fF and its preamp outputs 45 fF of wiring, so
-`make extracted` finds resolve, offset_2to1, thresholds and RL settling missed
-(doc/comparator.md). The column's rows therefore judge the schematic core, and
-the layout stays on the pending list.
+ss_cold and ff_hot. Run in the column's comparator and line benches by `make
+extracted`, it meets every row that the schematic core meets except rl_settle
+(0.34 mV at ff_hot against 0.2; doc/attempts/rl_settle.md), so the column's rows
+judge the schematic core, which carries the drawn core's extracted wiring as wire
+estimates, and the layout stays on the pending list (doc/comparator.md). The
+figures in brackets above are the extracted core's.
 
 The block rows of the project's own review (section 2 of `doc/design_review.rst`)
 are judged by the same runs at every corner:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| thresholds: trial level against the count midpoint | 1 mV | 0.69 mV (ff_hot) | met |
+| thresholds: trial level against the count midpoint | 1 mV | 0.71 mV (ff_hot; 0.76 extracted) | met |
 | dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 2.86 mV (ff_hot) | unmet |
-| eq_residual: LP - LN just before EQ falls | 0.1 mV | 0.77 mV (fs_cold) | unmet |
+| eq_residual: LP - LN just before EQ falls | 0.1 mV | 0.23 mV (fs_cold; 0.18 extracted) | unmet |
 | eq_repeats: alternating +-2 mV decisions | 0 | 0 | met |
-| eq_release: zero-input release residue at the input | 0.5 mV | 0.95 mV (fs_cold) | unmet |
-| resolve_frame: EN rising to DOUT at full level | 10 ns | 5.45 ns (ss_cold, -20 C) | met |
+| eq_release: zero-input release residue at the input | 0.5 mV | 2.49 mV (sf_cold; 3.35 extracted) | unmet |
+| resolve_frame: EN rising to DOUT at full level | 10 ns | 6.29 ns (ss_cold, -20 C; 6.82 extracted) | met |
 | preamp_tail, preamp_pair: V_SD in the headroom window | 0.15 V, 0.1 V | 0.215 V (sf_cold), 0.172 V (ff_hot) | met |
 | bias_startup: RUN to tail current within 1 % | 200 ns | 97.6 ns (ff_hot) | met |
-| rl_settle, cl_settle | 0.2 mV | 0.101 mV (ff_hot), 0.028 mV (sf_cold) | met |
+| rl_settle, cl_settle | 0.2 mV | 0.134 mV, 0.045 mV (0.34 and 0.08 extracted) | met (rl_settle unmet extracted) |
 | cell_write: failed writes at fs_cold and every corner | 0 | 0 | met |
 
 Every unmet row and every part not built yet is listed, with its best figure

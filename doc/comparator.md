@@ -44,66 +44,92 @@ because the gain ahead of the latch is only about 4 (doc/attempts/offset_sigma.m
 
 The noise bench is a .noise estimate at the equalize phase, across LP - LN,
 integrated from 10 kHz to 250 MHz and referred to the input by the in-band gain.
-It runs the schematic cells with the drawn core's wiring on OP, ON, LP and LN.
-The table gives each group's share in mV rms at each corner (signoff sim of the
-noise bench, 2026-12-25).
+It runs the schematic cells with the drawn core's wiring on OP, ON, LP and LN
+(36, 37, 4 and 4 fF). The table gives each group's share in mV rms at each
+corner (`signoff run signoff/yarcol.toml`, 2026-12-25).
 
 | corner | total | pair | loads | cross-coupled | injection | latch NMOS | latch PMOS | equalizer |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.382 | 0.083 | 0.146 | 0.116 | 0.096 | 0.163 | 0.099 | 0.242 |
-| ss_cold | 0.315 | 0.072 | 0.127 | 0.099 | 0.087 | 0.039 | 0.060 | 0.235 |
-| ff_hot | 0.472 | 0.098 | 0.168 | 0.135 | 0.107 | 0.264 | 0.135 | 0.259 |
-| sf_cold | 0.366 | 0.074 | 0.128 | 0.101 | 0.088 | 0.044 | 0.060 | 0.297 |
-| fs_cold | 0.340 | 0.074 | 0.128 | 0.099 | 0.095 | 0.090 | 0.080 | 0.246 |
+| tt | 0.385 | 0.085 | 0.150 | 0.119 | 0.095 | 0.163 | 0.099 | 0.243 |
+| ss_cold | 0.317 | 0.074 | 0.129 | 0.101 | 0.087 | 0.039 | 0.060 | 0.235 |
+| ff_hot | 0.475 | 0.101 | 0.172 | 0.138 | 0.107 | 0.265 | 0.135 | 0.260 |
+| sf_cold | 0.367 | 0.075 | 0.131 | 0.103 | 0.088 | 0.044 | 0.060 | 0.297 |
+| fs_cold | 0.343 | 0.076 | 0.130 | 0.102 | 0.095 | 0.090 | 0.080 | 0.246 |
 
 The tail and the rest of the devices add under 0.02 mV rms.
 
 ## 4. Timing
 
-The resolve bench gives, on the schematic core with its wire estimates (2 fF on
-OP and ON, 1 fF on LP and LN), the time from EQ release to DOUT at full level for
-a 1 mV input, and from EN rising to DOUT (signoff sim, 2026-12-25).
+The resolve bench gives, on the schematic core with the drawn core's wiring as
+wire estimates (36 and 37 fF on OP and ON, 4 fF on LP and LN, the logic row's
+nodes as extracted), the time from EN rising to EQ's release, from the release to
+DOUT at full level for a 1 mV input, and from EN rising to DOUT (`signoff run
+signoff/yarcol.toml`, 2026-12-25). The drawn core, extracted, releases EQ 2.97 ns
+after EN and resolves in 3.64 to 3.85 ns at ss_cold, -20 C (`make extracted`).
 
-| corner | release to DOUT (ns) | EN to DOUT (ns) |
-|---|---|---|
-| tt | 1.35 to 1.45 | 2.91 to 3.01 |
-| ss_cold, -20 C | 3.09 to 3.48 | 5.06 to 5.45 |
-| ss_cold, 85 C | 1.60 to 1.64 | 3.81 to 3.85 |
-| ff_hot | 0.89 to 0.98 | 2.18 to 2.28 |
-| sf_cold | 2.79 to 3.35 | 4.62 to 5.17 |
-| fs_cold | 2.23 to 2.55 | 3.83 to 4.16 |
+| corner | EN to release (ns) | release to DOUT (ns) | EN to DOUT (ns) |
+|---|---|---|---|
+| tt | 2.02 | 1.49 to 1.64 | 3.51 to 3.66 |
+| ss_cold, -20 C | 2.62 | 3.47 to 3.67 | 6.09 to 6.29 |
+| ss_cold, 85 C | 2.83 | 1.76 to 1.83 | 4.59 to 4.66 |
+| ff_hot | 1.65 | 1.00 to 1.12 | 2.65 to 2.76 |
+| sf_cold | 2.40 | 3.20 to 3.42 | 5.61 to 5.83 |
+| fs_cold | 2.11 | 2.50 to 2.69 | 4.61 to 4.81 |
 
 ## 5. Drawn core
 
 The core is drawn by `layout/comparator_core.tcl` (Magic, the kit's devices) in
-32.1 x 93.2 um (2992 um^2). Its own configuration, `signoff/comparator_core.toml`,
-finds no DRC error, an LVS match of 74 devices and 11 ports, and no wrong
-decision of the extracted core alone for alternating 2 mV inputs at tt, ss_cold
-and ff_hot. The extraction puts 17 to 19 fF of wiring on LP and LN, 44 to 46 fF
-on OP and ON, 12 fF on EQ and 21 fF on EQB, and 2.2 to 3.8 fF on each node of
-the EQ delay chain (from the extraction of the same script with the cross-coupled
-loads at 6/1, before they went to 5.2/1).
+24.5 x 85.7 um (2105 um^2 as `signoff/comparator_core.toml` reads it). From the
+top: the tail row, the two input-pair rows folded so that their drains meet in
+one channel, the loads row, the latch block and the logic row (EQ delay chain,
+EQ, EQB and PR gates, SR output gates). Neighbouring fingers of one device share
+a source or drain stripe, as a multi-finger device, and turn about so that
+drains face drains. The latch block is drawn by hand: four strips mirrored about
+the core's axis (equalizer N with the EN switches, latch N with the SR
+detectors, latch P with the SR pull-ups, equalizer P with the precharge), the
+tail switch between the N strips, and the injection pair with its hold-up
+switch beside the equalizer strip, sharing IP and IN with the EN switches. LP
+and LN run on local interconnect only. Its own configuration finds no DRC error,
+an LVS match, and no wrong decision of the extracted core alone for alternating
+2 mV inputs at tt, ss_cold and ff_hot.
 
-The table below gives the column's rows of the comparator and the lines with the
-drawn core, extracted with capacitance, in place of its schematic, from `make
-extracted` on 2026-12-25 (sweeps/extracted.toml; signoff sim labels these runs
-"on the schematic", but the cell list that it prints leaves the core out, which
-the layout key replaces). These are the figures that keep the layout on the
-pending list: the rows of `signoff/yarcol.toml` judge the schematic core.
+The extraction (capacitance only) puts the wiring below on the core's nodes,
+each figure being the sum of its capacitors to every other net.
+
+| node | wiring (fF) | node | wiring (fF) |
+|---|---|---|---|
+| LP, LN | 3.9, 4.0 | EQ, EQB | 11.5, 19.6 |
+| OP, ON | 36.0, 36.8 | PR, ENB | 14.2, 8.2 |
+| TAIL | 38.8 | SETB, RSTB | 7.0, 7.0 |
+| INP, INN | 14.3, 14.2 | delay chain nodes | 2.1 to 4.3 |
+
+The schematics carry these figures as wire estimates (CW capacitors in
+comparator_core, eq_latch and sr_stage), so that the schematic core times its
+EQ phase as the drawn one does.
+
+The table gives the comparator's and the lines' rows with the drawn core,
+extracted with capacitance, in place of its schematic, from `make extracted`
+on 2026-12-25 (sweeps/extracted.toml; signoff sim labels these runs "on the
+schematic", but its cell list leaves the core out, which the layout key
+replaces). The schematic column is `signoff run signoff/yarcol.toml` on the same
+design, with the drawn core's wiring as wire estimates.
 
 | row | limit | extracted core | schematic core |
 |---|---|---|---|
-| offset_2to1 | 2 mV | 3.69 (tt), 4.69 (ff_hot), 3.56 (fs_cold); no clean decision at ss_cold and sf_cold | 1.44 (fs_cold) |
-| offset_sigma (40 samples, tt) | 5 mV | 5.24 | 5.65 |
-| resolve (ss_cold, -20 C) | 4 ns | 4.87 | 3.48 |
-| resolve_frame (EN to DOUT) | 10 ns | 8.30 | 5.45 |
-| thresholds | 1 mV | 1.57 (ff_hot) | 0.69 (ff_hot) |
-| rl_settle | 0.2 mV | 0.42 to 0.89 | 0.06 to 0.10 |
-| cl_settle | 0.2 mV | 0.06 to 0.10 | 0.01 to 0.03 |
-| eq_release | 0.5 mV | 2.0 to 11.7 | 0.01 to 0.95 |
+| offset_2to1 | 2 mV | 1.50 (tt), 0.88 (ss_cold), 1.88 (ff_hot), 1.00 (sf_cold), 1.75 (fs_cold) | 1.63 (fs_cold) |
+| offset_sigma (40 samples, tt) | 5 mV | 5.85 | 5.61 |
+| resolve (ss_cold, -20 C) | 4 ns | 3.85 | 3.67 |
+| resolve_frame (EN to DOUT) | 10 ns | 6.82 | 6.29 |
+| thresholds | 1 mV | 0.76 (ff_hot) | 0.71 (ff_hot) |
+| rl_settle | 0.2 mV | 0.19 (fs_cold) to 0.34 (ff_hot) | 0.134 |
+| cl_settle | 0.2 mV | 0.04 to 0.08 | 0.045 |
+| eq_residual | 0.1 mV | 0.005 to 0.18 (fs_cold) | 0.04 to 0.23 (fs_cold) |
+| eq_release | 0.5 mV | up to 3.35 (sf_cold) | up to 2.49 (sf_cold) |
 | eq_repeats | 0 | 0 | 0 |
 
-The systematic offset of the drawn core (3.6 to 4.7 mV with 10/20 fF loads) comes
-from its unequal twins (LN carries about 2 fF more than LP) and the equalizer's
-release on those unequal nodes; the slow decisions at the cold corners and the
-resolve time come from the latch nodes' load.
+Every row that the schematic core meets, the extracted core meets too, except
+rl_settle: the column line's 0.64 V step pushes charge through the input pair
+onto the preamp's common source and the bias line, which relax over tens of
+nanoseconds (doc/attempts/rl_settle.md). That row keeps the layout key out of
+`signoff/yarcol.toml`, whose rows judge the schematic core with the drawn core's
+wire estimates.

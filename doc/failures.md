@@ -269,6 +269,56 @@ Fix: the pair's rows fold so their drains meet in the middle, the injection pair
 sits beside the loads, and the latch devices, equalizer and SR inputs form one
 compact block.
 
+### Latch nodes on channel tracks
+Cause: the second draw still placed the latch devices in two generic rows, each
+terminal on a metal1 stub to a metal2 track with metal3 spines between channels;
+LP and LN carried 17 and 19 fF of wire (71 um of metal1 stubs each), LN 2 fF more
+than LP, and the extracted core resolved 1 mV in 4.87 ns at ss_cold (-20 C).
+Fix: the latch block is drawn by hand as four mirrored strips with shared
+diffusions, LP and LN running on local interconnect only: 3.9 and 4.0 fF, 0.06 fF
+apart.
+
+### Injection nodes across the loads row
+Cause: the injection pair sat in the loads row, common-centroid across its whole
+width, so IP and IN (17 fF each) ran from one edge to the other and down a spine
+to the switches in the latch block; dropping their wiring alone took 0.7 ns off
+the extracted resolve time. Fix: the injection pair and its hold-up switch sit in
+the latch block beside the equalizer strip, sharing IP with the EN switch.
+
+### EQ spine beside the injection pair's gate lines
+Cause: OP and ON, now running down to the injection pair's gates, took the spine
+slots next to EQ's; each picked up 2 fF from EQ, whose release edge pulled both
+gates down by about 17 mV just as the latch started to regenerate (0.41 ns of the
+falling-case resolve time). Fix: OP and ON spines start eight slots out, clear of
+EQ, EN and EQB; PR runs on a mirrored pair of spines.
+
+### Preamp outputs on neighbouring tracks
+Cause: OP and ON tracks lay side by side in three channels (7.5 fF between them);
+near the trip point the preamp's slower differential build-up left one offset
+search step at ss_cold undecided 10 ns after EN. Fix: a rail track between OP and
+ON in every channel (3.1 fF left, from the loads' own gates).
+
+### Input line wiring not symmetric
+Cause: both pair rows' gate channels put INP's track next to the rows, so INP
+carried 0.38 fF more than INN; the lines' steps differed by that much and the
+thresholds row read 1.10 mV at ff_hot on the extracted core (0.69 on the schematic).
+Fix: the upper pair row's gate channel takes INN next to its row (0.16 fF left,
+0.79 mV).
+
+### Separate diffusion for every finger
+Cause: one nf = 1 cell a finger gave every source and drain its own diffusion and
+contact stripe; the preamp's common source carried twice the schematic's junction
+area and, with the drains, 46 fF of stripe and track coupling, and the reference
+line settled to 0.83 mV at sf_cold against 0.2. Fix: neighbouring fingers of one
+device turn about and overlap by a stripe, as a multi-finger device, their gate
+contacts joined by one bar (0.36 mV; see doc/attempts/rl_settle.md).
+
+### Offset search undecided at the cold corners
+Cause: with the drawn row's wiring the L = 0.9 um delay chain released EQ 3.4 ns
+after EN at ss_cold (2.0 ns on the schematic), and a search step within a few
+hundredths of a millivolt of the trip did not resolve by the read 10 ns after EN.
+Fix: the chain's L cut to 0.8 um and the SR detector widened to 0.84 um.
+
 ### Pair fingers too long for the well taps
 Cause: eight 16 um fingers a side put the bottom of each finger more than 15 um
 from its well tap (latch-up rule LU.3). Fix: sixteen fingers a side.

@@ -10,6 +10,7 @@ ss_cold` on the netlists of its day (2026-12-25).
 | 1 | first draw of the core: rows stacked 125 um high, delay chain in separate rows | 8.3 (EN to DOUT 12.9) | LP and LN carried 37 to 41 fF of wiring, OP and ON 81 fF; the latch's pull-down is limited by its tail current, so the heavier node falls slowly |
 | 2 | pair rows folded so their drains meet, injection pair beside the loads, minimum-width tracks | 6.3 (EN to DOUT 10.9) | LP and LN still 25 to 27 fF, OP and ON 49 to 51 fF |
 | 3 | compact latch block (latch, equalizer, reset and SR inputs in two mirrored rows over the logic row), SR output gates in the logic row | 5.00 (EN to DOUT 8.4) | LP and LN 17 to 19 fF of wiring, and the shared diffusions of the equalizer's dummies put about 20 um of junction perimeter on each; the +1 mV case must pull down LN, which carries the 20 fF load |
+| 4 | latch block drawn by hand in four mirrored strips (LP and LN on local interconnect, 3.9 and 4.0 fF), injection pair beside it, OP and ON spines clear of EQ, shared diffusions in the analog rows, SR detector 0.84 wide, delay chain L 0.8 | 3.85 (EN to DOUT 6.8) | met |
 
 The schematic with 10 fF on LP and LN and 46 fF on OP and ON resolves in 3.83 ns.
 A wider latch tail shortens the figure (on attempt 3's extracted netlist, tail
@@ -18,6 +19,8 @@ sigma, which already leads the budget; a tail switched on at release was tried a
 rejected (offset_2to1 2.4 mV). Sharper EQ and EQB edges (drivers twice as wide)
 changed the figure by less than 0.05 ns.
 
-Next directions: gate and drain contacts of the latch block in one channel a
-row with shared drains, so that LP and LN carry under 10 fF; the equalizer's
-dummies on their own diffusion.
+Attempt 4 meets the row on the extracted core (`signoff sim sweeps/extracted.toml
+resolve`, 2026-12-25). Its netlist showed where the rest of the time had gone: the
+injection nodes IP and IN (0.7 ns, 17 fF each across the loads row), EQ's coupling
+to the injection pair's gates (0.4 ns) and the SR stage's two 0.42 um devices in
+series (0.1 ns).
