@@ -28,9 +28,9 @@ Xcell14 WWL14 WBL WBLB RWL14 CL VDD VSS cim_cell
 Xcell15 WWL15 WBL WBLB RWL15 CL VDD VSS cim_cell
 
 * --------------------------------- padding ---------------------------------
-* 24 units and one half-area unit: the line then carries the same MIM as RL
-* (31 bit units, the switched half unit and 9 padding units). First pin c0
-* is the top plate, on the line; bottom plates sit on VSS.
+* 23 units and the two MIMs of the half unit: the line then carries the same
+* MIM as RL (31 bit units, the switched half unit and 8 padding units). First
+* pin c0 is the top plate, on the line; bottom plates sit on VSS.
 
 Xpad0  CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
 Xpad1  CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
@@ -55,8 +55,8 @@ Xpad19 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
 Xpad20 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
 Xpad21 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
 Xpad22 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
-Xpad23 CL VSS sky130_fd_pr__cap_mim_m3_1 W=2    L=2    MF=1 m=1
-Xhalf  CL VSS sky130_fd_pr__cap_mim_m3_1 W=1.37 L=1.37 MF=1 m=1
+Xhalff CL VSS sky130_fd_pr__cap_mim_m3_1 W=1.0  L=3.95 MF=1 m=1
+Xhalfr CL VSS sky130_fd_pr__cap_mim_m3_1 W=1.4  L=1.4  MF=1 m=1
 
 * ---------------------------------- reset ----------------------------------
 Xreset CL RSTC VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1
