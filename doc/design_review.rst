@@ -78,7 +78,8 @@ The table lists every finding with the test that covers it.
      - The half unit as two series MIMs leaves a node touched only by
        capacitors: a singular matrix or an arbitrary start.
      - Blocks codes
-     - The half unit is one MIM of half area, sized with the kit's dw.
+     - The half unit is two MIMs switched in opposite directions, each plate
+       driven, sized so that the kit's dw cancels.
      - ``thresholds``: a log free of singular-matrix messages (row
        ``dac_singular``) and the DH step (row ``dh_step``, unmet at the
        capacitor corners, listed).
@@ -237,7 +238,7 @@ unless a row says otherwise.
      - Not fixed: with the 96/0.18 pair the step is 34.7 mV at tt (margins 16.2
        to 17.3 mV). Padding retuned to 40 mV raised count 16's common mode to
        0.75 V and failed RL settling, so the padding stays (listed as
-       gate_step).
+       gate_step; five attempts in doc/attempts/gate_step.md).
      - ``thresholds`` prints the step for counts 1, 8 and 15 and the smallest
        margin.
    * - R9
@@ -247,5 +248,5 @@ unless a row says otherwise.
      - A row reads better than the circuit is
      - Tolerances from a convergence check (doc/convergence.md); search steps of
        0.125 mV (corner) and 0.5 mV (sample); undecided read on the latch nodes.
-     - ``offset`` and ``eq_latch``: offset_2to1 1.44 mV at worst (fs_cold), met.
-       On the drawn core, extracted, the row is not met (``make extracted``).
+     - ``offset`` and ``eq_latch``: offset_2to1 1.63 mV at worst (fs_cold), met;
+       on the drawn core, extracted, 1.88 mV (ff_hot), met (``make extracted``).

@@ -73,7 +73,7 @@ ff_hot (1.89 V, 85 C, passives low), sf_cold and fs_cold (1.71 V, -20 C).
 | offset_sigma: 40 samples | 5 mV | 5.61 mV (5.85 extracted) | tt | unmet |
 | noise: .noise estimate over the decision window | 0.6 mV rms | 0.475 mV rms | ff_hot | met |
 | resolve: 1 mV to full level from EQ release | 4 ns | 3.67 ns (3.85 extracted) | ss_cold, -20 C | met |
-| power at 5 MS/s, count 15 and count 16 | 120 uW | 108.9 uW | tt, count 15 | met |
+| power at 5 MS/s, count 15 and count 16 | 120 uW | 109.1 uW | tt, count 15 | met |
 | model_codes, model_vcol | 0, 5 mV | no model yet | | not built |
 | noise stretch | 0.3 mV rms | 0.475 mV rms | ff_hot | unmet (stretch) |
 | resolve stretch | 2 ns | 3.67 ns | ss_cold, -20 C | unmet (stretch) |
@@ -93,15 +93,15 @@ are judged by the same runs at every corner:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| thresholds: trial level against the count midpoint | 1 mV | 0.71 mV (ff_hot; 0.76 extracted) | met |
-| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 2.86 mV (ff_hot) | unmet |
+| thresholds: trial level against the count midpoint | 1 mV | 0.049 mV (tt) | met |
+| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 2.17 mV (ff_hot) | unmet |
 | eq_residual: LP - LN just before EQ falls | 0.1 mV | 0.23 mV (fs_cold; 0.18 extracted) | unmet |
 | eq_repeats: alternating +-2 mV decisions | 0 | 0 | met |
 | eq_release: zero-input release residue at the input | 0.5 mV | 2.49 mV (sf_cold; 3.35 extracted) | unmet |
 | resolve_frame: EN rising to DOUT at full level | 10 ns | 6.29 ns (ss_cold, -20 C; 6.82 extracted) | met |
 | preamp_tail, preamp_pair: V_SD in the headroom window | 0.15 V, 0.1 V | 0.215 V (sf_cold), 0.172 V (ff_hot) | met |
 | bias_startup: RUN to tail current within 1 % | 200 ns | 97.6 ns (ff_hot) | met |
-| rl_settle, cl_settle | 0.2 mV | 0.134 mV, 0.045 mV (0.34 and 0.08 extracted) | met (rl_settle unmet extracted) |
+| rl_settle, cl_settle | 0.2 mV | 0.135 mV (ff_hot), 0.044 mV (tt) (0.34 and 0.08 extracted) | met (rl_settle unmet extracted) |
 | cell_write: failed writes at fs_cold and every corner | 0 | 0 | met |
 
 Every unmet row and every part not built yet is listed, with its best figure

@@ -21,21 +21,23 @@ The table below gives each device group's share of the offset sigma at tt. A
 copy of the offset deck's signed case, without mismatch, and the trip shift was
 multiplied by the device's threshold sigma (the continuous models' coefficient
 over the square root of its area) and by the square root of 2 for the pair.
-Made by `make mismatch-shares` on 2026-12-25, schematic core.
+Made by `make mismatch-shares` on 2026-12-25, schematic core with the drawn
+core's wire estimates.
 
 | group | device | W/L (um) | sigma of one device (mV) | trip shift per mV | share at the input (mV) |
 |---|---|---|---|---|---|
 | input pair | preamp.MINP | 96/0.18 | 1.409 | -1.000 | 1.99 |
-| diode loads | preamp.MLOADP | 7.5/1 | 1.225 | +0.676 | 1.17 |
-| cross-coupled loads | preamp.MFBP | 5.2/1 | 1.472 | +0.438 | 0.91 |
-| injection pair | eq_latch.MINJP | 18/0.25 | 1.582 | +0.340 | 0.76 |
+| diode loads | preamp.MLOADP | 7.5/1 | 1.225 | +0.586 | 1.02 |
+| cross-coupled loads | preamp.MFBP | 5.2/1 | 1.472 | +0.371 | 0.77 |
+| injection pair | eq_latch.MINJP | 18/0.25 | 1.582 | +0.348 | 0.78 |
 | latch NMOS | eq_latch.MXNP | 4/0.3 | 3.064 | +0.566 | 2.45 |
-| latch PMOS | eq_latch.MXPP | 8/0.3 | 3.780 | +0.547 | 2.92 |
-| steering switches | eq_latch.MSTP | 0.42/0.15 | 13.371 | -0.012 | 0.22 |
-| equalizer | eq_latch.MEQN | 1.26/0.15 | 12.550 | +0.000 | 0.00 |
-| root-sum-square | | | | | 4.62 |
+| latch PMOS | eq_latch.MXPP | 8/0.3 | 3.780 | +0.574 | 3.07 |
+| steering switches | eq_latch.MSTP | 0.42/0.15 | 13.371 | +0.004 | 0.07 |
+| equalizer | eq_latch.MEQN | 1.26/0.15 | 12.550 | +0.004 | 0.07 |
+| root-sum-square | | | | | 4.65 |
 
-The 40-sample run of the offset bench reads 5.65 mV at tt (schematic, 2026-12-25),
+The 40-sample run of the offset bench reads 5.61 mV at tt (schematic, 2026-12-25;
+5.85 mV on the drawn core, extracted),
 above the threshold-only sum, since the models also vary the current factor. The
 specification's limit is 5 mV and the design goal 3 mV; the latch halves lead
 because the gain ahead of the latch is only about 4 (doc/attempts/offset_sigma.md).

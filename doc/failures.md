@@ -37,6 +37,25 @@ Dh_step compares the DH step with 20 mV x VDD/1.8. At ss_cold Cu rises 21.6 %
 does not, and the half unit reads 0.518 Cu: the step is -20.01 mV against
 -19.0 mV. Not fixable with MIM sizes; the thresholds, which are ratios, hold.
 
+### Half unit and the MIM dw corner, second cut
+Cause: as above, one half-area MIM cannot follow dw. Fix: the half unit is two
+MIMs switched in opposite directions, one falling on BH and one rising on DBH.
+Their difference (a + dw)(b + dw) - (c + dw)^2 loses its dw^2 term, so sides
+solved at dw 0.15 hold (w + dw)^2/2 within 0.2 % from dw 0.055 to 0.245 um
+(1 x 3.95 against 1.4 um square for the 2 um unit). Every plate is driven, so
+no node is touched by capacitors alone. The trial levels came within 0.035 mV
+of the midpoints at every corner (0.69 mV at ff_hot before; thresholds,
+schematic).
+
+### Half-unit step at cap corners, second cut
+Cause: with the half unit following dw, dh_step still read 0.92 to 2.17 mV:
+the line's non-MIM capacitance (wire, reset junction and the input pair) is a
+fixed number of femtofarads, so in units of Cu the line moved from 47.3
+(ss_cold) to 50.2 Cu (ff_hot), 3 % either side, and no padding held five
+corners within 1 %. A 4 um unit MIM (34.4 fF) cut that share 3.7 times and met
+the row (0.123 mV at ff_hot), but its line power leaves the 120 uW row no room
+once the drawn core's wiring is counted; not landed (doc/attempts/dh_step.md).
+
 ### Loop index inside a node name
 Ngspice's control language does not expand $&k inside v(xarray.xcell$&k.q);
 the measure failed on every cell. The disturb checks are written out per cell.
