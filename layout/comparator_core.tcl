@@ -712,16 +712,11 @@ proc pc_at {x y {dir h}} {
         down { rect li [expr {$x - 0.085}] [expr {$y - 0.245}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
     }
 }
-# li to metal1, and metal1 to metal2, centred at (x, y).
+# li to metal1, centred at (x, y); via1_at joins metal1 to metal2.
 proc mcon_at {x y} {
     rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-}
-proc m1m2_at {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 # Wires by centre line: li 0.17, poly 0.15, metal2 0.14 wide.
 proc li_wire {x1 y1 x2 y2} {
@@ -897,9 +892,9 @@ proc latch_block {y0} {
     set y_r [expr {$ya + 0.21}]
     set x_edge [expr {$x_en - 0.7}]
     both mcon_at $x_r $y_r
-    both m1m2_at $x_r $y_r
+    both via1_at $x_r $y_r
     both m2_wire $x_r $y_r $x_edge $y_r
-    both m1m2_at $x_edge $y_r
+    both via1_at $x_edge $y_r
     lappend down [list RSTB $x_edge $y_r] [list SETB [expr {-$x_edge}] $y_r]
 
     # ---- cross-coupling between the latch strips
@@ -944,12 +939,12 @@ proc latch_block {y0} {
     # ---- VDD of the P strip on a metal2 bar near its top
     set y_vdd [expr {$b_top - 0.3}]
     set x_v0 [contact_x $B VDD 0]; set x_v1 [contact_x $B VDD 1]; set x_v2 [contact_x $B VDD 2]
-    mcon_at 0 $y_vdd; m1m2_at 0 $y_vdd
+    mcon_at 0 $y_vdd; via1_at 0 $y_vdd
     both mcon_at $x_v1 $y_vdd
-    both m1m2_at $x_v1 $y_vdd
+    both via1_at $x_v1 $y_vdd
     both li_wire $x_v2 [expr {$yb + 0.3}] $x_v2 $y_vdd
     both mcon_at $x_v2 $y_vdd
-    both m1m2_at $x_v2 $y_vdd
+    both via1_at $x_v2 $y_vdd
     m2_wire $x_v2 $y_vdd [expr {-$x_v2}] $y_vdd
     lappend up [list VDD $x_v2 $y_vdd] [list VDD [expr {-$x_v2}] $y_vdd]
 
@@ -1192,43 +1187,27 @@ foreach {row kind left centre right} $rows {
     set tap_left [expr {$row_left - 0.6}]
     set tap_right [expr {$row_right + 0.6}]
     tap_strip $kind $tap_left $tap_right $tap_y
+    # The channel above the row: a flipped row's gate channel, else its
+    # source/drain channel; nearest track first, the rail's taps at both ends.
     if {$flip} {
-        # Tap strip, then the gate channel above the row, nearest track first.
-        foreach xt [list [expr {$tap_left + 0.085}] [expr {$tap_right - 0.085}]] {
-            lappend terminals($gate_channel) [list $rail $xt $tap_y up]
+        set above $gate_channel
+        set above_nets $gate_nets
+    } else {
+        set sd_channel $channel; incr channel
+        foreach t $pending {
+            lappend terminals($sd_channel) [list {*}$t up]
         }
-        set i 0
-        foreach net $gate_nets {
-            set ty [expr {$tap_y + 0.75 + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $gate_channel $net $ty}
-            incr i
-        }
-        if {$kind eq "p"} {
-            if {$nwell_top eq ""} {set nwell_top $row_y}
-            rect nwell [expr {$tap_left - 0.4}] $nwell_top [expr {$tap_right + 0.4}] [expr {$tap_y + 0.45}]
-            set nwell_top [expr {$tap_y + 0.45}]
-        } else {
-            set nwell_top ""
-        }
-        lappend extent_left $tap_left
-        lappend extent_right $tap_right
-        set y [expr {$tap_y + 0.75 + ($i - 1) * $track_p + 0.8}]
-        continue
+        set pending {}
+        set above $sd_channel
+        set above_nets $sd_nets
     }
-
-    # The source/drain channel above the row.
-    set sd_channel $channel; incr channel
-    foreach t $pending {
-        lappend terminals($sd_channel) [list {*}$t up]
-    }
-    set pending {}
     foreach xt [list [expr {$tap_left + 0.085}] [expr {$tap_right - 0.085}]] {
-        lappend terminals($sd_channel) [list $rail $xt $tap_y up]
+        lappend terminals($above) [list $rail $xt $tap_y up]
     }
     set i 0
-    foreach net $sd_nets {
+    foreach net $above_nets {
         set ty [expr {$tap_y + 0.75 + $i * $track_p}]
-        if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $sd_channel $net $ty}
+        if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $above $net $ty}
         incr i
     }
     if {$kind eq "p"} {

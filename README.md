@@ -93,7 +93,7 @@ are judged by the same runs at every corner:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| thresholds: trial level against the count midpoint | 1 mV | 0.049 mV (tt) | met |
+| thresholds: trial level against the count midpoint | 1 mV | 0.049 mV (tt; 0.13 extracted) | met |
 | dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 2.17 mV (ff_hot) | unmet |
 | eq_residual: LP - LN just before EQ falls | 0.1 mV | 0.23 mV (fs_cold; 0.18 extracted) | unmet |
 | eq_repeats: alternating +-2 mV decisions | 0 | 0 | met |
@@ -101,7 +101,7 @@ are judged by the same runs at every corner:
 | resolve_frame: EN rising to DOUT at full level | 10 ns | 6.29 ns (ss_cold, -20 C; 6.82 extracted) | met |
 | preamp_tail, preamp_pair: V_SD in the headroom window | 0.15 V, 0.1 V | 0.215 V (sf_cold), 0.172 V (ff_hot) | met |
 | bias_startup: RUN to tail current within 1 % | 200 ns | 97.6 ns (ff_hot) | met |
-| rl_settle, cl_settle | 0.2 mV | 0.135 mV (ff_hot), 0.044 mV (tt) (0.34 and 0.08 extracted) | met (rl_settle unmet extracted) |
+| rl_settle, cl_settle | 0.2 mV | 0.135 mV (ff_hot), 0.044 mV (tt) (0.34 and 0.07 extracted) | met (rl_settle unmet extracted) |
 | cell_write: failed writes at fs_cold and every corner | 0 | 0 | met |
 
 Every unmet row and every part not built yet is listed, with its best figure

@@ -122,9 +122,9 @@ design, with the drawn core's wiring as wire estimates.
 | offset_sigma (40 samples, tt) | 5 mV | 5.85 | 5.61 |
 | resolve (ss_cold, -20 C) | 4 ns | 3.85 | 3.67 |
 | resolve_frame (EN to DOUT) | 10 ns | 6.82 | 6.29 |
-| thresholds | 1 mV | 0.76 (ff_hot) | 0.71 (ff_hot) |
-| rl_settle | 0.2 mV | 0.19 (fs_cold) to 0.34 (ff_hot) | 0.134 |
-| cl_settle | 0.2 mV | 0.04 to 0.08 | 0.045 |
+| thresholds | 1 mV | 0.13 (tt) | 0.05 (tt) |
+| rl_settle | 0.2 mV | 0.19 (fs_cold) to 0.34 (ff_hot) | 0.135 (ff_hot) |
+| cl_settle | 0.2 mV | 0.04 to 0.07 | 0.044 |
 | eq_residual | 0.1 mV | 0.005 to 0.18 (fs_cold) | 0.04 to 0.23 (fs_cold) |
 | eq_release | 0.5 mV | up to 3.35 (sf_cold) | up to 2.49 (sf_cold) |
 | eq_repeats | 0 | 0 | 0 |
