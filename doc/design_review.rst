@@ -127,7 +127,7 @@ The table lists every finding with the test that covers it.
      - Erodes the 30-minute aim
      - Benches run side by side; faults aim at short benches; one column deck
        of at most 24 conversions.
-     - One timed whole CI run on a clean clone, 25.8 minutes on 8 cores;
+     - One timed whole CI run on a clean clone, 21.5 minutes on 8 cores and 87.8 CPU-minutes;
        each bench's minutes in the README.
    * - Resolve probe
      - Resolution was timed from EQ release, but EQ was internal to the latch;

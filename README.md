@@ -139,24 +139,24 @@ It runs the unit tests of the project's own measurements, then `signoff run` on
 each configuration in `signoff/`, then prints `signoff/pending`.
 
 One whole CI run on a clean clone beside the project's shared folder (`.ci/run`
-with an empty HOME, 2026-12-25, commit 766697c) took 19.5 minutes of wall time
-on the chip machine's eight cores and 78.0 CPU-minutes (76.7 user, 1.3 system)
+with an empty HOME, 2026-12-25, commit bff5c4b) took 21.5 minutes of wall time
+on the chip machine's eight cores and 87.8 CPU-minutes (86.2 user, 1.6 system)
 over all its processes, against the 160 CPU-minutes that a 2-core CI machine
-allows. The drawn core's own configuration took under a minute. Each bench's
+allows. The drawn core's own configuration took about a minute. Each bench's
 runs in that run, timed from its run folders (one thread a run):
 
 | bench | runs | longest run, min | all runs, min |
 |---|---|---|---|
-| column (comparator core as configured) | 5 | 5.6 | 27.1 |
-| column_schematic | 5 | 5.3 | 24.6 |
-| power (tt, logic as 140 kit cells) | 1 | 11.7 | 11.7 |
-| offset (2:1 at 5 corners, 40 mismatch samples of the signed case) | 45 | 0.7 | 6.0 |
-| eq_latch | 5 | 0.7 | 3.3 |
-| thresholds | 5 | 0.4 | 1.9 |
-| settle, cell_write | 10 | 0.1 | 1.0 |
+| column (comparator core as configured) | 5 | 6.0 | 27.5 |
+| column_schematic | 5 | 5.7 | 27.4 |
+| power (tt, logic as 140 kit cells) | 1 | 13.1 | 13.1 |
+| offset (2:1 at 5 corners, 40 mismatch samples of the signed case) | 45 | 1.1 | 7.6 |
+| eq_latch | 5 | 0.8 | 3.8 |
+| thresholds | 5 | 0.5 | 2.2 |
+| settle, cell_write | 10 | 0.1 | 1.2 |
 | resolve, bias_startup, noise, preamp_op | 22 | under 0.1 | 0.5 |
-| comparator_core: decision (extracted, 3 corners) | 3 | 0.2 | 0.6 |
-| faults: eq_off (offset_2to1 at 5 corners, side by side) | 5 | | 0.6 of wall time |
+| comparator_core: decision (extracted, 3 corners, with its fault run) | 6 | 0.2 | 1.2 |
+| faults: eq_off (offset_2to1 at 5 corners, side by side) | 5 | 0.6 | 3.1 |
 | faults: latch_gate_net (LVS of the drawn core) | 1 | | under 0.1 |
 
 ## 4. Layout of the sources
