@@ -20,9 +20,9 @@ column line's 0.64 V step pushes through the input pair onto the tail and the bi
 line, which then relax over tens of nanoseconds and carry RL with them through the
 pair's gate capacitance. A 1 pF decoupling capacitor on VBP brings the extracted
 figure to 0.19 mV (2 pF to 0.17 mV), but the bias block charges VBP from 2.5 uA:
-taking 1 pF through the 0.7 V of the tail's gate drive needs about 280 ns, beyond
-the start-up row's 200 ns (now 98 ns). That figure is a hand estimate; the start-up
-bench was not run with the capacitor.
+the start-up bench with the capacitor added from VBP to VDD (copies of its decks)
+reads 367 ns with 0.5 pF and 496 ns with 1 pF at ff_hot, 499 ns with 2 pF at ss_cold
+and tt, against the start-up row's 200 ns (98 ns without it).
 
 Next directions: a bias line stiff at high frequency without start-up charge (a
 source follower or a switched pre-charge of the decoupling capacitor at RUN), and a
