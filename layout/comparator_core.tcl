@@ -11,8 +11,8 @@
 # Each row has a channel of gate tracks below it and a channel of source/drain
 # tracks above it (metal2), reached by metal1 stubs; vertical metal3 spines
 # join a net's tracks. The upper input pair row is drawn upside down, so both
-# pair rows' drains meet in one channel, with the loads and the injection
-# pair in the row just below. Wires are of minimum width.
+# pair rows' drains meet in one channel, with the loads in the row just
+# below. Wires are of minimum width.
 # Latch block: every device on LP and LN, drawn by hand in four strips about
 # x = 0 (latch_block below), so that LP and LN stay on local interconnect.
 # Logic row: the EQ delay chain, its gates and the SR stage's output NANDs
@@ -596,18 +596,20 @@ proc tap_rail {kind x1 x2 y ends {cuts {}}} {
 # Every device on LP and LN, drawn by hand about x = 0 as four diffusion
 # strips: equalizer N (with the EN switches to IP and IN), latch N (with the
 # SR stage's N inputs), latch P (with the SR stage's pull-ups) and equalizer
-# P (with the precharge), the tail switch between the two N strips. LP and LN
+# P (with the precharge), the tail switch between the two N strips, and the
+# injection pair beside the equalizer N strip. LP and LN
 # stay on local interconnect inside the block, so that each carries a few
 # femtofarads and its twin the same; the other nets reach the channel below
 # (terminals down) or above (terminals up) on metal1.
 
 # One strip of gates and contacts, mirrored about x = 0, bottom edge at y0.
-# centre: {c NET}, {g NET W L FLAVOUR PCY} or {gap X} (two strips, their
-# inner edges at -X and X); side, from the axis outward:
-# {c NET}, {g NET W L FLAVOUR PCY} and {sp GAP} (the next step's gap). Where
-# two gates of unequal width share a contact, the wider part of the
-# diffusion stops short of the narrower gate's poly. Returns the contacts
-# {net x y1 y2} and the gates {net x}.
+# centre: {c NET}, {g NET W L FLAVOUR} or {gap X} (two strips, their inner
+# edges at -X and X); side, from the axis outward: {c NET},
+# {g NET W L FLAVOUR} and {sp GAP} (the next step's gap). Where two gates of
+# unequal width share a contact, the wider part of the diffusion stops short
+# of the narrower gate's poly. Gate poly ends 0.13 past the diffusion; the
+# wiring is drawn by hand. Returns the contacts {net x y1 y2} and the gates
+# {net x y1 y2}.
 proc strip {kind y0 centre side {gap 0.08}} {
     set x 0.0
     set left {}
@@ -618,7 +620,7 @@ proc strip {kind y0 centre side {gap 0.08}} {
     } elseif {[lindex $centre 0] eq "gap"} {
         set x [lindex $centre 1]
     } else {
-        set mid [list [list g {*}[lrange $centre 1 5] 0.0]]
+        set mid [list [list g {*}[lrange $centre 1 4] 0.0]]
         set x [expr {[lindex $centre 3] / 2.0}]
     }
     set step $gap
@@ -633,7 +635,7 @@ proc strip {kind y0 centre side {gap 0.08}} {
             g {
                 set l [lindex $it 3]
                 set x [expr {$x + $step}]
-                lappend left [list g {*}[lrange $it 1 5] [expr {-($x + $l / 2.0)}]]
+                lappend left [list g {*}[lrange $it 1 4] [expr {-($x + $l / 2.0)}]]
                 set x [expr {$x + $l}]
             }
         }
@@ -644,7 +646,7 @@ proc strip {kind y0 centre side {gap 0.08}} {
         if {[lindex $e 0] eq "c"} {
             lappend all [list c [mirror_net [lindex $e 1]] [expr {-[lindex $e 2]}]]
         } else {
-            lappend all [list g [mirror_net [lindex $e 1]] {*}[lrange $e 2 5] [expr {-[lindex $e 6]}]]
+            lappend all [list g [mirror_net [lindex $e 1]] {*}[lrange $e 2 4] [expr {-[lindex $e 5]}]]
         }
     }
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
@@ -654,15 +656,10 @@ proc strip {kind y0 centre side {gap 0.08}} {
     for {set i 0} {$i < $n} {incr i} {
         set e [lindex $all $i]
         if {[lindex $e 0] eq "g"} {
-            lassign $e - net w l flavour pcy gx
+            lassign $e - net w l flavour gx
             set h [expr {$l / 2.0}]
             rect $diff [expr {$gx - $h}] $y0 [expr {$gx + $h}] [expr {$y0 + $w}]
-            set p1 [expr {$y0 - 0.13}]; set p2 [expr {$y0 + $w + 0.13}]
-            if {$pcy ne ""} {
-                set p1 [expr {min($p1, $pcy)}]; set p2 [expr {max($p2, $pcy)}]
-                pc_at $gx $pcy
-            }
-            rect poly [expr {$gx - $h}] $p1 [expr {$gx + $h}] $p2
+            rect poly [expr {$gx - $h}] [expr {$y0 - 0.13}] [expr {$gx + $h}] [expr {$y0 + $w + 0.13}]
             if {$flavour eq "lvt"} {
                 rect [expr {$kind eq "n" ? "nfetlvt" : "pfetlvt"}] [expr {$gx - $h}] $y0 [expr {$gx + $h}] [expr {$y0 + $w}]
             }
@@ -674,8 +671,8 @@ proc strip {kind y0 centre side {gap 0.08}} {
         set b [expr {$i < $n - 1 ? [lindex $all [expr {$i + 1}]] : ""}]
         if {[lindex $a 0] ne "g"} {set a ""}
         if {[lindex $b 0] ne "g"} {set b ""}
-        set x1 [expr {$a ne "" ? [lindex $a 6] + [lindex $a 3] / 2.0 : $cx - 0.165}]
-        set x2 [expr {$b ne "" ? [lindex $b 6] - [lindex $b 3] / 2.0 : $cx + 0.165}]
+        set x1 [expr {$a ne "" ? [lindex $a 5] + [lindex $a 3] / 2.0 : $cx - 0.165}]
+        set x2 [expr {$b ne "" ? [lindex $b 5] - [lindex $b 3] / 2.0 : $cx + 0.165}]
         set wa [expr {$a ne "" ? [lindex $a 2] : ""}]
         set wb [expr {$b ne "" ? [lindex $b 2] : ""}]
         set ws {}
@@ -696,21 +693,16 @@ proc strip {kind y0 centre side {gap 0.08}} {
         rect li [expr {$cx - 0.085}] [expr {$c1 - 0.08}] [expr {$cx + 0.085}] [expr {$c2 + 0.08}]
         lappend contacts [list $net $cx [expr {$c1 - 0.08}] [expr {$c2 + 0.08}]]
     }
-    return [dict create contacts $contacts gates $gates \
-        left [expr {-($x + 0.08)}] right [expr {$x + 0.08}]]
+    return [dict create contacts $contacts gates $gates]
 }
 
 # Poly contact with its li pad, centred at (x, y); the pad runs on 0.08
-# past the contact along x (h), along y (v), or 0.16 up or down.
+# past the contact along x (h) or along y (v).
 proc pc_at {x y {dir h}} {
     rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
     rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    switch $dir {
-        h    { rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}] }
-        v    { rect li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}] }
-        up   { rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.245}] }
-        down { rect li [expr {$x - 0.085}] [expr {$y - 0.245}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
-    }
+    if {$dir eq "h"} {set a 0.165; set b 0.085} else {set a 0.085; set b 0.165}
+    rect li [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
 }
 # li to metal1, centred at (x, y); via1_at joins metal1 to metal2.
 proc mcon_at {x y} {
@@ -730,22 +722,6 @@ proc poly_wire {x1 y1 x2 y2} {
 proc m2_wire {x1 y1 x2 y2} {
     rect m2 [expr {min($x1, $x2) - 0.07}] [expr {min($y1, $y2) - 0.07}] \
             [expr {max($x1, $x2) + 0.07}] [expr {max($y1, $y2) + 0.07}]
-}
-proc contact_of {strip net x} {
-    foreach c [dict get $strip contacts] {
-        if {[lindex $c 0] eq $net && abs([lindex $c 1] - $x) < 0.01} {return $c}
-    }
-    error "no contact of $net at $x"
-}
-proc contacts_of {strip net} {
-    set out {}
-    foreach c [dict get $strip contacts] { if {[lindex $c 0] eq $net} {lappend out $c} }
-    return $out
-}
-proc gates_of {strip net} {
-    set out {}
-    foreach g [dict get $strip gates] { if {[lindex $g 0] eq $net} {lappend out $g} }
-    return $out
 }
 
 # Both halves of a piece of wiring: draw it as given (P side, x < 0) and
@@ -772,12 +748,6 @@ proc contact_x {strip net {k 0}} {
     }
     return [lindex [lsort -real -decreasing $xs] $k]
 }
-proc contact_top {strip net {k 0}} {
-    set x [contact_x $strip $net $k]
-    foreach c [dict get $strip contacts] {
-        if {[lindex $c 0] eq $net && abs([lindex $c 1] - $x) < 0.001} {return [lindex $c 3]}
-    }
-}
 
 # Draws the block with its VSS tap's centre at y0; returns the terminals
 # that the channels below and above join, and the block's extent.
@@ -786,9 +756,9 @@ proc latch_block {y0} {
 
     # ---- equalizer N: MEQN in the centre, its dummies, the EN switch to IP
     set yd [expr {$y0 + 1.6}]
-    set D [strip n $yd {g EQ 1.26 0.15 lvt {}} {
-        {sp 0.18} {c LP} {sp 0.13} {g EQB 0.95 0.15 lvt {}} {sp 0.13} {c LP}
-        {sp 0.2} {g EN 0.42 0.15 std {}} {c IP}}]
+    set D [strip n $yd {g EQ 1.26 0.15 lvt} {
+        {sp 0.18} {c LP} {sp 0.13} {g EQB 0.95 0.15 lvt} {sp 0.13} {c LP}
+        {sp 0.2} {g EN 0.42 0.15 std} {c IP}}]
     set d_top [expr {$yd + 1.26}]
 
     # EQ: MEQN's gate to a bar below, contacted each side
@@ -812,9 +782,9 @@ proc latch_block {y0} {
     # ---- injection pair: MINJP's four fingers beside the equalizer strip,
     # sharing IP with the switch MSTP; MDUP holds IP up while EN is low
     set J [strip n $yd {gap 2.55} {
-        {c IP} {g ON 4.5 0.25 std {}} {c VSS} {g ON 4.5 0.25 std {}} {c IP}
-        {g ON 4.5 0.25 std {}} {c VSS} {g ON 4.5 0.25 std {}} {sp 0.13} {c IP}
-        {sp 0.13} {g ENB 0.42 0.15 std {}} {c VDD}}]
+        {c IP} {g ON 4.5 0.25 std} {c VSS} {g ON 4.5 0.25 std} {c IP}
+        {g ON 4.5 0.25 std} {c VSS} {g ON 4.5 0.25 std} {sp 0.13} {c IP}
+        {sp 0.13} {g ENB 0.42 0.15 std} {c VDD}}]
     set y_on [expr {$yd - 0.4}]
     set x_on [contact_x $J IP 1]
     foreach k {0 1 2 3} {
@@ -844,9 +814,10 @@ proc latch_block {y0} {
         both li_wire $xs [expr {$yd + 0.1}] $xs $y0
     }
     set y_ip [expr {$yd + 4.5 + 0.35}]
-    both li_wire [contact_x $J IP 0] [expr {$yd + 4.4}] [contact_x $J IP 0] $y_ip
-    both li_wire [contact_x $J IP 1] [expr {$yd + 4.4}] [contact_x $J IP 1] $y_ip
-    both li_wire [contact_x $J IP 2] [expr {$yd + 4.4}] [contact_x $J IP 2] $y_ip
+    foreach k {0 1 2} {
+        set xi [contact_x $J IP $k]
+        both li_wire $xi [expr {$yd + 4.4}] $xi $y_ip
+    }
     both li_wire [contact_x $J IP 0] $y_ip [contact_x $J IP 2] $y_ip
     both li_wire [contact_x $D IP] [expr {$yd + 0.21}] [contact_x $J IP 0] [expr {$yd + 0.21}]
     # LP: the strip's contacts to a bar above it
@@ -872,8 +843,8 @@ proc latch_block {y0} {
     # ---- latch N: MXNP, MDETN and MGATN; narrow devices along the bottom
     set ya [expr {$t_top + 0.3}]
     set A [strip n $ya {c T} {
-        {sp 0.13} {g LN 4 0.3 std {}} {sp 0.13} {c LP} {sp 0.13}
-        {g LN 0.84 0.15 std {}} {c XN} {g EN 0.84 0.15 std {}} {c RSTB}}]
+        {sp 0.13} {g LN 4 0.3 std} {sp 0.13} {c LP} {sp 0.13}
+        {g LN 0.84 0.15 std} {c XN} {g EN 0.84 0.15 std} {c RSTB}}]
     set a_top [expr {$ya + 4}]
     li_wire 0 [expr {$t_top - 0.1}] 0 [expr {$ya + 0.1}]
     # EN: the tail's gate, MGATN's and MSTP's, as one poly bar
@@ -902,9 +873,9 @@ proc latch_block {y0} {
     set y2 [expr {$y1 + 0.45}]
     set yb [expr {$y2 + 0.35}]
     set B [strip p $yb {c VDD} {
-        {sp 0.13} {g LN 4 0.3 std {}} {sp 0.13} {c LP} {sp 0.13} {g LN 4 0.3 std {}}
-        {sp 0.13} {c VDD} {sp 0.13} {g LN 0.42 0.15 std {}} {c RSTB}
-        {g EN 0.42 0.15 std {}} {c VDD}}]
+        {sp 0.13} {g LN 4 0.3 std} {sp 0.13} {c LP} {sp 0.13} {g LN 4 0.3 std}
+        {sp 0.13} {c VDD} {sp 0.13} {g LN 0.42 0.15 std} {c RSTB}
+        {g EN 0.42 0.15 std} {c VDD}}]
     set b_top [expr {$yb + 4}]
     # first fingers' gates run from strip to strip
     foreach x [list [gate_x $A LN 0] [expr {-[gate_x $A LN 0]}]] {
@@ -938,7 +909,7 @@ proc latch_block {y0} {
 
     # ---- VDD of the P strip on a metal2 bar near its top
     set y_vdd [expr {$b_top - 0.3}]
-    set x_v0 [contact_x $B VDD 0]; set x_v1 [contact_x $B VDD 1]; set x_v2 [contact_x $B VDD 2]
+    set x_v1 [contact_x $B VDD 1]; set x_v2 [contact_x $B VDD 2]
     mcon_at 0 $y_vdd; via1_at 0 $y_vdd
     both mcon_at $x_v1 $y_vdd
     both via1_at $x_v1 $y_vdd
@@ -950,9 +921,9 @@ proc latch_block {y0} {
 
     # ---- equalizer P: MEQP in the centre, its dummies, the precharge MPREP
     set yf [expr {$b_top + 0.55}]
-    set F [strip p $yf {g EQB 0.84 0.35 lvt {}} {
-        {sp 0.18} {c LP} {sp 0.13} {g EQ 0.42 0.35 lvt {}} {sp 0.1} {c LP}
-        {sp 0.2} {g EN 0.42 0.15 std {}} {c VDD}}]
+    set F [strip p $yf {g EQB 0.84 0.35 lvt} {
+        {sp 0.18} {c LP} {sp 0.13} {g EQ 0.42 0.35 lvt} {sp 0.1} {c LP}
+        {sp 0.2} {g EN 0.42 0.15 std} {c VDD}}]
     set f_top [expr {$yf + 0.84}]
     # LP: the strip's contacts to a bar below it, joined by the latch's
     set y_fbar [expr {$yf - 0.3}]
@@ -1007,6 +978,19 @@ proc latch_block {y0} {
 set latch_down {VSS VDD EQ EQB EN ENB ON OP RSTB SETB}
 set latch_up   {VDD EQ EQB EN}
 
+# Tracks of one channel, the first at base and each next one a pitch up; a
+# "|" is a shield of the rail. Returns the last track's y.
+proc lay_tracks {ch nets base rail} {
+    global track shields track_p
+    set i 0
+    foreach net $nets {
+        set ty [expr {$base + $i * $track_p}]
+        if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $ch $net $ty}
+        incr i
+    }
+    return [expr {$base + ($i - 1) * $track_p}]
+}
+
 # Place the rows; record each terminal as net, x and the channel it joins.
 set y 0.0
 set channel 0
@@ -1026,28 +1010,17 @@ foreach {row kind left centre right} $rows {
         set sd_nets {}
         foreach t [dict get $r terminals] {lappend sd_nets [lindex $t 0]}
         set sd_nets [in_order [lsort -unique $sd_nets]]
-        set i 0
-        foreach net $sd_nets {
-            set ty [expr {[dict get $r top] + 0.75 + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty VSS]} else {dict set track $sd_channel $net $ty}
-            incr i
-        }
+        set last_track [lay_tracks $sd_channel $sd_nets [expr {[dict get $r top] + 0.75}] VSS]
         set nwell_top [dict get $r nwell_top]
         lappend extent_left [dict get $r left]
         lappend extent_right [dict get $r right]
-        set y [expr {[dict get $r top] + 0.75 + ($i - 1) * $track_p + 0.8}]
+        set y [expr {$last_track + 0.8}]
         continue
     }
     if {$kind eq "block"} {
         # Channel below, the block, and a channel above for its upper strips.
         set gate_channel $channel; incr channel
-        set i 0
-        foreach net [lreverse [in_order $latch_down]] {
-            set ty [expr {$y + 0.3 + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty VSS]} else {dict set track $gate_channel $net $ty}
-            incr i
-        }
-        set block_y [expr {$y + 0.3 + ($i - 1) * $track_p + 0.8}]
+        set block_y [expr {[lay_tracks $gate_channel [lreverse [in_order $latch_down]] [expr {$y + 0.3}] VSS] + 0.8}]
         set r [latch_block $block_y]
         foreach t [dict get $r down] {lappend terminals($gate_channel) [list {*}$t down]}
         set sd_channel $channel; incr channel
@@ -1059,18 +1032,13 @@ foreach {row kind left centre right} $rows {
                 error "latch block: terminals $side on [lsort -unique $nets], not on $list"
             }
         }
-        set i 0
-        foreach net [in_order $latch_up] {
-            set ty [expr {[dict get $r top] + 0.3 + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty VDD]} else {dict set track $sd_channel $net $ty}
-            incr i
-        }
+        set last_track [lay_tracks $sd_channel [in_order $latch_up] [expr {[dict get $r top] + 0.3}] VDD]
         set label_at(LP) [list locali {*}[dict get $r lp]]
         set label_at(LN) [list locali [expr {-[lindex [dict get $r lp] 0]}] [lindex [dict get $r lp] 1]]
         set nwell_top ""
         lappend extent_left [dict get $r left]
         lappend extent_right [dict get $r right]
-        set y [expr {[dict get $r top] + 0.3 + ($i - 1) * $track_p + 0.8}]
+        set y [expr {$last_track + 0.8}]
         continue
     }
     # A kind ending in ^ is drawn upside down on the row below's
@@ -1124,13 +1092,7 @@ foreach {row kind left centre right} $rows {
     } else {
         # Gate channel below the row, nearest track last.
         set gate_channel $channel; incr channel
-        set i 0
-        foreach net [lreverse $gate_nets] {
-            set ty [expr {$y + 0.3 + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $gate_channel $net $ty}
-            incr i
-        }
-        set row_y [expr {$y + 0.3 + ($i - 1) * $track_p + 0.65}]
+        set row_y [expr {[lay_tracks $gate_channel [lreverse $gate_nets] [expr {$y + 0.3}] $rail] + 0.65}]
     }
 
     set x [grid [expr {-$width / 2.0}]]
@@ -1204,12 +1166,7 @@ foreach {row kind left centre right} $rows {
     foreach xt [list [expr {$tap_left + 0.085}] [expr {$tap_right - 0.085}]] {
         lappend terminals($above) [list $rail $xt $tap_y up]
     }
-    set i 0
-    foreach net $above_nets {
-        set ty [expr {$tap_y + 0.75 + $i * $track_p}]
-        if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $above $net $ty}
-        incr i
-    }
+    set last_track [lay_tracks $above $above_nets [expr {$tap_y + 0.75}] $rail]
     if {$kind eq "p"} {
         set well_bottom [expr {$nwell_top ne "" ? $nwell_top : $row_y}]
         rect nwell [expr {$tap_left - 0.4}] $well_bottom [expr {$tap_right + 0.4}] [expr {$tap_y + 0.45}]
@@ -1219,7 +1176,7 @@ foreach {row kind left centre right} $rows {
     }
     lappend extent_left $tap_left
     lappend extent_right $tap_right
-    set y [expr {$tap_y + 0.75 + ($i - 1) * $track_p + 0.8}]
+    set y [expr {$last_track + 0.8}]
 }
 set core_top $y
 
