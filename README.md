@@ -58,9 +58,9 @@ The key parameters are given below (schematic, tt, from the benches named).
 The table gives each row of the specification with its latest figure. Every
 figure is from the schematic netlists (xschem cells with junction areas and the
 drawn core's extracted wiring as wire estimates; the comparator core as
-schematic), made by `signoff run signoff/yarcol.toml` at all five corners on
-2026-12-25; a figure in brackets is the drawn core's, extracted with capacitance,
-from `make extracted` on the same day.
+schematic), made by `signoff run signoff/yarcol.toml` at all five corners in the
+whole CI run of commit c0a8e8a (2026-12-25); a figure in brackets is the drawn
+core's, extracted with capacitance, from `make extracted` on the same day.
 The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, passives high),
 ff_hot (1.89 V, 85 C, passives low), sf_cold and fs_cold (1.71 V, -20 C).
 
