@@ -41,8 +41,8 @@ cloadp  lp   0    10f
 cloadn  ln   0    20f
 * wiring of the drawn core, from its extraction (make layout; signoff run
 * signoff/comparator_core.toml), since the cells here are schematics
-cwireop op   0    36f
-cwireon on   0    37f
+cwireop op   0    38.5f
+cwireon on   0    39.3f
 cwirelp lp   0    4f
 cwireln ln   0    4f
 cdout   dout 0    5f

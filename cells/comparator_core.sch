@@ -9,12 +9,9 @@ N -300 440 -240 440 {}
 N -200 -30 -100 -30 {}
 N -200 -10 -100 -10 {}
 N -200 10 -100 10 {}
-N 100 -30 140 -30 {}
-N 140 -30 300 -30 {}
-N 100 -10 260 -10 {}
-N 260 -10 300 -10 {}
-N 500 -30 540 -30 {}
-N 540 -30 660 -30 {}
+N 100 -30 300 -30 {}
+N 100 -10 300 -10 {}
+N 500 -30 660 -30 {}
 N 660 -30 700 -30 {}
 N 500 -10 660 -10 {}
 N 660 -10 680 -10 {}
@@ -34,14 +31,6 @@ N 680 10 700 10 {}
 N 500 10 520 10 {}
 N 520 10 520 340 {}
 N 520 340 1000 340 {}
-N 140 80 140 -30 {}
-N 140 140 140 160 {}
-N 260 80 260 -10 {}
-N 260 140 260 160 {}
-N 540 80 540 -30 {}
-N 540 140 540 160 {}
-N 600 80 600 -10 {}
-N 600 140 600 160 {}
 C {ipin.sym} -200 -30 0 0 {name=p1 lab=INP}
 C {ipin.sym} -200 -10 0 0 {name=p2 lab=INN}
 C {ipin.sym} -200 10 0 0 {name=p3 lab=VBP}
@@ -66,34 +55,8 @@ C {lab_pin.sym} 760 -70 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 70 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 200 -30 0 0 {name=l9 sig_type=std_logic lab=OP}
 C {lab_wire.sym} 200 -10 0 0 {name=l10 sig_type=std_logic lab=ON}
-C {capa.sym} 140 110 0 0 {name=CWOP
-m=1
-value=36f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 140 160 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {capa.sym} 260 110 0 0 {name=CWON
-m=1
-value=37f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 260 160 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {capa.sym} 540 110 0 0 {name=CWLP
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 540 160 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 110 0 0 {name=CWLN
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 600 160 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {---------------------------------------------------------------------------
 comparator_core  preamp, equalized latch and output stage
 ---------------------------------------------------------------------------} -300 -320 0 0 0.3 0.3 {}
-T {CWOP: wire estimate, OP to latch, from the drawn core's extraction; goes when the column's rows judge the extracted core} -300 200 0 0 0.15 0.15 {}
-T {CWON: wire estimate, ON to latch; goes when the column's rows judge the extracted core} -300 218 0 0 0.15 0.15 {}
-T {CWLP: wire estimate, LP; goes when the column's rows judge the extracted core} -300 236 0 0 0.15 0.15 {}
-T {CWLN: wire estimate, LN; goes when the column's rows judge the extracted core} -300 254 0 0 0.15 0.15 {}
+T {OP, ON, LP and LN carry no wire estimates here: the column's rows judge this core drawn and extracted
+(layout/comparator_core.tcl); comparator_core_sch carries the drawn core's wiring as estimates.} -300 200 0 0 0.15 0.15 {}

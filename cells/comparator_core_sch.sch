@@ -68,13 +68,13 @@ C {lab_wire.sym} 200 -30 0 0 {name=l9 sig_type=std_logic lab=OP}
 C {lab_wire.sym} 200 -10 0 0 {name=l10 sig_type=std_logic lab=ON}
 C {capa.sym} 140 110 0 0 {name=CWOP
 m=1
-value=36f
+value=38.5f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 140 160 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {capa.sym} 260 110 0 0 {name=CWON
 m=1
-value=37f
+value=39.3f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 260 160 0 0 {name=l12 sig_type=std_logic lab=VSS}

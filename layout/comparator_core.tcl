@@ -1256,6 +1256,53 @@ foreach net [lsort $needed] {
     take $net $k [expr {$k * $spine_p}]
 }
 
+# Neutralizing capacitors (the preamp's CNP and CNN, 2 x 2 um MIMs from the
+# kit's generator): one above the core's top edge on each side, its bottom
+# plate (metal3) on the end of the line's spine, its top plate strapped on
+# metal4 down to the end of the same side's output spine. The right one is
+# the left one turned about x = 0.
+set neutralizers {INP OP  INN ON}
+set mim_w 2
+units internal
+set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_w nx 1 ny 1]
+units microns
+load $mim
+select top cell
+lassign [box values] mx1 my1 mx2 my2
+select clear; select area mimcap
+lassign [select bbox] cx1 - cx2 -
+select clear
+load comparator_core
+foreach {line out} $neutralizers {
+    lassign [lindex $spine($line) 0] xl - hi
+    lassign [lindex $spine($out) 0] xo - ohi
+    set right [expr {$xl > 0}]
+    # The bottom plate's edge on the spine's outer edge, overlapping its end.
+    set y0 [expr {$hi - 0.4}]
+    if {$right} {
+        set x0 [expr {$xl - $spine_w / 2}]
+        set plate [expr {$x0 + ($mx2 - ($cx1 + $cx2) / 2)}]
+    } else {
+        set x0 [expr {$xl + $spine_w / 2 - ($mx2 - $mx1)}]
+        set plate [expr {$x0 + (($cx1 + $cx2) / 2 - $mx1)}]
+    }
+    box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
+    getcell $mim
+    if {$right} {
+        sideways
+        lassign [select bbox] bx1 by1
+        move [grid [expr {$x0 - $bx1}]]um [grid [expr {$y0 - $by1}]]um
+    }
+    select clear
+    set yc [expr {$y0 + ($my2 - $my1) / 2}]
+    set yv [expr {$ohi - 0.25}]
+    rect m3 [expr {$xo - 0.2}] [expr {$yv - 0.2}] [expr {$xo + 0.2}] [expr {$yv + 0.2}]
+    rect via3 [expr {$xo - 0.16}] [expr {$yv - 0.16}] [expr {$xo + 0.16}] [expr {$yv + 0.16}]
+    rect m4 [expr {$xo - 0.2}] [expr {$yv - 0.2}] [expr {$xo + 0.2}] [expr {$yc + 0.2}]
+    rect m4 [expr {min($plate, $xo)}] [expr {$yc - 0.2}] [expr {max($plate, $xo) + 0.0}] [expr {$yc + 0.2}]
+    set core_top [expr {max($core_top, $y0 + $my2 - $my1)}]
+}
+
 # Tracks, stubs and vias.
 foreach ch [lsort -integer [dict keys $track]] {
     foreach net [dict keys [dict get $track $ch]] {
