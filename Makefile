@@ -20,7 +20,7 @@ all: netlists rtl synth layout
 
 # ------------------------------- schematics -------------------------------
 
-netlists: $(NETLISTS) $(BUILD)/xschem/eq_latch_eqports.spice
+netlists: $(NETLISTS)
 
 # xschem needs its own folder under HOME, and runs started together need the
 # in-memory undo buffer. A netlist holds every cell below its top, so each one
@@ -29,11 +29,6 @@ $(BUILD)/xschem/%.spice: cells/%.sch $(SCHEMATICS) $(wildcard cells/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells" -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; rm -f $@; exit 1; }
-
-# eq_latch with EQ and EQB as undriven ports, for the noise bench
-$(BUILD)/xschem/eq_latch_eqports.spice: $(BUILD)/xschem/eq_latch.spice tools/undriven_ports.py
-	python3 tools/undriven_ports.py $< eq_latch_eqports EQ EQB > $@.tmp
-	mv $@.tmp $@
 
 # --------------------------------- logic ----------------------------------
 

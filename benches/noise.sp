@@ -1,6 +1,8 @@
+* noise  input-referred comparator noise, .noise estimate (filled by benches/noise.py)
 * ---------------------------------------------------------------------------
-* noise  input-referred comparator noise, equalize-phase .noise estimate
-* ---------------------------------------------------------------------------
+* This is the deck of the command bench benches/noise.py, which fills the three
+* @...@ fields below and runs it once a corner as run.sp in $SIGNOFF_DIR.
+*
 * This is a .noise estimate: ngspice has no periodic noise analysis and its
 * devices are silent in transient. It is taken at the equalize phase's operating
 * point (EN high, EQ high, EQB low), where preamp, injection pair, latch and
@@ -8,10 +10,26 @@
 * 250 MHz, Tw = 2 ns being the decision window, and referred to INP by the
 * in-band gain from INP to LP - LN (1 MHz). The input is held for the whole
 * decision, so the signal sees that gain, while the noise is integrated where
-* the decision sees it. A static EN would turn EQ off inside eq_latch, so the
-* bench holds EQ and EQB through eq_latch_eqports, the build's copy of eq_latch
-* with those nets as undriven ports. The bench's own resistors are silent
-* (noisy=0). benches/noise_shares.py splits the figure by device group.
+* the decision sees it. The bench's own resistors are silent (noisy=0).
+*
+* The core is comparator_core as configured: drawn and extracted when its cell
+* entry names a layout, its schematic with --schematic. A static EN would turn
+* EQ off inside the core, so benches/noise.py flattens the core's subcircuit
+* and holds EQ and EQB through comparator_core_eqports, a copy with those nets
+* as undriven ports (tools/undriven_ports.py); xlat_eqb is EQB's flat name.
+* The extracted core carries its own wiring. The schematic comparator_core
+* carries none on OP, ON, LP and LN (those wire estimates are in
+* comparator_core_sch only), so with --schematic the figure is without that
+* wiring; the inner-net estimates of eq_latch and sr_stage stay.
+* benches/noise_shares.py splits the figure by device group.
+
+* ------------------------------- models, cells ------------------------------
+* models and corner ($SIGNOFF_HEADER)
+.include @HEADER@
+* comparator_core as configured ($SIGNOFF_NETLIST)
+.include @NETLIST@
+* comparator_core_eqports and the bias cell's schematic, written by noise.py
+.include @CORE@
 
 * ------------------------------- supplies ----------------------------------
 vdd     vdd  0    {vdd}
@@ -33,18 +51,10 @@ ven     en   0    {vdd}
 veq     eq   0    {vdd}
 veqb    eqb  0    0
 
-* ------------------------------- core, cell by cell ------------------------
-xpre    inp inn vbp op on vdd 0 preamp
-xlat    op on en lp ln eq vdd 0 eqb eq_latch_eqports
-xsr     lp ln en dout doutb vdd 0 sr_stage
+* ------------------------------- core --------------------------------------
+xcore   inp inn vbp en lp ln eq dout doutb vdd 0 eqb comparator_core_eqports
 cloadp  lp   0    10f
 cloadn  ln   0    20f
-* wiring of the drawn core, from its extraction (make layout; signoff run
-* signoff/comparator_core.toml), since the cells here are schematics
-cwireop op   0    38.5f
-cwireon on   0    39.3f
-cwirelp lp   0    4f
-cwireln ln   0    4f
 cdout   dout 0    5f
 cdoutb  doutb 0   5f
 
@@ -56,6 +66,7 @@ cdoutb  doutb 0   5f
 * fewer it falls back to a transient op, and the figure moves by up to 1.5 %.
 .options klu=0 itl1=1000
 .control
+set num_threads=1
 * in-band gain from INP to LP - LN
 ac dec 10 1meg 1meg
 let gain_lp_ln = abs(v(lp) - v(ln))

@@ -138,9 +138,10 @@ set twins   {OP ON  INP INN  DOUT DOUTB  RSTB SETB}
 set spine_from {OP 8}
 set centred {EQ EN TAIL EQB PR}
 set edges   {VSS VDD}
-# Labels: the ports, and inner nets that benches probe (flat names).
+# Labels: the ports, and inner nets that benches probe (flat names); the
+# noise bench holds EQB from outside, so it names it even under a layout fault.
 set ports {INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS}
-set probes {OP OP  ON ON  TAIL xpre_tail}
+set probes {OP OP  ON ON  TAIL xpre_tail  EQB xlat_eqb}
 # Spines that run to the core's top edge, where the lines arrive.
 set to_top {INP INN}
 

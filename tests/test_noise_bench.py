@@ -1,0 +1,168 @@
+# ---------------------------------------------------------------------------
+# test_noise_bench  the noise command bench's core copy, deck and figures
+# ---------------------------------------------------------------------------
+
+import collections
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "noise_bench"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import noise  # noqa: E402
+import noise_shares  # noqa: E402
+
+SCHEMATIC = (CASES / "schematic.spice").read_text()
+EXTRACTED = (CASES / "extracted.spice").read_text()
+
+
+def lines(text):
+    return [line for line in text.splitlines() if line and not line.startswith("*")]
+
+
+def devices(text):
+    return noise_shares.read_core(text)
+
+
+# ------------------------------- flattening ---------------------------------
+
+def test_schematic_core_flattens_with_paths():
+    flat = noise.flatten(noise.read_subckts(SCHEMATIC), "comparator_core")
+    body = lines(flat)
+    assert body[0] == ".subckt comparator_core INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS"
+    assert body[-1] == ".ends comparator_core"
+    # ports by the instance's nets, inner nets with the instance's name in front
+    assert "xxpre_xmtail xpre_tail VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 " \
+           "ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' nrd=0 nrs=0 mult=1 m=1" in body
+    assert any(line.startswith("xxpre_xminp ON INP xpre_tail VDD ") for line in body)
+    assert any(line.startswith("xxlat_xmeqp LP xlat_eqb LN VDD ") for line in body)
+    assert any(line.startswith("xxsr_xmdetp xsr_xp LP LN VSS ") for line in body)
+    assert "cxlat_cweqb xlat_eqb VSS 19.6f m=1" in body
+    assert "xxpre_xcnp OP INP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1 m=1" in body
+    # 7 + 1 preamp, 19 + 2 eq_latch, 6 + 1 sr_stage elements, no instance left
+    assert len(body) == 2 + 36
+    assert not any(line.split()[-1] in ("preamp", "eq_latch", "sr_stage") for line in body)
+
+
+def test_flat_core_keeps_its_lines():
+    flat = noise.flatten(noise.read_subckts(EXTRACTED), "comparator_core")
+    assert lines(flat)[1:-1] == [" ".join(line.split()) for line in lines(EXTRACTED)[1:-1]]
+
+
+def test_copy_of_schematic_core():
+    copy, removed = noise.core_copy(SCHEMATIC)
+    assert lines(copy)[0] == ".subckt comparator_core_eqports INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS xlat_eqb"
+    # EQ's and EQB's drivers, then their stacks' lower devices
+    assert removed == ["xxlat_xmpaeq", "xxlat_xmnaeq", "xxlat_xmpbeqb", "xxlat_xmnaeqb",
+                       "xxlat_xmnbeq", "xxlat_xmpaeqb"]
+
+
+def test_copy_of_extracted_core():
+    copy, removed = noise.core_copy(EXTRACTED)
+    assert lines(copy)[0] == ".subckt comparator_core_eqports INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS xlat_eqb"
+    # X24's inner net keeps a wire capacitor, so X24 stays
+    assert removed == ["X21", "X22", "X25", "X26", "X23"]
+
+
+def test_both_copies_group_alike():
+    schematic = noise_shares.groups_of(devices(noise.core_copy(SCHEMATIC)[0]))
+    extracted = noise_shares.groups_of(devices(noise.core_copy(EXTRACTED)[0]))
+    counts = [collections.Counter(groups.values()) for groups in (schematic, extracted)]
+    assert counts[0] == {"pair": 2, "tail": 1, "loads": 2, "cross_loads": 2, "injection": 2,
+                         "latch_nmos": 2, "latch_pmos": 2, "equalizer": 2, "rest": 11}
+    assert counts[1] == counts[0] + collections.Counter(rest=1)
+    assert extracted["x24"] == "rest"
+    assert schematic["xxsr_xmdetp"] == extracted["x27"] == "rest"
+    assert schematic["xxlat_xmxnp"] == extracted["x9"] == "latch_nmos"
+
+
+# ------------------------------- refusals ------------------------------------
+
+def test_core_without_eqb_by_name_fails():
+    # the extraction without the label: EQB under a made-up name
+    with pytest.raises(noise.BenchError, match="XLAT_EQB"):
+        noise.core_copy(EXTRACTED.replace("xlat_eqb ", "a_120_88# ").replace("xlat_eqb\n", "a_120_88#\n"))
+
+
+def test_netlist_without_core_fails():
+    with pytest.raises(noise.BenchError, match="no .subckt comparator_core"):
+        noise.core_copy(EXTRACTED.replace("comparator_core", "other_core"))
+
+
+def test_instance_with_wrong_terminals_fails():
+    with pytest.raises(noise.BenchError, match="terminals"):
+        noise.core_copy(SCHEMATIC.replace("xsr LP LN EN DOUT DOUTB VDD VSS sr_stage",
+                                          "xsr LP LN EN DOUT DOUTB VDD sr_stage"))
+
+
+@pytest.mark.parametrize("old, new", [(".ends comparator_core", ""),
+                                      (".ends sr_stage", ".param x=1\n.ends sr_stage"),
+                                      ("Cw3 DOUT DOUTB 8.8e-16", "Q1 DOUT DOUTB VSS npn")])
+def test_garbled_netlist_fails(old, new):
+    text = SCHEMATIC if old in SCHEMATIC else EXTRACTED
+    assert old in text
+    with pytest.raises(noise.BenchError):
+        noise.core_copy(text.replace(old, new))
+
+
+# ------------------------------- deck ---------------------------------------
+
+def test_deck_fills_its_fields():
+    deck = noise.fill(noise.TEMPLATE.read_text(), "/r/header.spice", "/r/cells.spice", "/r/noise_core.spice")
+    assert ".include /r/header.spice\n.include /r/cells.spice\n.include /r/noise_core.spice\n" in \
+        "\n".join(line for line in deck.splitlines() if line.startswith(".include")) + "\n"
+    core = next(line.split() for line in deck.splitlines() if line.startswith("xcore"))
+    assert core[-1] == noise.COPY and len(core) - 2 == len(noise.COPY_PORTS)
+    assert "set num_threads=1" in deck
+
+
+def test_deck_with_a_field_lost_fails():
+    with pytest.raises(noise.BenchError, match="@CORE@"):
+        noise.fill(noise.TEMPLATE.read_text().replace(".include @CORE@", ""), "h", "n", "c")
+
+
+def test_bias_cell_from_xschem_netlist(tmp_path):
+    path = tmp_path / "bias.spice"
+    path.write_text("** sch_path: bias.sch\n**.subckt bias IBIAS RUN VBP VDD VSS\n*.ipin IBIAS\n"
+                    "XMDIODE VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4\n+ nf=1 m=1\n**.ends\n.end\n")
+    assert noise.bias_cell(path) == (".subckt bias IBIAS RUN VBP VDD VSS\n"
+                                     "XMDIODE VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 m=1\n.ends bias\n")
+    with pytest.raises(noise.BenchError, match="missing"):
+        noise.bias_cell(tmp_path / "none.spice")
+
+
+# ------------------------------- figures ------------------------------------
+
+LOG = "Circuit: * noise\nNo. of Data Rows : 1\ngain_lp_ln = 3.9543868712e-01\nnoise_mv_rms = 3.9364900000e-01\n"
+
+
+def test_figures_read():
+    assert noise.read_figures(LOG) == {"gain_lp_ln": 0.39543868712, "noise_mv_rms": 0.393649}
+
+
+@pytest.mark.parametrize("log", [
+    LOG.replace("noise_mv_rms = 3.9364900000e-01\n", ""),
+    LOG.replace("3.9364900000e-01", "3.93x4e-01"),
+    LOG.replace("3.9364900000e-01", "nan"),
+    LOG.replace("3.9364900000e-01", "0.0000000000e+00"),
+    LOG + "noise_mv_rms = 3.9364900000e-01\n",
+    LOG + "Error: no such vector onoise_total\n",
+    LOG + "doAnalyses: TRAN:  Timestep too small\n",
+    LOG.replace("gain_lp_ln = 3.9543868712e-01\n", ""),
+])
+def test_missing_or_garbled_figure_fails(log):
+    with pytest.raises(noise.BenchError):
+        noise.read_figures(log)
+
+
+def test_outside_signoff_fails():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise.py")], capture_output=True, text=True,
+                          env=env, cwd=ROOT)
+    assert done.returncode != 0
+    assert "noise_mv_rms" not in done.stdout

@@ -166,7 +166,7 @@ runs in that run, timed from its run folders (one thread a run):
 | cells/ | xschem leaf cells (.sch, .sym), one block a file |
 | column/ | hand-written SPICE above the cells: cim_array, column |
 | rtl/ | sar_ctrl.sv, the conversion control and write path |
-| benches/ | ngspice decks, one a bench, and their post scripts |
+| benches/ | ngspice decks, one a bench, their post scripts, and the noise command bench with its deck |
 | layout/ | Magic Tcl script that draws the comparator core, its own bench and picture script |
 | sweeps/ | configurations of the runs outside CI (crossings, column mismatch, extracted core) |
 | tools/ | scripts that type out regular schematics and the gate netlist, and the record writers |

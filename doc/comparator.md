@@ -44,21 +44,34 @@ because the gain ahead of the latch is only about 4 (doc/attempts/offset_sigma.m
 
 ## 3. Noise
 
-The noise bench is a .noise estimate at the equalize phase, across LP - LN,
-integrated from 10 kHz to 250 MHz and referred to the input by the in-band gain.
-It runs the schematic cells with the drawn core's wiring on OP, ON, LP and LN
-(36, 37, 4 and 4 fF). The table gives each group's share in mV rms at each
-corner (`signoff run signoff/yarcol.toml`, 2026-12-25).
+The noise bench (`benches/noise.py`, a command bench filling `benches/noise.sp`)
+is a .noise estimate at the equalize phase, across LP - LN, integrated from
+10 kHz to 250 MHz and referred to the input by the in-band gain. It runs the
+comparator core as configured: the drawn core, extracted with capacitance, when
+its cell entry names the layout (`sweeps/extracted.toml`), else its schematic.
+The core is flattened and copied with EQ and EQB as undriven ports, held high
+and low from outside. The schematic comparator_core carries no wiring on OP,
+ON, LP and LN (those estimates are in comparator_core_sch only), so its figure
+is without that wiring. The tables give each group's share in mV rms.
+
+The drawn core, extracted, at every corner (`signoff sim sweeps/extracted.toml
+noise -j 2 --samples 0`, 2026-12-26; 5.1 s wall, 8.2 s CPU for the five runs):
 
 | corner | total | pair | loads | cross-coupled | injection | latch NMOS | latch PMOS | equalizer |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.385 | 0.085 | 0.150 | 0.119 | 0.095 | 0.163 | 0.099 | 0.243 |
-| ss_cold | 0.317 | 0.074 | 0.129 | 0.101 | 0.087 | 0.039 | 0.060 | 0.235 |
-| ff_hot | 0.475 | 0.101 | 0.172 | 0.138 | 0.107 | 0.265 | 0.135 | 0.260 |
-| sf_cold | 0.367 | 0.075 | 0.131 | 0.103 | 0.088 | 0.044 | 0.060 | 0.297 |
-| fs_cold | 0.343 | 0.076 | 0.130 | 0.102 | 0.095 | 0.090 | 0.080 | 0.246 |
+| tt | 0.373 | 0.080 | 0.137 | 0.114 | 0.092 | 0.167 | 0.101 | 0.233 |
+| ss_cold | 0.294 | 0.069 | 0.117 | 0.096 | 0.082 | 0.042 | 0.060 | 0.215 |
+| ff_hot | 0.485 | 0.096 | 0.162 | 0.136 | 0.108 | 0.281 | 0.142 | 0.264 |
+| sf_cold | 0.315 | 0.069 | 0.117 | 0.098 | 0.079 | 0.042 | 0.056 | 0.246 |
+| fs_cold | 0.324 | 0.071 | 0.119 | 0.097 | 0.090 | 0.096 | 0.082 | 0.229 |
 
-The tail and the rest of the devices add under 0.02 mV rms.
+The schematic core at tt (`signoff sim signoff/yarcol.toml noise --corner tt
+--schematic --samples 0`, 2026-12-26) reads 0.394 mV rms: pair 0.092, loads
+0.161, cross-coupled 0.128, injection 0.095, latch NMOS 0.163, latch PMOS
+0.099, equalizer 0.243. The tail and the rest of the devices add under 0.02 mV
+rms in every run. The same deck with the schematic core and the former wire
+estimates (38.5 and 39.3 fF on OP and ON, 4 fF on LP and LN) added inside the
+copy reads 0.38174 mV rms at tt, as the cell-by-cell bench did before it.
 
 ## 4. Timing
 
