@@ -14,7 +14,7 @@ NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl synth unit test signoff pending clean layout layout-png \
-        crossings column-mismatch mismatch-shares extracted
+        crossings column-mismatch mismatch-shares
 
 all: netlists rtl synth layout
 
@@ -186,17 +186,6 @@ mismatch-shares: netlists
 	  --out $(SHARES_OUT)/sim > $(SHARES_OUT)/sim.log 2>&1 || { cat $(SHARES_OUT)/sim.log; exit 1; }
 	python3 tools/mismatch_shares.py $(SHARES_OUT)/sim/spec/offset/tt --jobs $(SIM_JOBS) \
 	  --work $(SHARES_OUT)/runs | tee $(SHARES_OUT)/table.md
-
-# The comparator and line benches on the drawn core, extracted; every corner,
-# offset with its mismatch samples. The rows' verdicts go to doc/comparator.md
-# by hand, with the date.
-EXTRACTED_OUT     := $(BUILD)/extracted
-EXTRACTED_BENCHES := offset resolve eq_latch thresholds settle
-
-extracted: netlists layout
-	@rm -rf $(EXTRACTED_OUT); mkdir -p $(EXTRACTED_OUT)
-	signoff sim sweeps/extracted.toml $(EXTRACTED_BENCHES) -j $(SIM_JOBS) --out $(EXTRACTED_OUT)/sim \
-	  > $(EXTRACTED_OUT)/sim.log 2>&1; status=$$?; grep "^row " $(EXTRACTED_OUT)/sim.log; exit $$status
 
 unit:
 	python3 -m pytest -q tests
