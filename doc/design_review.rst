@@ -134,9 +134,9 @@ The table lists every finding with the test that covers it.
        timed from EN it adds up to 3 ns at ss_cold.
      - Blocks resolve on the extracted core
      - EQ is a port of comparator_core, labelled in the layout's top cell.
-     - ``resolve`` on the schematic; on the extracted core by ``make
-       extracted``, 3.85 ns at ss_cold, -20 C, met (EQ is labelled in the drawn
-       core's top cell).
+     - ``resolve`` on the drawn core extracted (the column's configuration
+       gives the core its layout key), 3.88 ns at ss_cold, -20 C, met (EQ is
+       labelled in the drawn core's top cell).
    * - S1
      - A write of row 3 followed by row 4: row 3's WWL pulse ends on the edge
        that launches row 4's data, so WBL may flip before WWL is low and row 3
@@ -185,9 +185,10 @@ unless a row says otherwise.
        group, and the latch halves reached the input through a gain of about 3.
      - Blocks offset_sigma and the column's margin
      - Pair 96/0.18, loads at L = 1, injection 18/0.25, preamp output reset;
-       a per-group table (doc/comparator.md). Sigma is 5.65 mV, still unmet:
-       the latch halves lead (2.9 and 2.5 mV) and more preamp gain failed CL
-       settling (doc/attempts/offset_sigma.md).
+       a per-group table (doc/comparator.md). Sigma is 6.07 mV on the drawn
+       core extracted (2026-12-26), still unmet: the latch halves lead (3.1 and
+       2.5 mV) and more preamp gain failed CL settling or left a decision
+       undecided (doc/attempts/offset_sigma.md).
      - ``offset`` (40 samples); ``make mismatch-shares``; ``make
        column-mismatch`` (doc/column_mismatch.md).
    * - R2
@@ -195,15 +196,16 @@ unless a row says otherwise.
        past the registering edge unseen.
      - Hides a frame-timing failure
      - Own row resolve_frame, EN rising to DOUT at full level, at most 10 ns.
-     - ``resolve`` prints both times: EN to DOUT 5.45 ns at worst (ss_cold,
-       -20 C).
+     - ``resolve`` prints both times: EN to DOUT 6.85 ns at worst (ss_cold,
+       -20 C), drawn core extracted, 2026-12-26.
    * - R3
      - The noise bench left out the injection pair, latch and equalizer, and
        counted its own source resistors.
      - Understates an unmet row
      - Estimate at the equalize phase across LP - LN, referred by the in-band
        gain, source resistors silent; per-group table.
-     - ``noise`` at all five corners: 0.472 mV rms at worst (ff_hot), met.
+     - ``noise`` at all five corners on the drawn core extracted: 0.485 mV rms
+       at worst (ff_hot), met.
    * - R4
      - The +-30 mV kick that sets the previous decision was smaller than an
        offset above 30 mV, so a sample's two sides could start alike.
@@ -217,8 +219,8 @@ unless a row says otherwise.
      - eq_residual was read at EQ's 0.9 VDD point, after the release had begun.
      - Row measured the wrong event
      - Read 250 ps before EQ's 90 % point; EQ and EQB of equal depth.
-     - ``eq_latch`` at all five corners; the row is unmet (0.20 to 0.77 mV),
-       listed.
+     - ``eq_latch`` at all five corners; the row is unmet (0.002 to 0.20 mV on
+       the drawn core extracted, fs_cold worst), listed.
    * - R6
      - CI may run on 2 cores within 120 minutes.
      - CI may stop landing
@@ -248,5 +250,6 @@ unless a row says otherwise.
      - A row reads better than the circuit is
      - Tolerances from a convergence check (doc/convergence.md); search steps of
        0.125 mV (corner) and 0.5 mV (sample); undecided read on the latch nodes.
-     - ``offset`` and ``eq_latch``: offset_2to1 1.63 mV at worst (fs_cold), met;
-       on the drawn core, extracted, 1.88 mV (ff_hot), met (``make extracted``).
+     - ``offset`` and ``eq_latch``: offset_2to1 on the drawn core, extracted,
+       1.88 mV at worst (ff_hot and fs_cold), met (whole run of 2026-12-26); 1.63 mV
+       on the schematic core before the neutralizing MIMs.

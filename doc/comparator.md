@@ -11,8 +11,11 @@ shorting LP to LN for 1.3 to 2.0 ns after EN rises (schematic; the delay chain i
 sized for the drawn row's load), so that the latch sits on its
 own metastable point, and after each decision an NMOS (1/0.15) shorts OP to ON
 from EN falling until the delayed EN falls, so that the latch's kick leaves no
-memory in the preamp. Sizes and their reasons are written beside the devices in
-cells/preamp.sch and cells/eq_latch.sch.
+memory in the preamp. Two MIMs of 2 x 2 um (9.2 fF at tt) neutralize the input
+pair's gate-drain capacitance: INP to OP and INN to ON, each line to the drain of
+the other line's device, so that the preamp's slow differential settling does not
+pull the lines after phi1 (doc/attempts/rl_settle.md). Sizes and their reasons are
+written beside the devices in cells/preamp.sch and cells/eq_latch.sch.
 
 ## 2. Offset budget
 
@@ -22,7 +25,7 @@ copy of the offset deck's signed case, without mismatch, and the trip shift was
 multiplied by the device's threshold sigma (the continuous models' coefficient
 over the square root of its area) and by the square root of 2 for the pair.
 Made by `make mismatch-shares` on 2026-12-25, schematic core with the drawn
-core's wire estimates.
+core's wire estimates, before the neutralizing MIMs; not re-run since.
 
 | group | device | W/L (um) | sigma of one device (mV) | trip shift per mV | share at the input (mV) |
 |---|---|---|---|---|---|
@@ -36,8 +39,9 @@ core's wire estimates.
 | equalizer | eq_latch.MEQN | 1.26/0.15 | 12.550 | +0.004 | 0.07 |
 | root-sum-square | | | | | 4.65 |
 
-The 40-sample run of the offset bench reads 5.61 mV at tt (schematic, 2026-12-25;
-5.85 mV on the drawn core, extracted),
+The 40-sample run of the offset bench reads 6.07 mV at tt on the drawn core,
+extracted (`signoff run signoff/yarcol.toml`, 2026-12-26; 5.85 mV before the
+neutralizing MIMs loaded OP and ON, 5.61 mV on the schematic core before them),
 above the threshold-only sum, since the models also vary the current factor. The
 specification's limit is 5 mV and the design goal 3 mV; the latch halves lead
 because the gain ahead of the latch is only about 4 (doc/attempts/offset_sigma.md).
@@ -48,14 +52,15 @@ The noise bench (`benches/noise.py`, a command bench filling `benches/noise.sp`)
 is a .noise estimate at the equalize phase, across LP - LN, integrated from
 10 kHz to 250 MHz and referred to the input by the in-band gain. It runs the
 comparator core as configured: the drawn core, extracted with capacitance, when
-its cell entry names the layout (`sweeps/extracted.toml`), else its schematic.
+its cell entry names the layout (as `signoff/yarcol.toml` does), else its schematic.
 The core is flattened and copied with EQ and EQB as undriven ports, held high
 and low from outside. The schematic comparator_core carries no wiring on OP,
 ON, LP and LN (those estimates are in comparator_core_sch only), so its figure
 is without that wiring. The tables give each group's share in mV rms.
 
-The drawn core, extracted, at every corner (`signoff sim sweeps/extracted.toml
-noise -j 2 --samples 0`, 2026-12-26; 5.1 s wall, 8.2 s CPU for the five runs):
+The drawn core with the neutralizing MIMs, extracted, at every corner (`signoff
+sim` of the noise bench with the layout key, `-j 2 --samples 0`, 2026-12-26; 5.1 s
+wall, 8.2 s CPU for the five runs):
 
 | corner | total | pair | loads | cross-coupled | injection | latch NMOS | latch PMOS | equalizer |
 |---|---|---|---|---|---|---|---|---|
@@ -75,76 +80,79 @@ copy reads 0.38174 mV rms at tt, as the cell-by-cell bench did before it.
 
 ## 4. Timing
 
-The resolve bench gives, on the schematic core with the drawn core's wiring as
-wire estimates (36 and 37 fF on OP and ON, 4 fF on LP and LN, the logic row's
-nodes as extracted), the time from EN rising to EQ's release, from the release to
-DOUT at full level for a 1 mV input, and from EN rising to DOUT (`signoff run
-signoff/yarcol.toml`, 2026-12-25). The drawn core, extracted, releases EQ 2.97 ns
-after EN and resolves in 3.64 to 3.85 ns at ss_cold, -20 C (`make extracted`).
+The resolve bench gives, on the drawn core extracted, the time from EN rising to
+EQ's release, from the release to DOUT at full level for a 1 mV input (both
+previous states), and from EN rising to DOUT (`signoff run signoff/yarcol.toml`,
+2026-12-26).
 
 | corner | EN to release (ns) | release to DOUT (ns) | EN to DOUT (ns) |
 |---|---|---|---|
-| tt | 2.02 | 1.49 to 1.64 | 3.51 to 3.66 |
-| ss_cold, -20 C | 2.62 | 3.47 to 3.67 | 6.09 to 6.29 |
-| ss_cold, 85 C | 2.83 | 1.76 to 1.83 | 4.59 to 4.66 |
-| ff_hot | 1.65 | 1.00 to 1.12 | 2.65 to 2.76 |
-| sf_cold | 2.40 | 3.20 to 3.42 | 5.61 to 5.83 |
-| fs_cold | 2.11 | 2.50 to 2.69 | 4.61 to 4.81 |
+| tt | 2.27 | 1.59 to 1.86 | 3.87 to 4.13 |
+| ss_cold, -20 C | 2.97 | 3.66 to 3.88 | 6.62 to 6.85 |
+| ss_cold, 85 C | 3.15 | 1.91 to 2.04 | 5.05 to 5.19 |
+| ff_hot | 1.84 | 1.08 to 1.33 | 2.92 to 3.17 |
+| sf_cold | 2.74 | 3.33 to 3.53 | 6.07 to 6.27 |
+| fs_cold | 2.39 | 2.58 to 2.96 | 4.98 to 5.35 |
 
 ## 5. Drawn core
 
 The core is drawn by `layout/comparator_core.tcl` (Magic, the kit's devices) in
-24.5 x 85.7 um (2105 um^2 as `signoff/comparator_core.toml` reads it). From the
-top: the tail row, the two input-pair rows folded so that their drains meet in
-one channel, the loads row, the latch block and the logic row (EQ delay chain,
-EQ, EQB and PR gates, SR output gates). Neighbouring fingers of one device share
-a source or drain stripe, as a multi-finger device, and turn about so that
-drains face drains. The latch block is drawn by hand: four strips mirrored about
-the core's axis (equalizer N with the EN switches, latch N with the SR
-detectors, latch P with the SR pull-ups, equalizer P with the precharge), the
-tail switch between the N strips, and the injection pair with its hold-up
-switch beside the equalizer strip, sharing IP and IN with the EN switches. LP
-and LN run on local interconnect only. Its own configuration finds no DRC error,
-an LVS match, and no wrong decision of the extracted core alone for alternating
-2 mV inputs at tt, ss_cold and ff_hot.
+24.5 x 87.8 um (2154.5 um^2 as `signoff/comparator_core.toml` reads it). From the
+top: the two neutralizing MIMs above the ends of the INP and INN spines, their top
+plates strapped on metal4 to the OP and ON spines; the tail row; the two
+input-pair rows folded so that their drains meet in one channel; the loads row,
+the latch block and the logic row (EQ delay chain, EQ, EQB and PR gates, SR
+output gates). Neighbouring fingers of one device share a source or drain
+stripe, as a multi-finger device, and turn about so that drains face drains. The
+latch block is drawn by hand: four strips mirrored about the core's axis
+(equalizer N with the EN switches, latch N with the SR detectors, latch P with
+the SR pull-ups, equalizer P with the precharge), the tail switch between the N
+strips, and the injection pair with its hold-up switch beside the equalizer
+strip, sharing IP and IN with the EN switches. LP and LN run on local
+interconnect only. Its own configuration finds no DRC error, an LVS match, and
+no wrong decision of the extracted core alone for alternating 2 mV inputs at tt,
+ss_cold and ff_hot.
 
-The extraction (capacitance only) puts the wiring below on the core's nodes,
-each figure being the sum of its capacitors to every other net.
+The extraction (capacitance only, Magic run on the core's GDS, 2026-12-26) puts
+the wiring below on the core's nodes, each figure being the sum of its
+capacitors to every other net.
 
 | node | wiring (fF) | node | wiring (fF) |
 |---|---|---|---|
-| LP, LN | 3.9, 4.0 | EQ, EQB | 11.5, 19.6 |
-| OP, ON | 36.0, 36.8 | PR, ENB | 14.2, 8.2 |
-| TAIL | 38.8 | SETB, RSTB | 7.0, 7.0 |
-| INP, INN | 14.3, 14.2 | delay chain nodes | 2.1 to 4.3 |
+| LP, LN | 3.9, 4.0 | EQ | 11.5 |
+| OP, ON | 38.5, 39.3 | TAIL | 38.8 |
+| INP, INN | 15.9, 15.8 | | |
 
-The schematics carry these figures as wire estimates (CW capacitors in
-comparator_core, eq_latch and sr_stage), so that the schematic core times its
-EQ phase as the drawn one does.
+comparator_core_sch carries OP, ON, LP and LN's figures as wire estimates (CW
+capacitors), and eq_latch and sr_stage carry the logic row's (EQ, EQB, PR, the
+delay chain, SETB and RSTB), so that the schematic twin times its EQ phase as the
+drawn one does; comparator_core itself has none, since the column's rows judge
+it drawn and extracted.
 
-The table gives the comparator's and the lines' rows with the drawn core,
-extracted with capacitance, in place of its schematic, from `make extracted`
-on 2026-12-25 (sweeps/extracted.toml; signoff sim labels these runs "on the
-schematic", but its cell list leaves the core out, which the layout key
-replaces). The schematic column is `signoff run signoff/yarcol.toml` on the same
-design, with the drawn core's wiring as wire estimates.
+`signoff/yarcol.toml` gives comparator_core its layout key: every bench that
+instantiates the core simulates it drawn and extracted with capacitance. The
+table gives the comparator's and the lines' rows from the whole run
+(`signoff run signoff/yarcol.toml`, 2026-12-26, at 578c365, before the noise
+bench took the core as configured; its noise figure is the noise bench's on the
+extracted core, §3). The last column is the schematic core before the
+neutralizing MIMs, from the CI run of c0a8e8a (2026-12-25).
 
-| row | limit | extracted core | schematic core |
+| row | limit | drawn core extracted | schematic core, c0a8e8a |
 |---|---|---|---|
-| offset_2to1 | 2 mV | 1.50 (tt), 0.88 (ss_cold), 1.88 (ff_hot), 1.00 (sf_cold), 1.75 (fs_cold) | 1.63 (fs_cold) |
-| offset_sigma (40 samples, tt) | 5 mV | 5.85 | 5.61 |
-| resolve (ss_cold, -20 C) | 4 ns | 3.85 | 3.67 |
-| resolve_frame (EN to DOUT) | 10 ns | 6.82 | 6.29 |
-| thresholds | 1 mV | 0.13 (tt) | 0.05 (tt) |
-| rl_settle | 0.2 mV | 0.19 (fs_cold) to 0.34 (ff_hot) | 0.135 (ff_hot) |
-| cl_settle | 0.2 mV | 0.04 to 0.07 | 0.044 |
-| eq_residual | 0.1 mV | 0.005 to 0.18 (fs_cold) | 0.04 to 0.23 (fs_cold) |
-| eq_release | 0.5 mV | up to 3.35 (sf_cold) | up to 2.49 (sf_cold) |
+| codes | 0 | 0 at every corner | 0 |
+| offset_2to1 | 2 mV | 1.63 (tt), 1.00 (ss_cold), 1.88 (ff_hot), 1.00 (sf_cold), 1.88 (fs_cold) | 1.63 (fs_cold) |
+| offset_sigma (40 samples, tt) | 5 mV | 6.07 | 5.61 |
+| noise | 0.6 mV | 0.29 to 0.49 (ff_hot) | 0.475 |
+| resolve (ss_cold, -20 C) | 4 ns | 3.88 | 3.67 |
+| resolve_frame (EN to DOUT) | 10 ns | 6.85 | 6.29 |
+| power (tt) | 120 uW | 111.7 | 109.1 |
+| thresholds | 1 mV | 0.049 (ff_hot) | 0.049 |
+| rl_settle | 0.2 mV | 0.077 (ff_hot) to 0.186 (ss_cold) | 0.135 (ff_hot) |
+| cl_settle | 0.2 mV | 0.045 to 0.072 | 0.044 |
+| eq_residual | 0.1 mV | 0.002 to 0.20 (fs_cold) | 0.04 to 0.23 (fs_cold) |
+| eq_release | 0.5 mV | up to 3.40 (sf_cold) | up to 2.49 (sf_cold) |
 | eq_repeats | 0 | 0 | 0 |
 
-Every row that the schematic core meets, the extracted core meets too, except
-rl_settle: the column line's 0.64 V step pushes charge through the input pair
-onto the preamp's common source and the bias line, which relax over tens of
-nanoseconds (doc/attempts/rl_settle.md). That row keeps the layout key out of
-`signoff/yarcol.toml`, whose rows judge the schematic core with the drawn core's
-wire estimates.
+Every row that the schematic core met, the drawn core meets extracted; the rows
+still missed (offset_sigma, eq_residual, eq_release) are in signoff/pending with
+their records in doc/attempts/.

@@ -348,6 +348,15 @@ Cause: mirroring the EQ and EQB spines about the core's axis cut their coupling 
 ff_hot came out wrong in the drawn core's own bench. Fix: reverted; PR runs between
 EQ and EQB instead.
 
+### Reference line dragged by the preamp's outputs
+Cause: drawn and extracted, the core held RL 0.19 to 0.34 mV off its final level
+10 ns after phi1 (limit 0.2). The line's 0.6 V step kicks the bias line VBP through
+the tail, which relaxes over about 4 ns, and the preamp's outputs, slowed by their
+38 fF of wiring and the cross-coupled loads, keep moving by tens of millivolts after
+the read, which each pair device's gate-drain capacitance carries onto its line.
+Fix: neutralizing MIMs (2 x 2 um) from each line to the other device's drain, above
+the core's top edge: 0.077 to 0.186 mV over the corners (doc/attempts/rl_settle.md).
+
 ## Benches
 
 ### Noise referred at each frequency by a gain that falls above 30 MHz

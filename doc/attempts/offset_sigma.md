@@ -1,6 +1,10 @@
 # offset_sigma: comparator offset sigma, 40 samples at tt, limit 5 mV (goal 4.0)
 
-Bench offset, schematic, row offset_sigma (signed offset at CM 0.32 V, loads 10/20 fF).
+Bench offset, row offset_sigma (signed offset at CM 0.32 V, loads 10/20 fF): on the
+schematic core up to attempt 5, on the drawn core extracted from attempt 6. Attempt
+6's loads at 0.8 ran on copies of the whole run's extracted offset decks with the
+four cross-coupled fingers widened in the netlist (2026-12-26), not on a redrawn
+core.
 
 | attempt | design | figure (mV) | why it fell short |
 |---|---|---|---|
@@ -9,7 +13,8 @@ Bench offset, schematic, row offset_sigma (signed offset at CM 0.32 V, loads 10/
 
 | 3 | pair 96/0.18 nf 16, diode loads 5.25/0.7, cross-coupled 4.2/0.7, injection 12/0.25, latch tail 0.5/0.3, preamp output reset after each decision | 4.74 (schematic, 1 to 2 fF wire estimates) | per group (1 mV gate sources): pair 2.0, latch PMOS 2.0, latch NMOS 1.7, loads 1.7, cross-coupled 1.5, injection 0.7 mV |
 | 4 | loads 7.5/1, cross-coupled 6/1, injection 18/0.25 | 4.14 at tail 0.5 (schematic, 1 to 2 fF); 4.60 with the pair at 128/0.18 and 4.93 on the drawn core extracted (tail 0.75) | the latch halves still lead (2.1 and 2.5 mV); a wider latch (6/0.3, 12/0.3) doubled their shift per millivolt (5.71); a wider injection pair left it unchanged; the drawn core's 17 to 19 fF on LP and LN then forced a stronger tail (5.3 at tail 1 with those loads) |
-| 5 | present: cross-coupled loads at 0.7 of the diode (5.2/1) for line settling, latch tail 0.75/0.3, the drawn core's loads on the schematic (46 fF OP/ON, 20 fF LP/LN) | see signoff/pending | less preamp gain ahead of the latch (about 4 against 5) raises the latch's share; 0.6 of the diode gave 6.26 |
+| 5 | cross-coupled loads at 0.7 of the diode (5.2/1) for line settling, latch tail 0.75/0.3, the drawn core's loads on the schematic (46 fF OP/ON, 20 fF LP/LN) | 5.61 (schematic), 5.85 (drawn core extracted) | less preamp gain ahead of the latch (about 4 against 5) raises the latch's share; 0.6 of the diode gave 6.26 |
+| 6 | present: attempt 5 with neutralizing MIMs from each line to the other pair device's drain (for rl_settle), drawn core extracted; then the cross-coupled loads back at 0.8 of the diode (3.0 um a finger), since the MIMs keep the preamp's slow output off the lines | 6.07 as landed; 5.60 with the loads at 0.8 | the MIMs' 9 fF on each output slows the preamp; at 0.8 the offset search at ss_cold came out undecided in one of its six 2:1 cases, so 0.8 was not taken |
 
 The share of each group is kept current in doc/comparator.md (`make
 mismatch-shares`).

@@ -1,10 +1,11 @@
 # rl_settle on the drawn core: reference line 10 ns after phi1, limit 0.2 mV
 
-The row is met on the schematic core (0.06 to 0.10 mV over the five corners). It is
-recorded here because it is the one row met on the schematic that the drawn core,
-extracted with capacitance, still misses, and so it keeps the layout key out of
-`signoff/yarcol.toml`. Each figure is the worst corner of `signoff sim
-sweeps/extracted.toml settle` on the netlists of its day (2026-12-25).
+The row was met on the schematic core (0.06 to 0.10 mV over the five corners) and
+missed by the drawn core, extracted with capacitance, which kept the layout key out
+of `signoff/yarcol.toml` until attempt 5. Attempts 1 to 4 give the worst corner of
+`signoff sim sweeps/extracted.toml settle` (a configuration that added the layout
+key, since removed) on the netlists of 2026-12-25; attempt 5 that of the whole
+`signoff run signoff/yarcol.toml` with the layout key, 2026-12-26.
 
 | attempt | drawn core | figure (mV) | why it fell short |
 |---|---|---|---|
@@ -12,6 +13,7 @@ sweeps/extracted.toml settle` on the netlists of its day (2026-12-25).
 | 2 | latch block drawn by hand, injection pair beside it, every other finger turned about | 0.83 (sf_cold) | TAIL still 39 fF and every finger's source on its own diffusion |
 | 3 | neighbouring fingers overlap by a shared stripe, as one multi-finger device | 0.36 (ff_hot) | TAIL 39 fF of wire (OP 10, ON 11, VDD 10), OP and ON 36 fF, and the bias line VBP coupled to TAIL and to the lines |
 | 4 | VBP's track moved behind the tail row's VDD track | 0.34 (ff_hot), 0.19 to 0.34 over the corners | as attempt 3 less VBP's coupling to INP and INN |
+| 5 | neutralizing MIMs (2 x 2 um, 9.2 fF at tt): INP to OP and INN to ON, the drain of the other line's pair device, drawn above the core's top edge (304648b) | 0.186 (ss_cold), 0.077 to 0.186 over the corners | met |
 
 Analysis, on attempt 4's extracted netlist at ff_hot: with every parasitic
 capacitor removed the row reads 0.098 mV; with the capacitance on TAIL, OP and ON
@@ -24,6 +26,22 @@ the start-up bench with the capacitor added from VBP to VDD (copies of its decks
 reads 367 ns with 0.5 pF and 496 ns with 1 pF at ff_hot, 499 ns with 2 pF at ss_cold
 and tt, against the start-up row's 200 ns (98 ns without it).
 
-Next directions: a bias line stiff at high frequency without start-up charge (a
-source follower or a switched pre-charge of the decoupling capacitor at RUN), and a
-tail row drawn beside the pair rows so that TAIL runs on one short track.
+Attempt 5, on attempt 4's extracted netlist at ff_hot (2026-12-26, copies of the
+settle deck with one element changed): probing VBP, TAIL, OP and ON showed that with
+VBP held by 1 nF the tail is within 0.1 mV of its final level 10 ns after phi1, yet
+RL still reads 0.157 mV off. The rest is the preamp's outputs: with the
+cross-coupled loads their difference settles with a time constant of about 7 ns,
+moving OP by +11 mV and ON by -13 mV after the 10 ns read, and each pair device's
+gate-drain capacitance carries that onto its line. Ideal capacitors from each line
+to the other device's drain (INN to ON, INP to OP) cancel the differential part:
+5 fF gave 0.03 mV and 10 fF -0.17 mV at ff_hot (signed), and 7 fF kept all five
+corners within 0.11 mV with the tail units as they are. Smaller tail units
+(2/0.5 in place of 4/1, bias diode alike) shrink VBP's capacitance so that it
+relaxes within the window (0.21 mV alone) but move the optimum to 5 fF, below the
+kit generator's smallest MIM (2 x 2 um, 9.2 fF), so they were not taken. With the
+2 x 2 um MIMs drawn and extracted the row reads 0.077 (ff_hot), 0.159 (fs_cold),
+0.117 (sf_cold), 0.186 (ss_cold, capacitors high) and 0.078 mV (tt)
+(`signoff run signoff/yarcol.toml`, 2026-12-26). The MIM adds about 9 fF to each
+preamp output, which slows it: offset sigma on the extracted core rose from 5.85
+to 6.07 mV (doc/attempts/offset_sigma.md), and resolve at ss_cold from 3.85 to
+3.88 ns.
