@@ -111,23 +111,26 @@ SIM_JOBS   ?= 2
 TIMED      := /usr/bin/time -f "%U %S %e" -o
 # The commit and changed sources before a run, and a digest of the netlists
 # before and after it: others may rebuild build/xschem while it runs.
-SOURCES    := cells column benches rtl signoff sweeps
+SOURCES    := cells column benches rtl signoff sweeps layout
 SOURCE_STATE = { git rev-parse --short HEAD; git status --porcelain --untracked-files=all -- $(SOURCES); \
                echo "netlists $$(cat $(BUILD)/xschem/*.spice | sha1sum | cut -c1-12)"; }
 NETLIST_DIGEST = echo "netlists $$(cat $(BUILD)/xschem/*.spice | sha1sum | cut -c1-12)"
 
 # Each block's shortest benches once at each crossing, at the crossing's own
 # temperature (--at overrides the rows' temperature sweeps), offset as a
-# corner run (--samples 0), every cell as its schematic (--schematic).
+# corner run (--samples 0), the comparator core drawn and extracted as the
+# column's configuration has it, every other cell as its schematic.
 CROSS_BENCHES := cell_write settle thresholds bias_startup preamp_op resolve eq_latch offset noise
 CROSS_COLD    := x_ss_cold,x_ss_rc_low
 CROSS_HOT     := x_ff_hot_low,x_ff_rc_high
 CROSS_OUT     := $(BUILD)/crossings
-CROSS_SIM     := signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --schematic --samples 0 -j $(SIM_JOBS)
+CROSS_SIM     := signoff sim sweeps/crossings.toml $(CROSS_BENCHES) --samples 0 -j $(SIM_JOBS)
+CROSS_VIEWS   := the comparator core drawn and extracted with capacitance (layout/comparator_core.tcl) \
+                 and every other cell as its xschem schematic with its wire estimates
 CROSS_RUNS    := "$(CROSS_SIM) --corner $(CROSS_COLD) --at temp=-20 --out $(CROSS_OUT)/cold" \
                  "$(CROSS_SIM) --corner $(CROSS_HOT) --at temp=85 --out $(CROSS_OUT)/hot"
 
-crossings: netlists
+crossings: netlists layout
 	@rm -rf $(CROSS_OUT); mkdir -p $(CROSS_OUT)
 	@$(SOURCE_STATE) > $(CROSS_OUT)/state
 	@status=0; runs=(); \
@@ -142,7 +145,7 @@ crossings: netlists
 	python3 tools/crossings_table.py sweeps/crossings.toml --benches "$(CROSS_BENCHES)" \
 	  --values $(CROSS_OUT)/cold/spec/values.csv $(CROSS_OUT)/hot/spec/values.csv \
 	  --times $(CROSS_OUT)/cold.time $(CROSS_OUT)/hot.time "$${runs[@]}" \
-	  --command "$(strip make crossings $(MAKEOVERRIDES))" --state $(CROSS_OUT)/state $(CROSS_OUT)/state_after \
+	  --command "$(strip make crossings $(MAKEOVERRIDES))" --views "$(CROSS_VIEWS)" --state $(CROSS_OUT)/state $(CROSS_OUT)/state_after \
 	  > $(CROSS_OUT)/crossings.md || status=1; \
 	if [ -s $(CROSS_OUT)/crossings.md ]; then cp $(CROSS_OUT)/crossings.md doc/crossings.md; \
 	  echo "== doc/crossings.md written"; fi; \

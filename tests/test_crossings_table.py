@@ -10,11 +10,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = "tests/cases/crossings"
 
 
-def run(*values, benches="fast op", state=("state.txt", "state_after.txt")):
+def run(*values, benches="fast op", state=("state.txt", "state_after.txt"), extra=()):
     return subprocess.run([sys.executable, str(ROOT / "tools" / "crossings_table.py"),
                            f"{CASES}/crossings.toml", "--benches", benches,
                            "--values", *[f"{CASES}/{name}" for name in values],
-                           "--run", "signoff sim cases", "--state", *[f"{CASES}/{name}" for name in state]],
+                           "--run", "signoff sim cases", "--state", *[f"{CASES}/{name}" for name in state],
+                           *extra],
                           capture_output=True, text=True, cwd=ROOT)
 
 
@@ -53,6 +54,13 @@ def test_the_reasons_and_corners_come_from_the_configuration():
     done = run("cold.csv", "hot.csv")
     assert "| b_hot | ff | 1.71 V | 85 C | high, high | Fast and hot, at low supply. |" in done.stdout
     assert "schematic netlists" in done.stdout
+
+
+def test_the_views_given_replace_the_netlist_labels():
+    done = run("cold.csv", "hot.csv", extra=("--views", "the core drawn and extracted"))
+    assert done.returncode == 0, done.stderr
+    assert "Every figure is simulated with the core drawn and extracted, from" in done.stdout
+    assert "schematic netlists" not in done.stdout
 
 
 def test_a_crossing_run_at_another_temperature_fails():

@@ -197,9 +197,12 @@ def document(args):
     out.append("")
     out += [f"    {command}" for command in args.run]
     out.append("")
-    views = ", ".join(sorted(netlists)) or "none"
-    out.append(f"Every figure is simulated on the {views} netlists (xschem cells with estimated "
-               f"wire loads, no extraction), from {state}.")
+    if args.views:
+        out.append(f"Every figure is simulated with {args.views}, from {state}.")
+    else:
+        views = ", ".join(sorted(netlists)) or "none"
+        out.append(f"Every figure is simulated on the {views} netlists (xschem cells with estimated "
+                   f"wire loads, no extraction), from {state}.")
     if changed:
         out.append(CHANGED)
     if args.times:
@@ -239,6 +242,7 @@ def main(argv):
     parser.add_argument("--times", nargs="*", default=[])
     parser.add_argument("--run", action="append", default=[], help="a command that made the values")
     parser.add_argument("--command", default="make crossings")
+    parser.add_argument("--views", default="", help="what was simulated, when the runs' netlist labels do not say it")
     args = parser.parse_args(argv[1:])
     try:
         text, changed = document(args)
