@@ -51,7 +51,11 @@ cloadn  ln   0    20f
 * Each run is read 10 ns after each EN rise: the kick's decision must match the
 * kick's sign, and a decision is clean only if DOUT is at a rail and the latch
 * nodes are split by more than half the supply on the same side (the SR stage
-* holds DOUT when the latch does not resolve).
+* holds DOUT when the latch does not resolve). An input that lands within
+* microvolts of the trip leaves the latch near its metastable point past the
+* read: such a step runs once more, a quarter of its bracket away (62 uV at
+* the last step of a corner run), and counts in `retries`; a second unresolved
+* run, or a wrong kick, is undecided.
 .control
 let narrow = 2m
 let wide = 16m
@@ -76,6 +80,10 @@ let kick_split = -10
 let rail = -10
 let stop = -10
 let index = 0
+let retries = 0
+let unresolved = 0
+let again = 0
+let dmid = 0
 
 * sample or corner: one operating point reads the switch
 op
@@ -142,56 +150,76 @@ while ic < ncm
         let k = 0
         while k < steps
           let mid = (low + high)/2
-          if broken = 0 & case_state < 2
-            alter vdiff dc = mid
-            tran $&tstep $&tstop
-            * sentinels: a read that fails keeps them
-            let decided = -10
-            let split = -10
-            let kicked = -10
-            let kick_split = -10
-            let rail = -10
-            let stop = -10
-            let stop = time[length(time) - 1]
-            let rail = v(vdd)[length(v(vdd)) - 1]
-            let decided = v(dout)[length(v(dout)) - 1]
-            let split = v(lp)[length(v(lp)) - 1] - v(ln)[length(v(ln)) - 1]
-            let index = floor(mean(time lt kick_read)*length(time) + 0.5)
-            let kicked = v(dout)[index]
-            let kick_split = v(lp)[index] - v(ln)[index]
-            destroy all
-            if rail <= 0 | stop < tstop*0.9999 | decided < -1 | kicked < -1 | split < -5 | kick_split < -5
-              let broken = 1
-            end
-            * the kick: DOUT at the kick's rail, latch split the same way
-            if sideval > 0
-              if kicked < 0.9*rail | kick_split < rail/2
-                let case_state = 2
+          * the input of this step; moved once by a quarter of the bracket
+          * when the searched decision has not resolved by the read
+          let dmid = mid
+          let again = 1
+          while again = 1
+            let again = 0
+            if broken = 0 & case_state < 2
+              alter vdiff dc = dmid
+              tran $&tstep $&tstop
+              * sentinels: a read that fails keeps them
+              let decided = -10
+              let split = -10
+              let kicked = -10
+              let kick_split = -10
+              let rail = -10
+              let stop = -10
+              let stop = time[length(time) - 1]
+              let rail = v(vdd)[length(v(vdd)) - 1]
+              let decided = v(dout)[length(v(dout)) - 1]
+              let split = v(lp)[length(v(lp)) - 1] - v(ln)[length(v(ln)) - 1]
+              let index = floor(mean(time lt kick_read)*length(time) + 0.5)
+              let kicked = v(dout)[index]
+              let kick_split = v(lp)[index] - v(ln)[index]
+              destroy all
+              if rail <= 0 | stop < tstop*0.9999 | decided < -1 | kicked < -1 | split < -5 | kick_split < -5
+                let broken = 1
               end
-            else
-              if kicked > 0.1*rail | kick_split > -rail/2
-                let case_state = 2
-              end
-            end
-            * the searched decision
-            if decided > 0.9*rail
-              if split < rail/2
-                let case_state = 2
-              end
-            else
-              if decided < 0.1*rail
-                if split > -rail/2
+              * the kick: DOUT at the kick's rail, latch split the same way
+              if sideval > 0
+                if kicked < 0.9*rail | kick_split < rail/2
                   let case_state = 2
                 end
               else
-                let case_state = 2
+                if kicked > 0.1*rail | kick_split > -rail/2
+                  let case_state = 2
+                end
+              end
+              * the searched decision: clean, or not resolved by the read
+              let unresolved = 0
+              if decided > 0.9*rail
+                if split < rail/2
+                  let unresolved = 1
+                end
+              else
+                if decided < 0.1*rail
+                  if split > -rail/2
+                    let unresolved = 1
+                  end
+                else
+                  let unresolved = 1
+                end
+              end
+              * An input within microvolts of the trip leaves the latch near its
+              * metastable point past the read: that step is run once more a
+              * quarter of the bracket away; unresolved twice is undecided.
+              if unresolved = 1 & case_state < 2 & broken = 0
+                if dmid = mid
+                  let dmid = mid + (high - low)/4
+                  let again = 1
+                  let retries = retries + 1
+                else
+                  let case_state = 2
+                end
               end
             end
           end
           if decided > rail/2
-            let high = mid
+            let high = dmid
           else
-            let low = mid
+            let low = dmid
           end
           let k = k + 1
         end
@@ -243,6 +271,8 @@ while ic < ncm
   end
   let ic = ic + 1
 end
+* steps run a second time because the first run had not resolved by the read
+print retries
 if broken = 1 | mean_state = 2
   echo offset_mv = undecided
 else

@@ -756,11 +756,29 @@ proc latch_block {y0} {
     set down {}; set up {}
 
     # ---- equalizer N: MEQN in the centre, its dummies, the EN switch to IP
+    # and, outermost, the injection-node equalizer MEQIP from IP to IM
     set yd [expr {$y0 + 1.6}]
     set D [strip n $yd {g EQ 1.26 0.15 lvt} {
         {sp 0.18} {c LP} {sp 0.13} {g EQB 0.95 0.15 lvt} {sp 0.13} {c LP}
-        {sp 0.2} {g EN 0.42 0.15 std} {c IP}}]
+        {sp 0.2} {g EN 0.42 0.15 std} {c IP} {g ENB 0.42 0.15 std} {c IM}}]
     set d_top [expr {$yd + 1.26}]
+    # IM: the two equalizer halves' outer contacts, each on li up over the
+    # strip and in, joined on metal1 across the axis (clear of the EN drop
+    # just outside the contact)
+    set x_im [contact_x $D IM]
+    set y_im [expr {$yd + 0.72}]
+    set x_imc [expr {$x_im + 0.25}]
+    both li_wire $x_im [expr {$yd + 0.3}] $x_im $y_im
+    both li_wire $x_im $y_im $x_imc $y_im
+    both mcon_at $x_imc $y_im
+    rect m1 $x_imc [expr {$y_im - 0.07}] [expr {-$x_imc}] [expr {$y_im + 0.07}]
+    # ENB: each equalizer half's gate down to a contact below the strip
+    set xe [gate_x $D ENB]
+    set y_enbi [expr {$yd - 0.7}]
+    both poly_wire $xe [expr {$yd - 0.13}] $xe $y_enbi
+    both pc_at $xe $y_enbi
+    both mcon_at $xe $y_enbi
+    lappend down [list ENB $xe $y_enbi] [list ENB [expr {-$xe}] $y_enbi]
 
     # EQ: MEQN's gate to a bar below, contacted each side
     set y_eq [expr {$y0 + 0.5}]
@@ -820,7 +838,12 @@ proc latch_block {y0} {
         both li_wire $xi [expr {$yd + 4.4}] $xi $y_ip
     }
     both li_wire [contact_x $J IP 0] $y_ip [contact_x $J IP 2] $y_ip
-    both li_wire [contact_x $D IP] [expr {$yd + 0.21}] [contact_x $J IP 0] [expr {$yd + 0.21}]
+    # IP from the switch's contact to the injection pair's, under the
+    # equalizer half and IM's contact
+    set y_iplink [expr {$yd - 0.28}]
+    both li_wire [contact_x $D IP] [expr {$yd + 0.1}] [contact_x $D IP] $y_iplink
+    both li_wire [contact_x $D IP] $y_iplink [contact_x $J IP 0] $y_iplink
+    both li_wire [contact_x $J IP 0] $y_iplink [contact_x $J IP 0] [expr {$yd + 0.1}]
     # LP: the strip's contacts to a bar above it
     set y_lpbar [expr {$d_top - 0.01}]
     set x_in [contact_x $D LP 0]; set x_out [contact_x $D LP 1]

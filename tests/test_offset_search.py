@@ -137,6 +137,32 @@ def test_unresolved_latch_is_undecided():
     assert re.search(r"(?m)^offset_mv = undecided$", log)
 
 
+def retries(log):
+    values = re.findall(r"(?m)^retries\s*=\s*(\S+)\s*$", log)
+    assert len(values) == 1, log[-2000:]
+    return float(values[0])
+
+
+def test_a_step_on_the_trip_is_run_once_more():
+    # bisection steps land on +3 mV and -1.5 mV exactly, where the stand-in's
+    # latch stays near its metastable point past the read
+    found, log = search("metastable_step")
+    close(found["offset_abs_mv"], [3, 1.5] * 3)
+    close(found["offset_mv"], [3])
+    assert retries(log) >= 1
+
+
+def test_clean_decisions_are_not_run_again():
+    _, log = search("known")
+    assert retries(log) == 0
+
+
+def test_a_latch_unresolved_near_the_trip_after_the_second_run_is_undecided():
+    found, log = search("never_resolves")
+    assert not finite(found["offset_abs_mv"]), found
+    assert re.search(r"(?m)^offset_mv = undecided$", log)
+
+
 # ------------------------------- mismatch samples ----------------------------
 
 def test_sample_runs_the_signed_case_alone():

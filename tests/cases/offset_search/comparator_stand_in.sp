@@ -10,6 +10,9 @@
 *   off_cm_slope                  volts per volt of common mode away from 0.32 V
 *   dout_stuck                    below 0: decides; else DOUT = dout_stuck*VDD
 *   latch_split                   LP - LN of a decision, as a share of VDD
+*   meta_window                   volts: an input nearer the offset than this
+*                                 leaves the latch split by a tenth of latch_split
+*                                 (not resolved by the read), as near the trip
 * While EN is high the latch nodes split by latch_split*VDD towards the decision
 * (LP high for DOUT high); while EN is low they sit at VDD.
 
@@ -42,11 +45,13 @@ bprev   VSS     prev    i = v(EN, VSS) < v(VDD, VSS)/2 ? 10m*(v(held) - v(prev))
 cprev   prev    VSS     1p
 rprev   prev    VSS     1e12
 
+* split of a decision: a tenth within meta_window of the offset
+bsplit  split   VSS     v = abs(v(INP, INN) - v(off)) < {meta_window} ? 0.1*{latch_split} : {latch_split}
 * latch nodes: 10 uA each in the window, else driven through 1 mS to their level
 bnodep  VSS     LP      i = v(window) > 0.5 ? 10u : 1m*((v(EN, VSS) > v(VDD, VSS)/2
-+                           ? v(VDD, VSS)*(0.5 + {latch_split}*(v(held) - 0.5)) : v(VDD, VSS)) - v(LP, VSS))
++                           ? v(VDD, VSS)*(0.5 + v(split)*(v(held) - 0.5)) : v(VDD, VSS)) - v(LP, VSS))
 bnoden  VSS     LN      i = v(window) > 0.5 ? 10u : 1m*((v(EN, VSS) > v(VDD, VSS)/2
-+                           ? v(VDD, VSS)*(0.5 - {latch_split}*(v(held) - 0.5)) : v(VDD, VSS)) - v(LN, VSS))
++                           ? v(VDD, VSS)*(0.5 - v(split)*(v(held) - 0.5)) : v(VDD, VSS)) - v(LN, VSS))
 rleakp  LP      VSS     1e12
 rleakn  LN      VSS     1e12
 

@@ -12,6 +12,7 @@
 .param  dout_stuck    = -1
 .param  latch_split   = 1
 .param  MC_MM_SWITCH  = 0
+.param  meta_window   = 0
 .temp   27
 
 vdd     vdd  0    {vdd}

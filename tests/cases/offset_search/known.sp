@@ -10,6 +10,7 @@
 .param  dout_stuck    = -1
 .param  latch_split   = 1
 .param  MC_MM_SWITCH  = 0
+.param  meta_window   = 0
 
 .include body.sp
 

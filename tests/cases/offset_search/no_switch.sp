@@ -9,6 +9,7 @@
 .param  off_cm_slope  = 0
 .param  dout_stuck    = -1
 .param  latch_split   = 1
+.param  meta_window   = 0
 
 .include body.sp
 

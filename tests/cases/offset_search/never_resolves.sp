@@ -1,0 +1,18 @@
+* ---------------------------------------------------------------------------
+* never_resolves  the latch stays unresolved within 10 mV of the trip, so a
+* step moved by a sixteenth of its bracket does not resolve either
+* ---------------------------------------------------------------------------
+
+.param  off_1020_high = 3m
+.param  off_1020_low  = 3m
+.param  off_2010_high = -1.5m
+.param  off_2010_low  = -1.5m
+.param  off_cm_slope  = 0
+.param  dout_stuck    = -1
+.param  latch_split   = 1
+.param  MC_MM_SWITCH  = 0
+.param  meta_window   = 10m
+
+.include body.sp
+
+.end
