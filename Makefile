@@ -14,7 +14,7 @@ NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl synth unit test signoff pending clean layout layout-png \
-        crossings column-mismatch mismatch-shares
+        crossings column-mismatch mismatch-shares metastable
 
 all: netlists rtl synth layout
 
@@ -186,6 +186,29 @@ mismatch-shares: netlists
 	  --out $(SHARES_OUT)/sim > $(SHARES_OUT)/sim.log 2>&1 || { cat $(SHARES_OUT)/sim.log; exit 1; }
 	python3 tools/mismatch_shares.py $(SHARES_OUT)/sim/spec/offset/tt --jobs $(SIM_JOBS) \
 	  --work $(SHARES_OUT)/runs | tee $(SHARES_OUT)/table.md
+
+# The metastable line of eq_latch and of its rail-precharged twin
+# (cells/eq_latch_rail.sch) at 10/20 fF latch loads, and each latch's trip
+# against the load ratio, at tt on the schematic netlists; the fits, the CSVs
+# and the record in doc/metastable.md by tools/metastable.py, the PNGs beside
+# them by tools/plots.py. One ngspice thread a bench, the two benches on
+# SIM_JOBS cores.
+META_OUT   := $(BUILD)/metastable
+META_RUN   := signoff sim sweeps/metastable.toml metastable_eq metastable_rail --corner tt --schematic \
+              --samples 0 -j $(SIM_JOBS) --out $(META_OUT)/sim
+
+metastable: netlists
+	@rm -rf $(META_OUT); mkdir -p $(META_OUT)
+	@$(SOURCE_STATE) > $(META_OUT)/state
+	@echo "== $(META_RUN)"
+	@$(TIMED) $(META_OUT)/sim.time $(META_RUN) > $(META_OUT)/sim.log 2>&1 \
+	  || { cat $(META_OUT)/sim.log; echo "signoff sim: a run failed; see $(META_OUT)/sim.log"; exit 1; }
+	@$(NETLIST_DIGEST) > $(META_OUT)/state_after
+	python3 tools/metastable.py record --eq $(META_OUT)/sim/spec/metastable_eq/tt \
+	  --rail $(META_OUT)/sim/spec/metastable_rail/tt --out-dir doc \
+	  --command "$(strip make metastable $(MAKEOVERRIDES))" --run "$(META_RUN)" \
+	  --times $(META_OUT)/sim.time --state $(META_OUT)/state $(META_OUT)/state_after
+	python3 tools/plots.py --doc doc --label "make metastable, $$(date -u +%F)"
 
 unit:
 	python3 -m pytest -q tests

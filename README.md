@@ -12,6 +12,13 @@ an offset that follows the imbalance of its output loads; the equalized latch
 starts every decision on its metastable line, so unequal latch loads add no
 offset ("Precise Final State Determination of Mismatched CMOS Latches", Van
 Noije, Liu and Navarro, IEEE JSSC 1995, Sections II and III).
+`make metastable` shows it on the schematic at tt (doc/metastable.md,
+2026-12-26): at 10/20 fF latch loads the equalized start lies within 0.2 mV of
+the latch's separatrix and trips at 1.10 mV between the latch's injection
+inputs OP and ON, while the rail-precharged twin (cells/eq_latch_rail.sch)
+starts 41 mV off it and trips at 169 mV, and beyond the bench's 200 mV at 3:1.
+
+![metastable line](doc/metastable_lines.png)
 
 ## 1. Block diagram
 
@@ -118,6 +125,7 @@ Runs outside CI, each recorded in doc/ with its date and command:
 | `make crossings` | each block's short benches at the corner crossings | doc/crossings.md |
 | `make column-mismatch` | the whole column over 40 mismatch samples at 1.71 V | doc/column_mismatch.md |
 | `make layout-png` | the picture of the drawn core | doc/comparator_core_layout.png |
+| `make metastable` | the metastable line of eq_latch and of its rail-precharged twin, and both latches' offset against the load ratio | doc/metastable.md, doc/metastable_lines.png, doc/metastable_offset.png |
 
 ## 3. Set-up and test
 

@@ -148,3 +148,28 @@ onto the preamp's common source and the bias line, which relax over tens of
 nanoseconds (doc/attempts/rl_settle.md). That row keeps the layout key out of
 `signoff/yarcol.toml`, whose rows judge the schematic core with the drawn core's
 wire estimates.
+
+## 6. Metastable line and the rail-precharged twin
+
+`make metastable` (doc/metastable.md, 2026-12-26; schematic netlists, tt) runs
+eq_latch and its rail-precharged twin, cells/eq_latch_rail.sch (every device of
+eq_latch with its size, less the equalizer and its four dummies; LP and LN
+precharged to VDD by the same 0.42/0.15 PMOS while EN is low), each alone with
+ideal sources on OP and ON at the preamp's output common mode (0.605 V).
+
+At 10/20 fF on LP/LN the two latches' separatrices nearly coincide (fitted near
+the metastable point: LN = 0.921 LP + 0.060 V and 0.912 LP + 0.067 V, crossing
+LP = LN at 0.756 and 0.754 V); the equalizer changes where a decision starts,
+not the line. The equalized start (0.758 V on both nodes, 250 ps before EQ
+falls) lies +0.1 mV from the separatrix, within the turning points' 0.2 mV
+resolution; the twin starts at the rail (1.813, 1.810 V as EN rises, lifted
+above VDD by EN's edge through the precharge PMOS), 41 mV above the
+separatrix. The trips between OP and ON follow: 1.10 mV for the equalized latch
+at 2:1 (1.78 mV at 3:1) against 169 mV for the twin (beyond the bench's 200 mV
+at 3:1), both zero within the 0.05 mV bisection step at 1:1, and the same
+magnitude in both orders. Divided by the preamp's gain of about 4 (section 1),
+the equalized latch's 1.10 mV is near 0.3 mV at the comparator input; the trip
+was not run through the preamp here. What sets the equalized latch's remaining
+1.1 mV, with its start on the line, was not separated by this run; the release
+of EQ, whose charge lands on unequal loads, is the candidate
+(doc/attempts/eq_release.md).

@@ -363,3 +363,28 @@ in-band gain (1 MHz), since the input is held for the whole decision.
 Cause: `meas tran ... find v(lp,ln)` inside .control reads vectors, and v(lp,ln)
 is none; the eq_latch bench failed at every corner. Fix: the difference is made a
 vector (`let split = v(lp) - v(ln)`) before the measures.
+
+### Operating-point reads lost to the metastable benches' .save
+Cause: benches/metastable_body.sp saves only the nodes it needs, and its first
+operating point read the preamp's output and the supply, which the .save did
+not list; ngspice printed "RHS v(opc) invalid", the common mode read 0 V and the
+twin's start measure on EN found nothing. Fix: the nodes that the operating
+point reads are in the .save line. In the same step the measures' levels became
+vectors from the supply that the operating point reads (`let level = 0.5*rail`)
+in place of brace expressions; whether the braces alone also failed there was
+not tested.
+
+### Measures destroyed with their run
+Cause: the start point was measured inside the run's plot and echoed after
+`destroy all`, which had removed the measures with the plot (no such variable).
+Fix: the measures are copied into vectors made before the first run, as the
+offset search does with its reads.
+
+### Metastable line fitted over the whole state plane
+Cause: tools/metastable.py first fitted one straight line through the turning
+points of every column, LP from 0.2 to 1.8 V. The separatrix bends towards the
+bisector above about 1 V (largest residual 13 to 15 mV at 10/20 fF, tt), and
+the fit put the crossing at 0.816 V, 58 mV from the equalized point of 0.758 V.
+Fix: the line is fitted through the turning points within 0.2 V of its own
+crossing (0.16 mV residual, crossing 0.756 V), and a start's distance from the
+separatrix is read from the turning points themselves.
