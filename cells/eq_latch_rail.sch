@@ -250,6 +250,15 @@ N 2200 230 2200 200 {}
 N 2200 290 2200 320 {}
 N 2180 260 2140 260 {}
 N 2200 260 2230 260 {}
+N -180 220 -180 200 {}
+N -180 280 -180 300 {}
+N -180 300 180 300 {}
+N 180 300 180 280 {}
+N -220 250 -240 250 {}
+N -180 250 -150 250 {}
+N 180 220 180 200 {}
+N 220 250 240 250 {}
+N 180 250 150 250 {}
 C {ipin.sym} -900 260 0 0 {name=p1 lab=ON}
 C {ipin.sym} 900 260 0 1 {name=p2 lab=OP}
 C {ipin.sym} -900 940 0 0 {name=p3 lab=EN}
@@ -843,6 +852,43 @@ spiceprefix=X
 C {lab_pin.sym} 1930 820 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1700 604 0 0 {name=l78 sig_type=std_logic lab=EQB_mid}
 C {lab_pin.sym} 1980 760 0 1 {name=l79 sig_type=std_logic lab=EQB}
+C {sky130_fd_pr/nfet_01v8.sym} -200 250 0 0 {name=MEQIP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -180 200 0 1 {name=l201 sig_type=std_logic lab=IP}
+C {lab_pin.sym} -240 250 0 0 {name=l202 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} -150 250 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 1 {name=MEQIN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 180 200 0 0 {name=l204 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 240 250 0 1 {name=l205 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 150 250 0 0 {name=l206 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 0 300 0 0 {name=l207 sig_type=std_logic lab=IM}
+T {injection-node equalizer, as in eq_latch: IP and IN joined
+through two series 0.42/0.15 while EN is low} -170 320 0 0 0.12 0.12 {}
 T {---------------------------------------------------------------------------
 eq_latch_rail  rail-precharged twin of eq_latch, no equalizer (datasheet only)
 ---------------------------------------------------------------------------} -880 -860 0 0 0.3 0.3 {}
