@@ -357,6 +357,26 @@ the read, which each pair device's gate-drain capacitance carries onto its line.
 Fix: neutralizing MIMs (2 x 2 um) from each line to the other device's drain, above
 the core's top edge: 0.077 to 0.186 mV over the corners (doc/attempts/rl_settle.md).
 
+### Memory through the injection pair's drains
+Cause: after a decision the injection pair's drains IP and IN, held up only by
+0.42/0.15 NMOS dump switches while EN is low, sit about 0.2 V apart; as OP and ON
+recover their common mode after the preamp's reset (about 0.29 V in 8 ns at the
+slow corners), IP and IN fall unevenly and kick OP and ON apart through the
+injection pair. At the crossing x_ss_cold the drawn core, extracted, carried
++2.5 mV on OP - ON into a -0.5 mV decision and the offset search came out
+undecided; at the locked corners the previous decision's share made up most of
+the 2:1 offset (1.88 mV at ff_hot). Wider dump switches (4.5 um) took off less
+than half of it. Fix: IP and IN joined through two series 0.42/0.15 NMOS on ENB
+while EN is low (the injection-node equalizer): 2:1 offset 1.13 mV at ff_hot and
+0.13 to 0.88 mV at the other corners (extracted, 2026-12-26).
+
+### Offset search undecided on a step within microvolts of the trip
+Cause: a bisection step that lands within about 10 uV of the trip leaves the
+latch near its metastable point past the read 10 ns after EN at the slow
+corners, and the search called the whole case undecided. Fix: such a step is run
+once more a quarter of its bracket away; a second unresolved run, or a wrong
+kick, is still undecided (tests/test_offset_search.py).
+
 ## Benches
 
 ### Noise referred at each frequency by a gain that falls above 30 MHz
