@@ -74,7 +74,7 @@ ff_hot (1.89 V, 85 C, passives low), sf_cold and fs_cold (1.71 V, -20 C).
 | noise: .noise estimate over the decision window | 0.6 mV rms | 0.475 mV rms | ff_hot | met |
 | resolve: 1 mV to full level from EQ release | 4 ns | 3.67 ns (3.85 extracted) | ss_cold, -20 C | met |
 | power at 5 MS/s, count 15 and count 16 | 120 uW | 109.1 uW | tt, count 15 | met |
-| model_codes, model_vcol | 0, 5 mV | no model yet | | not built |
+| model_codes, model_vcol: model against transistors, counts 0..16 (doc/model.md) | 0, 5 mV | 0, 4.11 mV | fs_cold | met |
 | noise stretch | 0.3 mV rms | 0.475 mV rms | ff_hot | unmet (stretch) |
 | resolve stretch | 2 ns | 3.67 ns | ss_cold, -20 C | unmet (stretch) |
 
@@ -87,6 +87,11 @@ extracted`, it meets every row that the schematic core meets except rl_settle
 judge the schematic core, which carries the drawn core's extracted wiring as wire
 estimates, and the layout stays on the pending list (doc/comparator.md). The
 figures in brackets above are the extracted core's.
+
+The model rows (model_codes, model_vcol and the own row model_own) are from
+`signoff sim signoff/yarcol.toml model model_own -j 2` at all five corners on
+2026-12-26, comparator core drawn and extracted; doc/model.md gives the
+parameters at each corner and the figures count by count.
 
 The block rows of the project's own review (section 2 of `doc/design_review.rst`)
 are judged by the same runs at every corner:
@@ -103,6 +108,7 @@ are judged by the same runs at every corner:
 | bias_startup: RUN to tail current within 1 % | 200 ns | 97.6 ns (ff_hot) | met |
 | rl_settle, cl_settle | 0.2 mV | 0.135 mV (ff_hot), 0.044 mV (tt) (0.34 and 0.07 extracted) | met (rl_settle unmet extracted) |
 | cell_write: failed writes at fs_cold and every corner | 0 | 0 | met |
+| model_own: the model's own codes against counts 0..16 | 0 | 0 | met |
 
 Every unmet row and every part not built yet is listed, with its best figure
 and reason, in `signoff/pending`; attempts on unmet rows are recorded in
@@ -138,6 +144,19 @@ The test command, which CI runs after building everything from source:
 It runs the unit tests of the project's own measurements, then `signoff run` on
 each configuration in `signoff/`, then prints `signoff/pending`.
 
+The column's real-number model (`model/`, doc/model.md) runs in Icarus
+Verilog 13: the model bench compiles it with `rtl/sar_ctrl.sv`, the kit's
+functional cell models and `benches/model_tb.sv` (`iverilog -g2012
+-DFUNCTIONAL -DUNIT_DELAY=`). Verilator 5.046 takes it as well:
+- `verilator --lint-only -Wall model/column_analog.sv` is clean;
+- `model/column_model.sv` with sar_ctrl and the kit's two Verilog files lints
+  clean at the default warnings;
+- `verilator --binary --timing` (with -Wno-lint -Wno-style) builds and runs
+  the test bench, and prints the same codes and V_CL as Icarus (tt and
+  fs_cold).
+
+The bench itself uses Icarus.
+
 One whole CI run on a clean clone beside the project's shared folder (`.ci/run`
 with an empty HOME, 2026-12-25, commit bff5c4b) took 21.5 minutes of wall time
 on the chip machine's eight cores and 87.8 CPU-minutes (86.2 user, 1.6 system)
@@ -159,6 +178,18 @@ runs in that run, timed from its run folders (one thread a run):
 | faults: eq_off (offset_2to1 at 5 corners, side by side) | 5 | 0.6 | 3.1 |
 | faults: latch_gate_net (LVS of the drawn core) | 1 | | under 0.1 |
 
+The model benches came after that run. Their runs at all five corners with
+`-j 2` (2026-12-26) took 12.7 minutes of wall time and 22.7 CPU-minutes,
+ngspice seconds from each run's own count:
+
+| bench | runs | longest run, min | all runs, min |
+|---|---|---|---|
+| model (block runs, Icarus, transistor column for counts 0..16) | 5 | 4.5 | 21.0 |
+| model_own (block runs and Icarus only) | 5 | 0.35 | 1.7 |
+| faults: dac_msb_unit (model_own at 5 corners, on the patched tree) | 5 | 0.4 | 1.8 |
+
+They add about 24.5 CPU-minutes to the 87.8 above, about 112 of the 160.
+
 ## 4. Layout of the sources
 
 | folder | contents |
@@ -166,7 +197,8 @@ runs in that run, timed from its run folders (one thread a run):
 | cells/ | xschem leaf cells (.sch, .sym), one block a file |
 | column/ | hand-written SPICE above the cells: cim_array, column |
 | rtl/ | sar_ctrl.sv, the conversion control and write path |
-| benches/ | ngspice decks, one a bench, their post scripts, and the noise command bench with its deck |
+| model/ | the real-number SystemVerilog model of the column: column_analog.sv (equations), column_model.sv (sar_ctrl around it) |
+| benches/ | ngspice decks, one a bench, their post scripts, the noise and model command benches with their decks, and the model's Icarus test bench |
 | layout/ | Magic Tcl script that draws the comparator core, its own bench and picture script |
 | sweeps/ | configurations of the runs outside CI (crossings, column mismatch, extracted core) |
 | tools/ | scripts that type out regular schematics and the gate netlist, and the record writers |
