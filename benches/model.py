@@ -22,7 +22,7 @@
      trip point after either previous decision; V_os is their mean.
 2. The model (model/column_model.sv: rtl/sar_ctrl.sv around
    model/column_analog.sv) under benches/model_tb.sv in Icarus, counts 0..16,
-   compiled into $SIGNOFF_DIR.
+   compiled into $SIGNOFF_DIR with the corner's parameters (iverilog -P).
 3. Without --own: the transistor column, column/column.sp with the decks'
    body benches/column_body.sp and the comparator of benches/column.sp, read
    from those files and run with a stimulus of its own: the same counts 0..16
@@ -69,6 +69,7 @@ ROWS_NS = 38.5          # rows and DAC move, as at phi1's falling edge
 READ_NS = 63.5          # the column's first EN rise, 25 ns later
 EN_NS = (64.5, 74.5)    # an EN pulse after the read, as the column's last decision
 EDGE_NS = 0.1
+CU_FF = 9.245           # the kit's cap_mim_m3_1 at 2 um square, nominal (README)
 # In the column each MSB decision comes 87.5 ns after the EN pulse of the last
 # decision of the previous conversion (64 ns here). That pulse leaves the comparator core in
 # a state that moves CL by about 0.5 mV at the MSB decision against a core
@@ -345,21 +346,29 @@ def block_runs(folder, header, netlist, vdd, kit):
     return params, {"lines": cpu_lines, "offset": cpu_offset}
 
 
+def model_parameters(params, vdd):
+    """The model's parameters (model/column_model.sv) from the fitted ones.
+
+    The block runs give Cu/C_CL and Cu/C_RL; the model takes capacitances in
+    fF, so Cu is the kit's nominal unit and each line is Cu over its ratio."""
+    return {"VDD": vdd, "CU": CU_FF, "C_CL": CU_FF / params["cu_ccl"], "C_RL": CU_FF / params["cu_crl"],
+            "E_CL": params["e_cl"], "E_RL": params["e_rl"], "V_OS": params["v_os"]}
+
+
 def run_model(folder, params, vdd):
     """The model's conversions of COUNTS, from Icarus."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     vvp = folder / "model_tb.vvp"
-    compile_ = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "model_tb", "-o", str(vvp),
-                               *[str(ROOT / source) for source in MODEL_SOURCES],
-                               "-l", str(kit / "primitives.v"), "-l", str(kit / "sky130_fd_sc_hd.v")],
-                              capture_output=True, text=True)
-    (folder / "model_compile.log").write_text(compile_.stdout + compile_.stderr)
+    overrides = [f"-Pmodel_tb.{name}={value:.12g}" for name, value in model_parameters(params, vdd).items()]
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "model_tb", *overrides, "-o", str(vvp),
+               *[str(ROOT / source) for source in MODEL_SOURCES],
+               "-l", str(kit / "primitives.v"), "-l", str(kit / "sky130_fd_sc_hd.v")]
+    compile_ = subprocess.run(command, capture_output=True, text=True)
+    (folder / "model_compile.log").write_text(" ".join(command) + "\n" + compile_.stdout + compile_.stderr)
     if compile_.returncode != 0 or not vvp.exists():
         raise BenchError(f"iverilog failed; see {folder / 'model_compile.log'}")
-    args = [f"+vdd={vdd:.6f}", f"+cu_ccl={params['cu_ccl']:.9g}", f"+e_cl={params['e_cl']:.9g}",
-            f"+cu_crl={params['cu_crl']:.9g}", f"+e_rl={params['e_rl']:.9g}", f"+v_os={params['v_os']:.9g}"]
-    done = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True, cwd=folder)
-    (folder / "model.log").write_text(" ".join(["vvp -n model_tb.vvp", *args]) + "\n" + done.stdout + done.stderr)
+    done = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=folder)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "model_tb: done" not in done.stdout:
         raise BenchError(f"the model's run failed; see {folder / 'model.log'}")
     return read_model(done.stdout, COUNTS)

@@ -6,14 +6,23 @@
 // benches/column_sequence.py (spread: rows (count + 7 i) mod 16), on the clock
 // and input timing of the column benches: 40 MHz, inputs moved 10.5 ns ahead
 // of the rising edge that takes them. The supply and the corner's parameters
-// come as plusargs (+vdd= +cu_ccl= +cu_crl= +e_cl= +e_rl= +v_os=, volts).
-// Prints, per conversion in VALID order:
+// are the bench's own parameters, which model.py sets when it compiles it
+// (iverilog -P model_tb.VDD=... and so on). Prints the parameters, then per
+// conversion in VALID order:
 //   model conversion N count N code C vcl_mv X
 // with X the column line at the first EN rise of that frame (the MSB decision).
 
 `timescale 1ns / 1ps
 
-module model_tb;
+module model_tb #(
+    parameter real VDD  = 1.8,
+    parameter real CU   = 9.245,
+    parameter real C_CL = 416.0,
+    parameter real C_RL = 416.0,
+    parameter real E_CL = 0.0,
+    parameter real E_RL = 0.0,
+    parameter real V_OS = 0.0
+);
 
   localparam real PERIOD     = 25.0;
   localparam real FIRST_EDGE = 12.5;
@@ -27,24 +36,16 @@ module model_tb;
   reg [3:0]  waddr = 4'd0;
   wire [4:0] code;
   wire       valid, werr;
-  real       vdd, cu_ccl, cu_crl, e_cl, e_rl, v_os;
-  real       v_cl, v_rl;
 
-  column_model dut (
+  column_model #(
+      .VDD(VDD), .CU(CU), .C_CL(C_CL), .C_RL(C_RL), .E_CL(E_CL), .E_RL(E_RL), .V_OS(V_OS)
+  ) dut (
       .CLK(clk), .RST_N(rst_n), .RUN(run), .ACT(act), .WE(we), .WADDR(waddr),
-      .WDATA(wdata), .CODE(code), .VALID(valid), .WERR(werr), .VDD(vdd),
-      .CU_CCL(cu_ccl), .CU_CRL(cu_crl), .E_CL(e_cl), .E_RL(e_rl), .V_OS(v_os),
-      .V_CL(v_cl), .V_RL(v_rl));
+      .WDATA(wdata), .CODE(code), .VALID(valid), .WERR(werr));
 
-  // ------------------------------- parameters -------------------------------
-  initial begin
-    if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("cu_ccl=%f", cu_ccl) ||
-        !$value$plusargs("cu_crl=%f", cu_crl) || !$value$plusargs("e_cl=%f", e_cl) ||
-        !$value$plusargs("e_rl=%f", e_rl) || !$value$plusargs("v_os=%f", v_os)) begin
-      $display("model_tb: give +vdd= +cu_ccl= +cu_crl= +e_cl= +e_rl= +v_os=");
-      $fatal(1);
-    end
-  end
+  initial
+    $display("model parameters VDD %.6f CU %.6g C_CL %.9g C_RL %.9g E_CL %.9g E_RL %.9g V_OS %.9g",
+             VDD, CU, C_CL, C_RL, E_CL, E_RL, V_OS);
 
   // --------------------------------- clock ----------------------------------
   initial begin
@@ -108,7 +109,7 @@ module model_tb;
   always @(posedge dut.en)
     if (armed) begin
       armed = 1'b0;
-      if (frames <= COUNTS) vcl_decision[frames] = v_cl;
+      if (frames <= COUNTS) vcl_decision[frames] = dut.u_analog.v_cl;
       frames = frames + 1;
     end
 

@@ -255,3 +255,40 @@ def test_column_deck_reuses_the_column_decks(tmp_path):
     assert deck.count("v(xcolumn.xarray.xcell") == 16
     stimulus = (tmp_path / "model_stimulus.sp").read_text()
     assert ".param frames=17" in stimulus
+
+
+# ------------------------------- a real run ---------------------------------
+# Logs of the bench model at tt (2026-12-26), in tests/cases/model_bench: the
+# parameters that run printed are the known answers.
+
+CASES = ROOT / "tests" / "cases" / "model_bench"
+
+
+def test_real_lines_give_the_printed_parameters():
+    readings = model.read_lines((CASES / "lines_tt.log").read_text(), model.FRAMES)
+    params = model.line_parameters(readings, 1.8)
+    assert params["cu_ccl"] == pytest.approx(0.0208468, rel=1e-5)
+    assert 1000 * params["e_cl"] == pytest.approx(-11.6521, abs=1e-3)
+    assert params["cu_crl"] == pytest.approx(0.0206203, rel=1e-5)
+    assert 1000 * params["e_rl"] == pytest.approx(-2.0361, abs=1e-3)
+    assert 1000 * params["fit_cl"] == pytest.approx(3.2921, abs=1e-3)
+    assert 1000 * params["fit_rl"] == pytest.approx(0.2771, abs=1e-3)
+    # the lines are read in frame order: RL frames first, then CL at code 16
+    assert readings[4] == (0, 16, pytest.approx(-0.00835996), pytest.approx(0.541654))
+
+
+def test_real_offset_and_model():
+    assert 1000 * model.read_offset((CASES / "offset_tt.log").read_text()) == pytest.approx(-0.375)
+    found = model.read_model((CASES / "model_tt.log").read_text(), model.COUNTS)
+    assert [code for code, _ in found] == model.COUNTS
+    assert 1000 * found[11][1] == pytest.approx(401.1144, abs=1e-3)
+    assert model.own_wrong(found, model.COUNTS) == 0
+
+
+def test_model_parameters_keep_the_ratios():
+    params = {"cu_ccl": 0.0208468, "cu_crl": 0.0206203, "e_cl": -0.0116521, "e_rl": -0.0020361, "v_os": -0.000375}
+    values = model.model_parameters(params, 1.8)
+    assert values["CU"] / values["C_CL"] == pytest.approx(0.0208468)
+    assert values["CU"] / values["C_RL"] == pytest.approx(0.0206203)
+    assert values["C_CL"] == pytest.approx(443.48, abs=0.01)
+    assert (values["VDD"], values["E_CL"], values["E_RL"], values["V_OS"]) == (1.8, -0.0116521, -0.0020361, -0.000375)

@@ -151,9 +151,9 @@ functional cell models and `benches/model_tb.sv` (`iverilog -g2012
 - `verilator --lint-only -Wall model/column_analog.sv` is clean;
 - `model/column_model.sv` with sar_ctrl and the kit's two Verilog files lints
   clean at the default warnings;
-- `verilator --binary --timing` (with -Wno-lint -Wno-style) builds and runs
-  the test bench, and prints the same codes and V_CL as Icarus (tt and
-  fs_cold).
+- `verilator --binary --timing` (with -Wno-lint -Wno-style, parameters as
+  -G) builds and runs the test bench, and prints the same codes and V_CL as
+  Icarus (fs_cold).
 
 The bench itself uses Icarus.
 
@@ -179,16 +179,16 @@ runs in that run, timed from its run folders (one thread a run):
 | faults: latch_gate_net (LVS of the drawn core) | 1 | | under 0.1 |
 
 The model benches came after that run. Their runs at all five corners with
-`-j 2` (2026-12-26) took 12.7 minutes of wall time and 22.7 CPU-minutes,
-ngspice seconds from each run's own count:
+`-j 2` (2026-12-26) took 12.0 minutes of wall time and 22.0 CPU-minutes.
+The minutes below are ngspice's, from each run's own count:
 
 | bench | runs | longest run, min | all runs, min |
 |---|---|---|---|
-| model (block runs, Icarus, transistor column for counts 0..16) | 5 | 4.5 | 21.0 |
-| model_own (block runs and Icarus only) | 5 | 0.35 | 1.7 |
-| faults: dac_msb_unit (model_own at 5 corners, on the patched tree) | 5 | 0.4 | 1.8 |
+| model (block runs, Icarus, transistor column for counts 0..16) | 5 | 4.5 | 20.3 |
+| model_own (block runs and Icarus only) | 5 | 0.33 | 1.6 |
+| faults: dac_msb_unit (model_own at 5 corners, on the patched tree) | 5 | 0.4 | 1.9 |
 
-They add about 24.5 CPU-minutes to the 87.8 above, about 112 of the 160.
+They add about 24 CPU-minutes to the 87.8 above, about 112 of the 160.
 
 ## 4. Layout of the sources
 

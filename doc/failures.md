@@ -363,3 +363,28 @@ in-band gain (1 MHz), since the input is held for the whole decision.
 Cause: `meas tran ... find v(lp,ln)` inside .control reads vectors, and v(lp,ln)
 is none; the eq_latch bench failed at every corner. Fix: the difference is made a
 vector (`let split = v(lp) - v(ln)`) before the measures.
+
+### Model line run on a core that never had EN
+Cause: the model bench's first line run held EN low throughout. At the MSB
+trial, it read CL about 2 mV above the transistor column at counts 4 to 12
+(tt): in the column, the EN pulse of the previous conversion's last decision
+leaves the comparator core in another state. With a least-squares line
+through five counts, vcol_err_mv read 4.98 mV at tt against 5. Fix: every
+frame of the line run ends on an EN pulse, 64 ns before the next read (87.5
+ns in the column), and the block run then reads within 0.1 to 0.4 mV of the
+column; the line is fitted minimax (doc/model.md).
+
+### Latch decisions in the line run at a 0.5 ns step
+Cause: to set the latch's last decision in each frame, the line run first
+moved the DAC to the last trial of the count and read DOUT after the EN pulse.
+The decisions came out inverted against the trial (the core alone decides the
+same inputs correctly at a 30 ps step), since the run's 0.5 ns step, at
+trapezoidal integration, does not follow the latch from its equalized point.
+Fix: the pulse's decision is not read; the column bench's 0.1 ns and gear are
+what a decision needs.
+
+### Bisection variables made after the first run
+Cause: in the model bench's offset search, `let` after a `tran` made the read
+values in that run's plot, which `destroy all` then removed. Every step read
+low, and the search reported "saturated". Fix: every vector is made before the
+first run, as offset_search.sp does.

@@ -1,36 +1,56 @@
 # Real-number model of the column
 
-## 1. What it is
+## 1. Interface
+
+The model and the logic's own benches are built against this interface.
 
 `model/column_analog.sv` holds the analog part of the column (weight array,
-reference DAC, comparator) as the charge equations of architecture section 6,
-on the pins of `column/column.sp` (RSTC, RWL[15:0], DAC[4:0], DH, EN,
-WWL[15:0], WBL, WBLB, RUN, DOUT). `model/column_model.sv` puts
-`rtl/sar_ctrl.sv` around it, so that it has the column's pins (CLK, RST_N,
-RUN, ACT[15:0], WE, WADDR[3:0], WDATA, CODE[4:0], VALID, WERR), with the
-supply and the corner's parameters as real inputs and the two lines as real
-outputs. `benches/model_tb.sv` converts counts 0 to 16 with it.
+reference DAC, comparator) as the charge equations of architecture section 6:
+
+    module column_analog #(parameter real VDD = 1.8, CU = 9.245, C_CL = 416.0,
+        C_RL = 416.0, E_CL = 0.0, E_RL = 0.0, V_OS = 0.0, T_DECIDE = 5.0)
+      (input wire RSTC, input wire [15:0] RWL, input wire [4:0] DAC, input wire DH,
+       input wire EN, input wire [15:0] WWL, input wire WBL, input wire WBLB,
+       output reg DOUT);
+
+- VDD, E_CL, E_RL and V_OS are in volts, CU, C_CL and C_RL in fF, and
+  T_DECIDE in ns.
+- The sixteen weights are `logic [15:0] w`. A WWL pulse with WBL != WBLB
+  writes WBL into w[i], and w is X until written.
+- The lines are `real v_cl, v_rl`, in volts.
+
+`model/column_model.sv` has the column's pins and the same parameters:
+
+    module column_model #(same parameters)
+      (input wire CLK, RST_N, RUN, input wire [15:0] ACT, input wire WE,
+       input wire [3:0] WADDR, input wire WDATA, output wire [4:0] CODE,
+       output wire VALID, output wire WERR);
+
+It is `rtl/sar_ctrl.sv` (instance u_ctrl) around column_analog (instance
+u_analog). A bench reads the weights as dut.u_analog.w and the lines as
+dut.u_analog.v_cl and dut.u_analog.v_rl. `benches/model_tb.sv` converts counts
+0 to 16 with it.
 
 ## 2. Equations
 
-With n the number of rows whose activation (RWL) and stored weight are both 1,
-and c the DAC code:
+With n the number of rows i with w[i] & RWL[i], and c the DAC code:
 
-    V_CL    = VDD * (Cu/C_CL) * n           + e_CL
-    V_RL(c) = VDD * (Cu/C_RL) * (c - 1/2)   + e_RL        (DH low)
+    V_CL    = VDD * Cu * n / C_CL           + e_CL
+    V_RL(c) = VDD * Cu * (c - 1/2) / C_RL   + e_RL        (DH low)
     DOUT    = V_CL - V_RL(c) > V_os                        at each rising EN
 
 - Both lines are 0 V while RSTC is high. While DH is high the half unit adds
-  VDD * (Cu/C_RL) / 2, so V_RL(c) carries the -1/2 once DH falls.
+  VDD * Cu / C_RL / 2, so V_RL(c) carries the -1/2 once DH falls.
 - Every level is a fraction of VDD (ratiometric) plus the line's error, e_CL or
   e_RL, in volts.
-- A weight cell takes WBL while its word line is high (X unless WBL and WBLB
-  differ).
+- The line capacitances are effective ones, with the input pair's coupling
+  counted, and only Cu/C_CL and Cu/C_RL enter. The bench sets CU to the kit's
+  nominal 9.245 fF and each line's capacitance to CU over its fitted ratio.
 - DOUT is decided at EN's rising edge and given T_DECIDE = 5 ns later (the
-  transistor core's EN to DOUT is 3 to 6.3 ns). It holds otherwise, as the SR
-  stage does. It is X until the first decision, and a decision on an unknown
-  count or code, or while RSTC is high, gives X. There is no decision while
-  RUN is low.
+  transistor core's EN to DOUT is 3 to 6.3 ns). It holds until the next
+  decision, as the SR stage does.
+- DOUT is X until the first decision. A decision on an unknown count or code,
+  or while RSTC is high, gives X.
 - IBIAS is not modelled.
 
 ## 3. Parameters from block runs
@@ -83,13 +103,15 @@ integrate a latch decision: an attempt to set the latch's last state with a
 chosen code gave inverted decisions at that step. The column bench steps at
 0.1 ns with gear for that reason.
 
-Why those counts: V_CL is not straight at the MSB trial. Once CL comes within
-about 100 mV of RL(16) = 573 mV, the input pair's common source stops following
-CL. The column's own V_CL at tt bends by +-3.3 mV around its best straight line:
-above it at count 0, 3.3 mV below at count 11, 3.3 mV above at count 15. Counts
-0, 11 and 15 are where a minimax line through all 17 counts turns, and the
-seven counts above give the same line as all 17 do (at tt, from the column run)
-in a third of the time.
+Why those counts: V_CL is not straight at the MSB trial. In the transistor
+column at tt, the step is 36.8 to 37.0 mV a count up to count 11. It is 37.8,
+40.0, 40.4, 38.6 and 35.8 mV from there to count 16, as CL comes up to
+RL(16) = 573 mV and the input pair shares its tail between the two lines. The
+column's V_CL therefore bends by +-3.3 mV around its best straight line: above
+it at count 0, below at count 11, above at count 15. Counts 0, 11 and 15 are
+where a minimax line through all 17 counts turns. The seven counts above give
+the same line as all 17 do (at tt, on the column run's V_CL), with 7 frames in
+place of 17.
 
 **Comparator (benches/model_offset.sp, filled into offset.sp).** The core alone
 runs with the bias cell and the column's loads: EN from a kit buf_2, DOUT and
@@ -111,8 +133,8 @@ Both decks run with KLU, which gives the same figures to the printed digit in
 
 **Model.** model.py compiles `benches/model_tb.sv`, `model/*.sv`,
 `rtl/sar_ctrl.sv` and the kit's functional cell models with Icarus
-(`iverilog -g2012 -DFUNCTIONAL`) in the run's folder, and runs it with the
-parameters as plusargs. The test bench does the following, on the column
+(`iverilog -g2012 -DFUNCTIONAL`, the corner's parameters as `-P
+model_tb.NAME=value`) in the run's folder, and runs it. The test bench does the following, on the column
 benches' clock and input timing:
 
 - writes 1 into every cell through sar_ctrl's write path;
@@ -159,25 +181,29 @@ The one-bit-code fit then gives Cu/C_RL about 7 % low and e_RL about 10 mV
 high. The model converts counts 13 to 15 one code high (12 to 15 at ff_hot), and
 at the three cold corners count 1 one code low.
 
-This was checked in a scratch copy of the tree (git's files and the new ones,
-with the patch applied and `make netlists layout`):
+This was checked in a scratch copy of the tree (the project's files with this
+work, the patch applied, then `make netlists layout`):
 
-    signoff sim signoff/yarcol.toml model_own -j 2 --out /tmp/model_helper/fault5
+    signoff sim signoff/yarcol.toml model_own -j 2
 
-Result (2026-12-26): the row missed at every corner, with 3 wrong codes at tt
-and 4 at ss_cold, ff_hot, sf_cold and fs_cold. The five runs took 110
-CPU-seconds.
+Result (2026-12-26, final sources): the row missed at every corner, with 3
+wrong codes at tt and 4 at ss_cold, ff_hot, sf_cold and fs_cold. The five
+runs took 111 CPU-seconds and 66 s of wall time. The fault entry in
+`signoff/parts/model.toml` has CI repeat this on a patched copy.
 
 ## 6. Results
 
 The run was:
 
-    signoff sim signoff/yarcol.toml model model_own -j 2 --out /tmp/model_helper/all5
+    signoff sim signoff/yarcol.toml model model_own -j 2
 
-It was made on 2026-12-26 on the worktree of branch `model` (commit 85c8fe1
-with this work uncommitted; the cells are unchanged), comparator core drawn
-and extracted, all five corners. It took 12.7 minutes of wall time and 22.7
-CPU-minutes (1340 s user, 20 s system), model and model_own together.
+It was made on 2026-12-26 from the working tree that became the commit adding
+this section (parent 40d38b4), with the comparator core drawn and extracted
+and the other cells as schematics, at all five corners. It took 12.0 minutes
+of wall time and 22.0 CPU-minutes (1301 s user, 18 s system), model and
+model_own together. An earlier run of the same benches, before the model took
+its parameters as Verilog parameters, gave the same figures to the last
+printed digit.
 
 **Parameters and figures.** Cu/C_CL and Cu/C_RL are without unit; the rest is
 in mV. The fit columns give the largest residual of each line's minimax fit
@@ -222,18 +248,17 @@ Things that did not work, or are left:
   exercise the write path (the column bench and cell_write do).
 - The model's kickback, settling and noise are zero.
 
-**CPU.** These are the ngspice seconds each run counts for itself, on a
-machine running two benches at once:
+**CPU.** These are the ngspice seconds each run counts for itself, in the run
+above:
 
-- model: block runs of 18 to 22 s a corner (lines about 11 s, offset about
-  9 s), and the transistor column of 213 to 245 s a corner, 21.0 CPU-minutes
-  over the five corners. The budget is 30.
-- model_own: 19 to 21 s a corner, 1.7 CPU-minutes over the five. The budget
+- model: block runs of 18 to 25 s a corner (lines 10 to 15 s, offset 8 to
+  9.5 s), and the transistor column of 209 to 244 s a corner, 20.3
+  CPU-minutes over the five corners. The budget is 30.
+- model_own: 18 to 19.5 s a corner, 1.6 CPU-minutes over the five. The budget
   is 2.
 - Each Icarus compile and run takes about 0.2 s.
 - The column runs 3.66 us: 8 warm-up cycles and 17 frames. Writing the
   weights through the logic would add 0.8 us, about 50 s a corner.
-
 
 ## 7. Icarus and Verilator
 
@@ -248,11 +273,9 @@ machine running two benches at once:
   - With -Wall and a one-latch stand-in for the kit's clock gate, it warns
     only about the stand-in.
   - `verilator --binary --timing -Wno-lint -Wno-style` builds and runs the
-    test bench (real ports, real plusargs). It prints the same 17 codes and
-    V_CL as Icarus, for the parameters of tt and fs_cold above.
+    test bench, with the parameters given as -G. It prints the same 17 codes
+    and V_CL as Icarus for the parameters of fs_cold above.
   - A first version of the bench armed its V_CL readout on RSTC's first
-    rising edge. Icarus sees one from X at time 0 and Verilator does not, so
-    Verilator's printout read 0. The bench is now armed from the start, and
-    Icarus prints the same lines as in the run of section 6 at all ten runs
-    (checked by rerunning vvp with each run's plusargs).
+    rising edge. Icarus sees one from X at time 0, Verilator does not, so
+    Verilator's printout read 0. The bench is now armed from the start.
   - The bench uses Icarus.
