@@ -197,8 +197,8 @@ The run was:
 
     signoff sim signoff/yarcol.toml model model_own -j 2
 
-It was made on 2026-12-26 from the working tree that became the commit adding
-this section (parent 40d38b4), with the comparator core drawn and extracted
+It was made on 2026-12-26 from the working tree of commit 511031f (its sources
+as committed, this record added after), with the comparator core drawn and extracted
 and the other cells as schematics, at all five corners. It took 12.0 minutes
 of wall time and 22.0 CPU-minutes (1301 s user, 18 s system), model and
 model_own together. An earlier run of the same benches, before the model took
