@@ -13,10 +13,16 @@ doc/metastable_offset.csv (written by tools/metastable.py record) and writes
     metastable_offset.png  offset at the latch's inputs against the load ratio
                            LN/LP for both latches, bounds drawn as arrows
 
+and, with --transfer, from doc/transfer.csv (tools/transfer_table.py):
+
+    transfer.png           code against count at each corner, and the column
+                           voltage at the MSB decision against count
+
 The machine has no plotting package for Python, so the plots are written here
 in ImageMagick's vector drawing language (MVG) and drawn into PNG by `magick`.
 
     python3 tools/plots.py --doc doc --label "make metastable, 2026-12-26"
+    python3 tools/plots.py --doc doc --transfer --label "signoff run ..., bench column"
 """
 
 import argparse
@@ -234,6 +240,44 @@ def offset_plot(offsets, label):
     return picture(660, 420, panels, f"schematic, tt; {label}")
 
 
+CORNER_COLOURS = {"tt": "#222222", "ss_cold": "#1f5fbf", "ff_hot": "#c0392b",
+                  "sf_cold": "#27ae60", "fs_cold": "#8e44ad"}
+
+
+def transfer_plot(rows, label):
+    """Left, code against count at each corner; right, V_CL at the MSB decision."""
+    corners = []
+    for r in rows:
+        if r["corner"] not in corners:
+            corners.append(r["corner"])
+    unknown = [c for c in corners if c not in CORNER_COLOURS]
+    if unknown:
+        raise PlotError(f"no colour for corner {unknown[0]}")
+    codes = Panel(70, 40, 380, 380, (-0.5, 16.5), (-0.5, 16.5))
+    ticks = [(v, str(v)) for v in range(0, 17, 4)]
+    codes.frame(ticks, ticks, "count", "code", "Code against count")
+    codes.polyline([(0, 0), (16, 16)], "#bbbbbb", width=1, dash="5 4")
+    volts = Panel(540, 40, 380, 380, (-0.5, 16.5), (-50, 700))
+    volts.frame(ticks, [(v, str(v)) for v in range(0, 701, 100)], "count",
+                "V(CL) at the MSB decision (mV)", "Column line against count")
+    for index, corner in enumerate(corners):
+        colour = CORNER_COLOURS[corner]
+        shift = (index - (len(corners) - 1) / 2) * 0.12
+        mine = [r for r in rows if r["corner"] == corner]
+        for r in mine:
+            count = int(r["count"])
+            if r["code"] == "":
+                codes.text(count + shift, count, "?", colour, "middle", size=12)
+            else:
+                codes.marker(count + shift, int(r["code"]), colour, size=3)
+            if r["vcol_mv"] != "":
+                volts.marker(count + shift, float(r["vcol_mv"]), colour, size=3)
+        codes.text(0.3, 15.5 - 1.1 * index, corner, colour, size=11)
+        wrong = sum(1 for r in mine if r["code"] != r["count"])
+        volts.text(0.3, 650 - 40 * index, f"{corner}: {len(mine)} conversions, {wrong} wrong", colour, size=11)
+    return picture(960, 480, [codes, volts], label)
+
+
 def _nice(value):
     """The smallest of 1, 2 and 5 times a power of ten at or above value."""
     return min(step * 10 ** power for step in (1, 2, 5) for power in range(-3, 6)
@@ -244,8 +288,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--label", required=True, help="the run that made the records")
+    parser.add_argument("--transfer", action="store_true", help="plot doc/transfer.csv only")
     args = parser.parse_args(argv)
     doc = Path(args.doc)
+    if args.transfer:
+        try:
+            write_png(transfer_plot(read_csv(doc / "transfer.csv"), args.label), doc / "transfer.png")
+        except (PlotError, KeyError, ValueError) as error:
+            print(f"plots.py: {error}", file=sys.stderr)
+            return 1
+        print(f"{doc / 'transfer.png'} written")
+        return 0
     try:
         points = read_csv(doc / "metastable_points.csv")
         lines = read_csv(doc / "metastable_lines.csv")
