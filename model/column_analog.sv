@@ -2,7 +2,7 @@
 // column_analog  real-number model of the column's analog part
 // ---------------------------------------------------------------------------
 // The weight array, the reference DAC and the comparator of the Yarcol column
-// as the charge equations of doc/model.md (architecture section 6):
+// as the charge equations of doc/model.md, section 2:
 //
 //   V_CL    = VDD * Cu * n / C_CL           + e_CL     n = sum of w_i & RWL_i
 //   V_RL(c) = VDD * Cu * (c - 1/2) / C_RL   + e_RL     c = DAC[4:0], DH low

@@ -1,7 +1,7 @@
 // ---------------------------------------------------------------------------
 // column_model  the Yarcol column: sar_ctrl around the real-number analog part
 // ---------------------------------------------------------------------------
-// The column's pins (architecture section 2), with the supply and the
+// The column's pins (README, section 1), with the supply and the
 // corner's parameters as real parameters (model/column_analog.sv holds the
 // equations). A bench reads the weights as u_analog.w and the lines as
 // u_analog.v_cl and u_analog.v_rl. IBIAS is not modelled.

@@ -5,7 +5,7 @@
 The model and the logic's own benches are built against this interface.
 
 `model/column_analog.sv` holds the analog part of the column (weight array,
-reference DAC, comparator) as the charge equations of architecture section 6:
+reference DAC, comparator) as the charge equations of section 2:
 
     module column_analog #(parameter real VDD = 1.8, CU = 9.245, C_CL = 416.0,
         C_RL = 416.0, E_CL = 0.0, E_RL = 0.0, V_OS = 0.0, T_DECIDE = 5.0)
@@ -240,7 +240,7 @@ Things that did not work, or are left:
   had EN, gave 4.98 mV at tt: 2.5 mV of fit and 2 mV of the missing EN state.
 - The model does not follow the bend. A term for the pair's coupling (V_CL
   moving with V_CL - V_RL near balance) would take the error below a
-  millivolt, but architecture section 6 has no such term. It belongs with the
+  millivolt, but the equations of section 2 have no such term. It belongs with the
   pending line_coupling item.
 - V_os is one number. The core's trip moves by about +-0.8 mV with its
   previous decision, which the model leaves out.
