@@ -1,0 +1,33 @@
+# ---------------------------------------------------------------------------
+# config.mk  sar_ctrl through OpenROAD-flow-scripts on sky130hd
+# ---------------------------------------------------------------------------
+
+FLOW_SOURCE := $(abspath $(dir $(DESIGN_CONFIG)))
+PDK_ROOT    ?= /opt/pdk
+KIT_LIB     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = sar_ctrl
+export DESIGN_NICKNAME = sar_ctrl
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(FLOW_SOURCE)/../rtl/sar_ctrl.sv
+export SDC_FILE      = $(FLOW_SOURCE)/sar_ctrl.sdc
+
+# Library corners
+# The column runs at 1.71 to 1.89 V and -20 to 85 C; the kit's nearest views
+# outside that range are used, 1.60 V at 100 C and 1.95 V at -40 C.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# Floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.55
+
+# Repair and routing
+export HOLD_SLACK_MARGIN  = 0.2
+export SETUP_SLACK_MARGIN = 0.2
+export OR_SEED            = 1
+
+# Worst slack at each corner, on the extracted final layout
+export POST_FINAL_REPORT_TCL = $(FLOW_SOURCE)/slack.tcl

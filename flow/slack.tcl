@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# slack.tcl  worst setup and hold slack at each library corner
+# ---------------------------------------------------------------------------
+
+set report [open $::env(REPORTS_DIR)/slack_corners.rpt w]
+foreach corner $::env(CORNERS) {
+  puts $report [format "%s setup %.4f" $corner [sta::worst_slack -corner $corner -max]]
+  puts $report [format "%s hold %.4f" $corner [sta::worst_slack -corner $corner -min]]
+}
+close $report
