@@ -14,7 +14,7 @@ NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl synth unit test signoff pending clean layout layout-png \
-        crossings column-mismatch mismatch-shares
+        crossings column-mismatch mismatch-shares flow routed
 
 all: netlists rtl synth layout
 
@@ -186,6 +186,42 @@ mismatch-shares: netlists
 	  --out $(SHARES_OUT)/sim > $(SHARES_OUT)/sim.log 2>&1 || { cat $(SHARES_OUT)/sim.log; exit 1; }
 	python3 tools/mismatch_shares.py $(SHARES_OUT)/sim/spec/offset/tt --jobs $(SIM_JOBS) \
 	  --work $(SHARES_OUT)/runs | tee $(SHARES_OUT)/table.md
+
+# sar_ctrl through the stock flow, as the flow bench runs it (build/flow)
+FLOW_RESULTS := $(BUILD)/flow/results/sky130hd/sar_ctrl/base
+ROUTED_OUT   := $(BUILD)/routed
+SC_LIBS      := $(SC_HD)/lib
+
+flow:
+	bash flow/run.sh
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef: rtl/sar_ctrl.sv flow/config.mk flow/sar_ctrl.sdc
+	bash flow/run.sh
+
+# The routed logic with its wire capacitance in the column's power and write
+# benches (sweeps/routed.toml), and the routed order of the word-line pulse
+# against the bit lines at both library corners. SIM_JOBS cores.
+$(ROUTED_OUT)/sar_ctrl.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef tools/gates_to_spice.py
+	@mkdir -p $(@D)
+	python3 tools/gates_to_spice.py $< $(SC_SPICE) $@ --spef $(FLOW_RESULTS)/6_final.spef
+
+routed: netlists layout $(ROUTED_OUT)/sar_ctrl.spice
+	@rm -rf $(ROUTED_OUT)/power $(ROUTED_OUT)/writes
+	@$(SOURCE_STATE) > $(ROUTED_OUT)/state
+	RESULTS=$(FLOW_RESULTS) SLOW_LIB=$(SC_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib \
+	  FAST_LIB=$(SC_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib OUT=$(ROUTED_OUT)/write_order.rpt \
+	  openroad -no_init -exit flow/write_order.tcl > $(ROUTED_OUT)/write_order.log 2>&1
+	python3 flow/write_order.py $(ROUTED_OUT)/write_order.rpt --period 25 | tee $(ROUTED_OUT)/write_order.txt
+	@status=0; \
+	for run in "power_routed --corner tt --out $(ROUTED_OUT)/power" \
+	           "routed_writes --corner ss_cold,ff_hot --out $(ROUTED_OUT)/writes"; do \
+	  out=$${run##* }; \
+	  echo "== signoff sim sweeps/routed.toml $$run -j $(SIM_JOBS)"; \
+	  $(TIMED) $$out.time signoff sim sweeps/routed.toml $$run -j $(SIM_JOBS) > $$out.log 2>&1 \
+	    || { status=1; echo "signoff sim: a row missed or a run failed; see $$out.log"; }; \
+	  grep "^row " $$out.log; \
+	done; \
+	exit $$status
 
 unit:
 	python3 -m pytest -q tests

@@ -7,6 +7,7 @@ must give. Typed out as PWL sources:
 
     python3 benches/column_sequence.py column > benches/column_stimulus.sp
     python3 benches/column_sequence.py power  > benches/power_stimulus.sp
+    python3 benches/column_sequence.py writes > benches/routed_writes_stimulus.sp
 
 Inputs move 2 ns after a falling clock edge and are taken at the next rising
 edge. Rising edge k of CLK is at 12.5 ns + 25 ns * k.
@@ -63,6 +64,19 @@ def power_sequence():
     ]
 
 
+def writes_sequence():
+    """1010 and then 0101 in consecutive rows, each read back as all, odd and even rows."""
+    odd = [row for row in range(ROWS) if row % 2]
+    even = [row for row in range(ROWS) if not row % 2]
+    reads = [mask(range(ROWS)), mask(odd), mask(even)]
+    return [
+        ("write", [(row, row % 2) for row in range(ROWS)]),
+        ("convert", reads),
+        ("write", [(row, 1 - row % 2) for row in range(ROWS)]),
+        ("convert", reads),
+    ]
+
+
 def expected_codes(sequence):
     """Code of every conversion, from a model of the stored weights."""
     weights = [None] * ROWS
@@ -77,6 +91,9 @@ def expected_codes(sequence):
                     raise ValueError("a conversion reads a row that was never written")
                 codes.append(sum(weights[row] for row in range(ROWS) if activation >> row & 1))
     return codes
+
+
+WRITES_TITLE = "routed_writes_stimulus  alternating rows written and read back, routed logic"
 
 
 # --------------------------------- schedule --------------------------------
@@ -152,13 +169,15 @@ def stimulus(sequence, title):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("column", "power"):
+    if len(argv) != 2 or argv[1] not in ("column", "power", "writes"):
         print(__doc__, file=sys.stderr)
         return 2
     if argv[1] == "column":
         sys.stdout.write(stimulus(column_sequence(), "column_stimulus  weight writes and conversions, column bench"))
-    else:
+    elif argv[1] == "power":
         sys.stdout.write(stimulus(power_sequence(), "power_stimulus  count 15 and count 16 frames, power bench"))
+    else:
+        sys.stdout.write(stimulus(writes_sequence(), WRITES_TITLE))
     return 0
 
 

@@ -57,3 +57,13 @@ def test_committed_stimulus_files_match_the_sequences():
     power = sequence.stimulus(sequence.power_sequence(), "power_stimulus  count 15 and count 16 frames, power bench")
     assert (ROOT / "benches" / "column_stimulus.sp").read_text() == column
     assert (ROOT / "benches" / "power_stimulus.sp").read_text() == power
+    writes = sequence.stimulus(sequence.writes_sequence(), sequence.WRITES_TITLE)
+    assert (ROOT / "benches" / "routed_writes_stimulus.sp").read_text() == writes
+
+
+def test_writes_sequence_flips_every_row_and_reads_each_pattern_back():
+    steps = sequence.writes_sequence()
+    assert [bit for _, bit in steps[0][1]] == [0, 1] * 8
+    assert [bit for _, bit in steps[2][1]] == [1, 0] * 8
+    assert [row for row, _ in steps[0][1]] == list(range(16))
+    assert sequence.expected_codes(steps) == [8, 8, 0, 8, 0, 8]

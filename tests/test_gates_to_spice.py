@@ -88,3 +88,47 @@ def test_missing_input_file_fails(tmp_path):
                            str(tmp_path / "absent.v"), str(CASES / "gates_kit.spice"), str(tmp_path / "out.spice")],
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_open_output_of_a_load_cell_gets_its_own_node():
+    # the flow's clock-tree load cells have no output connection
+    load = "  sky130_fd_sc_hd__inv_1 clkload0 (.A(CLK));\nendmodule"
+    body, _, count = gates.to_spice(VERILOG.replace("endmodule", load), KIT)
+    line = next(l for l in body.splitlines() if l.startswith("xclkload0 "))
+    assert "clkload0_Y_open" in line.split()
+    assert count == 4
+
+
+def test_escaped_instance_name_with_brackets_is_typed_with_underscores():
+    body, _, _ = gates.to_spice(VERILOG.replace("dfxtp_1 _2_ (", "dfxtp_1 \\CODE[0]$_DFF_PN0_  ("), KIT)
+    assert any(l.startswith("xCODE_0_$_DFF_PN0 ") for l in body.splitlines())
+
+
+# ------------------------------ routed wires --------------------------------
+
+SPEF = (CASES / "gates_small.spef").read_text()
+
+
+def wire_caps(spef):
+    text, _, _ = gates.to_spice(VERILOG, KIT, loads=gates.spef_loads(spef))
+    return {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("Cwire")}
+
+
+def test_routed_nets_take_their_spef_totals_in_femtofarads():
+    # the escaped register net and the assigned net land on the ports that replace them
+    assert wire_caps(SPEF) == {"CLK": "2.1f", "A_1": "0.35f", "Q_1": "1.2f", "Y": "0.5f"}
+
+
+def test_spef_in_femtofarads_is_not_scaled():
+    assert wire_caps(SPEF.replace("*C_UNIT 1 PF", "*C_UNIT 1 FF"))["CLK"] == "0.0021f"
+
+
+@pytest.mark.parametrize("spef, message", [
+    (SPEF.replace("*C_UNIT 1 PF\n", ""), "C_UNIT"),
+    (SPEF.replace("*D_NET *2 0.00035", "*D_NET *2 0.35pf"), "capacitance"),
+    (SPEF.replace("*4 state\\[0\\]", "*4 other\\[0\\]"), "not in the netlist"),
+    ("\n".join(l for l in SPEF.splitlines() if not l.startswith("*D_NET")), "no D_NET"),
+])
+def test_garbled_spef_fails(spef, message):
+    with pytest.raises(gates.NetlistError, match=message):
+        wire_caps(spef)

@@ -18,6 +18,10 @@ import sys
 
 SUPPLY = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
+# Output pins of the kit's cells; the flow leaves one open on a clock-tree
+# load cell, which then gets a node of its own
+OUTPUTS = {"X", "Y", "Q", "Q_N", "GCLK", "SUM", "COUT", "HI", "LO"}
+
 
 class NetlistError(Exception):
     pass
@@ -41,11 +45,16 @@ def kit_pins(text):
 def net_name(token):
     """Verilog net or bit select as a SPICE node name."""
     token = token.strip()
-    if token.startswith("\\"):
+    escaped = token.startswith("\\")
+    if escaped:
         token = token[1:]
     match = re.fullmatch(r"([A-Za-z_][\w$.]*)\s*\[(\d+)\]", token)
     if match:
         return f"{match[1]}_{match[2]}"
+    # An escaped name from the flow (a register's instance, say
+    # "CODE[0]$_DFF_PN0_") has its brackets typed as underscores
+    if escaped and re.fullmatch(r"[A-Za-z_][\w$.\[\]]*", token):
+        return re.sub(r"[\[\]]", "_", token)
     if not re.fullmatch(r"[A-Za-z_][\w$.]*", token):
         raise NetlistError(f"cannot read the net {token!r}")
     return token
@@ -134,7 +143,28 @@ def resolve(aliases, ports):
     return find
 
 
-def to_spice(verilog, kit, subckt=None):
+def spef_loads(text):
+    """{node: total capacitance in fF} from a SPEF's D_NET lines."""
+    units = re.search(r"^\*C_UNIT\s+([\d.eE+-]+)\s+(PF|FF)\s*$", text, re.M)
+    if not units:
+        raise NetlistError("the SPEF has no C_UNIT in PF or FF")
+    scale = float(units[1]) * (1000.0 if units[2] == "PF" else 1.0)
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text.split("*NAME_MAP", 1)[-1].split("*PORTS", 1)[0], re.M))
+    loads = {}
+    for net, total in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)\s*$", text, re.M):
+        name = names.get(net, net)
+        escaped = "\\" in name
+        name = name.replace("\\", "")
+        try:
+            loads[net_name(("\\" if escaped else "") + name)] = float(total) * scale
+        except ValueError:
+            raise NetlistError(f"cannot read the capacitance of {name}: {total!r}")
+    if not loads:
+        raise NetlistError("the SPEF holds no D_NET")
+    return loads
+
+
+def to_spice(verilog, kit, subckt=None, loads=None):
     name, ports, instances, aliases = parse(verilog)
     pins = kit_pins(kit)
     find = resolve(aliases, ports)
@@ -148,12 +178,22 @@ def to_spice(verilog, kit, subckt=None):
                 nodes.append(SUPPLY[pin])
             elif connections.get(pin):
                 nodes.append(find(connections[pin]))
+            elif pin in OUTPUTS and pin not in connections:
+                nodes.append(f"{instance.strip('_')}_{pin}_open")
             else:
                 raise NetlistError(f"pin {pin} of {instance} ({cell}) is not connected")
         unknown = set(connections) - set(pins[cell])
         if unknown:
             raise NetlistError(f"{instance} ({cell}) names pins the kit cell lacks: {sorted(unknown)}")
         lines.append(f"x{instance.strip('_')} " + " ".join(nodes) + f" {cell}")
+    if loads:
+        # Routed wires, each net's total to ground
+        nets = {node for line in lines[1:] for node in line.split()[1:-1]}
+        for index, (net, cap) in enumerate(sorted(loads.items())):
+            node = find(net)
+            if node not in nets:
+                raise NetlistError(f"the SPEF's net {net} is not in the netlist")
+            lines.append(f"Cwire{index} {node} VGND {cap:.4g}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n", ports, len(instances)
 
@@ -164,13 +204,18 @@ def main(argv=None):
     parser.add_argument("kit")
     parser.add_argument("out")
     parser.add_argument("--name", default=None, help="subcircuit name (default: the module's)")
+    parser.add_argument("--spef", default=None, help="routed wire capacitance, lumped for each net")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist) as handle:
             verilog = handle.read()
         with open(args.kit) as handle:
             kit = handle.read()
-        body, ports, count = to_spice(verilog, kit, args.name)
+        loads = None
+        if args.spef:
+            with open(args.spef) as handle:
+                loads = spef_loads(handle.read())
+        body, ports, count = to_spice(verilog, kit, args.name, loads)
     except (OSError, NetlistError) as error:
         print(f"gates_to_spice: {error}", file=sys.stderr)
         return 1
@@ -178,6 +223,8 @@ def main(argv=None):
     with open(args.out, "w") as handle:
         handle.write(f"{banner}\n* {args.out.rsplit('/', 1)[-1]}  kit-cell netlist of the synthesised logic\n"
                      f"{banner}\n* typed out by tools/gates_to_spice.py from {args.netlist}, {count} cells\n")
+        if loads:
+            handle.write(f"* wire capacitance of {len(loads)} nets from {args.spef}\n")
         handle.write(body)
     print(f"gates_to_spice: {count} cells, {len(ports)} ports")
     return 0
