@@ -52,6 +52,7 @@ The key parameters are given below (schematic, tt, from the benches named).
 | EQ release after EN rises | 2.0 ns (1.65 to 2.8 ns over corners) | resolve |
 | comparator core, drawn | 24.5 x 85.7 um, 2105 um^2 | signoff/comparator_core.toml |
 | synthesised control | 140 cells, 41 flip-flops, 5 clock gates | make synth |
+| routed control | 74.9 um square, 244 cells, sky130_fd_sc_hd | flow bench, doc/logic.md |
 
 ## 2. Results
 
@@ -104,6 +105,16 @@ are judged by the same runs at every corner:
 | rl_settle, cl_settle | 0.2 mV | 0.135 mV (ff_hot), 0.044 mV (tt) (0.34 and 0.07 extracted) | met (rl_settle unmet extracted) |
 | cell_write: failed writes at fs_cold and every corner | 0 | 0 | met |
 
+The conversion control's rows are judged on the RTL and on the block as
+routed by the stock OpenROAD flow, from the runs named in `doc/logic.md`:
+
+| row | limit | figure | status |
+|---|---|---|---|
+| logic_reset: unknown outputs after reset, DOUT unknown until the first decision | 0 | 0 | met |
+| logic_bench: failures of the bench around the model | 0 | bench built, model not in this tree | pending |
+| flow_route: routing violations | 0 | 0 | met |
+| flow_setup, flow_hold: worst slack, slow and fast libraries, 5 % derate | 0 ns | 1.708 ns (slow), 0.195 ns (fast) | met |
+
 Every unmet row and every part not built yet is listed, with its best figure
 and reason, in `signoff/pending`; attempts on unmet rows are recorded in
 `doc/attempts/`, design failures in `doc/failures.md`, and the comparator's
@@ -118,6 +129,7 @@ Runs outside CI, each recorded in doc/ with its date and command:
 | `make crossings` | each block's short benches at the corner crossings | doc/crossings.md |
 | `make column-mismatch` | the whole column over 40 mismatch samples at 1.71 V | doc/column_mismatch.md |
 | `make layout-png` | the picture of the drawn core | doc/comparator_core_layout.png |
+| `make routed` | the routed logic in the power and write benches, and its word-line order | doc/logic.md |
 
 ## 3. Set-up and test
 
@@ -166,7 +178,8 @@ runs in that run, timed from its run folders (one thread a run):
 | cells/ | xschem leaf cells (.sch, .sym), one block a file |
 | column/ | hand-written SPICE above the cells: cim_array, column |
 | rtl/ | sar_ctrl.sv, the conversion control and write path |
-| benches/ | ngspice decks, one a bench, their post scripts, and the noise command bench with its deck |
+| flow/ | the stock OpenROAD flow's configuration, constraints and figure scripts for sar_ctrl |
+| benches/ | ngspice decks, one a bench, their post scripts, and the noise command bench with its deck; logic/ holds the Icarus benches of sar_ctrl |
 | layout/ | Magic Tcl script that draws the comparator core, its own bench and picture script |
 | sweeps/ | configurations of the runs outside CI (crossings, column mismatch, extracted core) |
 | tools/ | scripts that type out regular schematics and the gate netlist, and the record writers |

@@ -1,0 +1,157 @@
+# Conversion control: benches, flow and routed checks
+
+sar_ctrl (rtl/sar_ctrl.sv) runs the column's frame of eight 40 MHz cycles,
+holds the successive-approximation register and takes weight writes while RUN
+is low. It is checked in three ways: an Icarus reset test, a self-checking
+bench around the real-number column model, and the kit's stock OpenROAD flow
+on sky130_fd_sc_hd. All three are command benches of signoff/yarcol.toml
+(signoff/parts/logic.toml) with no corners of their own, so their rows are
+judged once, at tt.
+
+## 1. Reset test
+
+benches/logic/reset_tb.sv compiles sar_ctrl with the kit's functional cell
+models (as `make rtl` does) and pulls RST_N low for four cycles with the clock
+running. A comparator stand-in in the testbench drives DOUT unknown (X) until
+the first EN pulse of the first frame, and then decides each trial from the
+count of active read word lines. Every output bit (64 in all) is sampled 1 ns
+before each clock edge from the release of reset through idle, the start-up
+wait, three frames, a write and a write request while RUN is high. The bench
+prints `unknown_outputs`, the number of output bits that were X or Z at any
+sample (row logic_reset, at most 0). It gave 0 in
+`signoff sim signoff/yarcol.toml logic_reset` (2026-12-26, commit ca1d0a2).
+
+The test was also run on a scratch copy with the MSB registered at the edge
+that ends phase 1 (the fault of section 3); it reported 6 unknown outputs
+(bit 4 of DAC and CODE, and the bits that follow it), so the unknown DOUT
+before the first decision is seen.
+
+## 2. Logic bench
+
+benches/logic/bench_tb.sv drives column_model (model/column_model.sv, which
+holds sar_ctrl as u_ctrl and column_analog as u_analog) from its pins at
+nominal lines of 45 Cu, so every code is decided by the logic. It counts
+failed checks and prints `failures` (row logic_bench, at most 0) and the
+number of checks. The bench fails if it runs longer than 500 us of simulated
+time. The cases are listed below.
+
+| case | what is checked |
+|---|---|
+| counts 0 to 16 | all 16 weights written 1; each count as ACT with that many ones, rotated along the column; the code, and 5 decisions a frame (1 for code 16) |
+| frame sequence 1, 0, 16, 0, 15 | a stale decision must not set bit 4 of the next frame |
+| WE while RUN is high | WERR set, dut.u_analog.w unchanged, no word-line pulse, codes of that frame and the next right |
+| RUN falls in mid-frame | no VALID for the cut frame, lines held in reset, the next three codes right after RUN rises again |
+| reset in mid-conversion | CODE, VALID and WERR cleared, column in phase 0 during reset, the next three codes right |
+| 1010 and 0101 in consecutive rows | written at the highest rate (one row every two cycles) with WADDR and WDATA moved to another row and value right after each write; read back through dut.u_analog.w and by 16 conversions with one-hot ACT |
+
+Monitors run through the whole bench: at every EN rise the read word lines
+must equal the frame's ACT with DH and RSTC low; every word-line pulse must
+select exactly the row written and come only while RUN is low; the bit lines
+must not move while any word line is high.
+
+The model is built alongside on its own branch, so the bench has been run
+here only against a throw-away model of the same interface outside the
+project (0 failures in 956 checks, Icarus 13). In this tree without
+model/, the bench cannot compile and logic_bench stays on the pending list.
+Run against the same throw-away model, the bench also caught scratch-copy
+mutations of the RTL: write requests taken while RUN is high, the word line
+driven by the pending flag instead of the low-half pulse, the CODE LSB taken
+without the early-stop mask, EN pulses after an early stop, and bit 4 not
+preset in phase 0.
+
+## 3. Planted fault
+
+tests/faults/msb_early.patch registers the MSB at the edge that ends phase 1,
+before the first decision of the frame (the failing case L1 of the design
+review). Bit 4 then takes the previous frame's DOUT, and a stale 1 ends the
+search early with code 16. Its [[fault]] entry builds with `make rtl` and must
+fail spec:logic_bench. `signoff run signoff/yarcol.toml --only faults -j 2`
+on a scratch copy of the tree with the throw-away model added (and the other
+faults' entries removed) passed the faults check: the patched bench gave 61
+failures in 746 checks, the unpatched one 0.
+
+## 4. Flow
+
+flow/run.sh runs sar_ctrl through OpenROAD-flow-scripts ($FLOW_HOME, make
+target finish) with flow/config.mk, and flow/figures.py prints the bench's
+figures from the detailed router's log, its DRC report and the per-corner
+slack report that flow/slack.tcl writes on the final, RCX-extracted design.
+Every run starts from an empty build/flow. The settings are given below.
+
+| setting | value |
+|---|---|
+| platform | sky130hd (sky130_fd_sc_hd) |
+| clock | CLK, 25 ns (40 MHz), 0.1 ns uncertainty |
+| library corners | slow: ss_100C_1v60, fast: ff_n40C_1v95 (CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES) |
+| derate | 5 %, early and late, cells and nets (set_timing_derate 0.95, 1.05) |
+| repair margins | HOLD_SLACK_MARGIN 0.2 ns, SETUP_SLACK_MARGIN 0.2 ns |
+| seed | OR_SEED 1 |
+| floorplan | CORE_UTILIZATION 30 %, PLACE_DENSITY 0.55 |
+| inputs | launched at CLK rise, 1 to 5 ns; DOUT 1 to 10 ns after CLK falls (the frame's EN-to-DOUT budget) |
+| outputs | 0 to 5 ns before CLK rise, 20 fF load |
+
+The libraries were chosen as the kit's nearest views outside the column's
+range (1.71 to 1.89 V, -20 to 85 C). The slowest path at the slow corner
+runs from DOUT, 10 ns after CLK falls, to the SAR register.
+
+The results below are from `signoff sim signoff/yarcol.toml flow` on
+2026-12-26 (sources of commit 6005e52). The bench took 106 CPU-seconds
+(96.2 user, 10.1 system) in 108 s of wall time on one core; two more runs
+of the same sources (one by hand, one in a scratch copy) gave the same
+figures.
+
+| figure | slow | fast | worst | row |
+|---|---|---|---|---|
+| setup slack | 1.708 ns | 2.220 ns | 1.708 ns | flow_setup, at least 0 |
+| hold slack | 0.465 ns | 0.195 ns | 0.195 ns | flow_hold, at least 0 |
+| routing violations (DRC and antenna) | | | 0 | flow_route, at most 0 |
+
+The routed block is 74.9 um square and holds 244 logic cells: the 140-cell
+netlist after resizing, 33 clock buffers and inverters of the tree, 74 port
+buffers and 13 hold buffers, with 70 tap and 414 fill cells. The hold buffers
+sit on inputs whose registers are clocked through the clock gates, whose
+insertion delay exceeds the 1 ns least input delay. Detailed routing ends with
+0 violations after four iterations.
+
+## 5. Routed checks outside CI
+
+`make routed` types the flow's routed netlist out as kit-cell SPICE with each
+net's routed wire capacitance from 6_final.spef (tools/gates_to_spice.py
+--spef), then runs flow/write_order.tcl in OpenROAD and the benches of
+sweeps/routed.toml.
+
+### 5.1 Order of the word line and the bit lines
+
+flow/write_order.tcl reads the final database with both library corners and
+the extracted wiring, and reports the earliest rise and latest fall of the
+word-line pulse at WWL (through the word-line clock gate, from the CLK edge
+that starts each) and the earliest and latest edges of WBL and WBLB after CLK
+rises. flow/write_order.py turns them into margins. The control takes no
+write at the edge that ends a word-line pulse, so the bit lines move one
+period after it at the soonest. The figures below are from the commands of
+`make routed` run by hand on the flow run of section 4 (2026-12-26).
+
+| margin | slow | fast |
+|---|---|---|
+| bit lines settled before WWL rises | 12.20 ns | 12.38 ns |
+| WWL fallen before the bit lines move (one period later) | 24.79 ns | 24.91 ns |
+| the same, had both moved at one edge | -0.21 ns | -0.09 ns |
+
+The last line shows why the write data and address are held for the cycle
+after each pulse: launched at the same edge, the routed bit lines would move
+before the word line falls, at both corners.
+
+### 5.2 Write and read-back, power
+
+benches/routed_writes.sp writes 1010 and then 0101 into rows 0 to 15 in
+order through the routed logic and the column's drivers, each cell starting
+at the value opposite to its first write, and reads each pattern back as the
+codes of all, odd and even rows (8, 8, 0 and 8, 0, 8). It prints
+`write_fails` (stored weights checked at the cells before each pattern's
+reads) and `read_fails`, rows routed_write_fails and routed_read_fails at
+ss_cold and ff_hot. benches/power_routed.sp is the power deck
+(benches/power_body.sp) with the routed logic, whose clock tree and wires
+replace the 20 fF clock-wire estimate of the synthesised deck.
+
+These runs had not finished when this record was written; their rows stay on
+the pending list (routed_writes, routed_power).
