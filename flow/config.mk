@@ -24,6 +24,12 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55
 
+# Clock tree
+# The stock buffer choice builds the tree of clkbuf_16, which at 40 MHz took
+# about 70 % of the block's estimated power; 41 registers need no more than
+# clkbuf_4.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
 # Repair and routing
 export HOLD_SLACK_MARGIN  = 0.2
 export SETUP_SLACK_MARGIN = 0.2
