@@ -52,7 +52,7 @@ The key parameters are given below (schematic, tt, from the benches named).
 | EQ release after EN rises | 2.0 ns (1.65 to 2.8 ns over corners) | resolve |
 | comparator core, drawn | 24.5 x 85.7 um, 2105 um^2 | signoff/comparator_core.toml |
 | synthesised control | 140 cells, 41 flip-flops, 5 clock gates | make synth |
-| routed control | 74.9 um square, 244 cells, sky130_fd_sc_hd | flow bench, doc/logic.md |
+| routed control | 74.9 um square, 241 cells, sky130_fd_sc_hd | flow bench, doc/logic.md |
 
 ## 2. Results
 
@@ -113,7 +113,7 @@ routed by the stock OpenROAD flow, from the runs named in `doc/logic.md`:
 | logic_reset: unknown outputs after reset, DOUT unknown until the first decision | 0 | 0 | met |
 | logic_bench: failures of the bench around the model | 0 | bench built, model not in this tree | pending |
 | flow_route: routing violations | 0 | 0 | met |
-| flow_setup, flow_hold: worst slack, slow and fast libraries, 5 % derate | 0 ns | 1.708 ns (slow), 0.195 ns (fast) | met |
+| flow_setup, flow_hold: worst slack, slow and fast libraries, 5 % derate | 0 ns | 1.569 ns (slow), 0.197 ns (fast) | met |
 
 Every unmet row and every part not built yet is listed, with its best figure
 and reason, in `signoff/pending`; attempts on unmet rows are recorded in

@@ -86,6 +86,7 @@ Every run starts from an empty build/flow. The settings are given below.
 | derate | 5 %, early and late, cells and nets (set_timing_derate 0.95, 1.05) |
 | repair margins | HOLD_SLACK_MARGIN 0.2 ns, SETUP_SLACK_MARGIN 0.2 ns |
 | seed | OR_SEED 1 |
+| clock tree | CTS_BUF_LIST clkbuf_1, clkbuf_2, clkbuf_4 |
 | floorplan | CORE_UTILIZATION 30 %, PLACE_DENSITY 0.55 |
 | inputs | launched at CLK rise, 1 to 5 ns; DOUT 1 to 10 ns after CLK falls (the frame's EN-to-DOUT budget) |
 | outputs | 0 to 5 ns before CLK rise, 20 fF load |
@@ -94,24 +95,28 @@ The libraries were chosen as the kit's nearest views outside the column's
 range (1.71 to 1.89 V, -20 to 85 C). The slowest path at the slow corner
 runs from DOUT, 10 ns after CLK falls, to the SAR register.
 
-The results below are from `signoff sim signoff/yarcol.toml flow` on
-2026-12-26 (sources of commit 6005e52). The bench took 106 CPU-seconds
-(96.2 user, 10.1 system) in 108 s of wall time on one core; two more runs
-of the same sources (one by hand, one in a scratch copy) gave the same
-figures.
+The flow's default clock-tree buffers were all clkbuf_16 (14 of them for 41
+registers and 5 clock gates), and OpenSTA's vectorless estimate at the slow
+corner put 72 of the block's 101 uW in the clock network; with the buffer
+list above it puts 30 of 59 uW there, at 0.14 ns less setup slack.
+
+The results below are from `bash flow/run.sh` (what the flow bench runs) on
+2026-12-26 on the sources of commit a5c35b1. The run took 114 CPU-seconds
+(105.7 user, 8.2 system) in 120 s of wall time on one core.
 
 | figure | slow | fast | worst | row |
 |---|---|---|---|---|
-| setup slack | 1.708 ns | 2.220 ns | 1.708 ns | flow_setup, at least 0 |
-| hold slack | 0.465 ns | 0.195 ns | 0.195 ns | flow_hold, at least 0 |
+| setup slack | 1.569 ns | 2.138 ns | 1.569 ns | flow_setup, at least 0 |
+| hold slack | 0.310 ns | 0.197 ns | 0.197 ns | flow_hold, at least 0 |
 | routing violations (DRC and antenna) | | | 0 | flow_route, at most 0 |
 
-The routed block is 74.9 um square and holds 244 logic cells: the 140-cell
-netlist after resizing, 33 clock buffers and inverters of the tree, 74 port
-buffers and 13 hold buffers, with 70 tap and 414 fill cells. The hold buffers
-sit on inputs whose registers are clocked through the clock gates, whose
-insertion delay exceeds the 1 ns least input delay. Detailed routing ends with
-0 violations after four iterations.
+The routed block is 74.9 um square and holds 241 logic cells: the 140-cell
+netlist after resizing, a clock tree of 13 clkbuf_4, 2 clkbuf_1 and a load
+inverter, 74 port buffers (clkdlybuf4s15_1, the flow's choice) and 11 hold
+buffers (dlygate4sd3_1), with 70 tap and 449 fill cells. The hold buffers sit
+on inputs whose registers are clocked through the clock gates, whose
+insertion delay exceeds the 1 ns least input delay. Detailed routing ends
+with no violation.
 
 ## 5. Routed checks outside CI
 
