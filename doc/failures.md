@@ -192,6 +192,16 @@ in place of the 800 ns of writes. The run at tt took as long (22 minutes of
 processor time, the conversions dominate it) and converted count 15 to 14 and
 count 16 to 15. Not pursued: the bench writes its weights through the logic.
 
+### Stock clock tree of clkbuf_16 on the routed control
+The first run of the OpenROAD flow built sar_ctrl's clock tree from 14
+clkbuf_16 for 41 registers and 5 clock gates. OpenSTA's vectorless estimate
+at the slow library corner put 72 uW of the block's 101 uW in the clock
+network, against a column power limit of 120 uW that the synthesised logic
+(no tree) already takes to 109 uW. Cause: the flow infers its clock buffers
+from the library when CTS_BUF_LIST is not set. Fix: flow/config.mk lists
+clkbuf_1, clkbuf_2 and clkbuf_4; the tree then has 13 clkbuf_4 and 2
+clkbuf_1, and the estimate falls to 30 of 59 uW (doc/logic.md).
+
 ## Offset bench
 
 ### Test stand-in with an XSPICE flip-flop held no decision after the first run
