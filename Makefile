@@ -201,9 +201,11 @@ $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef: rtl/sar_ctrl.sv flow/con
 # The routed logic with its wire capacitance in the column's power and write
 # benches (sweeps/routed.toml), and the routed order of the word-line pulse
 # against the bit lines at both library corners. SIM_JOBS cores.
-$(ROUTED_OUT)/sar_ctrl.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef tools/gates_to_spice.py
+$(ROUTED_OUT)/sar_ctrl.spice: $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef $(BUILD)/synth/sar_ctrl.v \
+                              tools/gates_to_spice.py
 	@mkdir -p $(@D)
-	python3 tools/gates_to_spice.py $< $(SC_SPICE) $@ --spef $(FLOW_RESULTS)/6_final.spef
+	python3 tools/gates_to_spice.py $< $(SC_SPICE) $@ --spef $(FLOW_RESULTS)/6_final.spef \
+	  --port-order $(BUILD)/synth/sar_ctrl.v
 
 routed: netlists layout $(ROUTED_OUT)/sar_ctrl.spice
 	@rm -rf $(ROUTED_OUT)/power $(ROUTED_OUT)/writes

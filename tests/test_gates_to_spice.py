@@ -132,3 +132,20 @@ def test_spef_in_femtofarads_is_not_scaled():
 def test_garbled_spef_fails(spef, message):
     with pytest.raises(gates.NetlistError, match=message):
         wire_caps(spef)
+
+
+# ------------------------------- port order ---------------------------------
+
+def test_port_order_of_another_netlist_is_taken():
+    # the flow writes scalar ports first; the RTL's order comes back
+    flow = VERILOG.replace("module small(CLK, A, Y, Q);", "module small(Y, CLK, Q, A);")
+    order = gates.parse(VERILOG)[1]
+    assert gates.to_spice(flow, KIT)[0].splitlines()[0] == ".subckt small Y CLK Q_1 Q_0 A_1 A_0 VPWR VGND"
+    assert gates.to_spice(flow, KIT, order=order)[0].splitlines()[0] == \
+        ".subckt small CLK A_1 A_0 Y Q_1 Q_0 VPWR VGND"
+
+
+def test_port_order_naming_other_ports_fails():
+    order = [(name.replace("Y", "Z"), direction) for name, direction in gates.parse(VERILOG)[1]]
+    with pytest.raises(gates.NetlistError, match="port order"):
+        gates.to_spice(VERILOG, KIT, order=order)

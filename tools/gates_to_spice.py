@@ -164,8 +164,14 @@ def spef_loads(text):
     return loads
 
 
-def to_spice(verilog, kit, subckt=None, loads=None):
+def to_spice(verilog, kit, subckt=None, loads=None, order=None):
     name, ports, instances, aliases = parse(verilog)
+    if order is not None:
+        # The flow writes its ports in an order of its own; instances in the
+        # benches follow the RTL's
+        if sorted(order) != sorted(ports):
+            raise NetlistError("the port order given names other ports or directions")
+        ports = list(order)
     pins = kit_pins(kit)
     find = resolve(aliases, ports)
     lines = [f".subckt {subckt or name} " + " ".join(p for p, _ in ports) + " VPWR VGND"]
@@ -205,6 +211,7 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("--name", default=None, help="subcircuit name (default: the module's)")
     parser.add_argument("--spef", default=None, help="routed wire capacitance, lumped for each net")
+    parser.add_argument("--port-order", default=None, help="gate netlist whose port order the subcircuit takes")
     args = parser.parse_args(argv)
     try:
         with open(args.netlist) as handle:
@@ -215,7 +222,11 @@ def main(argv=None):
         if args.spef:
             with open(args.spef) as handle:
                 loads = spef_loads(handle.read())
-        body, ports, count = to_spice(verilog, kit, args.name, loads)
+        order = None
+        if args.port_order:
+            with open(args.port_order) as handle:
+                order = parse(handle.read())[1]
+        body, ports, count = to_spice(verilog, kit, args.name, loads, order)
     except (OSError, NetlistError) as error:
         print(f"gates_to_spice: {error}", file=sys.stderr)
         return 1

@@ -373,3 +373,11 @@ in-band gain (1 MHz), since the input is held for the whole decision.
 Cause: `meas tran ... find v(lp,ln)` inside .control reads vectors, and v(lp,ln)
 is none; the eq_latch bench failed at every corner. Fix: the difference is made a
 vector (`let split = v(lp) - v(ln)`) before the measures.
+
+### Routed netlist instantiated in the RTL's port order
+Cause: OpenROAD writes the routed netlist's ports in an order of its own
+(scalar ports first), and the power and write decks instantiate sar_ctrl in
+the RTL's order, so the first routed runs joined the column to the wrong pins:
+every code read 0 and the routed write bench counted 17 wrong cells at
+ss_cold. Fix: tools/gates_to_spice.py --port-order takes the synthesised
+netlist's order, and checks that both name the same ports.
