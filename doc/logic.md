@@ -100,9 +100,10 @@ registers and 5 clock gates), and OpenSTA's vectorless estimate at the slow
 corner put 72 of the block's 101 uW in the clock network; with the buffer
 list above it puts 30 of 59 uW there, at 0.14 ns less setup slack.
 
-The results below are from `bash flow/run.sh` (what the flow bench runs) on
-2026-12-26 on the sources of commit a5c35b1. The run took 114 CPU-seconds
-(105.7 user, 8.2 system) in 120 s of wall time on one core.
+The results below are from `signoff sim signoff/yarcol.toml flow` on
+2026-12-26 at commit 2271860. The bench took 118.5 CPU-seconds (108.4 user,
+10.1 system) in 117 s of wall time on one core; an earlier `bash flow/run.sh`
+on the same flow sources gave the same figures.
 
 | figure | slow | fast | worst | row |
 |---|---|---|---|---|
@@ -138,25 +139,52 @@ period after it at the soonest. The figures below are from the commands of
 
 | margin | slow | fast |
 |---|---|---|
-| bit lines settled before WWL rises | 12.20 ns | 12.38 ns |
-| WWL fallen before the bit lines move (one period later) | 24.79 ns | 24.91 ns |
-| the same, had both moved at one edge | -0.21 ns | -0.09 ns |
+| bit lines settled before WWL rises | 12.05 ns | 12.34 ns |
+| WWL fallen before the bit lines move (one period later) | 24.88 ns | 24.95 ns |
+| the same, had both moved at one edge | -0.12 ns | -0.05 ns |
 
 The last line shows why the write data and address are held for the cycle
 after each pulse: launched at the same edge, the routed bit lines would move
 before the word line falls, at both corners.
 
-### 5.2 Write and read-back, power
+### 5.2 Write and read-back
 
 benches/routed_writes.sp writes 1010 and then 0101 into rows 0 to 15 in
-order through the routed logic and the column's drivers, each cell starting
-at the value opposite to its first write, and reads each pattern back as the
-codes of all, odd and even rows (8, 8, 0 and 8, 0, 8). It prints
-`write_fails` (stored weights checked at the cells before each pattern's
-reads) and `read_fails`, rows routed_write_fails and routed_read_fails at
-ss_cold and ff_hot. benches/power_routed.sp is the power deck
-(benches/power_body.sp) with the routed logic, whose clock tree and wires
-replace the 20 fF clock-wire estimate of the synthesised deck.
+order through the routed logic (kit-cell transistors with the routed wire
+capacitance) and the column's drivers, each cell starting at the value
+opposite to its first write, so every one of the 32 writes flips its cell. It
+reads each pattern back as the codes of all, odd and even rows (8, 8, 0 and
+8, 0, 8) and prints `write_fails` (stored weights checked at the cells before
+each pattern's reads) and `read_fails`. The runs were made by hand with the
+commands of `make routed`, one corner a command, on the schematic netlists
+with the drawn comparator core extracted.
 
-These runs had not finished when this record was written; their rows stay on
-the pending list (routed_writes, routed_power).
+| corner | write_fails | read_fails | codes | run |
+|---|---|---|---|---|
+| ff_hot | 0 | 0 | 8, 8, 0, 8, 0, 8 | 26.6 CPU-minutes |
+| ss_cold | not finished when this was written | | | |
+
+### 5.3 Power
+
+benches/power_routed.sp is the power deck (benches/power_body.sp) with the
+routed logic, whose clock tree and wires replace the 20 fF clock-wire estimate
+of the synthesised deck. It was run at tt (`signoff sim sweeps/routed.toml
+power_routed --corner tt`, 23.2 CPU-minutes, 2026-12-26); both codes came out
+right (15 and 16).
+
+| share | count 15 | count 16 |
+|---|---|---|
+| analog (comparator, array and DAC lines) | 65.8 uW | 51.3 uW |
+| array and DAC drivers | 6.9 uW | 2.8 uW |
+| logic, routed with its clock tree | 64.2 uW | 55.7 uW |
+| clock input buffer | 2.6 uW | 2.6 uW |
+| total | 139.5 uW | 112.4 uW |
+
+The routed column misses the specification's 120 uW at count 15. With the
+same analog, driver and clock-buffer shares, the synthesised deck's 109.1 uW
+(CI run of README section 2) would leave about 34 uW to the logic, so routing
+adds about 30 uW: the clock tree, 74 port buffers, 11 hold buffers and the
+routed wires. This is listed as unmet
+(routed_power in signoff/pending); the flow's port buffering and the hold
+buffers on the gated registers' inputs are the first levers, and were not
+tried here.
