@@ -40,8 +40,8 @@ module reset_tb;
   end
 
   // Every output bit, sampled just before each clock edge
-  wire [63:0] outputs = {RSTC, RWL, DAC, DH, EN, WWL, WBL, WBLB, CODE, VALID, WERR};
-  reg  [63:0] unknown = 64'd0;
+  wire [48:0] outputs = {RSTC, RWL, DAC, DH, EN, WWL, WBL, WBLB, CODE, VALID, WERR};
+  reg  [48:0] unknown = 49'd0;
   reg         watch = 1'b0;
   integer     samples = 0;
 
@@ -80,7 +80,7 @@ module reset_tb;
     #(2 * HALF);
 
     unknown_outputs = 0;
-    for (i = 0; i < 64; i = i + 1) unknown_outputs = unknown_outputs + (unknown[i] !== 1'b0);
+    for (i = 0; i < 49; i = i + 1) unknown_outputs = unknown_outputs + (unknown[i] !== 1'b0);
     $display("sampled_edges = %0d", samples);
     $display("unknown_outputs = %0d", unknown_outputs);
     if (unknown_outputs != 0) $display("unknown output bits: %b", unknown);

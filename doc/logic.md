@@ -14,7 +14,7 @@ benches/logic/reset_tb.sv compiles sar_ctrl with the kit's functional cell
 models (as `make rtl` does) and pulls RST_N low for four cycles with the clock
 running. A comparator stand-in in the testbench drives DOUT unknown (X) until
 the first EN pulse of the first frame, and then decides each trial from the
-count of active read word lines. Every output bit (64 in all) is sampled 1 ns
+count of active read word lines. Every output bit (49 in all) is sampled 1 ns
 before each clock edge from the release of reset through idle, the start-up
 wait, three frames, a write and a write request while RUN is high. The bench
 prints `unknown_outputs`, the number of output bits that were X or Z at any
@@ -23,8 +23,8 @@ sample (row logic_reset, at most 0). It gave 0 in
 
 The test was also run on a scratch copy with the MSB registered at the edge
 that ends phase 1 (the fault of section 3); it reported 6 unknown outputs
-(bit 4 of DAC and CODE, and the bits that follow it), so the unknown DOUT
-before the first decision is seen.
+(DAC bits 4 and 3, EN, and CODE bits 4, 3 and 0), so the unknown DOUT before
+the first decision is seen.
 
 ## 2. Logic bench
 
