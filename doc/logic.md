@@ -19,7 +19,7 @@ before each clock edge from the release of reset through idle, the start-up
 wait, three frames, a write and a write request while RUN is high. The bench
 prints `unknown_outputs`, the number of output bits that were X or Z at any
 sample (row logic_reset, at most 0). It gave 0 in
-`signoff sim signoff/yarcol.toml logic_reset` (2026-12-26, commit ca1d0a2).
+`signoff sim signoff/yarcol.toml logic_reset` (2026-12-26, commit 322faea).
 
 The test was also run on a scratch copy with the MSB registered at the edge
 that ends phase 1 (the fault of section 3); it reported 6 unknown outputs
