@@ -115,9 +115,9 @@ The routed block is 74.9 um square and holds 241 logic cells: the 140-cell
 netlist after resizing, a clock tree of 13 clkbuf_4, 2 clkbuf_1 and a load
 inverter, 74 port buffers (clkdlybuf4s15_1, the flow's choice) and 11 hold
 buffers (dlygate4sd3_1), with 70 tap and 449 fill cells. The hold buffers sit
-on inputs whose registers are clocked through the clock gates, whose
-insertion delay exceeds the 1 ns least input delay. Detailed routing ends
-with no violation.
+on RST_N, on WDATA and WADDR, whose registers are clocked through the write
+clock gate well after the 1 ns least input delay, and on a few internal nets.
+Detailed routing ends with no violation.
 
 ## 5. Routed checks outside CI
 
@@ -184,7 +184,7 @@ The routed column misses the specification's 120 uW at count 15. With the
 same analog, driver and clock-buffer shares, the synthesised deck's 109.1 uW
 (CI run of README section 2) would leave about 34 uW to the logic, so routing
 adds about 30 uW: the clock tree, 74 port buffers, 11 hold buffers and the
-routed wires. This is listed as unmet
-(routed_power in signoff/pending); the flow's port buffering and the hold
+routed wires. This is listed as unmet (routed_power in signoff/pending); the
+flow's port buffering and the hold
 buffers on the gated registers' inputs are the first levers, and were not
 tried here.
