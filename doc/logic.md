@@ -184,7 +184,6 @@ The routed column misses the specification's 120 uW at count 15. With the
 same analog, driver and clock-buffer shares, the synthesised deck's 109.1 uW
 (CI run of README section 2) would leave about 34 uW to the logic, so routing
 adds about 30 uW: the clock tree, 74 port buffers, 11 hold buffers and the
-routed wires. This is listed as unmet (routed_power in signoff/pending); the
-flow's port buffering and the hold
-buffers on the gated registers' inputs are the first levers, and were not
-tried here.
+routed wires. This is listed as unmet (routed_power in signoff/pending). The
+flow's port buffers and the hold buffers on the write inputs are the first
+levers; they were not tried here.
