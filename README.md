@@ -114,7 +114,7 @@ routed by the stock OpenROAD flow, from the runs named in `doc/logic.md`:
 | logic_bench: failures of the bench around the model | 0 | bench built, model not in this tree | pending |
 | flow_route: routing violations | 0 | 0 | met |
 | flow_setup, flow_hold: worst slack, slow and fast libraries, 5 % derate | 0 ns | 1.569 ns (slow), 0.197 ns (fast) | met |
-| power with the routed logic and its clock tree (`make routed`, outside CI) | 120 uW | 139.5 uW (tt, count 15) | unmet, pending |
+| power with the routed logic and its clock tree (`make routed`, outside CI) | 120 uW | 139.5 uW (tt, count 15; 111.7 with the synthesised logic in the same run) | unmet, pending |
 
 Every unmet row and every part not built yet is listed, with its best figure
 and reason, in `signoff/pending`; attempts on unmet rows are recorded in

@@ -168,22 +168,24 @@ with the drawn comparator core extracted.
 
 benches/power_routed.sp is the power deck (benches/power_body.sp) with the
 routed logic, whose clock tree and wires replace the 20 fF clock-wire estimate
-of the synthesised deck. It was run at tt (`signoff sim sweeps/routed.toml
-power_routed --corner tt`, 23.2 CPU-minutes, 2026-12-26); both codes came out
-right (15 and 16).
+of the synthesised deck. Both decks were run at tt on 2026-12-26 on the same
+netlists, the synthesised one by `signoff sim signoff/yarcol.toml power
+--corner tt` (12.2 CPU-minutes) and the routed one by `signoff sim
+sweeps/routed.toml power_routed --corner tt` (23.2 CPU-minutes). Both gave
+the right codes (15 and 16). The table gives the shares at count 15.
 
-| share | count 15 | count 16 |
+| share | synthesised logic | routed logic |
 |---|---|---|
-| analog (comparator, array and DAC lines) | 65.8 uW | 51.3 uW |
-| array and DAC drivers | 6.9 uW | 2.8 uW |
-| logic, routed with its clock tree | 64.2 uW | 55.7 uW |
-| clock input buffer | 2.6 uW | 2.6 uW |
-| total | 139.5 uW | 112.4 uW |
+| analog (comparator, array and DAC lines) | 65.6 uW | 65.8 uW |
+| array and DAC drivers | 7.0 uW | 6.9 uW |
+| logic | 31.7 uW | 64.2 uW |
+| clock input buffer | 7.3 uW | 2.6 uW |
+| total, count 15 | 111.7 uW | 139.5 uW |
+| total, count 16 | 89.2 uW | 112.4 uW |
 
-The routed column misses the specification's 120 uW at count 15. With the
-same analog, driver and clock-buffer shares, the synthesised deck's 109.1 uW
-(CI run of README section 2) would leave about 34 uW to the logic, so routing
-adds about 30 uW: the clock tree, 74 port buffers, 11 hold buffers and the
-routed wires. This is listed as unmet (routed_power in signoff/pending). The
-flow's port buffers and the hold buffers on the write inputs are the first
-levers; they were not tried here.
+The routed column misses the specification's 120 uW at count 15 by 19.5 uW.
+The logic and its clock take 27.8 uW more once routed: the clock tree, 74 port
+buffers, 11 hold buffers and the routed wires, against the 20 fF estimate
+that the clock input buffer drives in the synthesised deck. This is listed as
+unmet (routed_power in signoff/pending). The flow's port buffers and the hold
+buffers on the write inputs are the first levers; they were not tried here.
