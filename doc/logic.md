@@ -162,7 +162,7 @@ with the drawn comparator core extracted.
 | corner | write_fails | read_fails | codes | run |
 |---|---|---|---|---|
 | ff_hot | 0 | 0 | 8, 8, 0, 8, 0, 8 | 26.6 CPU-minutes |
-| ss_cold | not finished when this was written | | | |
+| ss_cold | 0 | 0 | 8, 8, 0, 8, 0, 8 | 29.5 CPU-minutes |
 
 ### 5.3 Power
 
