@@ -172,7 +172,9 @@ of the synthesised deck. Both decks were run at tt on 2026-12-26 on the same
 netlists, the synthesised one by `signoff sim signoff/yarcol.toml power
 --corner tt` (12.2 CPU-minutes) and the routed one by `signoff sim
 sweeps/routed.toml power_routed --corner tt` (23.2 CPU-minutes). Both gave
-the right codes (15 and 16). The table gives the shares at count 15.
+the right codes (15 and 16). The power deck as it stood before its body moved
+to benches/power_body.sp (commit 85c8fe1) gave the same figures to five
+digits on the same netlists. The table gives the shares at count 15.
 
 | share | synthesised logic | routed logic |
 |---|---|---|
