@@ -11,7 +11,10 @@ shorting LP to LN for 1.3 to 2.0 ns after EN rises (schematic; the delay chain i
 sized for the drawn row's load), so that the latch sits on its
 own metastable point, and after each decision an NMOS (1/0.15) shorts OP to ON
 from EN falling until the delayed EN falls, so that the latch's kick leaves no
-memory in the preamp. Two MIMs of 2 x 2 um (9.2 fF at tt) neutralize the input
+memory in the preamp. While EN is low two series NMOS (0.42/0.15 each, gate
+ENB) join the injection pair's drains IP and IN, so that the split a decision
+leaves there does not kick OP and ON apart as they recover (doc/failures.md,
+"Memory through the injection pair's drains"). Two MIMs of 2 x 2 um (9.2 fF at tt) neutralize the input
 pair's gate-drain capacitance: INP to OP and INN to ON, each line to the drain of
 the other line's device, so that the preamp's slow differential settling does not
 pull the lines after phi1 (doc/attempts/rl_settle.md). Sizes and their reasons are
