@@ -47,7 +47,11 @@ The table lists every finding with the test that covers it.
        decision; reset and RUN low give phi0's outputs; the SR stage starts in
        a defined state.
      - ``column`` runs the frame sequence 1, 0, 16, 0, 15 at all five
-       corners. The reset test in Icarus is not yet run.
+       corners; ``logic_bench`` (benches/logic/bench_tb.sv) runs it around the
+       model, with the planted fault tests/faults/msb_early.patch (MSB
+       registered one edge early) caught; ``logic_reset``
+       (benches/logic/reset_tb.sv) counts unknown outputs after reset with DOUT
+       unknown until the first decision: 0.
    * - O1, L2
      - At 1.71 V and -20 C a mid-rail CMOS equalizer is below threshold at the
        latch's metastable point while the latch devices conduct, so the
@@ -96,8 +100,11 @@ The table lists every finding with the test that covers it.
      - Blocks read-back in silicon
      - WBL and WBLB launch at the rising edge; WWL is a clock-gate pulse in
        the CLK-low half. See also S1.
-     - Write and read-back on the routed gate netlist at ff_hot and ss_cold:
-       not yet run.
+     - ``make routed`` (outside CI, doc/logic.md): write and read-back of
+       consecutive rows on the routed gate netlist at ff_hot and ss_cold, no
+       failed write or read; routed order of WWL against WBL at both library
+       corners (flow/write_order.tcl), bit lines settled 12.05 ns before WWL
+       rises and WWL fallen 24.88 ns before they next move.
    * - O4
      - Equalizer release charge (unequal overlaps, EQB one inverter late)
        leaves 0.5 to 1.3 mV at the input, its sign following the load order.
@@ -120,7 +127,9 @@ The table lists every finding with the test that covers it.
        pair was left out, so power was under-estimated.
      - Erodes margin
      - Budget recomputed with levers; CLK through a kit buffer.
-     - ``power`` on the synthesised netlist; the routed netlist is not yet run.
+     - ``power`` on the synthesised netlist, 112.3 uW at tt; on the routed
+       netlist with its clock tree (``make routed``) 139.5 uW, over the 120 uW
+       limit and listed as routed_power in signoff/pending.
    * - B5
      - About 26 column-length runs and 50 comparator runs take about 2 h in
        series.
@@ -145,7 +154,7 @@ The table lists every finding with the test that covers it.
      - WBL, WBLB and the row select are held one cycle past the pulse; WE is
        taken every second cycle and an early one sets WERR.
      - ``column`` writes all 16 rows in turn and reads them back; the routed
-       order at both library corners is not yet run.
+       order at both library corners by ``make routed`` (see O3).
    * - S2
      - The bias is off while RUN is low, and the MSB decision came 87.5 ns
        after RUN rises. With 400 fF on the IBIAS wire the bias needs about

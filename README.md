@@ -16,7 +16,7 @@ Noije, Liu and Navarro, IEEE JSSC 1995, Sections II and III).
 2026-12-26): at 10/20 fF latch loads the equalized start lies within 0.2 mV of
 the latch's separatrix and trips at 1.10 mV between the latch's injection
 inputs OP and ON, while the rail-precharged twin (cells/eq_latch_rail.sch)
-starts 41 mV off it and trips at 169 mV, and beyond the bench's 200 mV at 3:1.
+starts 41 mV off it and trips at 196 mV, and beyond the bench's 200 mV at 3:1.
 
 ![metastable line](doc/metastable_lines.png)
 
@@ -45,7 +45,8 @@ between counts c-1 and c. Array drivers and DAC switch from the same supply, so
 the codes are ratiometric.
 
 
-The key parameters are given below (schematic, tt, from the benches named).
+The key parameters are given below (tt, from the benches named; the comparator
+core drawn and extracted; doc/datasheet.md has the full set).
 
 | parameter | value | source |
 |---|---|---|
@@ -56,90 +57,83 @@ The key parameters are given below (schematic, tt, from the benches named).
 | line capacitance | 40.5 Cu of MIM and 8 fF of wire on each line | cim_array, ref_dac |
 | column step | 38.8 mV a count (common mode), 34.7 mV at the gates | thresholds |
 | preamp tail | 10.1 uA from a 2.5 uA reference | bias_startup |
-| EQ release after EN rises | 2.0 ns (1.65 to 2.8 ns over corners) | resolve |
-| comparator core, drawn | 24.5 x 85.7 um, 2105 um^2 | signoff/comparator_core.toml |
+| EQ release after EN rises | 2.3 ns (1.8 to 3.2 ns over corners) | resolve |
+| comparator core, drawn | 24.5 x 87.8 um, 2154.5 um^2 | signoff/comparator_core.toml |
 | synthesised control | 140 cells, 41 flip-flops, 5 clock gates | make synth |
 | routed control | 74.9 um square, 241 cells, sky130_fd_sc_hd | flow bench, doc/logic.md |
 
 ## 2. Results
 
-The table gives each row of the specification with its latest figure. Every
-figure is from the schematic netlists (xschem cells with junction areas and the
-drawn core's extracted wiring as wire estimates; the comparator core as
-schematic), made by `signoff run signoff/yarcol.toml` at all five corners in the
-whole CI run of commit c0a8e8a (2026-12-25); a figure in brackets is the drawn
-core's, extracted with capacitance, from `make extracted` on the same day.
-The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, passives high),
-ff_hot (1.89 V, 85 C, passives low), sf_cold and fs_cold (1.71 V, -20 C).
+The table gives each row of the specification with its latest figure, from one
+whole run, `signoff run signoff/yarcol.toml` at commit 7fd9967 (2026-12-26), at
+all five corners. The comparator core is judged drawn and extracted with
+capacitance (its layout key in `signoff/yarcol.toml`); every other cell is its
+xschem schematic with junction areas and wire estimates; codes_schematic runs
+the core's schematic twin, comparator_core_sch. The corners are tt (1.8 V,
+27 C), ss_cold (1.71 V, -20 C, passives high), ff_hot (1.89 V, 85 C, passives
+low), sf_cold and fs_cold (1.71 V, -20 C).
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | codes_typ: wrong codes, counts 0..16 and read-back | 0 | 0 | tt | met |
-| codes: the same, every corner | 0 | 0 | all five | met |
+| codes: the same, every corner, extracted core | 0 | 0 | all five | met |
 | codes_schematic | 0 | 0 | all five | met |
-| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 1.63 mV (1.88 extracted, ff_hot) | fs_cold | met |
-| offset_sigma: 40 samples | 5 mV | 5.61 mV (5.85 extracted) | tt | unmet |
-| noise: .noise estimate over the decision window | 0.6 mV rms | 0.475 mV rms | ff_hot | met |
-| resolve: 1 mV to full level from EQ release | 4 ns | 3.67 ns (3.85 extracted) | ss_cold, -20 C | met |
-| power at 5 MS/s, count 15 and count 16 | 120 uW | 109.1 uW | tt, count 15 | met |
-| model_codes, model_vcol: model against transistors, counts 0..16 (doc/model.md) | 0, 5 mV | 0, 4.11 mV | fs_cold | met |
-| noise stretch | 0.3 mV rms | 0.475 mV rms | ff_hot | unmet (stretch) |
-| resolve stretch | 2 ns | 3.67 ns | ss_cold, -20 C | unmet (stretch) |
+| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 1.13 mV | ff_hot | met |
+| offset_sigma: 40 samples | 5 mV | 5.83 mV | tt | unmet, pending |
+| noise: .noise estimate over the decision window | 0.6 mV rms | 0.485 mV rms | ff_hot | met |
+| resolve: 1 mV to full level from EQ release | 4 ns | 3.87 ns | ss_cold, -20 C | met |
+| power at 5 MS/s, count 15 and count 16, synthesised control | 120 uW | 112.3 uW | tt, count 15 | met |
+| model_codes: model against transistors, counts 0..16 | 0 | 0 | all five | met |
+| model_vcol: column voltage, model against transistors | 5 mV | 4.17 mV | fs_cold | met |
+| logic_bench: failures of the bench around the model | 0 | 0 (956 checks) | | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | | met |
+| flow_route: routing violations | 0 | 0 | | met |
+| flow_setup, flow_hold: worst slack, slow and fast libraries, 5 % derate | 0 ns | 1.569 ns (slow), 0.197 ns (fast) | | met |
+| noise stretch | 0.3 mV rms | 0.485 mV rms | ff_hot | unmet (stretch) |
+| resolve stretch | 2 ns | 3.87 ns | ss_cold, -20 C | unmet (stretch) |
 
 The drawn comparator core (`layout/comparator_core.tcl`) is DRC and LVS clean
-and signed off in its own configuration, `signoff/comparator_core.toml`, where
-the extracted core alone decides alternating 2 mV inputs with no error at tt,
-ss_cold and ff_hot. Run in the column's comparator and line benches by `make
-extracted`, it meets every row that the schematic core meets except rl_settle
-(0.34 mV at ff_hot against 0.2; doc/attempts/rl_settle.md), so the column's rows
-judge the schematic core, which carries the drawn core's extracted wiring as wire
-estimates, and the layout stays on the pending list (doc/comparator.md). The
-figures in brackets above are the extracted core's.
-
-The model rows (model_codes, model_vcol and the own row model_own) are from
-`signoff sim signoff/yarcol.toml model model_own -j 2` at all five corners on
-2026-12-26, comparator core drawn and extracted; doc/model.md gives the
-parameters at each corner and the figures count by count.
+in its own configuration, `signoff/comparator_core.toml`, where the extracted
+core alone decides alternating 2 mV inputs with no error at tt, ss_cold and
+ff_hot. The model (`model/`, doc/model.md) takes its parameters from block
+runs at each corner; the control's bench, reset test and flow are in
+doc/logic.md. All four planted faults are caught in the same run: eq_off
+(offset_2to1), dac_msb_unit (model_own), msb_early (logic_bench) and, in the
+core's configuration, latch_gate_net (LVS).
 
 The block rows of the project's own review (section 2 of `doc/design_review.rst`)
-are judged by the same runs at every corner:
+are judged by the same run at every corner:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| thresholds: trial level against the count midpoint | 1 mV | 0.049 mV (tt; 0.13 extracted) | met |
-| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 2.17 mV (ff_hot) | unmet |
-| eq_residual: LP - LN just before EQ falls | 0.1 mV | 0.23 mV (fs_cold; 0.18 extracted) | unmet |
+| thresholds: trial level against the count midpoint | 1 mV | 0.049 mV (ff_hot) | met |
+| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 2.65 mV (ff_hot) | unmet, pending |
+| eq_residual: LP - LN just before EQ falls | 0.1 mV | 0.199 mV (fs_cold) | unmet, pending |
 | eq_repeats: alternating +-2 mV decisions | 0 | 0 | met |
-| eq_release: zero-input release residue at the input | 0.5 mV | 2.49 mV (sf_cold; 3.35 extracted) | unmet |
-| resolve_frame: EN rising to DOUT at full level | 10 ns | 6.29 ns (ss_cold, -20 C; 6.82 extracted) | met |
+| eq_release: zero-input release residue at the input | 0.5 mV | 3.44 mV (sf_cold) | unmet, pending |
+| resolve_frame: EN rising to DOUT at full level | 10 ns | 6.84 ns (ss_cold, -20 C) | met |
 | preamp_tail, preamp_pair: V_SD in the headroom window | 0.15 V, 0.1 V | 0.215 V (sf_cold), 0.172 V (ff_hot) | met |
 | bias_startup: RUN to tail current within 1 % | 200 ns | 97.6 ns (ff_hot) | met |
-| rl_settle, cl_settle | 0.2 mV | 0.135 mV (ff_hot), 0.044 mV (tt) (0.34 and 0.07 extracted) | met (rl_settle unmet extracted) |
+| rl_settle, cl_settle | 0.2 mV | 0.184 mV (ss_cold), 0.070 mV (sf_cold) | met |
 | cell_write: failed writes at fs_cold and every corner | 0 | 0 | met |
 | model_own: the model's own codes against counts 0..16 | 0 | 0 | met |
 
-The conversion control's rows are judged on the RTL and on the block as
-routed by the stock OpenROAD flow, from the runs named in `doc/logic.md`:
-
-| row | limit | figure | status |
-|---|---|---|---|
-| logic_reset: unknown outputs after reset, DOUT unknown until the first decision | 0 | 0 | met |
-| logic_bench: failures of the bench around the model | 0 | bench built, model not in this tree | pending |
-| flow_route: routing violations | 0 | 0 | met |
-| flow_setup, flow_hold: worst slack, slow and fast libraries, 5 % derate | 0 ns | 1.569 ns (slow), 0.197 ns (fast) | met |
-| power with the routed logic and its clock tree (`make routed`, outside CI) | 120 uW | 139.5 uW (tt, count 15; 111.7 with the synthesised logic in the same run) | unmet, pending |
+Outside CI, the routed control with its clock tree (`make routed`,
+doc/logic.md) writes and reads back consecutive rows at ff_hot and ss_cold
+without a failure, but raises the column's power to 139.5 uW at tt against the
+120 uW limit (routed_power, pending).
 
 Every unmet row and every part not built yet is listed, with its best figure
 and reason, in `signoff/pending`; attempts on unmet rows are recorded in
-`doc/attempts/`, design failures in `doc/failures.md`, and the comparator's
-offset and noise budgets in `doc/comparator.md`.
+`doc/attempts/`, design failures in `doc/failures.md`, the comparator's
+offset and noise budgets in `doc/comparator.md`, and the datasheet is
+`doc/datasheet.md`.
 
 Runs outside CI, each recorded in doc/ with its date and command:
 
 | target | what it runs | record |
 |---|---|---|
 | `make mismatch-shares` | each device group's share of the offset sigma (1 mV gate sources) | doc/comparator.md |
-| `make extracted` | the comparator and line benches on the drawn core, extracted | doc/comparator.md |
 | `make crossings` | each block's short benches at the corner crossings | doc/crossings.md |
 | `make column-mismatch` | the whole column over 40 mismatch samples at 1.71 V | doc/column_mismatch.md |
 | `make layout-png` | the picture of the drawn core | doc/comparator_core_layout.png |
@@ -150,8 +144,9 @@ Runs outside CI, each recorded in doc/ with its date and command:
 
 The project needs the chip machine's tools on the PATH: ngspice 45 (with its
 d_cosim code model and Icarus's ivlng), xschem, Icarus Verilog, Yosys, Python 3
-with pytest and NumPy, Magic, Netgen and KLayout, the sky130A kit under PDK_ROOT, and `signoff`, the
-sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off;
+with pytest and NumPy, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts
+(FLOW_HOME, for the control's flow bench), the sky130A kit under PDK_ROOT, and
+`signoff`, the sign-off command. Only a run whose last line reads `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the pending list
 (`signoff/pending`), which CI prints.
 
@@ -178,38 +173,28 @@ functional cell models and `benches/model_tb.sv` (`iverilog -g2012
 
 The bench itself uses Icarus.
 
-One whole CI run on a clean clone beside the project's shared folder (`.ci/run`
-with an empty HOME, 2026-12-25, commit bff5c4b) took 21.5 minutes of wall time
-on the chip machine's eight cores and 87.8 CPU-minutes (86.2 user, 1.6 system)
-over all its processes, against the 160 CPU-minutes that a 2-core CI machine
-allows. The drawn core's own configuration took about a minute. Each bench's
-runs in that run, timed from its run folders (one thread a run):
+One whole run of the column's configuration (`signoff run -j 6
+signoff/yarcol.toml` at commit 7fd9967, 2026-12-26, on the chip machine's eight
+cores beside other work) took 27.5 minutes of wall time and 121.1 CPU-minutes
+(119.3 user, 1.8 system), against the 160 CPU-minutes that a 2-core CI machine
+allows; the drawn core's own configuration takes about a minute more, and the
+builds a few. Each bench's runs in that run, timed from its run folders (one
+thread a run; wall minutes of each run on a loaded machine):
 
 | bench | runs | longest run, min | all runs, min |
 |---|---|---|---|
-| column (comparator core as configured) | 5 | 6.0 | 27.5 |
-| column_schematic | 5 | 5.7 | 27.4 |
-| power (tt, logic as 140 kit cells) | 1 | 13.1 | 13.1 |
-| offset (2:1 at 5 corners, 40 mismatch samples of the signed case) | 45 | 1.1 | 7.6 |
-| eq_latch | 5 | 0.8 | 3.8 |
-| thresholds | 5 | 0.5 | 2.2 |
-| settle, cell_write | 10 | 0.1 | 1.2 |
-| resolve, bias_startup, noise, preamp_op | 22 | under 0.1 | 0.5 |
-| comparator_core: decision (extracted, 3 corners, with its fault run) | 6 | 0.2 | 1.2 |
-| faults: eq_off (offset_2to1 at 5 corners, side by side) | 5 | 0.6 | 3.1 |
-| faults: latch_gate_net (LVS of the drawn core) | 1 | | under 0.1 |
-
-The model benches came after that run. Their runs at all five corners with
-`-j 2` (2026-12-26) took 12.0 minutes of wall time and 22.0 CPU-minutes.
-The minutes below are ngspice's, from each run's own count:
-
-| bench | runs | longest run, min | all runs, min |
-|---|---|---|---|
-| model (block runs, Icarus, transistor column for counts 0..16) | 5 | 4.5 | 20.3 |
-| model_own (block runs and Icarus only) | 5 | 0.33 | 1.6 |
-| faults: dac_msb_unit (model_own at 5 corners, on the patched tree) | 5 | 0.4 | 1.9 |
-
-They add about 24 CPU-minutes to the 87.8 above, about 112 of the 160.
+| column (comparator core extracted) | 5 | 6.6 | 32.0 |
+| column_schematic | 5 | 6.1 | 26.3 |
+| model (block runs, Icarus, transistor column for counts 0..16) | 5 | 4.2 | 19.9 |
+| offset (2:1 at 5 corners, 40 mismatch samples of the signed case) | 45 | 1.1 | 12.6 |
+| power (tt, logic as 140 kit cells) | 1 | 11.9 | 11.9 |
+| eq_latch | 5 | 1.1 | 5.4 |
+| thresholds | 5 | 0.5 | 2.4 |
+| flow (stock OpenROAD flow, one core) | 1 | 1.8 | 1.8 |
+| model_own | 5 | 0.4 | 1.7 |
+| settle, cell_write, resolve, bias_startup, noise, preamp_op | 32 | 0.1 | 2.1 |
+| logic_bench, logic_reset (Icarus) | 2 | under 0.1 | under 0.1 |
+| faults: eq_off, dac_msb_unit, msb_early (their rows on patched copies, side by side) | 11 | | 3.7 wall |
 
 ## 4. Layout of the sources
 
@@ -222,7 +207,7 @@ They add about 24 CPU-minutes to the 87.8 above, about 112 of the 160.
 | flow/ | the stock OpenROAD flow's configuration, constraints and figure scripts for sar_ctrl |
 | benches/ | ngspice decks, one a bench, their post scripts, the noise and model command benches with their decks, and the model's Icarus test bench; logic/ holds the Icarus benches of sar_ctrl |
 | layout/ | Magic Tcl script that draws the comparator core, its own bench and picture script |
-| sweeps/ | configurations of the runs outside CI (crossings, column mismatch, extracted core) |
+| sweeps/ | configurations of the runs outside CI (crossings, column mismatch, metastable lines, routed logic) |
 | tools/ | scripts that type out regular schematics and the gate netlist, and the record writers |
 | signoff/ | configuration, locked limits, parts, pending list |
 | tests/ | unit tests; cases/ holds their inputs, faults/ the planted bugs |

@@ -176,7 +176,7 @@ falls) lies +0.1 mV from the separatrix, within the turning points' 0.2 mV
 resolution; the twin starts at the rail (1.813, 1.810 V as EN rises, lifted
 above VDD by EN's edge through the precharge PMOS), 41 mV above the
 separatrix. The trips between OP and ON follow: 1.10 mV for the equalized latch
-at 2:1 (1.78 mV at 3:1) against 169 mV for the twin (beyond the bench's 200 mV
+at 2:1 (1.78 mV at 3:1) against 196 mV for the twin (beyond the bench's 200 mV
 at 3:1), both zero within the 0.05 mV bisection step at 1:1, and the same
 magnitude in both orders. Divided by the preamp's gain of about 4 (section 1),
 the equalized latch's 1.10 mV is near 0.3 mV at the comparator input; the trip

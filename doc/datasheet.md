@@ -6,7 +6,7 @@ converter with an equalized latch gives the count of products that are 1 (0 to 1
 as its exact code at 5 MS/s.
 
 Unless a line says otherwise, every figure is from one whole sign-off run,
-`signoff run signoff/yarcol.toml` at commit @RUNCOMMIT@ (2026-12-26, the
+`signoff run signoff/yarcol.toml` at commit 7fd9967 (2026-12-26, the
 "whole run" below), with the comparator core drawn and extracted with
 capacitance (layout/comparator_core.tcl) and every other cell as its xschem
 schematic with junction areas and wire estimates. Each figure says whether it
@@ -17,12 +17,13 @@ comes from that extracted core, from a schematic, or from the real-number model.
 - Exact codes for every count 0 to 16 and read-back of the stored weights, at
   all five corners, drawn core extracted.
 - Equalized latch: the latch starts each decision on its own metastable point,
-  so a 2:1 imbalance of its output loads costs @OFF2TO1@ mV of offset at the
-  input at worst, where a rail-precharged latch with the same devices is
-  169 mV off at its injection inputs (section 7).
+  so a 2:1 imbalance of its output loads costs 1.13 mV of offset at the
+  comparator's input at worst, and 1.10 mV at the latch's own injection
+  inputs, where a rail-precharged latch with the same devices is 196 mV off
+  (section 7).
 - Ratiometric: the array's plates and the DAC switch from the same supply.
-- 5 MS/s from a 40 MHz clock, @POWER@ uW at tt (count 15, synthesised control).
-- Comparator core drawn: @AREA@ um^2 (24.5 x 87.8 um).
+- 5 MS/s from a 40 MHz clock, 112.3 uW at tt (count 15, synthesised control).
+- Comparator core drawn: 2154.5 um^2 (24.5 x 87.8 um).
 
 ## 2. Key parameters
 
@@ -34,14 +35,14 @@ The table gives the column's main figures; section 5 has them over corners.
 | conversion rate | 5 MS/s, 8 cycles of a 40 MHz clock | |
 | supply, temperature | 1.71 to 1.89 V, -20 to 85 C | specification |
 | unit capacitor Cu | 9.245 fF (cap_mim_m3_1, 2 um square) | kit model |
-| column step | 37 to 40 mV a count (Cu/C_CL 0.0201 to 0.0215 over the corners) | model bench, whole run |
+| column step | VDD x Cu/C_CL = 36.7 to 37.9 mV a count over the corners (line fit) | model bench, whole run |
 | wrong codes, counts 0..16 and read-back | 0 at every corner | column, extracted core |
-| comparator offset, latch loads 2:1 | @OFF2TO1@ mV at worst | offset, extracted core |
-| comparator offset sigma, 40 samples, tt | @SIGMA@ mV (specification 5 mV: not met) | offset, extracted core |
-| comparator noise | @NOISE@ mV rms at worst | noise (.noise estimate), extracted core |
-| resolve, 1 mV from EQ release, ss_cold | @RESOLVE@ ns | resolve, extracted core |
-| power at 5 MS/s, tt | @POWER@ uW (count 15), @POWER16@ uW (count 16) | power, extracted core, synthesised control |
-| comparator core area | @AREA@ um^2 | signoff/comparator_core.toml |
+| comparator offset, latch loads 2:1 | 1.13 mV at worst | offset, extracted core |
+| comparator offset sigma, 40 samples, tt | 5.83 mV (specification 5 mV: not met) | offset, extracted core |
+| comparator noise | 0.485 mV rms at worst | noise (.noise estimate), extracted core |
+| resolve, 1 mV from EQ release, ss_cold | 3.87 ns | resolve, extracted core |
+| power at 5 MS/s, tt | 112.3 uW (count 15), 89.4 uW (count 16) | power, extracted core, synthesised control |
+| comparator core area | 2154.5 um^2 | signoff/comparator_core.toml |
 | control, routed | 74.9 um square, 241 logic cells | flow (doc/logic.md) |
 
 ## 3. Pins
@@ -79,7 +80,14 @@ Within each 12.5 ns EN pulse the latch equalizes, then decides; DOUT must be at
 full level within 10 ns of EN rising. The table gives the comparator's times on
 the extracted core (bench resolve, 1 mV input, both previous decisions).
 
-@TIMING@
+| corner | EN to EQ release (ns) | release to DOUT (ns) | EN to DOUT (ns) |
+|---|---|---|---|
+| tt | 2.27 | 1.60 to 1.86 | 3.87 to 4.14 |
+| ss_cold, -20 C | 2.97 | 3.67 to 3.87 | 6.64 to 6.84 |
+| ss_cold, 85 C | 3.14 | 1.91 to 2.05 | 5.06 to 5.19 |
+| ff_hot | 1.84 | 1.08 to 1.33 | 2.93 to 3.17 |
+| sf_cold | 2.73 | 3.35 to 3.55 | 6.08 to 6.28 |
+| fs_cold | 2.39 | 2.59 to 2.93 | 4.98 to 5.32 |
 
 ## 5. Electrical characteristics
 
@@ -88,7 +96,28 @@ its worst value over the five corners (tt 1.8 V 27 C; ss_cold 1.71 V -20 C,
 passives high; ff_hot 1.89 V 85 C, passives low; sf_cold and fs_cold 1.71 V
 -20 C), its value at tt, and its limit.
 
-@ELECTRICAL@
+| row | quantity | min | tt | max | limit | bench |
+|---|---|---|---|---|---|---|
+| codes | wrong codes, counts 0..16 and read-back | 0 | 0 | 0 | 0 | column, extracted core |
+| codes_schematic | the same, schematic twin of the core | 0 | 0 | 0 | 0 | column_schematic |
+| offset_2to1 | offset, latch loads 2:1 (mV, both orders, CM 0.02/0.32/0.62 V) | 0.125 | 0.875 | 1.125 | 2 | offset, extracted core |
+| noise | input noise, .noise estimate (mV rms) | 0.293 | 0.373 | 0.485 | 0.6 | noise, extracted core |
+| resolve | 1 mV to full level from EQ release (ns, ss_cold at -20 and 85 C) | 1.91 | - | 3.87 | 4 | resolve, extracted core |
+| resolve_frame | EN rising to DOUT at full level (ns) | 2.93 | 4.14 | 6.84 | 10 | resolve, extracted core |
+| thresholds | trial level against the count midpoint (mV) | 0.000 | 0.018 | 0.049 | 1 | thresholds |
+| dh_step | half-unit step against -20 mV x VDD/1.8 (mV) | 0.91 | 1.62 | 2.65 | 0.2 (not met) | thresholds |
+| rl_settle | reference line 10 ns after phi1 (mV) | 0.076 | 0.076 | 0.184 | 0.2 | settle, extracted core |
+| cl_settle | column line at phi2 (mV) | 0.044 | 0.068 | 0.070 | 0.2 | settle, extracted core |
+| eq_residual | LP - LN just before EQ falls (mV) | 0.002 | 0.010 | 0.199 | 0.1 (not met) | eq_latch, extracted core |
+| eq_release | zero-input release residue at the input (mV) | 0.00 | 1.92 | 3.44 | 0.5 (not met) | eq_latch, extracted core |
+| preamp_tail | preamp tail V_SD at CM 0.62 V (V) | 0.215 | 0.440 | 0.679 | at least 0.15 | preamp_op |
+| preamp_pair | input pair V_SD at CM 0.02 V (V) | 0.172 | 0.262 | 0.398 | at least 0.1 | preamp_op |
+| bias_startup | RUN to tail current within 1 % (ns) | 87.0 | 93.4 | 97.6 | 200 | bias_startup |
+| cell_write | failed weight writes | 0 | 0 | 0 | 0 | cell_write |
+| model_vcol | model against transistors, column voltage (mV) | 3.05 | 3.59 | 4.17 | 5 | model, extracted core |
+| model_codes | model against transistors, codes that differ | 0 | 0 | 0 | 0 | model, extracted core |
+| offset_sigma | offset sigma, 40 fixed-seed samples (mV) | | 5.83 | | 5 (not met) | offset, extracted core |
+| power | supply power at 5 MS/s, count 15 / count 16 (uW) | | 112.3 / 89.4 | | 120 | power, extracted core, synthesised control |
 
 ## 6. Comparator: offset and noise by device group
 
@@ -111,7 +140,13 @@ the injection-node equalizer).
 The noise bench splits its figure alike (mV rms at the input, extracted core,
 whole run):
 
-@NOISETABLE@
+| corner | total | pair | loads | cross-coupled | injection | latch NMOS | latch PMOS | equalizer | tail and rest |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.373 | 0.080 | 0.137 | 0.114 | 0.092 | 0.167 | 0.101 | 0.233 | 0.009 |
+| ss_cold | 0.293 | 0.069 | 0.117 | 0.096 | 0.082 | 0.042 | 0.060 | 0.215 | 0.011 |
+| ff_hot | 0.485 | 0.096 | 0.162 | 0.136 | 0.108 | 0.281 | 0.143 | 0.264 | 0.008 |
+| sf_cold | 0.315 | 0.069 | 0.117 | 0.098 | 0.079 | 0.042 | 0.056 | 0.246 | 0.005 |
+| fs_cold | 0.324 | 0.071 | 0.119 | 0.097 | 0.090 | 0.096 | 0.082 | 0.229 | 0.019 |
 
 ## 7. Equalized latch against its rail-precharged twin
 
@@ -121,7 +156,21 @@ equalizer: LP and LN are precharged to VDD while EN is low. `make metastable`
 ngspice trajectories at 10/20 fF loads and searches each latch's trip against
 the load ratio, with ideal sources on its injection inputs.
 
-@META@
+The two latches' metastable lines at 10/20 fF nearly coincide: LN = 0.921 LP +
+0.060 V for eq_latch and 0.912 LP + 0.067 V for the twin, crossing LP = LN at
+0.756 and 0.754 V. The equalizer changes where a decision starts, not the line:
+eq_latch starts at 0.758 V on both nodes, 0.1 mV from its separatrix (within the
+fit's resolution); the twin starts at the rail, 41 mV from it. The trip between
+the injection inputs follows the start's distance (ideal OP - ON sources, not
+referred through the preamp):
+
+| loads LP/LN (fF) | eq_latch (mV) | rail-precharged twin (mV) |
+|---|---|---|
+| 10/10 | -0.02 | -0.02 |
+| 10/20 | +1.10 | +196.0 |
+| 20/10 | -1.10 | -196.0 |
+| 10/30 | +1.78 | beyond +200 (bench range) |
+| 30/10 | -1.78 | beyond -200 (bench range) |
 
 ![Metastable lines](metastable_lines.png)
 
@@ -140,7 +189,13 @@ tools/transfer_table.py from the whole run; extracted core).
 The power bench converts counts 15 and 16 at tt with the control as 140 kit
 cells (synthesised netlist, no routing) and splits the supply current:
 
-@POWERTABLE@
+| part | count 15 (uW) | count 16 (uW) |
+|---|---|---|
+| analog (array, DAC, comparator, bias) | 66.1 | 51.4 |
+| line and DAC buffers | 7.2 | 2.8 |
+| control logic | 31.7 | 27.8 |
+| clock | 7.3 | 7.3 |
+| total | 112.3 | 89.4 |
 
 With the routed control and its clock tree the column draws 139.5 uW at count
 15 (`make routed`, doc/logic.md), against the specification's 120 uW; that
@@ -150,7 +205,7 @@ figure is on the pending list.
 
 | block | area | source |
 |---|---|---|
-| comparator core, drawn | @AREA@ um^2 (24.5 x 87.8 um) | signoff/comparator_core.toml (DRC clean, LVS match) |
+| comparator core, drawn | 2154.5 um^2 (24.5 x 87.8 um) | signoff/comparator_core.toml (DRC clean, LVS match) |
 | control sar_ctrl, routed | 74.9 x 74.9 um | flow (doc/logic.md) |
 
 The array and the DAC are not drawn yet.
@@ -164,7 +219,16 @@ model/column_analog.sv holds the column's analog part as its charge equations
 column's pins. Its parameters come from short block simulations at each corner
 (bench model):
 
-@MODEL@
+| corner | Cu/C_CL | e_CL (mV) | Cu/C_RL | e_RL (mV) | V_os (mV) | codes that differ | worst V_CL difference (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.02085 | -11.67 | 0.02062 | -2.04 | -0.375 | 0 | 3.59 |
+| ss_cold | 0.02147 | -14.45 | 0.02113 | -1.58 | -0.375 | 0 | 4.04 |
+| ff_hot | 0.02007 | -8.18 | 0.01998 | -2.65 | -0.375 | 0 | 3.05 |
+| sf_cold | 0.02080 | -12.25 | 0.02054 | -1.92 | -0.375 | 0 | 3.84 |
+| fs_cold | 0.02090 | -13.69 | 0.02059 | -1.70 | -0.375 | 0 | 4.17 |
+
+The model's own codes match the counts 0 to 16 at every corner (model_own); the
+planted fault dac_msb_unit (one MSB unit of the DAC on VSS) moves them.
 
 ## 12. Open items
 
