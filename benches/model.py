@@ -47,7 +47,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -309,7 +308,7 @@ def own_wrong(model, counts):
 # ------------------------------- the runs ----------------------------------
 
 def ngspice(folder, deck, log_name):
-    started = time.process_time(), os.times()
+    started = os.times()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / log_name, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
@@ -317,7 +316,7 @@ def ngspice(folder, deck, log_name):
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} on {deck}; see {folder / log_name}")
     child = os.times()
-    cpu = (child.children_user + child.children_system) - (started[1].children_user + started[1].children_system)
+    cpu = (child.children_user + child.children_system) - (started.children_user + started.children_system)
     return text, cpu
 
 
@@ -404,12 +403,12 @@ def column_deck(folder, header, netlist):
         comparator, *weights, body])
 
 
-def run_column(folder, header, netlist):
+def run_column(folder, header, netlist, kit):
     """[(code, V_CL at the MSB decision)] of the transistor column."""
     sub = folder / "column"
     sub.mkdir(exist_ok=True)
     deck = column_deck(sub, header, netlist)
-    (sub / "kit_cells.spice").write_text(kit_cells([deck, (ROOT / "column/column.sp").read_text()], kit_spice()))
+    (sub / "kit_cells.spice").write_text(kit_cells([deck, (ROOT / "column/column.sp").read_text()], kit))
     (sub / "column.sp").write_text(deck)
     log, cpu = ngspice(sub, "column.sp", "column.log")
     check_log(log, "column.sp")
@@ -435,10 +434,11 @@ def main(argv):
             if not path.exists():
                 raise BenchError(f"{path} is missing")
         vdd = number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
-        params, cpu = block_runs(folder, header, netlist, vdd, kit_spice())
+        kit = kit_spice()
+        params, cpu = block_runs(folder, header, netlist, vdd, kit)
         model = run_model(folder, params, vdd)
         if not own:
-            transistors, cpu["column"] = run_column(folder, header, netlist)
+            transistors, cpu["column"] = run_column(folder, header, netlist, kit)
             lines, mismatches, worst = compare(model, transistors, COUNTS)
     except (OSError, BenchError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -1323,7 +1323,7 @@ foreach {line out} $neutralizers {
     rect m3 [expr {$xo - 0.2}] [expr {$yv - 0.2}] [expr {$xo + 0.2}] [expr {$yv + 0.2}]
     rect via3 [expr {$xo - 0.16}] [expr {$yv - 0.16}] [expr {$xo + 0.16}] [expr {$yv + 0.16}]
     rect m4 [expr {$xo - 0.2}] [expr {$yv - 0.2}] [expr {$xo + 0.2}] [expr {$yc + 0.2}]
-    rect m4 [expr {min($plate, $xo)}] [expr {$yc - 0.2}] [expr {max($plate, $xo) + 0.0}] [expr {$yc + 0.2}]
+    rect m4 [expr {min($plate, $xo)}] [expr {$yc - 0.2}] [expr {max($plate, $xo)}] [expr {$yc + 0.2}]
     set core_top [expr {max($core_top, $y0 + $my2 - $my1)}]
 }
 
