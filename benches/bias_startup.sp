@@ -13,14 +13,16 @@ cibias  ib   0    0.4p
 xbias   ib run vbp vdd 0 bias
 
 * ------------------------------- core, cell by cell ------------------------
-* as in comparator_core, the preamp loaded by its latch; the preamp's supply
-* runs through an ammeter, since the tail is all that it feeds
+* as in comparator_core, both gain stages and the latch; the stages' supply
+* runs through an ammeter, since their tails are all that it feeds
 vcm     inp  0    0.32
 rshort  inp  inn  1
 ven     en   0    0
 vtail   vdd  vddpre 0
-xpre    inp inn vbp op on vddpre 0 preamp
-xlat    op on en lp ln eqo vdd 0 eq_latch
+xpre    inp inn vbp pr op on vddpre 0 preamp
+xpre2   op on vbp pr op2 on2 vddpre 0 preamp2
+xpulse  en eqo eqb enb pr vdd 0 eq_pulse
+xlat    op2 on2 en enb eqo eqb lp ln vdd 0 eq_latch
 xsr     lp ln en dout doutb vdd 0 sr_stage
 cloadp  lp   0    10f
 cloadn  ln   0    20f

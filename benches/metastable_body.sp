@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * metastable_body  trajectories and load-ratio offset of one latch
 * ---------------------------------------------------------------------------
-* The including deck holds the latch (xlat op on en lp ln eqo vdd 0 CELL) and
+* The including deck holds the latch and its pulse generator (xpulse, xlat) and
 * .param start_at_eq: 1 when a decision starts as EQ releases LP and LN, 0 when
 * it starts as EN rises out of the rail precharge.
 *
@@ -39,11 +39,13 @@ cibias  ib   0    0.4p
 xbias   ib run vbp vdd 0 bias
 
 * ------------------------------- injection inputs --------------------------
-* The common mode of OP and ON is the preamp's output at equal inputs (CM
-* 0.32 V, as the offset bench's centre case), from an unloaded preamp read by
-* one operating point; OP and ON themselves are ideal sources.
+* The common mode of OP and ON is preamp2's output at equal inputs (CM
+* 0.32 V, as the offset bench's centre case), from the two stages with
+* preamp2 unloaded, read by one operating point; OP and ON themselves are
+* ideal sources.
 vcmi    cmi  0    0.32
-xpre    cmi cmi vbp opc onc vdd 0 preamp
+xpre    cmi cmi vbp 0 opa ona vdd 0 preamp
+xpre2   opa ona vbp 0 opc onc vdd 0 preamp2
 vcm     cm   0    0.5
 vdif    dif  0    0
 bop     op   0    v = v(cm) + 0.5*v(dif)

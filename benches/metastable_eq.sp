@@ -7,7 +7,8 @@
 * releases LP and LN.
 
 .param start_at_eq = 1
-xlat    op on en lp ln eqo vdd 0 eq_latch
+xpulse  en eqo eqb enb pr vdd 0 eq_pulse
+xlat    op on en enb eqo eqb lp ln vdd 0 eq_latch
 
 .include metastable_body.sp
 

@@ -7,7 +7,8 @@
 * and releases the precharge.
 
 .param start_at_eq = 0
-xlat    op on en lp ln eqo vdd 0 eq_latch_rail
+xpulse  en eqo eqb enb pr vdd 0 eq_pulse
+xlat    op on en enb eqo eqb lp ln vdd 0 eq_latch_rail
 
 .include metastable_body.sp
 

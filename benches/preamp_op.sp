@@ -15,11 +15,13 @@ rshort  inp  inn  1
 ven     en   0    0
 
 * ------------------------------- core, cell by cell ------------------------
-* as in comparator_core, the preamp loaded by its latch; the cells are named
+* as in comparator_core, the preamp loaded by preamp2 and the latch; the cells are named
 * here so that their devices keep their schematic names when the core is
 * simulated from its layout
-xpre    inp inn vbp op on vdd 0 preamp
-xlat    op on en lp ln eqo vdd 0 eq_latch
+xpre    inp inn vbp pr op on vdd 0 preamp
+xpre2   op on vbp pr op2 on2 vdd 0 preamp2
+xpulse  en eqo eqb enb pr vdd 0 eq_pulse
+xlat    op2 on2 en enb eqo eqb lp ln vdd 0 eq_latch
 xsr     lp ln en dout doutb vdd 0 sr_stage
 cloadp  lp   0    10f
 cloadn  ln   0    20f
@@ -42,6 +44,13 @@ foreach cm 0.02 0.32 0.62
     let tail_vsd_v = tail
     print tail_vsd_v
   end
+* preamp2 sits at the preamp's output common mode at every input CM
+  let tail2_vsd_v = v(vdd) - v(xpre2.tail)
+  let pair2_vsd_v = v(xpre2.tail) - v(op2)
+  if v(xpre2.tail) - v(on2) < pair2_vsd_v
+    let pair2_vsd_v = v(xpre2.tail) - v(on2)
+  end
+  print tail2_vsd_v pair2_vsd_v
   if $cm = 0.02
     let pair_vsd_v = pairp
     if pairn < pairp

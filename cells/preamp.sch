@@ -89,6 +89,7 @@ N 200 -120 200 -100 {}
 C {ipin.sym} -620 -160 0 0 {name=p1 lab=INP}
 C {ipin.sym} 620 -160 0 1 {name=p2 lab=INN}
 C {ipin.sym} -620 -300 0 0 {name=p3 lab=VBP}
+C {ipin.sym} -700 -230 0 0 {name=p8 lab=PR}
 C {opin.sym} 620 -90 0 0 {name=p4 lab=OP}
 C {opin.sym} -620 -90 0 1 {name=p5 lab=ON}
 C {iopin.sym} -620 -440 0 1 {name=p6 lab=VDD}
@@ -277,3 +278,30 @@ T {cross-coupled load: 0.7 of the diode,
 differential gain about 4; more slows the
 preamp enough that CL drifts past 0.2 mV} 110 64 0 0 0.15 0.15 {}
 T {OP and ON carry no wire load here: the drawn core carries its own, and comparator_core_sch its estimates.} -620 200 0 0 0.2 0.2 {}
+N 820 -70 820 -100 {}
+N 820 -10 820 20 {}
+N 800 -40 760 -40 {}
+N 820 -40 850 -40 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=MRST
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -100 0 1 {name=l201 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 820 20 0 1 {name=l202 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 760 -40 0 0 {name=l203 sig_type=std_logic lab=PR}
+C {lab_pin.sym} 850 -40 0 1 {name=l204 sig_type=std_logic lab=VSS}
+T {output reset: shorts OP to ON from EN
+falling until the delayed EN falls, so a
+decision leaves no memory in the stage;
+W = 1 settles 100 mV in 0.2 ns with a
+release charge under 0.1 fC} 840 -130 0 0 0.15 0.15 {}
