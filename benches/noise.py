@@ -2,32 +2,36 @@
 # ---------------------------------------------------------------------------
 # noise  command bench: the comparator core's input-referred noise
 # ---------------------------------------------------------------------------
-"""Run the noise deck (benches/noise.sp, a .noise estimate) on the comparator
-core as configured, once a corner, in $SIGNOFF_DIR.
+"""Run the noise decks on the comparator core as configured, once a corner, in
+$SIGNOFF_DIR.
 
 1. Reads comparator_core from $SIGNOFF_NETLIST: one flat subcircuit when the
    core is drawn and extracted, preamp, eq_latch and sr_stage instances as a
    schematic. Flattens it: each instance's devices come up with their path in
    front (XMINP in xpre is xxpre_xminp), its inner nets likewise (TAIL in xpre
    is xpre_tail), as the extraction names the labelled inner nets.
-2. Copies it as comparator_core_eqports with EQ and EQB (xlat_eqb) as undriven
-   ports, by tools/undriven_ports.py, and writes it to noise_core.spice with
-   the bias cell's schematic (build/xschem/bias.spice, which the netlist of a
-   command bench does not hold; the bias cell has no layout).
-3. Fills the deck's @HEADER@, @NETLIST@ and @CORE@, writes run.sp, runs ngspice
-   with one thread (run.log), and reads noise_mv_rms and the gain from it.
-4. Splits the figure by device group (benches/noise_shares.py) and prints
+2. Copies it as comparator_core_eqports with EQ and EQB as undriven ports, by
+   tools/undriven_ports.py, and writes it to noise_core.spice with the bias
+   cell's schematic (build/xschem/bias.spice, which the netlist of a command
+   bench does not hold; the bias cell has no layout).
+3. Fills each deck's @HEADER@, @NETLIST@ and @CORE@ and runs ngspice with one
+   thread: benches/noise.sp as run.sp (run.log), the .noise estimate, and
+   benches/noise_gain.sp as gain.sp (gain.log), the transient of the gain at
+   the decision.
+4. Prints the figure, its two parts, both gains and each device group's share
+   (benches/noise_shares.py, benches/noise_gain.py):
 
-       gain_lp_ln = 0.3953
-       noise_mv_rms = 0.3817
-       noise_share_pair_mv_rms = 0.0825
+       gain_lp_ln = 0.444986
+       gain_decision = 1.63691
+       tau_regeneration_ps = 185.7
+       eq_fall_ps = 54.64
+       noise_mv_rms = 0.359341
        ...
 
-A failed run, an ngspice error, a missing or unreadable figure, or shares
+A failed run, an ngspice error, a missing or unreadable output, or shares
 that do not add up print no figure and exit 1.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -38,6 +42,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import noise_gain  # noqa: E402
 import noise_shares  # noqa: E402
 import undriven_ports  # noqa: E402
 
@@ -46,11 +51,11 @@ COPY = "comparator_core_eqports"
 # the copy's ports, in the order of the deck's xcore line
 COPY_PORTS = ["INP", "INN", "VBP", "EN", "LP", "LN", "EQ", "DOUT", "DOUTB", "VDD", "VSS", noise_shares.EQB]
 BIAS = ROOT / "build" / "xschem" / "bias.spice"
-TEMPLATE = ROOT / "benches" / "noise.sp"
+# each deck and the name it runs under
+DECKS = {"run": ROOT / "benches" / "noise.sp", "gain": ROOT / "benches" / "noise_gain.sp"}
 FIELDS = ("@HEADER@", "@NETLIST@", "@CORE@")
 # ngspice's words for a run that did not finish as written
 FAILED = re.compile(r"(?im)^.*(\berror\b|aborted|singular matrix|timestep too small|no such vector).*$")
-FIGURE = re.compile(r"(?m)^\s*(gain_lp_ln|noise_mv_rms)\s*=\s*(\S+)\s*$")
 # the parameter part of an element line: name=value, a value quoted or braced
 WORD = re.compile(r"""\S+?=(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S*)|\S+""")
 # terminals of the elements that a flat copy may hold, by their first letter
@@ -170,38 +175,24 @@ def bias_cell(path=BIAS):
     return "\n".join([f".subckt bias {' '.join(ports)}", *body, ".ends bias"]) + "\n"
 
 
-def fill(template, header, netlist, core):
-    """The deck's text with its three fields filled, each exactly once."""
+def fill(template, header, netlist, core, name="noise.sp"):
+    """A deck's text with its three fields filled, each exactly once."""
     for field in FIELDS:
         if template.count(field) != 1:
-            raise BenchError(f"{TEMPLATE.name} holds {field} {template.count(field)} times")
+            raise BenchError(f"{name} holds {field} {template.count(field)} times")
     deck = template.replace("@HEADER@", str(header)).replace("@NETLIST@", str(netlist)).replace("@CORE@", str(core))
     if "@" in re.sub(r"(?m)^\*.*$", "", deck):
-        raise BenchError("a field of the deck is left unfilled")
+        raise BenchError(f"a field of {name} is left unfilled")
     return deck
 
 
 # ------------------------------- the run -----------------------------------
 
-def read_figures(log):
-    """{gain_lp_ln, noise_mv_rms} from ngspice's log; an error line fails."""
+def check_log(log, name):
+    """An ngspice log with an error line fails."""
     failed = FAILED.search(log)
     if failed:
-        raise BenchError(f"ngspice: {failed[0].strip()}")
-    found = {}
-    for name, value in FIGURE.findall(log):
-        if name in found:
-            raise BenchError(f"{name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise BenchError(f"unreadable {name}: {value}")
-        if not math.isfinite(found[name]) or found[name] <= 0:
-            raise BenchError(f"not a figure: {name} = {value}")
-    for name in ("gain_lp_ln", "noise_mv_rms"):
-        if name not in found:
-            raise BenchError(f"no {name} in run.log")
-    return found
+        raise BenchError(f"ngspice, {name}: {failed[0].strip()}")
 
 
 def run(folder, header, netlist):
@@ -213,22 +204,19 @@ def run(folder, header, netlist):
         "* ports (benches/noise.py, tools/undriven_ports.py); taken out: " + " ".join(removed),
         "* bias: the bias cell's schematic, " + str(BIAS.relative_to(ROOT)),
         "", bias_cell(), copy]))
-    (folder / "run.sp").write_text(fill(TEMPLATE.read_text(), header, netlist, core))
+    # outputs of an earlier run in the folder would stand in for a failed deck's
+    for name in [*noise_shares.FILES.values(), noise_gain.RECORD]:
+        (folder / name).unlink(missing_ok=True)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=env)
-    text = (folder / "run.log").read_text()
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / 'run.log'}")
-    figures = read_figures(text)
-    parts = folder / "noise_parts.txt"
-    if not parts.exists():
-        raise BenchError(f"{parts} is missing")
-    total, groups = noise_shares.split(parts.read_text(), core.read_text())
-    if abs(1000 * total - figures["noise_mv_rms"]) > 1e-3 * figures["noise_mv_rms"]:
-        raise BenchError(f"noise_parts.txt gives {1000 * total:.6g} mV rms, run.log {figures['noise_mv_rms']:.6g}")
-    return figures, groups
+    for name, template in DECKS.items():
+        (folder / f"{name}.sp").write_text(fill(template.read_text(), header, netlist, core, template.name))
+        with open(folder / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, env=env)
+        if done.returncode != 0:
+            raise BenchError(f"ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
+        check_log((folder / f"{name}.log").read_text(), f"{name}.log")
+    return noise_shares.report(folder)
 
 
 def main():
@@ -241,14 +229,11 @@ def main():
         for path in (header, netlist):
             if not path.exists():
                 raise BenchError(f"{path} is missing")
-        figures, groups = run(folder, header, netlist)
+        lines = run(folder, header, netlist)
     except (OSError, BenchError, noise_shares.SharesError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    print(f"gain_lp_ln = {figures['gain_lp_ln']:.6g}")
-    print(f"noise_mv_rms = {figures['noise_mv_rms']:.6g}")
-    for name in noise_shares.GROUPS:
-        print(f"noise_share_{name}_mv_rms = {1000 * groups[name]:.4g}")
+    print("\n".join(lines))
     return 0
 
 

@@ -1,27 +1,41 @@
 * noise  input-referred comparator noise, .noise estimate (filled by benches/noise.py)
 * ---------------------------------------------------------------------------
-* This is the deck of the command bench benches/noise.py, which fills the three
-* @...@ fields below and runs it once a corner as run.sp in $SIGNOFF_DIR.
+* This is the first deck of the command bench benches/noise.py, which fills the
+* three @...@ fields below and runs it once a corner as run.sp in $SIGNOFF_DIR;
+* the second deck, noise_gain.sp, measures the gain at the decision.
 *
 * This is a .noise estimate: ngspice has no periodic noise analysis and its
 * devices are silent in transient. It is taken at the equalize phase's operating
 * point (EN high, EQ high, EQB low), where preamp, injection pair, latch and
-* equalizer all conduct, across LP - LN, integrated from 10 kHz to 1/(2 Tw) =
-* 250 MHz, Tw = 2 ns being the decision window, and referred to INP by the
-* in-band gain from INP to LP - LN (1 MHz). The input is held for the whole
-* decision, so the signal sees that gain, while the noise is integrated where
-* the decision sees it. The bench's own resistors are silent (noisy=0).
+* equalizer all conduct, across LP - LN, and gives the figure in two parts
+* (benches/noise_shares.py):
+*
+* 1. The preamp's devices and the bias cell drive OP and ON as the input does.
+*    Their noise is integrated from 10 kHz to 1/(2 Tw) = 250 MHz, Tw = 2 ns being
+*    the decision window, and referred to INP by the static gain from INP to
+*    LP - LN (1 MHz). At the decision both this noise and the input are carried
+*    by the larger transient gain, which cancels.
+* 2. The equalizer's, injection pair's, steering switches' and latch's noise
+*    is sampled onto LP - LN when EQ releases, with the equalized node's full
+*    bandwidth, and the latch then regenerates the sample as it does the
+*    input's step. It is integrated to 200 GHz and referred to INP by the gain
+*    at the decision (noise_gain.sp). Its channel noise is shown converged: to
+*    400 GHz it rises by less than 1 %. The models' terminal and body resistors
+*    add a white floor across LP - LN above about 100 GHz that does not
+*    converge below about 10 THz, where the models mean nothing; it is counted
+*    to 200 GHz.
+*
+* The two parts add in power. The bench's own resistors are silent (noisy=0).
 *
 * The core is comparator_core as configured: drawn and extracted when its cell
 * entry names a layout, its schematic with --schematic. A static EN would turn
 * EQ off inside the core, so benches/noise.py flattens the core's subcircuit
 * and holds EQ and EQB through comparator_core_eqports, a copy with those nets
-* as undriven ports (tools/undriven_ports.py); xlat_eqb is EQB's flat name.
-* The extracted core carries its own wiring. The schematic comparator_core
-* carries none on OP, ON, LP and LN (those wire estimates are in
-* comparator_core_sch only), so with --schematic the figure is without that
-* wiring; the inner-net estimates of eq_latch and sr_stage stay.
-* benches/noise_shares.py splits the figure by device group.
+* as undriven ports (tools/undriven_ports.py); EQB's flat name is in the table
+* of benches/noise_shares.py. The extracted core carries its own wiring. The
+* schematic comparator_core carries none on OP, ON, LP and LN (those wire
+* estimates are in comparator_core_sch only), so with --schematic the figure
+* is without that wiring; the inner-net estimates of eq_latch and sr_stage stay.
 
 * ------------------------------- models, cells ------------------------------
 * models and corner ($SIGNOFF_HEADER)
@@ -67,18 +81,22 @@ cdoutb  doutb 0   5f
 .options klu=0 itl1=1000
 .control
 set num_threads=1
-* in-band gain from INP to LP - LN
+* static gain from INP to LP - LN
 ac dec 10 1meg 1meg
 let gain_lp_ln = abs(v(lp) - v(ln))
 print gain_lp_ln
 set gain_value = "$&gain_lp_ln"
 destroy all
+* each device's total across LP - LN, for benches/noise_shares.py: the
+* decision window with the static gain, the full band, twice its limit
 noise v(lp, ln) vinp dec 40 10k 250meg 1
-setplot noise2
 let gain_lp_ln = $gain_value
-let noise_mv_rms = 1000*onoise_total/gain_lp_ln
-print noise_mv_rms
-* each device's output share and the gain, for benches/noise_shares.py
-print all > noise_parts.txt
+print all > noise_window.txt
+destroy all
+noise v(lp, ln) vinp dec 40 10k 200g 1
+print all > noise_full.txt
+destroy all
+noise v(lp, ln) vinp dec 40 10k 400g 1
+print all > noise_check.txt
 .endc
 .end

@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases" / "noise_bench"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import noise  # noqa: E402
+import noise_gain  # noqa: E402
 import noise_shares  # noqa: E402
 
 SCHEMATIC = (CASES / "schematic.spice").read_text()
@@ -74,11 +75,12 @@ def test_both_copies_group_alike():
     extracted = noise_shares.groups_of(devices(noise.core_copy(EXTRACTED)[0]))
     counts = [collections.Counter(groups.values()) for groups in (schematic, extracted)]
     assert counts[0] == {"pair": 2, "tail": 1, "loads": 2, "cross_loads": 2, "injection": 2,
-                         "latch_nmos": 2, "latch_pmos": 2, "equalizer": 2, "rest": 11}
-    assert counts[1] == counts[0] + collections.Counter(rest=1)
-    assert extracted["x24"] == "rest"
-    assert schematic["xxsr_xmdetp"] == extracted["x27"] == "rest"
+                         "latch_nmos": 2, "latch_pmos": 2, "equalizer": 2, "steering": 2, "other": 9}
+    assert counts[1] == counts[0] + collections.Counter(other=1)
+    assert extracted["x24"] == "other"
+    assert schematic["xxsr_xmdetp"] == extracted["x27"] == "other"
     assert schematic["xxlat_xmxnp"] == extracted["x9"] == "latch_nmos"
+    assert schematic["xxlat_xmstp"] == extracted["x15"] == "steering"
 
 
 # ------------------------------- refusals ------------------------------------
@@ -112,18 +114,37 @@ def test_garbled_netlist_fails(old, new):
 
 # ------------------------------- deck ---------------------------------------
 
-def test_deck_fills_its_fields():
-    deck = noise.fill(noise.TEMPLATE.read_text(), "/r/header.spice", "/r/cells.spice", "/r/noise_core.spice")
+@pytest.mark.parametrize("name", ["run", "gain"])
+def test_deck_fills_its_fields(name):
+    deck = noise.fill(noise.DECKS[name].read_text(), "/r/header.spice", "/r/cells.spice", "/r/noise_core.spice")
     assert ".include /r/header.spice\n.include /r/cells.spice\n.include /r/noise_core.spice\n" in \
         "\n".join(line for line in deck.splitlines() if line.startswith(".include")) + "\n"
-    core = next(line.split() for line in deck.splitlines() if line.startswith("xcore"))
-    assert core[-1] == noise.COPY and len(core) - 2 == len(noise.COPY_PORTS)
     assert "set num_threads=1" in deck
 
 
-def test_deck_with_a_field_lost_fails():
+def test_noise_deck_holds_the_copy():
+    deck = noise.fill(noise.DECKS["run"].read_text(), "h", "n", "c")
+    core = next(line.split() for line in deck.splitlines() if line.startswith("xcore"))
+    assert core[-1] == noise.COPY and len(core) - 2 == len(noise.COPY_PORTS)
+    # the three prints that noise_shares.py reads, each at its limit
+    for name, limit in (("window", "250meg"), ("full", "200g"), ("check", "400g")):
+        assert f"print all > {noise_shares.FILES[name]}" in deck
+        assert f"noise v(lp, ln) vinp dec 40 10k {limit} 1" in deck
+
+
+def test_gain_deck_writes_the_record():
+    deck = noise.fill(noise.DECKS["gain"].read_text(), "h", "n", "c")
+    write = next(line.split() for line in deck.splitlines() if line.startswith("wrdata"))
+    assert write[1] == noise_gain.RECORD
+    assert tuple(["time", *write[2:]]) == noise_gain.COLUMNS
+    cores = [line.split() for line in deck.splitlines() if line.startswith("xcore")]
+    assert len(cores) == 1 and cores[0][-1] == noise.CORE
+
+
+@pytest.mark.parametrize("name", ["run", "gain"])
+def test_deck_with_a_field_lost_fails(name):
     with pytest.raises(noise.BenchError, match="@CORE@"):
-        noise.fill(noise.TEMPLATE.read_text().replace(".include @CORE@", ""), "h", "n", "c")
+        noise.fill(noise.DECKS[name].read_text().replace(".include @CORE@", ""), "h", "n", "c")
 
 
 def test_bias_cell_from_xschem_netlist(tmp_path):
@@ -136,28 +157,24 @@ def test_bias_cell_from_xschem_netlist(tmp_path):
         noise.bias_cell(tmp_path / "none.spice")
 
 
-# ------------------------------- figures ------------------------------------
+# ------------------------------- logs ---------------------------------------
 
-LOG = "Circuit: * noise\nNo. of Data Rows : 1\ngain_lp_ln = 3.9543868712e-01\nnoise_mv_rms = 3.9364900000e-01\n"
-
-
-def test_figures_read():
-    assert noise.read_figures(LOG) == {"gain_lp_ln": 0.39543868712, "noise_mv_rms": 0.393649}
+LOG = "Circuit: * noise\nNo. of Data Rows : 1\ngain_lp_ln = 3.9543868712e-01\n"
 
 
-@pytest.mark.parametrize("log", [
-    LOG.replace("noise_mv_rms = 3.9364900000e-01\n", ""),
-    LOG.replace("3.9364900000e-01", "3.93x4e-01"),
-    LOG.replace("3.9364900000e-01", "nan"),
-    LOG.replace("3.9364900000e-01", "0.0000000000e+00"),
-    LOG + "noise_mv_rms = 3.9364900000e-01\n",
-    LOG + "Error: no such vector onoise_total\n",
-    LOG + "doAnalyses: TRAN:  Timestep too small\n",
-    LOG.replace("gain_lp_ln = 3.9543868712e-01\n", ""),
+def test_clean_log_passes():
+    noise.check_log(LOG, "run.log")
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector onoise_total",
+    "doAnalyses: TRAN:  Timestep too small",
+    "Warning: singular matrix:  check nodes xcore.lp and xcore.ln",
+    "tran simulation(s) aborted",
 ])
-def test_missing_or_garbled_figure_fails(log):
-    with pytest.raises(noise.BenchError):
-        noise.read_figures(log)
+def test_log_with_an_error_fails(line):
+    with pytest.raises(noise.BenchError, match="gain.log"):
+        noise.check_log(LOG + line + "\n", "gain.log")
 
 
 def test_outside_signoff_fails():

@@ -1,7 +1,10 @@
 # ---------------------------------------------------------------------------
-# test_noise_shares  noise bench split by device group
+# test_noise_shares  noise bench parts and split by device group
 # ---------------------------------------------------------------------------
+# Cases in tests/cases/noise_shares/, written by its make_cases.py (prints)
+# and by hand (noise_core.spice); the transient is tests/cases/noise_gain/known.txt.
 
+import math
 import re
 import shutil
 import subprocess
@@ -12,28 +15,40 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "noise_shares"
+RECORD = ROOT / "tests" / "cases" / "noise_gain" / "known.txt"
 SCRIPT = ROOT / "benches" / "noise_shares.py"
-LINE = re.compile(r"^noise_share_(\w+)_mv_rms = (\S+)$", re.M)
+LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
 sys.path.insert(0, str(ROOT / "benches"))
 
 import noise_shares  # noqa: E402
 
-# mV rms at the input of each group in the case: its output totals over the
-# gain of 0.5 (rest: the SR stage's detectors, whose other ends part, a stack
-# device left on a wired net, and the bias diode)
+STATIC, DECISION = 0.5, 2.0
+# mV rms at the input of each group in the case: preamp groups over the static
+# gain, latch groups over the decision gain (other: the SR stage's detectors,
+# whose other ends part, and a stack device left on a wired net)
 EXPECTED = {"pair": 1.0, "tail": 0.2, "loads": 0.4, "cross_loads": 1.2, "injection": 1.4,
-            "latch_nmos": 1.6, "latch_pmos": 1.8, "equalizer": 2.2, "rest": 0.5}
-
-
-def run(folder):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
-    return done.returncode, done.stdout, done.stderr
+            "latch_nmos": 1.6, "latch_pmos": 1.8, "equalizer": 2.2, "steering": 0.6, "bias": 0.3, "other": 0.5}
+PREAMP = math.sqrt(sum(EXPECTED[name] ** 2 for name in ("pair", "tail", "loads", "cross_loads", "bias")))
+LATCH = math.sqrt(sum(value ** 2 for name, value in EXPECTED.items()) - PREAMP ** 2)
 
 
 def folder(tmp_path):
     copy = tmp_path / "run"
     shutil.copytree(CASE, copy)
+    shutil.copy(RECORD, copy / "noise_gain.txt")
     return copy
+
+
+def texts(case):
+    return {key: (case / name).read_text() for key, name in noise_shares.FILES.items()}
+
+
+def split(case, static=STATIC, decision=DECISION):
+    return noise_shares.split(texts(case), (case / "noise_core.spice").read_text(), static, decision)
+
+
+def shares(found):
+    return {name: found[f"noise_share_{name}_mv_rms"] for name in noise_shares.NAMES}
 
 
 def edit(case, name, old, new):
@@ -42,19 +57,45 @@ def edit(case, name, old, new):
     (case / name).write_text(text.replace(old, new))
 
 
-def found_in(out):
-    return {name: float(value) for name, value in LINE.findall(out)}
+def run(case):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(case)], capture_output=True, text=True)
+    return done.returncode, {name: float(value) for name, value in LINE.findall(done.stdout)}, done.stderr
 
 
 # ------------------------------- known answer -------------------------------
 
 def test_each_group_from_its_nets():
-    code, out, err = run(CASE)
-    assert code == 0, err
-    found = found_in(out)
-    assert list(found) == list(EXPECTED)
+    found = split(CASE)
+    assert list(shares(found)) == list(EXPECTED)
     for name, wanted in EXPECTED.items():
-        assert abs(found[name] - wanted) < 0.004, (name, found[name], wanted)
+        assert abs(shares(found)[name] - wanted) < 1e-3, (name, shares(found)[name], wanted)
+    assert abs(found["noise_preamp_mv_rms"] - PREAMP) < 1e-3
+    assert abs(found["noise_latch_mv_rms"] - LATCH) < 1e-3
+    assert abs(found["noise_mv_rms"] - math.hypot(PREAMP, LATCH)) < 1e-3
+    assert abs(found["noise_latch_rise_pct"] - 0.4) < 1e-3
+
+
+def test_each_part_takes_its_own_gain():
+    # twice the decision gain halves the latch part alone; twice the static gain the preamp part alone
+    latch = split(CASE, decision=2 * DECISION)
+    preamp = split(CASE, static=2 * STATIC)
+    assert abs(latch["noise_latch_mv_rms"] - LATCH / 2) < 1e-3
+    assert abs(latch["noise_preamp_mv_rms"] - PREAMP) < 1e-3
+    assert abs(preamp["noise_preamp_mv_rms"] - PREAMP / 2) < 1e-3
+    assert abs(preamp["noise_latch_mv_rms"] - LATCH) < 1e-3
+
+
+def test_command_with_the_transient(tmp_path):
+    # the known transient's gain is 1.6: the latch part is 2/1.6 of the case's
+    code, found, err = run(folder(tmp_path))
+    assert code == 0, err
+    assert abs(found["gain_lp_ln"] - STATIC) < 1e-9
+    assert abs(found["gain_decision"] / 1.6 - 1) < 0.02
+    assert abs(found["noise_latch_mv_rms"] / (LATCH * DECISION / 1.6) - 1) < 0.02
+    assert abs(found["noise_preamp_mv_rms"] - PREAMP) < 1e-3
+    assert abs(found["noise_mv_rms"] - math.hypot(found["noise_preamp_mv_rms"], found["noise_latch_mv_rms"])) < 1e-3
+    assert [name for name in found if name.startswith("noise_share_")] == \
+        [f"noise_share_{name}_mv_rms" for name in EXPECTED]
 
 
 def test_group_follows_nets_not_names(tmp_path):
@@ -62,10 +103,8 @@ def test_group_follows_nets_not_names(tmp_path):
     case = folder(tmp_path)
     edit(case, "noise_core.spice", "x1 VSS ON ON VSS", "x1 VSS OP ON VSS")
     edit(case, "noise_core.spice", "x15 VSS ON OP VSS", "x15 VSS ON ON VSS")
-    code, out, err = run(case)
-    assert code == 0, err
-    found = found_in(out)
-    assert abs(found["loads"] - 1.2) < 0.004 and abs(found["cross_loads"] - 0.4) < 0.004, found
+    found = shares(split(case))
+    assert abs(found["loads"] - 1.2) < 1e-3 and abs(found["cross_loads"] - 0.4) < 1e-3, found
 
 
 def test_drain_and_source_in_either_order(tmp_path):
@@ -79,116 +118,196 @@ def test_drain_and_source_in_either_order(tmp_path):
             line = " ".join(words)
         lines.append(line)
     (case / "noise_core.spice").write_text("\n".join(lines) + "\n")
-    code, out, err = run(case)
-    assert code == 0, err
-    found = found_in(out)
+    found = shares(split(case))
     for name, wanted in EXPECTED.items():
-        assert abs(found[name] - wanted) < 0.004, (name, found[name], wanted)
+        assert abs(found[name] - wanted) < 1e-3, (name, found[name], wanted)
 
 
 def test_latch_needs_its_twin(tmp_path):
     # x67's far end moved off the shared tail net: neither half is the latch now
     case = folder(tmp_path)
     edit(case, "noise_core.spice", "x67 xlat_t LN LP", "x67 xlat_u LN LP")
-    code, out, err = run(case)
-    assert code == 0, err
-    found = found_in(out)
-    assert found["latch_nmos"] == 0
-    # rest: 2 x (1.2, 1.6, 1.5, 4.8, 6.4) e-4
-    assert abs(found["rest"] - 2 * (1.2**2 + 1.6**2 + 1.5**2 + 4.8**2 + 6.4**2) ** 0.5 / 10) < 0.004, found
+    with pytest.raises(noise_shares.SharesError, match="latch_nmos"):
+        split(case)
 
 
 def test_latch_twin_of_the_other_polarity_is_not_one():
     devices = {"xa": ("sky130_fd_pr__nfet_01v8", ["LP", "LN", "T", "VSS"]),
                "xb": ("sky130_fd_pr__pfet_01v8", ["LN", "LP", "T", "VDD"])}
-    assert noise_shares.groups_of(devices) == {"xa": "rest", "xb": "rest"}
+    row = next(row for row in noise_shares.GROUPS if row[0] == "latch_nmos")
+    channels = {(model, gate, frozenset((drain, source))) for model, (drain, gate, source, _) in devices.values()}
+    assert not noise_shares.matches(row, *devices["xa"], channels)
 
 
 def test_eqb_gate_is_the_equalizer():
-    devices = {"xa": ("sky130_fd_pr__pfet_01v8_lvt", ["LP", noise_shares.EQB, "LN", "VDD"]),
-               "xb": ("sky130_fd_pr__nfet_01v8", ["VSS", "EQB", "LN", "VSS"])}
+    row = next(row for row in noise_shares.GROUPS if row[0] == "equalizer")
     # EQB by its flat name only: a net named EQB is no port of the copy
-    assert noise_shares.groups_of(devices) == {"xa": "equalizer", "xb": "rest"}
+    assert noise_shares.matches(row, "sky130_fd_pr__pfet_01v8_lvt", ["LP", noise_shares.EQB, "LN", "VDD"], set())
+    assert not noise_shares.matches(row, "sky130_fd_pr__nfet_01v8", ["VSS", "EQB", "LN", "VSS"], set())
+
+
+def test_unlisted_device_is_other_and_counted(tmp_path):
+    # a device of a new cell, gate on a net no row names: other, and in the latch part
+    case = folder(tmp_path)
+    edit(case, "noise_core.spice", "Cw0 OP ON", "x99 VSS xg2_bias xg2_t VSS sky130_fd_pr__nfet_01v8 w=1 l=1\nCw0 OP ON")
+    for which in ("window", "full", "check"):
+        text = (case / f"noise_{which}.txt").read_text()
+        total = float(re.search(r"^onoise_total = (\S+)$", text, re.M)[1])
+        text = text.replace(f"onoise_total = {total:.10e}", f"onoise_total = {math.hypot(total, 2.4e-3):.10e}")
+        text += "onoise_total.m.xcore.x99.msky130_fd_pr__nfet_01v8 = 2.4000000000e-03\n"
+        text += "onoise_total.m.xcore.x99.msky130_fd_pr__nfet_01v8.id = 2.4000000000e-03\n"
+        (case / f"noise_{which}.txt").write_text(text)
+    found = split(case)
+    assert abs(shares(found)["other"] - math.hypot(0.5, 1.2)) < 1e-3
+    assert abs(found["noise_latch_mv_rms"] - math.hypot(LATCH, 1.2)) < 1e-3
 
 
 # ------------------------------- refusals ------------------------------------
 
-@pytest.mark.parametrize("name", ["noise_parts.txt", "noise_core.spice"])
+def test_table_net_not_in_the_copy_fails(tmp_path):
+    # EQB under another name, as when the EQ pulse moves to a cell of its own
+    case = folder(tmp_path)
+    edit(case, "noise_core.spice", "XLAT_EQB", "XEQG_EQB")
+    with pytest.raises(noise_shares.SharesError, match="XLAT_EQB"):
+        split(case)
+
+
+def test_empty_group_fails(tmp_path):
+    # the steering switch gone from the copy: its group matches nothing
+    case = folder(tmp_path)
+    edit(case, "noise_core.spice", "x63 LP EN xlat_ip", "x63 LP VSS xlat_ip")
+    with pytest.raises(noise_shares.SharesError, match="steering"):
+        split(case)
+
+
+def test_row_with_an_unknown_part_fails(monkeypatch):
+    rows = [("pair", "preamp", "xcore", ("INP", "INN"), "any", ""), ("tail", "nopart", "xcore", ("VBP",), "any", "")]
+    monkeypatch.setattr(noise_shares, "GROUPS", rows)
+    with pytest.raises(noise_shares.SharesError, match="nopart"):
+        noise_shares.groups_of({"xa": ("sky130_fd_pr__pfet_01v8", ["ON", "INP", "T", "VDD"])})
+
+
+def test_bias_instance_without_lines_fails(tmp_path):
+    case = folder(tmp_path)
+    for which in ("window", "full", "check"):
+        text = (case / f"noise_{which}.txt").read_text()
+        (case / f"noise_{which}.txt").write_text(text.replace("m.xbias.", "m.xother."))
+    with pytest.raises(noise_shares.SharesError, match="xbias"):
+        split(case)
+
+
+def test_latch_part_not_converged_fails(tmp_path):
+    # the channel noise 2 % higher at twice the limit
+    case = folder(tmp_path)
+    text = (case / "noise_check.txt").read_text()
+    old = "onoise_total.m.xcore.x41.msky130_fd_pr__pfet_01v8_lvt.id = "
+    value = float(re.search(re.escape(old) + r"(\S+)", text)[1])
+    extra = math.sqrt((1.02 ** 2 - 1) * 1e-12 * 1e6 * (LATCH * DECISION) ** 2 + value ** 2)
+    (case / "noise_check.txt").write_text(text.replace(f"{old}{value:.10e}", f"{old}{extra:.10e}"))
+    with pytest.raises(noise_shares.SharesError, match="converged"):
+        split(case)
+
+
+def test_resistor_floor_does_not_count_as_convergence():
+    # the case's check print has the resistors' noise 50 % higher and passes
+    found = split(CASE)
+    assert found["noise_latch_rise_pct"] < 1
+
+
+def test_unknown_generator_fails(tmp_path):
+    case = folder(tmp_path)
+    edit(case, "noise_full.txt", "x61.msky130_fd_pr__nfet_01v8_lvt.rd =", "x61.msky130_fd_pr__nfet_01v8_lvt.xyz =")
+    with pytest.raises(noise_shares.SharesError, match="xyz"):
+        split(case)
+
+
+@pytest.mark.parametrize("name", ["noise_window.txt", "noise_full.txt", "noise_check.txt", "noise_core.spice",
+                                  "noise_gain.txt"])
 def test_missing_file_fails(tmp_path, name):
     case = folder(tmp_path)
     (case / name).unlink()
-    code, out, _ = run(case)
+    code, found, err = run(case)
     assert code != 0
-    assert not LINE.findall(out)
+    assert name in err
+    assert not found
+
+
+def test_garbled_transient_fails(tmp_path):
+    case = folder(tmp_path)
+    edit(case, "noise_gain.txt", "split_zero", "split_nought")
+    code, found, err = run(case)
+    assert code != 0
+    assert "noise_gain.txt" in err
+    assert not found
 
 
 def test_garbled_value_fails(tmp_path):
     case = folder(tmp_path)
-    edit(case, "noise_parts.txt", "x14.msky130_fd_pr__pfet_01v8 = 4.0000000000e-04",
-         "x14.msky130_fd_pr__pfet_01v8 = 4.0e-0x4")
-    code, out, _ = run(case)
+    edit(case, "noise_full.txt", "x14.msky130_fd_pr__pfet_01v8 = 1.2000000000e-03",
+         "x14.msky130_fd_pr__pfet_01v8 = 1.2e-0x3")
+    code, found, _ = run(case)
     assert code != 0
-    assert not LINE.findall(out)
+    assert not found
 
 
 def test_shares_that_miss_the_total_fail(tmp_path):
     # a total 2 % above the devices' sum in power: the groups no longer add up
     case = folder(tmp_path)
-    edit(case, "noise_parts.txt", "onoise_total = 1.9678668654e-03", "onoise_total = 2.0072e-03")
-    code, out, err = run(case)
-    assert code != 0
-    assert "add up" in err
-    assert not LINE.findall(out)
+    total = float(re.search(r"^onoise_total = (\S+)$", (case / "noise_window.txt").read_text(), re.M)[1])
+    edit(case, "noise_window.txt", f"onoise_total = {total:.10e}", f"onoise_total = {1.02 * total:.10e}")
+    with pytest.raises(noise_shares.SharesError, match="add up"):
+        split(case)
 
 
 def test_shares_within_one_percent_pass(tmp_path):
-    # 0.5 % above: within the bound, the shares stand
     case = folder(tmp_path)
-    edit(case, "noise_parts.txt", "onoise_total = 1.9678668654e-03", "onoise_total = 1.9777e-03")
-    code, out, err = run(case)
-    assert code == 0, err
-    assert abs(found_in(out)["pair"] - 1.0) < 0.004
+    total = float(re.search(r"^onoise_total = (\S+)$", (case / "noise_full.txt").read_text(), re.M)[1])
+    edit(case, "noise_full.txt", f"onoise_total = {total:.10e}", f"onoise_total = {1.005 * total:.10e}")
+    assert abs(shares(split(case))["pair"] - 1.0) < 1e-3
 
 
 def test_core_device_without_its_line_fails(tmp_path):
     # a transistor of the copy that the noise analysis did not name
     case = folder(tmp_path)
     edit(case, "noise_core.spice", "Cw0 OP ON", "x99 VSS EN xlat_t VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3\nCw0 OP ON")
-    code, out, err = run(case)
-    assert code != 0
-    assert "x99" in err
-    assert not LINE.findall(out)
+    with pytest.raises(noise_shares.SharesError, match="x99"):
+        split(case)
 
 
 def test_core_line_without_its_device_fails(tmp_path):
     case = folder(tmp_path)
     edit(case, "noise_core.spice", "x55 xsr_xp", "x56 xsr_xp")
-    code, out, err = run(case)
-    assert code != 0
-    assert not LINE.findall(out)
+    with pytest.raises(noise_shares.SharesError, match="x55"):
+        split(case)
 
 
 def test_garbled_core_fails(tmp_path):
     case = folder(tmp_path)
     edit(case, "noise_core.spice", ".subckt comparator_core_eqports", ".subckt comparator_core")
-    code, out, err = run(case)
-    assert code != 0
-    assert "comparator_core_eqports" in err
-    assert not LINE.findall(out)
+    with pytest.raises(noise_shares.SharesError, match="comparator_core_eqports"):
+        split(case)
 
 
-def test_empty_parts_fail(tmp_path):
+@pytest.mark.parametrize("name", ["noise_window.txt", "noise_full.txt"])
+def test_empty_print_fails(tmp_path, name):
     case = folder(tmp_path)
-    (case / "noise_parts.txt").write_text("")
-    code, _, _ = run(case)
+    (case / name).write_text("")
+    code, found, _ = run(case)
     assert code != 0
+    assert not found
 
 
 @pytest.mark.parametrize("line", ["", "gain_lp_ln = 0\n", "gain_lp_ln = 0.5x\n",
                                   "gain_lp_ln = 5.0000000000e-01\ngain_lp_ln = 5.0000000000e-01\n"])
 def test_missing_or_bad_gain_fails(tmp_path, line):
     case = folder(tmp_path)
-    edit(case, "noise_parts.txt", "gain_lp_ln = 5.0000000000e-01\n", line)
-    code, out, _ = run(case)
+    edit(case, "noise_window.txt", "gain_lp_ln = 5.0000000000e-01\n", line)
+    code, found, _ = run(case)
     assert code != 0
-    assert not LINE.findall(out)
+    assert not found
+
+
+@pytest.mark.parametrize("gain", [0.0, -2.0, float("nan")])
+def test_bad_decision_gain_fails(gain):
+    with pytest.raises(noise_shares.SharesError, match="decision gain"):
+        split(CASE, decision=gain)

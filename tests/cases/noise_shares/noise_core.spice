@@ -19,6 +19,7 @@ x61 LN EQ LP VSS sky130_fd_pr__nfet_01v8_lvt ad=0.29 pd=1.74 as=0.29 ps=1.74 w=1
 x41 LN XLAT_EQB LP VDD sky130_fd_pr__pfet_01v8_lvt ad=0.19 pd=1.32 as=0.19 ps=1.32 w=0.84 l=0.35
 x55 xsr_xp LP LN VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=0.84 l=0.15
 x57 LP LN xsr_xn VSS sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=0.84 l=0.15
+x63 LP EN xlat_ip VSS sky130_fd_pr__nfet_01v8 ad=0.21763 pd=1.45 as=0.0693 ps=0.75 w=0.42 l=0.15
 x29 xlat_eqb_mid xlat_enb VDD VDD sky130_fd_pr__pfet_01v8 ad=0.28 pd=2.01 as=0.55 ps=4.02 w=1.68 l=0.15
 Cw0 OP ON 1.2e-15
 .ends comparator_core_eqports
