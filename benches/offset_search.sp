@@ -5,9 +5,13 @@
 * and its other loads. A corner run prints offset_abs_mv for each case, the worse
 * |trip| of the two previous-decision sides, and offset_mv (CM 0.32 V, loads
 * 10/20 fF), the mean of the two sides. A mismatch sample (MC_MM_SWITCH = 1) runs
-* that case alone and prints offset_mv only. A trip found at the edge of the widest
-* window prints "saturated"; a run with no clean decision prints "undecided":
-* neither reads as a number.
+* that case alone and prints offset_mv only. A side whose trip lies beyond the
+* widest window counts as the window's edge, +-64 mV, a lower bound on its
+* magnitude: offset_abs_mv then prints 64 and offset_mv the mean with that bound,
+* itself a bound towards the saturated side, and a "saturated:" line says so. A
+* case saturated on both sides in opposite directions has no signed bound and
+* prints "saturated"; a run with no clean decision prints "undecided": neither
+* reads as a number.
 
 * ------------------------------- inputs ------------------------------------
 * The first EN pulse decides a +-100 mV kick, beyond the widest window (+-64 mV),
@@ -47,7 +51,8 @@ cloadn  ln   0    20f
 * case bisects +-16 mV and sets the centre; the others bisect +-2 mV around it
 * (+-4 mV in a sample, whose two sides may differ by a few millivolts).
 * A pass that ends within two steps of its edge is redone wider: +-16 mV, then
-* +-64 mV; the widest one ending there is saturated.
+* +-64 mV; a side whose widest pass ends there is saturated, and its trip is
+* taken as the widest edge with its sign.
 * Each run is read 10 ns after each EN rise: the kick's decision must match the
 * kick's sign, and a decision is clean only if DOUT is at a rail and the latch
 * nodes are split by more than half the supply on the same side (the SR stage
@@ -125,6 +130,8 @@ while ic < ncm
     let sum = 0
     * 0 found, 1 saturated, 2 undecided
     let case_state = 0
+    let saturated_high = 0
+    let saturated_low = 0
     let sideval = 1
     while sideval > -2
       alter vside dc = sideval
@@ -143,6 +150,7 @@ while ic < ncm
         let span = wide
         let steps = steps_first
       end
+      let side_saturated = 0
       let searching = 1
       while searching = 1
         let low = base - span
@@ -225,9 +233,9 @@ while ic < ncm
         end
         let trip = (low + high)/2
         let searching = 0
-        if abs(trip - base) > span - 2*(high - low) & case_state = 0
+        if abs(trip - base) > span - 2*(high - low) & case_state < 2
           if level = 2
-            let case_state = 1
+            let side_saturated = 1
           else
             let searching = 1
             let level = level + 1
@@ -240,6 +248,19 @@ while ic < ncm
               let steps = steps_widest
             end
           end
+        end
+      end
+      * beyond the widest window: its edge, a lower bound on |trip|
+      if side_saturated = 1
+        if case_state = 0
+          let case_state = 1
+        end
+        if trip > 0
+          let trip = widest
+          let saturated_high = 1
+        else
+          let trip = -widest
+          let saturated_low = 1
         end
       end
       if first = 1
@@ -257,15 +278,17 @@ while ic < ncm
         echo offset_abs_mv = undecided
       else
         if case_state = 1
-          echo offset_abs_mv = saturated
-        else
-          print offset_abs_mv
+          echo "saturated: a trip beyond the widest window, offset_abs_mv below is a lower bound"
         end
+        print offset_abs_mv
       end
     end
     if ic = 0 & order = 0
       let offset_mv = sum*500
       let mean_state = case_state
+      if saturated_high = 1 & saturated_low = 1
+        let mean_state = 3
+      end
     end
     let order = order + 1
   end
@@ -276,9 +299,12 @@ print retries
 if broken = 1 | mean_state = 2
   echo offset_mv = undecided
 else
-  if mean_state = 1
+  if mean_state = 3
     echo offset_mv = saturated
   else
+    if mean_state = 1
+      echo "saturated: a trip beyond the widest window, offset_mv below is a bound towards it"
+    end
     print offset_mv
   end
 end

@@ -10,6 +10,8 @@ ribias  ib   0    10meg
 xbias   ib run vbp vdd 0 bias
 
 * ------------------------------- inputs ------------------------------------
+* common modes: 0.006 V, the column's lowest (count 0 against the first trial),
+* 0.32 V and 0.62 V, the top of the range at 1.8 V
 vcm     inp  0    0.32
 rshort  inp  inn  1
 ven     en   0    0
@@ -28,7 +30,7 @@ cloadn  ln   0    20f
 save all @m.xpre.xmtail1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xpre.xminp.msky130_fd_pr__pfet_01v8[vdsat] @m.xpre.xminn.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xpre.xmloadp.msky130_fd_pr__nfet_01v8[vdsat] @m.xpre.xmloadn.msky130_fd_pr__nfet_01v8[vdsat]
-foreach cm 0.02 0.32 0.62
+foreach cm 0.006 0.32 0.62
   alter vcm dc = $cm
   op
   let tail = v(vdd) - v(xpre.tail)
@@ -42,7 +44,7 @@ foreach cm 0.02 0.32 0.62
     let tail_vsd_v = tail
     print tail_vsd_v
   end
-  if $cm = 0.02
+  if $cm = 0.006
     let pair_vsd_v = pairp
     if pairn < pairp
       let pair_vsd_v = pairn

@@ -1,92 +1,311 @@
 * ---------------------------------------------------------------------------
-* settle  reference and column line settling after phi1
+* settle  line settling and kickback through three conversions
 * ---------------------------------------------------------------------------
-* Two equal frames of 100 ns: reset, then all sixteen cells active and code
-* 10000 with DH falling, the largest steps on CL and RL. Figures from frame 1.
+* Counts 15, 16 and 8 on the column netlist, the control's outputs typed out
+* as the logic drives them, one EN pulse in each CLK-low half. The DAC steps
+* down and up: 16 8 12 14 15, 16 alone, 16 8 12 10 9. A second run holds EN
+* low, so that the difference of the two is the comparator's kickback.
 
 .include $ROOT/column/cim_array.sp
+.include $ROOT/column/column.sp
+
+.subckt column_comparator INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS
+Xcore INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS comparator_core
+.ends column_comparator
 
 * ---------------------------------- supply ----------------------------------
-Vdd  vdd 0 {vdd}
-Vss  vss 0 0
+Vdd      vdd     0 {vdd}
+Vdd_buf  vdd_buf 0 {vdd}
+Ibias    ibias   0 2.5u
+Rbias    ibias   0 10meg
 
-* ------------------------------- array and DAC -------------------------------
-Xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vss vss rstc cl vdd vss cim_array
-Xdac vss vss vss vss d4 dh rstc rl vdd vss ref_dac
+* --------------------------------- timing ----------------------------------
+* frames of 8 cycles of 25 ns; cycle k starts at f + 25k, CLK falls 12.5 ns
+* later. A long first reset lets the bias settle.
+.param f0=100n f1=300n f2=500n tr=100p rs=100
+.csparam f0={f0} f1={f1} f2={f2} rail={vdd}
 
-* comparator input: the core with its latch off (EN low), preamp biased
-Xcomp  cl rl vbp vss lp ln eq dout doutb vdd vss comparator_core
-Xbias  ibias vdd vbp vdd vss bias
-Ibias  ibias 0 2.5u
-Rbias  ibias 0 10meg
+* ----------------------------- control outputs -----------------------------
+* reset in cycle 0; evaluate (word lines, MSB, DH) from CLK falling in cycle 1
+Vrstc  rstc_s 0 PULSE({vdd} 0 {f0+25n} {tr} {tr} {175n-tr} 200n)
+Vwin   win_s  0 PULSE(0 {vdd} {f0+37.5n} {tr} {tr} {162.5n-tr} 200n)
+Vdh    dh_s   0 PULSE({vdd} 0 {f0+37.5n} {tr} {tr} {162.5n-tr} 200n)
 
-* ------------------------------ weights all 1 ------------------------------
-.ic v(xarray.xcell0.qb)=0 v(xarray.xcell1.qb)=0 v(xarray.xcell2.qb)=0
-+ v(xarray.xcell3.qb)=0 v(xarray.xcell4.qb)=0 v(xarray.xcell5.qb)=0
-+ v(xarray.xcell6.qb)=0 v(xarray.xcell7.qb)=0 v(xarray.xcell8.qb)=0
-+ v(xarray.xcell9.qb)=0 v(xarray.xcell10.qb)=0 v(xarray.xcell11.qb)=0
-+ v(xarray.xcell12.qb)=0 v(xarray.xcell13.qb)=0 v(xarray.xcell14.qb)=0
-+ v(xarray.xcell15.qb)=0
+* count 15 and 16: rows 8 to 14; count 16: row 15
+Vrwl8  rwl8_s  0 PWL(0 0 {f0+37.5n} 0 {f0+37.5n+tr} {vdd} {f0+200n} {vdd} {f0+200n+tr} 0
++                    {f1+37.5n} 0 {f1+37.5n+tr} {vdd} {f1+200n} {vdd} {f1+200n+tr} 0)
+Vrwl15 rwl15_s 0 PWL(0 0 {f1+37.5n} 0 {f1+37.5n+tr} {vdd} {f1+200n} {vdd} {f1+200n+tr} 0)
 
-* --------------------------------- stimuli ---------------------------------
-* kit buffers from 100 ohm sources with 100 ps edges; phi0 reset from 1 ns,
-* phi1 falling edge at 38.5 ns
-.param tr=100p rs=100
-Vrstc  rstc_s 0 PULSE(0 {vdd} 1n    {tr} {tr} 24.9n 100n)
-Vwin   win_s  0 PULSE(0 {vdd} 38.5n {tr} {tr} 62.4n 100n)
-Vdh    dh_s   0 PULSE({vdd} 0 38.5n {tr} {tr} 62.4n 100n)
-Rrstc  rstc_s rstc_a {rs}
-Rwin   win_s  win_a  {rs}
-Rdh    dh_s   dh_a   {rs}
-Xbrstc rstc_a vss vss vdd vdd rstc sky130_fd_sc_hd__buf_2
-Xbdh   dh_a   vss vss vdd vdd dh   sky130_fd_sc_hd__buf_2
-Xbd4   win_a  vss vss vdd vdd d4   sky130_fd_sc_hd__buf_2
+* trial codes: the MSB stays only at count 16
+Vdac4  dac4_s 0 PWL(0 0 {f0+37.5n} 0 {f0+37.5n+tr} {vdd} {f0+75n} {vdd} {f0+75n+tr} 0
++                   {f1+37.5n} 0 {f1+37.5n+tr} {vdd} {f1+200n} {vdd} {f1+200n+tr} 0
++                   {f2+37.5n} 0 {f2+37.5n+tr} {vdd} {f2+75n} {vdd} {f2+75n+tr} 0)
+Vdac3  dac3_s 0 PWL(0 0 {f0+75n} 0 {f0+75n+tr} {vdd} {f0+200n} {vdd} {f0+200n+tr} 0
++                   {f2+75n} 0 {f2+75n+tr} {vdd} {f2+200n} {vdd} {f2+200n+tr} 0)
+Vdac2  dac2_s 0 PWL(0 0 {f0+100n} 0 {f0+100n+tr} {vdd} {f0+200n} {vdd} {f0+200n+tr} 0
++                   {f2+100n} 0 {f2+100n+tr} {vdd} {f2+125n} {vdd} {f2+125n+tr} 0)
+Vdac1  dac1_s 0 PWL(0 0 {f0+125n} 0 {f0+125n+tr} {vdd} {f0+200n} {vdd} {f0+200n+tr} 0
++                   {f2+125n} 0 {f2+125n+tr} {vdd} {f2+150n} {vdd} {f2+150n+tr} 0)
+Vdac0  dac0_s 0 PWL(0 0 {f0+150n} 0 {f0+150n+tr} {vdd} {f0+200n} {vdd} {f0+200n+tr} 0
++                   {f2+150n} 0 {f2+150n+tr} {vdd} {f2+200n} {vdd} {f2+200n+tr} 0)
 
-Xbrwl0  win_a vss vss vdd vdd rwl0  sky130_fd_sc_hd__buf_2
-Xbrwl1  win_a vss vss vdd vdd rwl1  sky130_fd_sc_hd__buf_2
-Xbrwl2  win_a vss vss vdd vdd rwl2  sky130_fd_sc_hd__buf_2
-Xbrwl3  win_a vss vss vdd vdd rwl3  sky130_fd_sc_hd__buf_2
-Xbrwl4  win_a vss vss vdd vdd rwl4  sky130_fd_sc_hd__buf_2
-Xbrwl5  win_a vss vss vdd vdd rwl5  sky130_fd_sc_hd__buf_2
-Xbrwl6  win_a vss vss vdd vdd rwl6  sky130_fd_sc_hd__buf_2
-Xbrwl7  win_a vss vss vdd vdd rwl7  sky130_fd_sc_hd__buf_2
-Xbrwl8  win_a vss vss vdd vdd rwl8  sky130_fd_sc_hd__buf_2
-Xbrwl9  win_a vss vss vdd vdd rwl9  sky130_fd_sc_hd__buf_2
-Xbrwl10 win_a vss vss vdd vdd rwl10 sky130_fd_sc_hd__buf_2
-Xbrwl11 win_a vss vss vdd vdd rwl11 sky130_fd_sc_hd__buf_2
-Xbrwl12 win_a vss vss vdd vdd rwl12 sky130_fd_sc_hd__buf_2
-Xbrwl13 win_a vss vss vdd vdd rwl13 sky130_fd_sc_hd__buf_2
-Xbrwl14 win_a vss vss vdd vdd rwl14 sky130_fd_sc_hd__buf_2
-Xbrwl15 win_a vss vss vdd vdd rwl15 sky130_fd_sc_hd__buf_2
+* EN in the CLK-low half of cycles 2 to 6; count 16 stops after cycle 2
+Ven    en_p   0 PWL(0 0
++ {f0+62.5n} 0 {f0+62.5n+tr} {vdd} {f0+75n-tr} {vdd} {f0+75n} 0
++ {f0+87.5n} 0 {f0+87.5n+tr} {vdd} {f0+100n-tr} {vdd} {f0+100n} 0
++ {f0+112.5n} 0 {f0+112.5n+tr} {vdd} {f0+125n-tr} {vdd} {f0+125n} 0
++ {f0+137.5n} 0 {f0+137.5n+tr} {vdd} {f0+150n-tr} {vdd} {f0+150n} 0
++ {f0+162.5n} 0 {f0+162.5n+tr} {vdd} {f0+175n-tr} {vdd} {f0+175n} 0
++ {f1+62.5n} 0 {f1+62.5n+tr} {vdd} {f1+75n-tr} {vdd} {f1+75n} 0
++ {f2+62.5n} 0 {f2+62.5n+tr} {vdd} {f2+75n-tr} {vdd} {f2+75n} 0
++ {f2+87.5n} 0 {f2+87.5n+tr} {vdd} {f2+100n-tr} {vdd} {f2+100n} 0
++ {f2+112.5n} 0 {f2+112.5n+tr} {vdd} {f2+125n-tr} {vdd} {f2+125n} 0
++ {f2+137.5n} 0 {f2+137.5n+tr} {vdd} {f2+150n-tr} {vdd} {f2+150n} 0
++ {f2+162.5n} 0 {f2+162.5n+tr} {vdd} {f2+175n-tr} {vdd} {f2+175n} 0)
+
+* held low for the second run, which sees the lines without the comparator
+ven_on en_on  0 1
+Ben    en_s   0 v = v(en_p)*v(en_on)
+
+* source resistance of the logic's outputs
+Rrstc  rstc_s  rstc  {rs}
+Rwin   win_s   win   {rs}
+Rdh    dh_s    dh    {rs}
+Rrwl8  rwl8_s  rwl8  {rs}
+Rrwl15 rwl15_s rwl15 {rs}
+Rdac4  dac4_s  dac4  {rs}
+Rdac3  dac3_s  dac3  {rs}
+Rdac2  dac2_s  dac2  {rs}
+Rdac1  dac1_s  dac1  {rs}
+Rdac0  dac0_s  dac0  {rs}
+Ren    en_s    en    {rs}
+
+* --------------------------------- column ----------------------------------
+* word lines 0 to 7 on evaluate, 8 to 14 on rwl8; no writes
+Xcolumn rstc win win win win win win win win rwl8 rwl8 rwl8 rwl8 rwl8 rwl8
++ rwl8 rwl15 dac0 dac1 dac2 dac3 dac4 dh en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 vdd vdd ibias dout vdd vdd_buf 0 column
+
+* weights all 1
+.ic v(xcolumn.xarray.xcell0.qb)=0 v(xcolumn.xarray.xcell1.qb)=0
++ v(xcolumn.xarray.xcell2.qb)=0 v(xcolumn.xarray.xcell3.qb)=0
++ v(xcolumn.xarray.xcell4.qb)=0 v(xcolumn.xarray.xcell5.qb)=0
++ v(xcolumn.xarray.xcell6.qb)=0 v(xcolumn.xarray.xcell7.qb)=0
++ v(xcolumn.xarray.xcell8.qb)=0 v(xcolumn.xarray.xcell9.qb)=0
++ v(xcolumn.xarray.xcell10.qb)=0 v(xcolumn.xarray.xcell11.qb)=0
++ v(xcolumn.xarray.xcell12.qb)=0 v(xcolumn.xarray.xcell13.qb)=0
++ v(xcolumn.xarray.xcell14.qb)=0 v(xcolumn.xarray.xcell15.qb)=0
 
 * -------------------------------- analysis --------------------------------
-.tran 0.1n 200n
-.save v(cl) v(rl)
+* a 0.1 ns step bound for the latch's decisions, as in the column bench;
+* reltol 1e-5 moves every figure by 0.005 mV or less (tt, 2026-12-26; the
+* step bound was not varied)
+.option method=gear reltol=1e-4
+.save v(xcolumn.cl) v(xcolumn.rl) v(dout)
 
 .control
-run
-let t_edge = 138.55n
-let t_rl = t_edge + 10n
-let t_cl = t_edge + 25n
-meas tran rl_final find v(rl) at=195n
-meas tran cl_final find v(cl) at=195n
-meas tran rl_10ns find v(rl) at=$&t_rl
-meas tran cl_phi2 find v(cl) at=$&t_cl
-let rl_settle = 1000*abs(rl_10ns - rl_final)
-let cl_settle = 1000*abs(cl_phi2 - cl_final)
-echo "rl_settle_mv = $&rl_settle"
-echo "cl_settle_mv = $&cl_settle"
+* ---------------------------------- times -----------------------------------
+* made before the first run, so that both runs read them
+* DAC edges of each frame (cycle starts, and evaluate at 37.5 ns), each with
+* the edge that ends its trial; count 16 has the MSB edge alone
+let edge = vector(11)
+let next = vector(11)
+let offsets = vector(5)
+let offsets[0] = 37.5n
+let offsets[1] = 75n
+let offsets[2] = 100n
+let offsets[3] = 125n
+let offsets[4] = 150n
+let k = 0
+while k < 5
+  let edge[k] = f0 + offsets[k]
+  let edge[k + 6] = f2 + offsets[k]
+  if k < 4
+    let next[k] = f0 + offsets[k + 1]
+    let next[k + 6] = f2 + offsets[k + 1]
+  else
+    let next[k] = f0 + 200n
+    let next[k + 6] = f2 + 200n
+  end
+  let k = k + 1
+end
+let edge[5] = f1 + 37.5n
+let next[5] = f1 + 200n
 
-* time into 0.2 mV of the final level, from below
-let rl_band = rl_final - 0.2m
-let cl_band = cl_final - 0.2m
-meas tran rl_in when v(rl)=$&rl_band cross=last
-meas tran cl_in when v(cl)=$&cl_band cross=last
-let rl_settle_t = (rl_in - t_edge)/1n
-let cl_settle_t = (cl_in - t_edge)/1n
-echo "rl_settle_ns = $&rl_settle_t"
-echo "cl_settle_ns = $&cl_settle_t"
+* EN rises and the decisions they should give: count 15 0 1 1 1 1, count 16
+* 1, count 8 0 1 0 0 0
+let en_rise = vector(11)
+let expected = vector(11)*0
+let k = 0
+while k < 5
+  let en_rise[k] = f0 + 62.5n + 25n*k
+  let en_rise[k + 6] = f2 + 62.5n + 25n*k
+  let k = k + 1
+end
+let en_rise[5] = f1 + 62.5n
+let expected[1] = 1
+let expected[2] = 1
+let expected[3] = 1
+let expected[4] = 1
+let expected[5] = 1
+let expected[7] = 1
+
+* -------------------------------- EN pulsing --------------------------------
+tran 0.02n 700n 0 0.1n
+linearize v(xcolumn.cl) v(xcolumn.rl) v(dout)
+set pulsing = "$curplot"
+let cl = v(xcolumn.cl)
+let rl = v(xcolumn.rl)
+
+* each line 10 ns after the edge's midpoint against its level 0.2 ns before
+* the next edge, EN still high; RL to CL coupling at the trial edges, which
+* move RL alone, from both lines 10 ns after this edge and the one before
+let rl_settle_mv = 0
+let cl_settle_mv = 0
+let rl_to_cl_pct = 0
+let k = 0
+while k < 11
+  let t_read = edge[k] + 50p + 10n
+  let t_final = next[k] - 0.2n
+  meas tran rl_read find rl at=$&t_read
+  meas tran cl_read find cl at=$&t_read
+  meas tran rl_final find rl at=$&t_final
+  meas tran cl_final find cl at=$&t_final
+  let error = 1000*abs(rl_read - rl_final)
+  if error > rl_settle_mv
+    let rl_settle_mv = error
+  end
+  let error = 1000*abs(cl_read - cl_final)
+  if error > cl_settle_mv
+    let cl_settle_mv = error
+  end
+  if k <> 0 & k <> 5 & k <> 6
+    let t_before = edge[k - 1] + 50p + 10n
+    meas tran rl_before find rl at=$&t_before
+    meas tran cl_before find cl at=$&t_before
+    let ratio = 100*abs((cl_read - cl_before)/(rl_read - rl_before))
+    if ratio > rl_to_cl_pct
+      let rl_to_cl_pct = ratio
+    end
+  end
+  let k = k + 1
+end
+echo "rl_settle_mv = $&rl_settle_mv"
+echo "cl_settle_mv = $&cl_settle_mv"
+echo "rl_to_cl_pct = $&rl_to_cl_pct"
+
+* each decision, read as EN starts to fall
+let wrong_decisions = 0
+let k = 0
+while k < 11
+  let t_end = en_rise[k] + 12.4n
+  meas tran decision find v(dout) at=$&t_end
+  let high = 0
+  if decision > rail/2
+    let high = 1
+  end
+  if high <> expected[k]
+    let wrong_decisions = wrong_decisions + 1
+  end
+  let k = k + 1
+end
+echo "wrong_decisions = $&wrong_decisions"
+
+* -------------------------------- EN held low -------------------------------
+* The same conversions with the comparator's latch idle: the difference of
+* the runs is what EN and the decisions put on the lines.
+alter ven_on dc = 0
+tran 0.02n 700n 0 0.1n
+linearize v(xcolumn.cl) v(xcolumn.rl)
+let cl_idle = v(xcolumn.cl)
+let rl_idle = v(xcolumn.rl)
+let cl_kick = {$pulsing}.cl - cl_idle
+let rl_kick = {$pulsing}.rl - rl_idle
+let split_kick = cl_kick - rl_kick
+
+* settling with the latch idle, as above
+let rl_settle_idle_mv = 0
+let cl_settle_idle_mv = 0
+let k = 0
+while k < 11
+  let t_read = edge[k] + 50p + 10n
+  let t_final = next[k] - 0.2n
+  meas tran rl_read find rl_idle at=$&t_read
+  meas tran cl_read find cl_idle at=$&t_read
+  meas tran rl_final find rl_idle at=$&t_final
+  meas tran cl_final find cl_idle at=$&t_final
+  let error = 1000*abs(rl_read - rl_final)
+  if error > rl_settle_idle_mv
+    let rl_settle_idle_mv = error
+  end
+  let error = 1000*abs(cl_read - cl_final)
+  if error > cl_settle_idle_mv
+    let cl_settle_idle_mv = error
+  end
+  let k = k + 1
+end
+echo "rl_settle_idle_mv = $&rl_settle_idle_mv"
+echo "cl_settle_idle_mv = $&cl_settle_idle_mv"
+
+* kickback: the largest move of each difference while EN is high, from its
+* value as EN starts to rise; and the kick left on each line at the next DAC
+* edge, which the next trial starts from
+let kick_cl_mv = 0
+let kick_rl_mv = 0
+let kick_split_mv = 0
+let kick_left_mv = 0
+let k = 0
+while k < 11
+  let t_start = en_rise[k]
+  let t_end = en_rise[k] + 12.4n
+  meas tran cl_start find cl_kick at=$&t_start
+  meas tran rl_start find rl_kick at=$&t_start
+  meas tran split_start find split_kick at=$&t_start
+  meas tran cl_high max cl_kick from=$&t_start to=$&t_end
+  meas tran cl_low min cl_kick from=$&t_start to=$&t_end
+  meas tran rl_high max rl_kick from=$&t_start to=$&t_end
+  meas tran rl_low min rl_kick from=$&t_start to=$&t_end
+  meas tran split_high max split_kick from=$&t_start to=$&t_end
+  meas tran split_low min split_kick from=$&t_start to=$&t_end
+  let kick = 1000*abs(cl_high - cl_start)
+  if 1000*abs(cl_low - cl_start) > kick
+    let kick = 1000*abs(cl_low - cl_start)
+  end
+  if kick > kick_cl_mv
+    let kick_cl_mv = kick
+  end
+  let kick = 1000*abs(rl_high - rl_start)
+  if 1000*abs(rl_low - rl_start) > kick
+    let kick = 1000*abs(rl_low - rl_start)
+  end
+  if kick > kick_rl_mv
+    let kick_rl_mv = kick
+  end
+  let kick = 1000*abs(split_high - split_start)
+  if 1000*abs(split_low - split_start) > kick
+    let kick = 1000*abs(split_low - split_start)
+  end
+  if kick > kick_split_mv
+    let kick_split_mv = kick
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 11
+  let t_final = next[k] - 0.2n
+  meas tran cl_left find cl_kick at=$&t_final
+  meas tran rl_left find rl_kick at=$&t_final
+  if 1000*abs(cl_left) > kick_left_mv
+    let kick_left_mv = 1000*abs(cl_left)
+  end
+  if 1000*abs(rl_left) > kick_left_mv
+    let kick_left_mv = 1000*abs(rl_left)
+  end
+  let k = k + 1
+end
+echo "kick_cl_mv = $&kick_cl_mv"
+echo "kick_rl_mv = $&kick_rl_mv"
+echo "kick_split_mv = $&kick_split_mv"
+echo "kick_left_mv = $&kick_left_mv"
 quit
 .endc

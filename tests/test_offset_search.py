@@ -180,11 +180,18 @@ def test_sample_keeps_its_sign():
     close(found["offset_mv"], [-3.5], SAMPLE_RESOLUTION_MV)
 
 
-def test_sample_saturated_is_no_number():
+def test_sample_saturated_prints_its_bound():
+    # +80 mV: beyond the widest window, so the widest edge stands as its bound
     found, log = search("sample_saturated")
     assert "offset_abs_mv" not in found
-    assert not finite(found["offset_mv"]), found
-    assert re.search(r"(?m)^offset_mv = saturated$", log)
+    close(found["offset_mv"], [64])
+    assert len(re.findall(r"(?m)^saturated: .*offset_mv", log)) == 1
+
+
+def test_sample_saturated_bound_keeps_its_sign():
+    found, _ = search("sample_saturated_negative")
+    assert "offset_abs_mv" not in found
+    close(found["offset_mv"], [-64])
 
 
 def test_corner_run_steps():
@@ -195,25 +202,36 @@ def test_corner_run_steps():
     assert runs(log) == 8 + 11*5, runs(log)
 
 
-# ------------------------------- no figure ----------------------------------
+# ------------------------------- bounds -------------------------------------
 
-def test_saturated_high_is_no_number():
+def test_saturated_high_prints_its_bound():
+    # +80 mV at 10/20: each 10/20 case prints the widest edge, 64 mV, and says
+    # that it is a lower bound
     found, log = search("saturated_high")
-    values = found["offset_abs_mv"]
-    assert len(values) == 6
-    assert not finite(values[0::2]), values
-    close(values[1::2], [1.5] * 3)
-    assert not finite(found["offset_mv"])
-    assert "offset_abs_mv = saturated" in log
+    close(found["offset_abs_mv"], [64, 1.5] * 3)
+    close(found["offset_mv"], [64])
+    assert len(re.findall(r"(?m)^saturated: .*offset_abs_mv", log)) == 3
+    assert "offset_abs_mv = saturated" not in log
 
 
-def test_saturated_low_is_no_number():
-    found, _ = search("saturated_low")
-    values = found["offset_abs_mv"]
-    assert len(values) == 6
-    close(values[0::2], [3] * 3)
-    assert not finite(values[1::2]), values
+def test_saturated_low_prints_its_bound():
+    # -80 mV at 20/10: the bound is a magnitude; the signed case is 10/20
+    found, log = search("saturated_low")
+    close(found["offset_abs_mv"], [3, 64] * 3)
     close(found["offset_mv"], [3])
+    assert len(re.findall(r"(?m)^saturated: .*offset_abs_mv", log)) == 3
+    assert not re.search(r"(?m)^saturated: .*offset_mv", log)
+
+
+def test_one_side_saturated_bounds_the_mean():
+    # +80 mV after a high decision, +60 after a low one: the worst side is the
+    # bound, and the signed mean takes the bound for the saturated side
+    found, _ = search("saturated_one_side")
+    close(found["offset_abs_mv"], [64, 1.5] * 3)
+    close(found["offset_mv"], [62])
+
+
+# ------------------------------- no figure ----------------------------------
 
 
 @pytest.mark.parametrize("name", ["stuck_high", "stuck_low", "stuck_mid"])

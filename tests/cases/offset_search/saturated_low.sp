@@ -1,11 +1,13 @@
 * ---------------------------------------------------------------------------
-* saturated_low  -100 mV at 20/10, beyond every window
+* saturated_low  -80 mV at 20/10, beyond every window
 * ---------------------------------------------------------------------------
+* Inside the +-100 mV kick and outside the widest window: the 20/10 cases
+* print their bound, 64 mV.
 
 .param  off_1020_high = 3m
 .param  off_1020_low  = 3m
-.param  off_2010_high = -100m
-.param  off_2010_low  = -100m
+.param  off_2010_high = -80m
+.param  off_2010_low  = -80m
 .param  off_cm_slope  = 0
 .param  dout_stuck    = -1
 .param  latch_split   = 1

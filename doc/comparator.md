@@ -184,3 +184,53 @@ was not run through the preamp here. What sets the equalized latch's remaining
 1.1 mV, with its start on the line, was not separated by this run; the release
 of EQ, whose charge lands on unequal loads, is the candidate
 (doc/attempts/eq_release.md).
+
+## 7. Latch common-mode step
+
+The latch decides from its state at the moment the equalizer lets go, taken
+from its metastable point: a start on the far side of the metastable line ends
+at the wrong rail ("Precise Final State Determination of Mismatched CMOS
+Latches", Van Noije, Liu and Navarro, IEEE JSSC 1995, Sections II and III). In
+that paper's small-signal frame, a start displaced by c on both nodes and by d
+between them lands on the side of d for a metastable-line slope g > 0 as long
+as |c| < d (1 + g) / (2 |1 - g|), which is never less than d/2. The
+specification holds the common-mode step below a tenth of the differential
+step, so the sign is right at any tilt.
+
+The cm_step bench (`benches/cm_step.sp`) drives the core with the eq_latch
+bench's sources, at 0.32 V input common mode, after a -30 mV decision, with
+latch loads of 10/20 and 20/10 fF. The metastable point is the operating point
+with EN high at zero input and LP joined to LN, as a lasting equalizer would
+hold them. Each load order runs 0, +2 and -2 mV. The interval runs from EN's
+rise to the moment EQ has fallen to a tenth of the supply, when the latch is
+free. The common-mode step is (LP + LN)/2 of the zero-input run at that moment
+against the metastable point, in two parts: EN's part, the equalized level 250
+ps before EQ starts to fall (where eq_residual is read), and the release's
+part, from there to the end of the interval. The differential step is LP - LN
+of each signed run less that of the zero-input run, so that the release charge
+is not counted as signal, and the smaller sign is used. An input of 2 mV is
+inside the offset row's limit and well above the noise, and keeps preamp and
+latch linear over the interval: the two signs agree within 0.4 %. The figure
+cm_step_ratio is the magnitude of the sum of both parts over the differential
+step, and its row, cm_step, allows 0.1.
+
+The table gives the worse load order at each corner, with the core drawn and
+extracted with capacitance and the bias block as schematic (`signoff sim
+signoff/yarcol.toml cm_step --samples 0 -j 2`, 2026-12-26).
+
+| corner | EN's part (mV) | release's part (mV) | differential step (mV) | cm_step_ratio |
+|---|---|---|---|---|
+| tt | +1.37 | -8.00 | 3.17 | 2.09 |
+| ss_cold | +5.27 | -13.14 | 2.23 | 3.53 |
+| ff_hot | +1.45 | -8.82 | 4.75 | 1.55 |
+| sf_cold | +7.37 | -15.95 | 1.59 | 5.40 |
+| fs_cold | +2.55 | -9.58 | 2.35 | 3.01 |
+
+The row is missed at every corner, by 15 to 54 times, and stands in
+signoff/pending. EQ's release dominates: it drops the common mode 8 to 16 mV
+below the equalized level within the release edge. EN's part, the common mode
+not yet settled to the metastable point when EQ falls, is 1.4 to 7.4 mV of the
+other sign and cancels part of it. What sets the release step (the equalizer's
+channel charge against its dummies at the corner's edge rates,
+doc/attempts/eq_release.md) was not separated by this run, and the other input
+common modes and previous state were not run.
