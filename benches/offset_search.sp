@@ -9,6 +9,8 @@
 * widest window counts as the window's edge, +-64 mV, a lower bound on its
 * magnitude: offset_abs_mv then prints 64 and offset_mv the mean with that bound,
 * itself a bound towards the saturated side, and a "saturated:" line says so. A
+* side whose +-100 mV kick is decided cleanly the other way has its trip beyond
+* the kick and counts as the kick, +-100 mV, a bound in the same way. A
 * case saturated on both sides in opposite directions has no signed bound and
 * prints "saturated"; a run with no clean decision prints "undecided": neither
 * reads as a number.
@@ -54,17 +56,21 @@ cloadn  ln   0    20f
 * +-64 mV; a side whose widest pass ends there is saturated, and its trip is
 * taken as the widest edge with its sign.
 * Each run is read 10 ns after each EN rise: the kick's decision must match the
-* kick's sign, and a decision is clean only if DOUT is at a rail and the latch
+* kick's sign or be a clean decision of the other sign (a bound, above), and a
+* decision is clean only if DOUT is at a rail and the latch
 * nodes are split by more than half the supply on the same side (the SR stage
 * holds DOUT when the latch does not resolve). An input that lands within
 * microvolts of the trip leaves the latch near its metastable point past the
 * read: such a step runs once more, a quarter of its bracket away (62 uV at
 * the last step of a corner run), and counts in `retries`; a second unresolved
-* run, or a wrong kick, is undecided.
+* run, or a kick that does not resolve, is undecided.
 .control
 let narrow = 2m
 let wide = 16m
 let widest = 64m
+* the kick's amplitude, 0.1*v(side)*v(kick) in the sources above
+let kick_level = 100m
+let beyond_kick = 0
 let tstep = 30p
 let tstop = 36n
 let kick_read = 11n
@@ -151,6 +157,7 @@ while ic < ncm
         let steps = steps_first
       end
       let side_saturated = 0
+      let beyond_kick = 0
       let searching = 1
       while searching = 1
         let low = base - span
@@ -164,7 +171,7 @@ while ic < ncm
           let again = 1
           while again = 1
             let again = 0
-            if broken = 0 & case_state < 2
+            if broken = 0 & case_state < 2 & beyond_kick = 0
               alter vdiff dc = dmid
               tran $&tstep $&tstop
               * sentinels: a read that fails keeps them
@@ -185,14 +192,23 @@ while ic < ncm
               if rail <= 0 | stop < tstop*0.9999 | decided < -1 | kicked < -1 | split < -5 | kick_split < -5
                 let broken = 1
               end
-              * the kick: DOUT at the kick's rail, latch split the same way
+              * the kick: DOUT at the kick's rail, latch split the same way; a
+              * kick decided cleanly the other way puts the trip beyond the kick
               if sideval > 0
                 if kicked < 0.9*rail | kick_split < rail/2
                   let case_state = 2
+                  if kicked < 0.1*rail & kick_split < -rail/2
+                    let case_state = 0
+                    let beyond_kick = 1
+                  end
                 end
               else
                 if kicked > 0.1*rail | kick_split > -rail/2
                   let case_state = 2
+                  if kicked > 0.9*rail & kick_split > rail/2
+                    let case_state = 0
+                    let beyond_kick = 1
+                  end
                 end
               end
               * the searched decision: clean, or not resolved by the read
@@ -213,7 +229,7 @@ while ic < ncm
               * An input within microvolts of the trip leaves the latch near its
               * metastable point past the read: that step is run once more a
               * quarter of the bracket away; unresolved twice is undecided.
-              if unresolved = 1 & case_state < 2 & broken = 0
+              if unresolved = 1 & case_state < 2 & broken = 0 & beyond_kick = 0
                 if dmid = mid
                   let dmid = mid + (high - low)/4
                   let again = 1
@@ -233,7 +249,7 @@ while ic < ncm
         end
         let trip = (low + high)/2
         let searching = 0
-        if abs(trip - base) > span - 2*(high - low) & case_state < 2
+        if abs(trip - base) > span - 2*(high - low) & case_state < 2 & beyond_kick = 0
           if level = 2
             let side_saturated = 1
           else
@@ -250,16 +266,24 @@ while ic < ncm
           end
         end
       end
-      * beyond the widest window: its edge, a lower bound on |trip|
-      if side_saturated = 1
+      * beyond the widest window: its edge, a lower bound on |trip|; beyond
+      * the kick: the kick, a larger one, on the kick's side
+      if side_saturated = 1 | beyond_kick = 1
         if case_state = 0
           let case_state = 1
         end
+        if beyond_kick = 1
+          let trip = kick_level*sideval
+        else
+          if trip > 0
+            let trip = widest
+          else
+            let trip = -widest
+          end
+        end
         if trip > 0
-          let trip = widest
           let saturated_high = 1
         else
-          let trip = -widest
           let saturated_low = 1
         end
       end

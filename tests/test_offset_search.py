@@ -121,12 +121,16 @@ def test_both_previous_states_beyond_the_old_kick():
     close(found["offset_mv"], [40])
 
 
-def test_kick_that_decides_wrong_is_undecided():
+def test_kick_decided_cleanly_the_other_way_is_a_bound():
+    # 120 mV in series with INP: the +100 mV kick decides low, so that side's
+    # trip lies beyond the kick and counts as +100 mV; after the -100 mV kick
+    # the trip lies beyond the widest window, +64 mV; both are lower bounds
     found, log = search("kick_short")
-    assert len(found["offset_abs_mv"]) == 6
-    assert not finite(found["offset_abs_mv"]), found
-    assert not finite(found["offset_mv"]), found
-    assert len(re.findall(r"(?m)^offset_abs_mv = undecided$", log)) == 6
+    close(found["offset_abs_mv"], [100] * 6)
+    close(found["offset_mv"], [82])
+    assert len(re.findall(r"(?m)^saturated: .*offset_abs_mv", log)) == 6
+    assert re.search(r"(?m)^saturated: .*offset_mv", log)
+    assert "undecided" not in log
 
 
 def test_unresolved_latch_is_undecided():
