@@ -157,27 +157,48 @@ set pulsing = "$curplot"
 let cl = v(xcolumn.cl)
 let rl = v(xcolumn.rl)
 
-* each line 10 ns after the edge's midpoint against its level 0.2 ns before
-* the next edge, EN still high; RL to CL coupling at the trial edges, which
-* move RL alone, from both lines 10 ns after this edge and the one before
+* RL 10 ns after the edge's midpoint and CL as EN rises (the decision of that
+* trial), each against its level 0.2 ns before the next edge, EN still high, so
+* the decision's own kick counts against it. The rows read the trials whose
+* lines are within a count (40 mV at 1.8 V, with the supply) of each other at
+* the read, the decisions that a settling error can turn; trials farther
+* apart, where the input pair is steered hard and its common source drags the
+* lines by millivolts for tens of nanoseconds, are printed as *_all_mv.
+* RL to CL coupling at the trial edges, which move RL alone, from both lines
+* 10 ns after this edge and the one before.
 let rl_settle_mv = 0
 let cl_settle_mv = 0
+let rl_settle_all_mv = 0
+let cl_settle_all_mv = 0
+let near_trials = 0
 let rl_to_cl_pct = 0
+let count_v = 0.04*rail/1.8
 let k = 0
 while k < 11
   let t_read = edge[k] + 50p + 10n
+  let t_decide = en_rise[k]
   let t_final = next[k] - 0.2n
   meas tran rl_read find rl at=$&t_read
   meas tran cl_read find cl at=$&t_read
+  meas tran cl_decide find cl at=$&t_decide
   meas tran rl_final find rl at=$&t_final
   meas tran cl_final find cl at=$&t_final
-  let error = 1000*abs(rl_read - rl_final)
-  if error > rl_settle_mv
-    let rl_settle_mv = error
+  let rl_error = 1000*abs(rl_read - rl_final)
+  let cl_error = 1000*abs(cl_decide - cl_final)
+  if rl_error > rl_settle_all_mv
+    let rl_settle_all_mv = rl_error
   end
-  let error = 1000*abs(cl_read - cl_final)
-  if error > cl_settle_mv
-    let cl_settle_mv = error
+  if cl_error > cl_settle_all_mv
+    let cl_settle_all_mv = cl_error
+  end
+  if abs(cl_read - rl_read) < count_v
+    let near_trials = near_trials + 1
+    if rl_error > rl_settle_mv
+      let rl_settle_mv = rl_error
+    end
+    if cl_error > cl_settle_mv
+      let cl_settle_mv = cl_error
+    end
   end
   if k <> 0 & k <> 5 & k <> 6
     let t_before = edge[k - 1] + 50p + 10n
@@ -190,8 +211,18 @@ while k < 11
   end
   let k = k + 1
 end
-echo "rl_settle_mv = $&rl_settle_mv"
-echo "cl_settle_mv = $&cl_settle_mv"
+* counts 15, 16 and 8 end on five trials within a count: fewer means the lines
+* are not where the codes put them, and no figure
+if near_trials = 5
+  echo "rl_settle_mv = $&rl_settle_mv"
+  echo "cl_settle_mv = $&cl_settle_mv"
+else
+  echo "near_trials = $&near_trials"
+  echo "rl_settle_mv = undecided"
+  echo "cl_settle_mv = undecided"
+end
+echo "rl_settle_all_mv = $&rl_settle_all_mv"
+echo "cl_settle_all_mv = $&cl_settle_all_mv"
 echo "rl_to_cl_pct = $&rl_to_cl_pct"
 
 * each decision, read as EN starts to fall

@@ -260,7 +260,7 @@ spiceprefix=X
 C {lab_pin.sym} -450 -180 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -540 -180 0 0 {name=l14 sig_type=std_logic lab=EQB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -280 -180 2 1 {name=MEQDPP
-W=0.84
+W=1.26
 L=0.35
 nf=1
 mult=1
@@ -324,7 +324,7 @@ spiceprefix=X
 C {lab_pin.sym} 410 -80 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -80 0 0 {name=l22 sig_type=std_logic lab=EQB}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -80 2 1 {name=MEQDPN
-W=0.84
+W=1.26
 L=0.35
 nf=1
 mult=1
@@ -495,9 +495,11 @@ sets the latch gm at Vm (offset) against
 the regeneration (resolve at ss_cold)} 10 -286 0 0 0.15 0.15 {}
 T {dummy on EQB: takes back the charge LP
 gets at release; 0.75 of the equalizer
-nfet, kept from the first cut's balance} -470 -156 0 0 0.15 0.15 {}
-T {half-size pfet
-dummy on EQ} -250 -140 0 0 0.15 0.15 {}
+nfet, the balance of least residue over
+the corners with the pfet dummy at 0.75} -470 -156 0 0 0.15 0.15 {}
+T {pfet dummy on EQ: 0.75 of
+the equalizer pfet, as the nfet
+dummy is of its nfet} -250 -140 0 0 0.15 0.15 {}
 T {equalizer nfet, lvt: on at the metastable
 point at 1.71 V, -20 C; 2.52 holds the
 latch at fs, 85 C, 1.89 V, where 1.26

@@ -283,7 +283,7 @@ N 820 -10 820 20 {}
 N 800 -40 760 -40 {}
 N 820 -40 850 -40 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=MRST
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -303,5 +303,6 @@ C {lab_pin.sym} 850 -40 0 1 {name=l204 sig_type=std_logic lab=VSS}
 T {output reset: shorts OP to ON from EN
 falling until the delayed EN falls, so a
 decision leaves no memory in the stage;
-W = 1 settles 100 mV in 0.2 ns with a
-release charge under 0.1 fC} 840 -130 0 0 0.15 0.15 {}
+W = 2 leaves under 0.1 mV of a saturated
+output by the end of the pulse at fs_cold;
+its release charge lands on both outputs alike} 840 -130 0 0 0.15 0.15 {}
