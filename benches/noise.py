@@ -6,12 +6,12 @@
 $SIGNOFF_DIR.
 
 1. Reads comparator_core from $SIGNOFF_NETLIST: one flat subcircuit when the
-   core is drawn and extracted, preamp, eq_latch and sr_stage instances as a
-   schematic. Flattens it: each instance's devices come up with their path in
+   core is drawn and extracted; preamp, preamp2, eq_latch, sr_stage and
+   eq_pulse instances as a schematic. Flattens it: each instance's devices come up with their path in
    front (XMINP in xpre is xxpre_xminp), its inner nets likewise (TAIL in xpre
    is xpre_tail), as the extraction names the labelled inner nets.
-2. Copies it as comparator_core_eqports with EQ and EQB as undriven ports, by
-   tools/undriven_ports.py, and writes it to noise_core.spice with the bias
+2. Copies it as comparator_core_eqports with EQ and EQB (nets of the core,
+   driven by eq_pulse) as undriven ports, by tools/undriven_ports.py, and writes it to noise_core.spice with the bias
    cell's schematic (build/xschem/bias.spice, which the netlist of a command
    bench does not hold; the bias cell has no layout).
 3. Fills each deck's @HEADER@, @NETLIST@ and @CORE@ and runs ngspice with one
@@ -21,11 +21,11 @@ $SIGNOFF_DIR.
 4. Prints the figure, its two parts, both gains and each device group's share
    (benches/noise_shares.py, benches/noise_gain.py):
 
-       gain_lp_ln = 0.444986
-       gain_decision = 1.63691
-       tau_regeneration_ps = 185.7
-       eq_fall_ps = 54.64
-       noise_mv_rms = 0.359341
+       gain_lp_ln = 0.527639
+       gain_decision = 3.45588
+       tau_regeneration_ps = 174.7
+       eq_fall_ps = 53.77
+       noise_mv_rms = 0.226337
        ...
 
 A failed run, an ngspice error, a missing or unreadable output, or shares
@@ -152,7 +152,7 @@ def core_copy(netlist_text):
     """(text of comparator_core_eqports, names of the devices taken out)."""
     flat = flatten(read_subckts(netlist_text), CORE)
     try:
-        copy, removed, _ = undriven_ports.undriven(flat, COPY, ["EQ", noise_shares.EQB.lower()])
+        copy, removed, _ = undriven_ports.undriven(flat, COPY, ["EQ", noise_shares.EQB])
     except undriven_ports.CellError as error:
         raise BenchError(f"{CORE}: {error}")
     head = copy.splitlines()[0].split()

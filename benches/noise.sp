@@ -6,24 +6,26 @@
 *
 * This is a .noise estimate: ngspice has no periodic noise analysis and its
 * devices are silent in transient. It is taken at the equalize phase's operating
-* point (EN high, EQ high, EQB low), where preamp, injection pair, latch and
-* equalizer all conduct, across LP - LN, and gives the figure in two parts
-* (benches/noise_shares.py):
+* point (EN high, EQ high, EQB low, so PR low and both stage resets off), where
+* preamp, preamp2, injection pair, latch and equalizer all conduct, across
+* LP - LN, and gives the figure in two parts (benches/noise_shares.py):
 *
-* 1. The preamp's devices and the bias cell drive OP and ON as the input does.
-*    Their noise is integrated from 10 kHz to 1/(2 Tw) = 250 MHz, Tw = 2 ns being
-*    the decision window, and referred to INP by the static gain from INP to
-*    LP - LN (1 MHz). At the decision both this noise and the input are carried
-*    by the larger transient gain, which cancels.
+* 1. The devices of the preamp, preamp2 and the bias cell drive OP, ON and
+*    OP2, ON2 as the input does. Their noise is integrated from 10 kHz to
+*    1/(2 Tw) = 250 MHz, Tw = 2 ns being the decision window, and referred to
+*    INP by the static gain from INP to LP - LN (1 MHz). At the decision both
+*    this noise and the input are carried by the larger transient gain, which
+*    cancels.
 * 2. The equalizer's, injection pair's, steering switches' and latch's noise
 *    is sampled onto LP - LN when EQ releases, with the equalized node's full
 *    bandwidth, and the latch then regenerates the sample as it does the
-*    input's step. It is integrated to 200 GHz and referred to INP by the gain
+*    input's step. It is integrated to 400 GHz and referred to INP by the gain
 *    at the decision (noise_gain.sp). Its channel noise is shown converged: to
-*    400 GHz it rises by less than 1 %. The models' terminal and body resistors
-*    add a white floor across LP - LN above about 100 GHz that does not
-*    converge below about 10 THz, where the models mean nothing; it is counted
-*    to 200 GHz.
+*    800 GHz it rises by less than 1 %. (With the doubled equalizer, 200 GHz
+*    to 400 GHz left a 1.1 % rise at sf_cold.) The models' terminal and body
+*    resistors add a white floor across LP - LN above about 100 GHz that does
+*    not converge below about 10 THz, where the models mean nothing; it is
+*    counted to 400 GHz.
 *
 * The two parts add in power. The bench's own resistors are silent (noisy=0).
 *
@@ -35,7 +37,7 @@
 * of benches/noise_shares.py. The extracted core carries its own wiring. The
 * schematic comparator_core carries none on OP, ON, LP and LN (those wire
 * estimates are in comparator_core_sch only), so with --schematic the figure
-* is without that wiring; the inner-net estimates of eq_latch and sr_stage stay.
+* is without that wiring; the inner-net estimates of sr_stage and eq_pulse stay.
 
 * ------------------------------- models, cells ------------------------------
 * models and corner ($SIGNOFF_HEADER)
@@ -93,10 +95,10 @@ noise v(lp, ln) vinp dec 40 10k 250meg 1
 let gain_lp_ln = $gain_value
 print all > noise_window.txt
 destroy all
-noise v(lp, ln) vinp dec 40 10k 200g 1
+noise v(lp, ln) vinp dec 40 10k 400g 1
 print all > noise_full.txt
 destroy all
-noise v(lp, ln) vinp dec 40 10k 400g 1
+noise v(lp, ln) vinp dec 40 10k 800g 1
 print all > noise_check.txt
 .endc
 .end

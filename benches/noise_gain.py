@@ -11,8 +11,8 @@ the noise left on LP - LN at EQ's release to the input.
     eq_fall_ps = 56
 
 After release the latch's small-signal difference obeys
-C dv/dt = v/R + i, with i the injection pair's steady current from the
-preamp, so v(t) = A exp((t - t0)/tau) + B, with A = v(t0) + i R, B = -i R,
+C dv/dt = v/R + i, with i the injection pair's steady current from
+preamp2, so v(t) = A exp((t - t0)/tau) + B, with A = v(t0) + i R, B = -i R,
 tau = R C. A is the amplitude of the growing mode at release: what the
 input's ramp alone builds on top of v(t0) by t0 + tau, the time regeneration
 takes over. A noise sample v_n left on LP - LN at release grows as

@@ -9,7 +9,7 @@
 *
 * The gain at the decision is fitted by benches/noise_gain.py. Once EQ is off
 * the latch's small-signal difference grows as v = A exp((t - t0)/tau) + B, t0
-* being the release (EQ through VDD/2, as in the resolve bench): the preamp's
+* being the release (EQ through VDD/2, as in the resolve bench): preamp2's
 * steady current through the injection pair ramps it while the latch
 * regenerates. A, the growing mode's amplitude at release, is what the ramp
 * alone has built by t0 + tau, when regeneration takes over; the fit takes it
@@ -66,12 +66,13 @@ xplus   difp lpp lnp eqp inpp innp vdd decision
 xzero   difz lpz lnz eqz inpz innz vdd decision
 xminus  difm lpm lnm eqm inpm innm vdd decision
 
-* reltol as the eq_latch bench (doc/convergence.md); the 20 ps step bounds the
-* time step (5 ps moves the gain by 0.3 % at tt)
+* reltol as the eq_latch bench (doc/convergence.md); the 5 ps step bounds the
+* time step (at tt on the schematic of the two-stage core, 2 ps moves the gain
+* by 0.3 %; 20 ps read it 1.6 % low)
 .option method=gear reltol=1e-5
 .control
 set num_threads=1
-tran 20p 38n
+tran 5p 38n
 let split_plus = v(lpp) - v(lnp)
 let split_zero = v(lpz) - v(lnz)
 let split_minus = v(lpm) - v(lnm)

@@ -23,10 +23,11 @@ the extraction renumbers devices and may swap drain and source.
 
 A group's part says how its noise reaches the decision:
 
-    preamp  drives OP and ON as the input does, so its share over the decision
-            window at LP - LN over the static gain is its input-equivalent noise
-            (at the decision it and the input are both carried by the gain
-            that the transient measures, which cancels)
+    preamp  the preamp and preamp2 drive OP, ON and OP2, ON2 as the input
+            does, so a share over the decision window at LP - LN over the
+            static gain is its input-equivalent noise (at the decision it and
+            the input are both carried by the gain that the transient
+            measures, which cancels)
     latch   left on LP - LN when EQ releases: its share over the full band,
             over the gain at the decision (benches/noise_gain.py)
 
@@ -47,28 +48,39 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import noise_gain  # noqa: E402
 
 # ------------------------------- groups -------------------------------------
-# EQB's flat name (eq_latch's inner net EQB in instance xlat); noise.py holds it
-# from outside. Gate nets are comparator_core's, compared without case. A device
-# falls in the first row that holds its instance, gate, channel and type:
+# EQB's flat name (a net of comparator_core, driven by xpulse); noise.py holds it
+# from outside. Nets are comparator_core's flat ones (an inner net of xpre is
+# xpre_NAME), compared without case. A device falls in the first row that holds
+# its instance, gate, channel and type:
+#   gate     the nets its gate may be on; () for any
 #   channel  any; diode (on its own gate); cross (on the pair's other net);
 #            apart (on neither); latch (the pair's other net to a net that a
-#            twin of the same model, gate and channel swapped, shares); or
-#            nets, one of which it must touch
+#            twin of the same model, gate and channel swapped, shares);
+#            ("touches", nets): on one of them; ("joins", a, b): from a to b
 # A row or a net that matches nothing fails the bench; a device that matches no
-# row is "other", in the latch part.
-EQB = "XLAT_EQB"
+# row is "other", in the latch part. preamp2 (OP, ON to OP2, ON2) is a
+# continuous-time stage like the preamp, so its rows are in the preamp part.
+# The reset switches (gate PR, off while EN is high) join their stage's outputs;
+# they are found by their channel, since an extraction need not name PR.
+EQB = "EQB"
 GROUPS = [
-    # name          part      instance  gate on          channel        type
-    ("pair",        "preamp", "xcore",  ("INP", "INN"),  "any",         ""),
-    ("tail",        "preamp", "xcore",  ("VBP",),        "any",         ""),
-    ("loads",       "preamp", "xcore",  ("OP", "ON"),    "diode",       ""),
-    ("cross_loads", "preamp", "xcore",  ("OP", "ON"),    "cross",       ""),
-    ("injection",   "latch",  "xcore",  ("OP", "ON"),    "apart",       ""),
-    ("latch_nmos",  "latch",  "xcore",  ("LP", "LN"),    "latch",       "n"),
-    ("latch_pmos",  "latch",  "xcore",  ("LP", "LN"),    "latch",       "p"),
-    ("equalizer",   "latch",  "xcore",  ("EQ", EQB),     "any",         ""),
-    ("steering",    "latch",  "xcore",  ("EN",),         ("LP", "LN"),  "n"),
-    ("bias",        "preamp", "xbias",  (),              "any",         ""),
+    # name           part      instance  gate on          channel                      type
+    ("pair",         "preamp", "xcore",  ("INP", "INN"),  "any",                       ""),
+    ("tail",         "preamp", "xcore",  ("VBP",),        ("touches", "XPRE_TAIL"),    ""),
+    ("loads",        "preamp", "xcore",  ("OP", "ON"),    "diode",                     ""),
+    ("cross_loads",  "preamp", "xcore",  ("OP", "ON"),    "cross",                     ""),
+    ("reset",        "preamp", "xcore",  (),              ("joins", "OP", "ON"),       "n"),
+    ("pair2",        "preamp", "xcore",  ("OP", "ON"),    ("touches", "OP2", "ON2"),   "p"),
+    ("tail2",        "preamp", "xcore",  ("VBP",),        ("touches", "XPRE2_TAIL"),   ""),
+    ("loads2",       "preamp", "xcore",  ("OP2", "ON2"),  "diode",                     ""),
+    ("cross_loads2", "preamp", "xcore",  ("OP2", "ON2"),  "cross",                     ""),
+    ("reset2",       "preamp", "xcore",  (),              ("joins", "OP2", "ON2"),     "n"),
+    ("injection",    "latch",  "xcore",  ("OP2", "ON2"),  "apart",                     ""),
+    ("latch_nmos",   "latch",  "xcore",  ("LP", "LN"),    "latch",                     "n"),
+    ("latch_pmos",   "latch",  "xcore",  ("LP", "LN"),    "latch",                     "p"),
+    ("equalizer",    "latch",  "xcore",  ("EQ", EQB),     "any",                       ""),
+    ("steering",     "latch",  "xcore",  ("EN",),         ("touches", "LP", "LN"),     "n"),
+    ("bias",         "preamp", "xbias",  (),              "any",                       ""),
 ]
 OTHER = ("other", "latch")
 PARTS = ("preamp", "latch")
@@ -185,7 +197,8 @@ def matches(row, model, terminals, channels):
     if gates and gate not in gates:
         return False
     if isinstance(channel, tuple):
-        return bool(ends & set(channel))
+        how, *nets = channel
+        return bool(ends & set(nets)) if how == "touches" else ends == set(nets)
     if channel == "any":
         return True
     if channel == "diode":
@@ -203,13 +216,16 @@ def matches(row, model, terminals, channels):
 
 def groups_of(devices):
     """{device: group} of the core's devices; a table net or row that matches nothing fails."""
-    for name, part, *_ in GROUPS:
+    for name, part, _, _, channel, _ in GROUPS:
         if part not in PARTS:
             raise SharesError(f"group {name} has no part {part}")
+        if isinstance(channel, tuple) and (channel[0] not in ("touches", "joins") or len(channel) < 2
+                                           or channel[0] == "joins" and len(channel) != 3):
+            raise SharesError(f"group {name} has no channel {' '.join(channel)}")
     rows = [row for row in GROUPS if row[2] == CORE]
     nets = {net for _, (_, terminals) in devices.items() for net in terminals}
     for name, _, _, gates, channel, _ in rows:
-        for net in gates + (channel if isinstance(channel, tuple) else ()):
+        for net in gates + (channel[1:] if isinstance(channel, tuple) else ()):
             if net.upper() not in nets:
                 raise SharesError(f"net {net} of group {name} is not in {COPY}")
     channels = {(model, gate, frozenset((drain, source))) for model, (drain, gate, source, _) in devices.values()}

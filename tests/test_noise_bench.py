@@ -41,13 +41,19 @@ def test_schematic_core_flattens_with_paths():
     assert "xxpre_xmtail xpre_tail VBP VDD VDD sky130_fd_pr__pfet_01v8 l=1 w=4 nf=1 " \
            "ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' nrd=0 nrs=0 mult=1 m=1" in body
     assert any(line.startswith("xxpre_xminp ON INP xpre_tail VDD ") for line in body)
-    assert any(line.startswith("xxlat_xmeqp LP xlat_eqb LN VDD ") for line in body)
+    assert any(line.startswith("xxpre_xmrst OP PR ON VSS ") for line in body)
+    # preamp2's input on the preamp's outputs, its own tail apart from the preamp's
+    assert any(line.startswith("xxpre2_xminp ON2 OP xpre2_tail VDD ") for line in body)
+    assert any(line.startswith("xxlat_xminjp xlat_ip ON2 VSS VSS ") for line in body)
+    # EQB a net of the core itself, from the pulse cell to the latch
+    assert any(line.startswith("xxlat_xmeqp LP EQB LN VDD ") for line in body)
+    assert any(line.startswith("xxpulse_xmpbeqb EQB EN xpulse_eqb_mid VDD ") for line in body)
     assert any(line.startswith("xxsr_xmdetp xsr_xp LP LN VSS ") for line in body)
-    assert "cxlat_cweqb xlat_eqb VSS 19.6f m=1" in body
+    assert "cxpulse_cweqb EQB VSS 19.6f m=1" in body
     assert "xxpre_xcnp OP INP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1 m=1" in body
-    # 7 + 1 preamp, 19 + 2 eq_latch, 6 + 1 sr_stage elements, no instance left
-    assert len(body) == 2 + 36
-    assert not any(line.split()[-1] in ("preamp", "eq_latch", "sr_stage") for line in body)
+    # 8 + 1 preamp, 9 preamp2, 11 eq_latch, 10 + 2 eq_pulse, 6 + 1 sr_stage elements, no instance left
+    assert len(body) == 2 + 48
+    assert not any(line.split()[-1] in ("preamp", "preamp2", "eq_latch", "sr_stage", "eq_pulse") for line in body)
 
 
 def test_flat_core_keeps_its_lines():
@@ -57,38 +63,59 @@ def test_flat_core_keeps_its_lines():
 
 def test_copy_of_schematic_core():
     copy, removed = noise.core_copy(SCHEMATIC)
-    assert lines(copy)[0] == ".subckt comparator_core_eqports INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS xlat_eqb"
-    # EQ's and EQB's drivers, then their stacks' lower devices
-    assert removed == ["xxlat_xmpaeq", "xxlat_xmnaeq", "xxlat_xmpbeqb", "xxlat_xmnaeqb",
-                       "xxlat_xmnbeq", "xxlat_xmpaeqb"]
+    assert lines(copy)[0] == ".subckt comparator_core_eqports INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS EQB"
+    # EQ's and EQB's drivers in the pulse cell, then their stacks' lower devices
+    assert removed == ["xxpulse_xmpaeq", "xxpulse_xmnaeq", "xxpulse_xmpbeqb", "xxpulse_xmnaeqb",
+                       "xxpulse_xmnbeq", "xxpulse_xmpaeqb"]
 
 
 def test_copy_of_extracted_core():
     copy, removed = noise.core_copy(EXTRACTED)
-    assert lines(copy)[0] == ".subckt comparator_core_eqports INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS xlat_eqb"
-    # X24's inner net keeps a wire capacitor, so X24 stays
-    assert removed == ["X21", "X22", "X25", "X26", "X23"]
+    assert lines(copy)[0] == ".subckt comparator_core_eqports INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS EQB"
+    # X34's inner net keeps a wire capacitor, so X34 stays
+    assert removed == ["X31", "X32", "X35", "X36", "X33"]
 
 
 def test_both_copies_group_alike():
     schematic = noise_shares.groups_of(devices(noise.core_copy(SCHEMATIC)[0]))
     extracted = noise_shares.groups_of(devices(noise.core_copy(EXTRACTED)[0]))
     counts = [collections.Counter(groups.values()) for groups in (schematic, extracted)]
-    assert counts[0] == {"pair": 2, "tail": 1, "loads": 2, "cross_loads": 2, "injection": 2,
-                         "latch_nmos": 2, "latch_pmos": 2, "equalizer": 2, "steering": 2, "other": 9}
+    assert counts[0] == {"pair": 2, "tail": 1, "loads": 2, "cross_loads": 2, "reset": 1,
+                         "pair2": 2, "tail2": 2, "loads2": 2, "cross_loads2": 2, "reset2": 1, "injection": 2,
+                         "latch_nmos": 2, "latch_pmos": 2, "equalizer": 2, "steering": 2, "other": 11}
     assert counts[1] == counts[0] + collections.Counter(other=1)
-    assert extracted["x24"] == "other"
-    assert schematic["xxsr_xmdetp"] == extracted["x27"] == "other"
-    assert schematic["xxlat_xmxnp"] == extracted["x9"] == "latch_nmos"
-    assert schematic["xxlat_xmstp"] == extracted["x15"] == "steering"
+    assert extracted["x34"] == "other"
+    assert schematic["xxsr_xmdetp"] == extracted["x39"] == "other"
+    assert schematic["xxlat_xmxnp"] == extracted["x19"] == "latch_nmos"
+    assert schematic["xxlat_xmstp"] == extracted["x25"] == "steering"
+    assert schematic["xxlat_xminjp"] == extracted["x23"] == "injection"
+
+
+def test_preamp2_devices_land_in_their_groups():
+    # the extraction names preamp2's pair, loads and reset by no cell; nets place them
+    extracted = noise_shares.groups_of(devices(noise.core_copy(EXTRACTED)[0]))
+    schematic = noise_shares.groups_of(devices(noise.core_copy(SCHEMATIC)[0]))
+    for group, names, numbers in (("pair2", ("xxpre2_xminp", "xxpre2_xminn"), ("x11", "x12")),
+                                  ("tail2", ("xxpre2_xmtail1", "xxpre2_xmtail2"), ("x9", "x10")),
+                                  ("loads2", ("xxpre2_xmloadp", "xxpre2_xmloadn"), ("x13", "x14")),
+                                  ("cross_loads2", ("xxpre2_xmfbp", "xxpre2_xmfbn"), ("x15", "x16")),
+                                  ("reset2", ("xxpre2_xmrst",), ("x17",)),
+                                  ("reset", ("xxpre_xmrst",), ("x8",))):
+        assert [schematic[name] for name in names] == [group] * len(names), group
+        assert [extracted[number] for number in numbers] == [group] * len(numbers), group
+    # the preamp's own devices stay in the preamp's groups
+    assert schematic["xxpre_xmloadp"] == extracted["x3"] == "loads"
+    assert schematic["xxpre_xmfbp"] == extracted["x5"] == "cross_loads"
+    assert {noise_shares.PART_OF[name] for name in ("pair2", "tail2", "loads2", "cross_loads2", "reset",
+                                                       "reset2")} == {"preamp"}
 
 
 # ------------------------------- refusals ------------------------------------
 
 def test_core_without_eqb_by_name_fails():
     # the extraction without the label: EQB under a made-up name
-    with pytest.raises(noise.BenchError, match="XLAT_EQB"):
-        noise.core_copy(EXTRACTED.replace("xlat_eqb ", "a_120_88# ").replace("xlat_eqb\n", "a_120_88#\n"))
+    with pytest.raises(noise.BenchError, match="EQB"):
+        noise.core_copy(EXTRACTED.replace("EQB ", "a_120_88# "))
 
 
 def test_netlist_without_core_fails():
@@ -98,8 +125,8 @@ def test_netlist_without_core_fails():
 
 def test_instance_with_wrong_terminals_fails():
     with pytest.raises(noise.BenchError, match="terminals"):
-        noise.core_copy(SCHEMATIC.replace("xsr LP LN EN DOUT DOUTB VDD VSS sr_stage",
-                                          "xsr LP LN EN DOUT DOUTB VDD sr_stage"))
+        noise.core_copy(SCHEMATIC.replace("xpre2 OP ON VBP PR OP2 ON2 VDD VSS preamp2",
+                                          "xpre2 OP ON VBP OP2 ON2 VDD VSS preamp2"))
 
 
 @pytest.mark.parametrize("old, new", [(".ends comparator_core", ""),
@@ -127,7 +154,7 @@ def test_noise_deck_holds_the_copy():
     core = next(line.split() for line in deck.splitlines() if line.startswith("xcore"))
     assert core[-1] == noise.COPY and len(core) - 2 == len(noise.COPY_PORTS)
     # the three prints that noise_shares.py reads, each at its limit
-    for name, limit in (("window", "250meg"), ("full", "200g"), ("check", "400g")):
+    for name, limit in (("window", "250meg"), ("full", "400g"), ("check", "800g")):
         assert f"print all > {noise_shares.FILES[name]}" in deck
         assert f"noise v(lp, ln) vinp dec 40 10k {limit} 1" in deck
 

@@ -23,12 +23,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import noise_shares  # noqa: E402
 
 STATIC, DECISION = 0.5, 2.0
-# mV rms at the input of each group in the case: preamp groups over the static
-# gain, latch groups over the decision gain (other: the SR stage's detectors,
-# whose other ends part, and a stack device left on a wired net)
-EXPECTED = {"pair": 1.0, "tail": 0.2, "loads": 0.4, "cross_loads": 1.2, "injection": 1.4,
+# mV rms at the input of each group in the case: preamp groups (preamp2's
+# among them) over the static gain, latch groups over the decision gain (other:
+# the SR stage's detectors, whose other ends part, and a stack device left on a
+# wired net)
+EXPECTED = {"pair": 1.0, "tail": 0.2, "loads": 0.4, "cross_loads": 1.2, "reset": 0.1,
+            "pair2": 0.7, "tail2": 0.25, "loads2": 0.5, "cross_loads2": 0.9, "reset2": 0.15, "injection": 1.4,
             "latch_nmos": 1.6, "latch_pmos": 1.8, "equalizer": 2.2, "steering": 0.6, "bias": 0.3, "other": 0.5}
-PREAMP = math.sqrt(sum(EXPECTED[name] ** 2 for name in ("pair", "tail", "loads", "cross_loads", "bias")))
+PREAMP_GROUPS = ("pair", "tail", "loads", "cross_loads", "reset", "pair2", "tail2", "loads2", "cross_loads2",
+                 "reset2", "bias")
+PREAMP = math.sqrt(sum(EXPECTED[name] ** 2 for name in PREAMP_GROUPS))
 LATCH = math.sqrt(sum(value ** 2 for name, value in EXPECTED.items()) - PREAMP ** 2)
 
 
@@ -107,6 +111,39 @@ def test_group_follows_nets_not_names(tmp_path):
     assert abs(found["loads"] - 1.2) < 1e-3 and abs(found["cross_loads"] - 0.4) < 1e-3, found
 
 
+def test_preamp2_devices_in_their_groups_and_the_preamp_part():
+    # x70 and the schematic-named pair device on OP, ON to OP2, ON2; x75's gate unnamed
+    case_groups = noise_shares.groups_of(noise_shares.read_core((CASE / "noise_core.spice").read_text()))
+    assert case_groups["x70"] == case_groups["xxpre2_xminp"] == "pair2"
+    assert [case_groups[name] for name in ("x71", "x72", "x73", "x74", "x75", "x0")] == \
+        ["tail2", "loads2", "cross_loads2", "reset", "reset2", "injection"]
+    # in the preamp part: twice the static gain halves them, twice the decision gain leaves them
+    for name in ("pair2", "tail2", "loads2", "cross_loads2", "reset2"):
+        assert noise_shares.PART_OF[name] == "preamp"
+        assert abs(shares(split(CASE, static=2 * STATIC))[name] - EXPECTED[name] / 2) < 1e-4, name
+        assert abs(shares(split(CASE, decision=2 * DECISION))[name] - EXPECTED[name]) < 1e-4, name
+
+
+def test_stage_nets_tell_the_two_stages_apart(tmp_path):
+    # preamp2's diode load moved to the preamp's outputs: a load of the preamp, and loads2 is empty
+    case = folder(tmp_path)
+    edit(case, "noise_core.spice", "x72 OP2 OP2 VSS", "x72 OP OP VSS")
+    model, terminals = noise_shares.read_core((case / "noise_core.spice").read_text())["x72"]
+    row = next(row for row in noise_shares.GROUPS if noise_shares.matches(row, model, terminals, set()))
+    assert row[0] == "loads"
+    with pytest.raises(noise_shares.SharesError, match="loads2"):
+        split(case)
+
+
+def test_reset_joins_both_outputs():
+    # a switch from OP to a net of its own is no reset; either order of OP and ON is
+    row = next(row for row in noise_shares.GROUPS if row[0] == "reset")
+    assert noise_shares.matches(row, "sky130_fd_pr__nfet_01v8", ["ON", "a_1_2#", "OP", "VSS"], set())
+    assert noise_shares.matches(row, "sky130_fd_pr__nfet_01v8", ["OP", "PR", "ON", "VSS"], set())
+    assert not noise_shares.matches(row, "sky130_fd_pr__nfet_01v8", ["OP", "PR", "VSS", "VSS"], set())
+    assert not noise_shares.matches(row, "sky130_fd_pr__pfet_01v8", ["OP", "PR", "ON", "VDD"], set())
+
+
 def test_drain_and_source_in_either_order(tmp_path):
     # every transistor with its drain and source swapped: the same groups
     case = folder(tmp_path)
@@ -143,7 +180,8 @@ def test_eqb_gate_is_the_equalizer():
     row = next(row for row in noise_shares.GROUPS if row[0] == "equalizer")
     # EQB by its flat name only: a net named EQB is no port of the copy
     assert noise_shares.matches(row, "sky130_fd_pr__pfet_01v8_lvt", ["LP", noise_shares.EQB, "LN", "VDD"], set())
-    assert not noise_shares.matches(row, "sky130_fd_pr__nfet_01v8", ["VSS", "EQB", "LN", "VSS"], set())
+    # EQB by its flat name only: eq_latch's inner name of the earlier core is not it
+    assert not noise_shares.matches(row, "sky130_fd_pr__nfet_01v8", ["VSS", "XLAT_EQB", "LN", "VSS"], set())
 
 
 def test_unlisted_device_is_other_and_counted(tmp_path):
@@ -165,11 +203,27 @@ def test_unlisted_device_is_other_and_counted(tmp_path):
 # ------------------------------- refusals ------------------------------------
 
 def test_table_net_not_in_the_copy_fails(tmp_path):
-    # EQB under another name, as when the EQ pulse moves to a cell of its own
+    # EQB under another name, as when the EQ pulse moves into another cell
     case = folder(tmp_path)
-    edit(case, "noise_core.spice", "XLAT_EQB", "XEQG_EQB")
-    with pytest.raises(noise_shares.SharesError, match="XLAT_EQB"):
+    edit(case, "noise_core.spice", "EQB", "XEQG_EQB")
+    with pytest.raises(noise_shares.SharesError, match="net EQB"):
         split(case)
+
+
+def test_second_stage_outputs_not_in_the_copy_fail(tmp_path):
+    # OP2 unlabelled in an extraction: preamp2's groups can't be told
+    case = folder(tmp_path)
+    edit(case, "noise_core.spice", "OP2", "a_40_12#")
+    with pytest.raises(noise_shares.SharesError, match="net OP2"):
+        split(case)
+
+
+@pytest.mark.parametrize("channel", [("near", "OP", "ON"), ("joins", "OP"), ("touches",)])
+def test_row_with_an_unknown_channel_fails(monkeypatch, channel):
+    rows = [("pair", "preamp", "xcore", ("INP", "INN"), "any", ""), ("reset", "preamp", "xcore", (), channel, "n")]
+    monkeypatch.setattr(noise_shares, "GROUPS", rows)
+    with pytest.raises(noise_shares.SharesError, match="reset has no channel"):
+        noise_shares.groups_of({"xa": ("sky130_fd_pr__pfet_01v8", ["ON", "INP", "T", "VDD"])})
 
 
 def test_empty_group_fails(tmp_path):

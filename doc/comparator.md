@@ -59,19 +59,22 @@ transient, so the figure is an estimate from .noise, in two parts that add in
 power.
 
 The first deck (`benches/noise.sp`) is a .noise analysis at the equalize
-phase (EN and EQ high, EQB low) across LP - LN. The core is flattened and
-copied with EQ and EQB as undriven ports, held from outside. The preamp's
-devices and the bias cell drive OP and ON as the input does, so their part is
-integrated from 10 kHz to 1/(2 Tw) = 250 MHz (Tw = 2 ns, the decision window)
-and referred to the input by the static gain from INP to LP - LN at 1 MHz. At
-the decision this noise and the input are carried alike, so the larger gain
-there cancels. The equalizer's, injection pair's, steering switches' and
-latch's noise is sampled onto LP - LN when EQ releases, with the equalized
-node's full bandwidth, and is then regenerated as the input's step is. This
-part is integrated to 200 GHz. Its channel noise rises by less than 1 % from
-200 to 400 GHz at every corner, which the bench checks. Above about 100 GHz
-the models' terminal and body resistors add a white floor across LP - LN that
-does not converge below about 10 THz, so it is counted only to 200 GHz.
+phase across LP - LN: EN and EQ high, EQB low, so PR is low and both stage
+resets are off. The core is flattened and copied with EQ and EQB, the nets
+that eq_pulse drives, as undriven ports held from outside. The devices of the
+preamp, preamp2 and the bias cell drive OP, ON and OP2, ON2 as the input
+does. Their part is integrated from 10 kHz to 1/(2 Tw) = 250 MHz (Tw = 2 ns,
+the decision window) and referred to the input by the static gain from INP to
+LP - LN at 1 MHz. At the decision this noise and the input are carried alike,
+so the larger gain there cancels. The equalizer's, injection pair's, steering
+switches' and latch's noise is sampled onto LP - LN when EQ releases, with the
+equalized node's full bandwidth, and is then regenerated as the input's step
+is. This part is integrated to 400 GHz, and the bench checks that its channel
+noise rises by less than 1 % from 400 to 800 GHz. With the doubled equalizer
+the former limits, 200 and 400 GHz, left a 1.1 % rise at sf_cold, so both
+limits were doubled. Above about 100 GHz the models' terminal and body
+resistors add a white floor across LP - LN that does not converge below about
+10 THz, so it is counted only to the 400 GHz limit.
 
 The second deck (`benches/noise_gain.sp`) measures the gain that refers the
 sampled part to the input. Three copies of the core decide once after a
@@ -79,84 +82,100 @@ sampled part to the input. Three copies of the core decide once after a
 The zero-input run is subtracted from the other two, so the release charge
 and the previous decision cancel. After EQ is off, the difference grows as
 A exp((t - t0)/tau) + B, where t0 is the release (EQ through VDD/2), tau is
-the latch's regeneration time constant and B is the steady injection's ramp.
-The amplitude A at t0 is what the input has built by t0 + tau, when
-regeneration takes over, and a noise sample left on LP - LN at t0 grows from
-there at the same rate. A per volt of input is therefore the gain at the
-decision. `benches/noise_gain.py` fits it from EQ below VDD/10 over two
-time constants. The fit must end before the two signs' responses part by
-1 %, where the runs leave the small-signal range.
+the latch's regeneration time constant and B is the ramp of preamp2's steady
+output through the injection pair. The amplitude A at t0 is what the input
+has built by t0 + tau, when regeneration takes over, and a noise sample left
+on LP - LN at t0 grows from there at the same rate. A per volt of input is
+therefore the gain at the decision. `benches/noise_gain.py` fits it from EQ
+below VDD/10 over two time constants. The fit must end before the two signs'
+responses part by 1 %, where the runs leave the small-signal range.
 
-The device groups, their parts and EQB's flat name (xlat_eqb) are one table
-at the top of `benches/noise_shares.py`. A group or net of the table that the
-core does not hold fails the bench. A device that matches no group is counted
-as "other", in the sampled part.
+The device groups, their parts and EQB's flat name (EQB, a net of
+comparator_core) are one table at the top of `benches/noise_shares.py`. A
+device is placed by its model and nets, never by its name. preamp2 is a
+continuous-time stage like the preamp, so its groups (pair2 gated by OP, ON;
+tail2; loads2 and cross_loads2 on OP2, ON2) are in the preamp part. The reset
+switches (reset across OP, ON; reset2 across OP2, ON2) are off at the
+equalize phase and sit on the preamps' outputs, so they are in the preamp
+part too. They are found by the two outputs that their channel joins, since an
+extraction need not name PR. The injection pair is now gated by OP2, ON2. A
+group or net of the table that the core does not hold fails the bench. A
+device that matches no group is counted as "other", in the sampled part.
 
 ### 3.1 Figures
 
-The next table gives the figure, its parts and both gains for the drawn core,
-extracted, at every corner. It was made by `signoff sim signoff/yarcol.toml
-noise --corner tt,ss_cold,ff_hot,sf_cold,fs_cold --samples 0 -j 2` on
-2026-12-26, and the five runs took 30 s wall. The parts are in mV rms at the
-input.
+The next table gives the figure, its parts and both gains for the schematic
+core at every corner. It was made by `signoff sim signoff/yarcol.toml noise
+--corner tt,ss_cold,ff_hot,sf_cold,fs_cold --schematic --samples 0 -j 2` on
+2026-12-26, and the five runs took 38 s wall. The parts are in mV rms at the
+input. The schematic comparator_core carries no wiring on OP, ON, OP2, ON2,
+LP and LN, so these figures are without that wiring. The drawn core has not
+been run: no redrawn core of the two-stage circuit with a clean LVS was on its
+branch when these runs were made, and the drawn core of the earlier circuit
+has no net EQB.
 
 | corner | figure | preamp part | sampled part | static gain | decision gain | tau (ps) | EQ fall (ps) | channel rise (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.359 | 0.195 | 0.302 | 0.445 | 1.64 | 186 | 55 | 0.23 |
-| ss_cold | 0.191 | 0.166 | 0.094 | 0.354 | 3.69 | 664 | 64 | 0.26 |
-| ff_hot | 0.539 | 0.232 | 0.486 | 0.565 | 1.46 | 107 | 48 | 0.19 |
-| sf_cold | 0.195 | 0.167 | 0.101 | 0.226 | 3.28 | 603 | 50 | 0.50 |
-| fs_cold | 0.241 | 0.169 | 0.172 | 0.423 | 2.28 | 390 | 60 | 0.18 |
+| tt | 0.226 | 0.193 | 0.118 | 0.528 | 3.46 | 175 | 54 | 0.28 |
+| ss_cold | 0.168 | 0.164 | 0.037 | 0.457 | 9.23 | 634 | 63 | 0.32 |
+| ff_hot | 0.308 | 0.230 | 0.206 | 0.579 | 2.50 | 100 | 47 | 0.25 |
+| sf_cold | 0.172 | 0.167 | 0.041 | 0.290 | 8.09 | 593 | 51 | 0.55 |
+| fs_cold | 0.178 | 0.167 | 0.061 | 0.501 | 5.67 | 387 | 57 | 0.23 |
 
-The figure meets the specification's 0.6 mV at every corner, with ff_hot
-worst at 0.539 mV. It misses the 0.3 mV stretch at tt and ff_hot. The bench
-before this split read 0.485 mV at ff_hot, integrating everything to 250 MHz
-over the static gain.
+On the schematic the figure meets the specification's 0.6 mV at every corner,
+with ff_hot worst at 0.308 mV. It misses the 0.3 mV stretch at ff_hot only.
+The single-stage core's schematic read 0.363 mV at tt. The second stage
+raises the decision gain about twofold (1.79 to 3.46 at tt), which shrinks the
+sampled part, and the preamp part now dominates at every corner.
 
-The following table gives each group's share in mV rms at the input from the
-same run. The preamp's groups (pair, tail, loads, cross-coupled loads, bias)
-are over the static gain, the others over the decision gain.
+The following two tables give each group's share in mV rms at the input from
+the same run. The preamp part's groups, preamp2's among them, are over the
+static gain.
 
-| corner | pair | loads | cross-coupled | injection | latch NMOS | latch PMOS | equalizer | steering | other |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.080 | 0.137 | 0.114 | 0.055 | 0.140 | 0.102 | 0.233 | 0.060 | 0.009 |
-| ss_cold | 0.069 | 0.117 | 0.096 | 0.016 | 0.016 | 0.024 | 0.085 | 0.023 | 0.003 |
-| ff_hot | 0.096 | 0.162 | 0.136 | 0.093 | 0.281 | 0.179 | 0.332 | 0.079 | 0.012 |
-| sf_cold | 0.069 | 0.117 | 0.098 | 0.017 | 0.016 | 0.022 | 0.092 | 0.026 | 0.004 |
-| fs_cold | 0.071 | 0.119 | 0.097 | 0.029 | 0.055 | 0.053 | 0.145 | 0.041 | 0.006 |
+| corner | pair | loads | cross_loads | pair2 | loads2 | cross_loads2 |
+|---|---|---|---|---|---|---|
+| tt | 0.066 | 0.120 | 0.095 | 0.041 | 0.068 | 0.056 |
+| ss_cold | 0.057 | 0.103 | 0.081 | 0.035 | 0.057 | 0.046 |
+| ff_hot | 0.079 | 0.139 | 0.112 | 0.052 | 0.085 | 0.071 |
+| sf_cold | 0.058 | 0.104 | 0.082 | 0.035 | 0.057 | 0.047 |
+| fs_cold | 0.059 | 0.105 | 0.082 | 0.036 | 0.058 | 0.047 |
 
-The tail and the bias cell add under 0.001 mV rms in every run. The schematic
-core at tt (`signoff sim signoff/yarcol.toml noise --corner tt --schematic
---samples 0`, 2026-12-26) reads 0.363 mV rms: preamp part 0.225, sampled part
-0.284, static gain 0.395, decision gain 1.79, tau 163 ps. Its shares are pair
-0.092, loads 0.161, cross-coupled 0.128, injection 0.051, latch NMOS 0.126,
-latch PMOS 0.092, equalizer 0.225, steering 0.059 and other 0.005. The
-schematic comparator_core carries no wiring on OP, ON, LP and LN (those
-estimates are in comparator_core_sch only), so this figure is without that
-wiring.
+The sampled part's groups are over the decision gain.
+
+| corner | injection | latch_nmos | latch_pmos | equalizer | steering | other |
+|---|---|---|---|---|---|---|
+| tt | 0.012 | 0.040 | 0.030 | 0.104 | 0.021 | 0.002 |
+| ss_cold | 0.003 | 0.004 | 0.007 | 0.035 | 0.007 | 0.001 |
+| ff_hot | 0.025 | 0.094 | 0.062 | 0.167 | 0.035 | 0.004 |
+| sf_cold | 0.004 | 0.004 | 0.007 | 0.039 | 0.008 | 0.001 |
+| fs_cold | 0.005 | 0.013 | 0.013 | 0.057 | 0.011 | 0.001 |
+
+The remaining groups are small in every run: tail under 0.0001 mV, tail2
+under 0.0005 mV, reset and reset2 under 0.00001 mV, and the bias cell under
+0.0002 mV rms. The preamp's own loads remain the largest share, and the
+equalizer the largest of the sampled part.
 
 ### 3.2 Checks and limits of the estimate
 
-The decision gain was checked at tt on the extracted core by rerunning the
-filled transient deck once with a 5 ps time step, which moves it by 0.3 %,
-and once with reltol 1e-6, which moves it by 0.2 % (the bench runs at 20 ps
-and 1e-5; 2026-12-26). On the five runs of section 3.1, fitting over 1.5 or 3 time
-constants instead of 2 moves it by under 0.5 % at tt, by up to 4 % at ss_cold
-and up to 2.3 % at sf_cold and fs_cold, where tau shortens as the runs grow. At
-ff_hot the signs part within 3 time constants, and 1.5 or 2.5 move it by under
-0.5 %.
+The decision gain was checked at tt on the schematic core by rerunning the
+filled transient deck of the run above (2026-12-26). A 20 ps time step read it
+1.6 % low against 2 ps, and 5 ps reads it within 0.3 % of 2 ps, so the bench
+now bounds the step at 5 ps. Reltol 1e-6 instead of 1e-5 (at the 20 ps step)
+moved it by 0.4 %. On the five runs of section 3.1, fitting over 1.5 or 2.5
+time constants instead of 2 moves it by up to 1.7 % (ss_cold) and by under
+1.1 % elsewhere. Over 3 time constants it moves by up to 4.3 % at ss_cold, and
+at ff_hot and sf_cold the signs part within 3 time constants.
 
 The figure depends on the instant at which the sample is taken to freeze. The
-bench takes the release, EQ at VDD/2, as the resolve bench does.
-The equalizer is still on as EQ starts to fall and largely off at VDD/2. If
-the sample froze at 0.9 VDD, the gain would be lower by
-exp(EQ fall/tau) and the sampled part higher by the same factor: 1.34 at tt
-and 1.57 at ff_hot. The figure would then read 0.449 mV at tt and 0.796 mV at
-ff_hot, above the limit, and 0.20 to 0.26 mV at the cold corners. No
-impulse-sensitivity run of the release, which would place the freeze point,
-has been made. The estimate also leaves out the latch's and injection pair's
-noise added during regeneration after release, since only the sample at
-release is counted.
+bench takes the release, EQ at VDD/2, as the resolve bench does. The equalizer
+is still on as EQ starts to fall and largely off at VDD/2. If the sample froze
+at 0.9 VDD, the gain would be lower by exp(EQ fall/tau) and the sampled part
+higher by the same factor: 1.36 at tt and 1.60 at ff_hot. The figure would
+then read 0.251 mV at tt and 0.402 mV at ff_hot, still under the limit, and
+0.169 to 0.182 mV at the cold corners. No impulse-sensitivity run of the
+release, which would place the freeze point, has been made. The estimate also
+leaves out the latch's and injection pair's noise added during regeneration
+after release, since only the sample at release is counted.
 
 ## 4. Timing
 
