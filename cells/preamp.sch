@@ -185,7 +185,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 430 -160 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -480 40 0 0 {name=MLOADN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 40 0 0 {name=MLOADN
 W=7.5
 L=1
 nf=1
@@ -196,11 +196,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} -430 40 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 480 40 0 1 {name=MLOADP
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 40 0 1 {name=MLOADP
 W=7.5
 L=1
 nf=1
@@ -211,11 +211,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 430 40 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -80 40 0 1 {name=MFBN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -80 40 0 1 {name=MFBN
 W=5.2
 L=1
 nf=1
@@ -226,11 +226,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} -130 40 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 80 40 0 0 {name=MFBP
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 40 0 0 {name=MFBP
 W=5.2
 L=1
 nf=1
@@ -241,7 +241,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 130 40 0 1 {name=l11 sig_type=std_logic lab=VSS}
@@ -271,12 +271,14 @@ tail's V_SD at CM 0.62 V (sf_cold); W for offset
 T {pair twin} 450 -136 0 1 0.15 0.15 {}
 T {diode load twin} -450 64 0 0 0.15 0.15 {}
 T {diode load: L = 1 for area (mismatch)
-at a gm well below the pair's; V_GS
-keeps pair V_SD at CM 0.01 V} 450 64 0 1 0.15 0.15 {}
+at a gm well below the pair's; lvt, so
+V_GS leaves the pair 0.1 V of V_SD at
+CM 0.006 V at fs, 85 C, 1.71 V} 450 64 0 1 0.15 0.15 {}
 T {cross-coupled twin} -110 64 0 1 0.15 0.15 {}
 T {cross-coupled load: 0.7 of the diode,
-differential gain about 4; more slows the
-preamp enough that CL drifts past 0.2 mV} 110 64 0 0 0.15 0.15 {}
+lvt as the diode, differential gain about
+4; more slows the preamp enough that CL
+drifts past 0.2 mV} 110 64 0 0 0.15 0.15 {}
 T {OP and ON carry no wire load here: the drawn core carries its own, and comparator_core_sch its estimates.} -620 200 0 0 0.2 0.2 {}
 N 820 -70 820 -100 {}
 N 820 -10 820 20 {}
