@@ -31,7 +31,7 @@ cloadn  ln   0    20f
 .control
 save all @m.xpre.xmtail1.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xpre.xminp.msky130_fd_pr__pfet_01v8[vdsat] @m.xpre.xminn.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xpre.xmloadp.msky130_fd_pr__nfet_01v8[vdsat] @m.xpre.xmloadn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xpre.xmloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xpre.xmloadn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 foreach cm 0.006 0.32 0.62
   alter vcm dc = $cm
   op
@@ -40,7 +40,7 @@ foreach cm 0.006 0.32 0.62
   let pairn = v(xpre.tail) - v(op)
   let margin_tail_v = tail - abs(@m.xpre.xmtail1.msky130_fd_pr__pfet_01v8[vdsat])
   let margin_pair_v = pairp - abs(@m.xpre.xminp.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin_load_v = v(op) - @m.xpre.xmloadp.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_load_v = v(op) - @m.xpre.xmloadp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   print margin_tail_v margin_pair_v margin_load_v
   if $cm = 0.62
     let tail_vsd_v = tail

@@ -387,6 +387,49 @@ corners, and the search called the whole case undecided. Fix: such a step is run
 once more a quarter of its bracket away; a second unresolved run, or a wrong
 kick, is still undecided (tests/test_offset_search.py).
 
+## Comparator revision: second gain stage
+
+### A second gain stage reset alone
+Cause: the first try of preamp2 moved the output reset (PR) from the preamp to
+preamp2's outputs, which now feed the latch, and left the preamp without one.
+The preamp's cross-coupled loads then kept the previous decision's swing, and
+the offset bench read 51 to 55 mV at tt on the schematic (eq_release 20 mV at
+ss_cold). Fix: PR resets both stages' outputs, each through its own switch in
+its own cell (0.13 mV, schematic, tt).
+
+### Equalizer barely above the latch at fs, 85 C
+Cause: at fs, 85 C the latch's metastable point sits high, where the lvt nfet
+equalizer (1.26/0.15) is weak, and the latch's own gain at that point nearly
+matched the equalizer's conductance: EN's rise split LP and LN by 240 mV with
+the 10/20 fF loads, and the split decayed with a 0.39 ns time constant, 18.8
+mV left when EQ ended at 1.89 V (repeats 9 of 10). Fix: equalizer nfet and
+pfet at twice the width (2.52/0.15, 1.68/0.35), the dummies with them; the
+residual reads 0.06 mV there (schematic), and the skewed corners at 85 C are
+rows (signoff/parts/comparator.toml).
+
+### EQB three times slower than EQ once the equalizer doubled
+Cause: the doubled equalizer pfets and their dummies load EQB, whose NOR had
+two series 1.68 um pfets: EQ fell in 0.12 ns and EQB rose in 0.4 ns, so the
+equalizer nfet let go about 0.2 ns before the pfet and the latch, already free,
+turned the common-mode dip of the first release into a split on the unequal
+loads (release residue 1.4 mV at tt). Fix: the EQB NOR pfets at 5 um and the DB
+inverter doubled, so both edges let go together (0.05 to 0.12 mV at tt).
+
+### Preamp pair out of headroom at fs, 85 C, 1.71 V
+Cause: fast pfets lower the pair's V_SG while slow nfets raise the diode
+loads' V_GS, so at input common mode 0.006 V the pair kept 0.087 V of V_SD
+(schematic) against the 0.1 V rule. Wider loads gain it slowly, since their
+gate capacitance on OP and ON grows with them (1.73 times the width: 0.116 V).
+Fix: the preamp's diode and cross-coupled loads as nfet_01v8_lvt at the same
+sizes (0.19 V); their threshold mismatch coefficient is 1.6 times the regular
+nfet's, which the offset budget carries (doc/comparator.md, section 2).
+
+### A derived schematic with dangling wires
+Cause: preamp2 was drawn from a copy of the preamp with the neutralizing MIMs
+and two tail units removed; four wire stubs of the MIMs stayed behind, and
+xschem, although it wrote the netlist, exited with 10, which the Makefile
+takes as a failed netlist. Fix: the stubs removed.
+
 ## Benches
 
 ### Noise referred at each frequency by a gain that falls above 30 MHz
