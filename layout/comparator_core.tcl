@@ -37,6 +37,15 @@ set devices {
   MFBP     nfet_01v8      5.2    1     2        OP       ON       VSS
   MFBN     nfet_01v8      5.2    1     2        ON       OP       VSS
   MRST     nfet_01v8      1      0.15  1        OP       PR       ON
+  M2TAIL1  pfet_01v8      4      1     1        TAIL2    VBP      VDD
+  M2TAIL2  pfet_01v8      4      1     1        TAIL2    VBP      VDD
+  M2INP    pfet_01v8      24     0.18  4        ON2      OP       TAIL2
+  M2INN    pfet_01v8      24     0.18  4        OP2      ON       TAIL2
+  M2LOADP  nfet_01v8      3.75   1     2        OP2      OP2      VSS
+  M2LOADN  nfet_01v8      3.75   1     2        ON2      ON2      VSS
+  M2FBP    nfet_01v8      2.6    1     2        OP2      ON2      VSS
+  M2FBN    nfet_01v8      2.6    1     2        ON2      OP2      VSS
+  M2RST    nfet_01v8      1      0.15  1        OP2      PR       ON2
   MNENB    nfet_01v8      0.42   0.15  1        ENB      EN       VSS
   MPENB    pfet_01v8      0.84   0.15  1        ENB      EN       VDD
   MNDLY1   nfet_01v8      0.42   0.8   1        D1       EN       VSS
@@ -47,8 +56,8 @@ set devices {
   MPDLY3   pfet_01v8      0.42   0.8   1        D3       D2       VDD
   MNDLY4   nfet_01v8      0.42   0.8   1        D4       D3       VSS
   MPDLY4   pfet_01v8      0.42   0.8   1        D4       D3       VDD
-  MNDLY5   nfet_01v8      0.42   0.15  1        DB       D4       VSS
-  MPDLY5   pfet_01v8      0.84   0.15  1        DB       D4       VDD
+  MNDLY5   nfet_01v8      0.84   0.15  1        DB       D4       VSS
+  MPDLY5   pfet_01v8      1.68   0.15  1        DB       D4       VDD
   MNDLY6   nfet_01v8      0.42   0.15  1        D        DB       VSS
   MPDLY6   pfet_01v8      0.84   0.15  1        D        DB       VDD
   MSKN     nfet_01v8      0.42   0.15  1        DBS      VDD      DB
@@ -57,10 +66,10 @@ set devices {
   MNBEQ    nfet_01v8      0.84   0.15  1        EQ_mid   D        VSS
   MPAEQ    pfet_01v8      0.84   0.15  1        EQ       EN       VDD
   MPBEQ    pfet_01v8      0.84   0.15  1        EQ       D        VDD
-  MNAEQB   nfet_01v8      0.42   0.15  1        EQB      ENB      VSS
-  MNBEQB   nfet_01v8      0.42   0.15  1        EQB      DBS      VSS
-  MPAEQB   pfet_01v8      1.68   0.15  1        EQB_mid  ENB      VDD
-  MPBEQB   pfet_01v8      1.68   0.15  1        EQB      DBS      EQB_mid
+  MNAEQB   nfet_01v8      0.84   0.15  1        EQB      ENB      VSS
+  MNBEQB   nfet_01v8      0.84   0.15  1        EQB      DBS      VSS
+  MPAEQB   pfet_01v8      5      0.15  1        EQB_mid  ENB      VDD
+  MPBEQB   pfet_01v8      5      0.15  1        EQB      DBS      EQB_mid
   MNAPR    nfet_01v8      0.42   0.15  1        PR       EN       VSS
   MNBPR    nfet_01v8      0.42   0.15  1        PR       DB       VSS
   MPAPR    pfet_01v8      0.84   0.15  1        PR_mid   EN       VDD
@@ -86,6 +95,10 @@ set devices {
 set rows {
   logic      logic  {}                                    {}      {}
   latch      block  {}                                    {}      {}
+  loads2     n  {dummy M2FBP M2LOADP M2LOADN M2FBN} {M2RST} {M2FBN M2LOADN M2LOADP M2FBP dummy}
+  pair2_lower p {dummy M2INP M2INN}                        {}      {M2INN M2INP dummy}
+  pair2_upper p^ {dummy M2INN M2INP}                       {}      {M2INP M2INN dummy}
+  tail2      p  {dummy M2TAIL1}                            {}      {M2TAIL2 dummy}
   loads      n  {dummy MFBP MLOADP MLOADN MFBN} {MRST}  {MFBN MLOADN MLOADP MFBP dummy}
   pair_lower p  {dummy MINP MINN}                          {}      {MINN MINP dummy}
   pair_upper p^ {dummy MINN MINP}                          {}      {MINP MINN dummy}
@@ -121,27 +134,27 @@ set logic {
 # Track order in a channel, first nearest the devices' own side. A "|" is a
 # shield track of the row's rail, so that each twin pair has the same
 # neighbours; nets not named here follow in alphabetical order.
-set track_order {VSS VDD | OP | ON | INP INN | SETB RSTB |
-                 DOUT DOUTB | TAIL EN ENB EQ PR EQB VBP}
+set track_order {VSS VDD | OP | ON | OP2 | ON2 | INP INN | SETB RSTB |
+                 DOUT DOUTB | TAIL TAIL2 EN ENB EQ PR EQB VBP}
 # Rows whose gate channel takes two nets in the other order: INP and INN,
 # so that each lies next to the pair rows' gates once; VBP above the tail
 # row's VDD track, which shields the lines from the bias.
-set swap_gate_tracks {pair_upper {INP INN}  tail {VDD VBP}}
+set swap_gate_tracks {pair_upper {INP INN}  tail {VDD VBP}  pair2_upper {OP ON}  tail2 {VDD VBP}}
 # Metal3 spines join a net's tracks. Twin pairs take slots mirrored about
 # x = 0 (P side left); centre nets take x = 0, or a mirrored pair of slots;
 # the rails run at both outer edges; any other net takes the free slot
 # nearest its own devices.
-set twins   {OP ON  INP INN  DOUT DOUTB  RSTB SETB}
+set twins   {OP ON  OP2 ON2  INP INN  DOUT DOUTB  RSTB SETB}
 # OP and ON reach the injection pair's gates beside the latch block; their
 # spines keep clear of the EQ and EN spines on the axis, since each femtofarad
 # from EQ kicks the pair's gates at release.
-set spine_from {OP 8}
-set centred {EQ EN TAIL EQB PR}
+set spine_from {OP 8  OP2 10}
+set centred {EQ EN TAIL TAIL2 EQB PR}
 set edges   {VSS VDD}
 # Labels: the ports, and inner nets that benches probe (flat names); the
 # noise bench holds EQB from outside, so it names it even under a layout fault.
 set ports {INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS}
-set probes {OP OP  ON ON  TAIL xpre_tail  EQB xlat_eqb}
+set probes {OP OP  ON ON  OP2 OP2  ON2 ON2  TAIL xpre_tail  TAIL2 xpre2_tail  EQB EQB}
 # Spines that run to the core's top edge, where the lines arrive.
 set to_top {INP INN}
 
@@ -758,10 +771,10 @@ proc latch_block {y0} {
     # ---- equalizer N: MEQN in the centre, its dummies, the EN switch to IP
     # and, outermost, the injection-node equalizer MEQIP from IP to IM
     set yd [expr {$y0 + 1.6}]
-    set D [strip n $yd {g EQ 1.26 0.15 lvt} {
-        {sp 0.18} {c LP} {sp 0.13} {g EQB 0.95 0.15 lvt} {sp 0.13} {c LP}
+    set D [strip n $yd {g EQ 2.52 0.15 lvt} {
+        {sp 0.18} {c LP} {sp 0.13} {g EQB 1.9 0.15 lvt} {sp 0.13} {c LP}
         {sp 0.2} {g EN 0.42 0.15 std} {c IP} {g ENB 0.42 0.15 std} {c IM}}]
-    set d_top [expr {$yd + 1.26}]
+    set d_top [expr {$yd + 2.52}]
     # IM: the two equalizer halves' outer contacts, each on li up over the
     # strip and in, joined on metal1 across the axis (clear of the EN drop
     # just outside the contact)
@@ -816,7 +829,7 @@ proc latch_block {y0} {
     set y_onpc [expr {$y_on - 0.2}]
     both pc_at $x_on $y_onpc
     both mcon_at $x_on $y_onpc
-    lappend down [list ON $x_on $y_onpc] [list OP [expr {-$x_on}] $y_onpc]
+    lappend down [list ON2 $x_on $y_onpc] [list OP2 [expr {-$x_on}] $y_onpc]
     set gx [gate_x $J ENB]
     set x_enb [expr {$gx + 0.45}]
     set y_enb [expr {$y0 + 0.7}]
@@ -945,10 +958,10 @@ proc latch_block {y0} {
 
     # ---- equalizer P: MEQP in the centre, its dummies, the precharge MPREP
     set yf [expr {$b_top + 0.55}]
-    set F [strip p $yf {g EQB 0.84 0.35 lvt} {
-        {sp 0.18} {c LP} {sp 0.13} {g EQ 0.42 0.35 lvt} {sp 0.1} {c LP}
+    set F [strip p $yf {g EQB 1.68 0.35 lvt} {
+        {sp 0.18} {c LP} {sp 0.13} {g EQ 0.84 0.35 lvt} {sp 0.1} {c LP}
         {sp 0.2} {g EN 0.42 0.15 std} {c VDD}}]
-    set f_top [expr {$yf + 0.84}]
+    set f_top [expr {$yf + 1.68}]
     # LP: the strip's contacts to a bar below it, joined by the latch's
     set y_fbar [expr {$yf - 0.3}]
     set x_fin [contact_x $F LP 0]; set x_fout [contact_x $F LP 1]
@@ -968,7 +981,7 @@ proc latch_block {y0} {
     pc_at 0 $y_pc; mcon_at 0 $y_pc
     lappend up [list EQB 0.0 $y_pc]
     set xd [gate_x $F EQ]
-    both poly_wire $xd [expr {$yf + 0.42 + 0.13}] $xd $y_pc
+    both poly_wire $xd [expr {$yf + 0.84 + 0.13}] $xd $y_pc
     both pc_at $xd $y_pc
     both mcon_at $xd $y_pc
     lappend up [list EQ $xd $y_pc] [list EQ [expr {-$xd}] $y_pc]
@@ -999,7 +1012,7 @@ proc latch_block {y0} {
         lp [list $x_lp [expr {$a_top + 0.2}]]]
 }
 # Nets that the latch block takes from the channel below and the one above.
-set latch_down {VSS VDD EQ EQB EN ENB ON OP RSTB SETB}
+set latch_down {VSS VDD EQ EQB EN ENB ON2 OP2 RSTB SETB}
 set latch_up   {VDD EQ EQB EN}
 
 # Tracks of one channel, the first at base and each next one a pitch up; a
