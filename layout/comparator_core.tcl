@@ -36,16 +36,16 @@ set devices {
   MLOADN   nfet_01v8      7.5    1     2        ON       ON       VSS
   MFBP     nfet_01v8      5.2    1     2        OP       ON       VSS
   MFBN     nfet_01v8      5.2    1     2        ON       OP       VSS
-  MRST     nfet_01v8      1      0.15  1        OP       PR       ON
+  MRST     nfet_01v8      1      0.15  2        OP       PR       ON
   M2TAIL1  pfet_01v8      4      1     1        TAIL2    VBP      VDD
   M2TAIL2  pfet_01v8      4      1     1        TAIL2    VBP      VDD
-  M2INP    pfet_01v8      24     0.18  4        ON2      OP       TAIL2
-  M2INN    pfet_01v8      24     0.18  4        OP2      ON       TAIL2
+  M2INP    pfet_01v8      24     0.18  8        ON2      OP       TAIL2
+  M2INN    pfet_01v8      24     0.18  8        OP2      ON       TAIL2
   M2LOADP  nfet_01v8      3.75   1     2        OP2      OP2      VSS
   M2LOADN  nfet_01v8      3.75   1     2        ON2      ON2      VSS
   M2FBP    nfet_01v8      2.6    1     2        OP2      ON2      VSS
   M2FBN    nfet_01v8      2.6    1     2        ON2      OP2      VSS
-  M2RST    nfet_01v8      1      0.15  1        OP2      PR       ON2
+  M2RST    nfet_01v8      1      0.15  2        OP2      PR       ON2
   MNENB    nfet_01v8      0.42   0.15  1        ENB      EN       VSS
   MPENB    pfet_01v8      0.84   0.15  1        ENB      EN       VDD
   MNDLY1   nfet_01v8      0.42   0.8   1        D1       EN       VSS
@@ -85,25 +85,37 @@ set devices {
 }
 
 # ------------------------------- rows ---------------------------------------
-# Bottom to top. Each device's fingers are shared out evenly over its places.
-# Left, centre and right parts; the right part's fingers are mirrored, so the
-# drain of a P-side finger and of its N-side twin both face outward. A device
-# named on both sides has one finger each side of the axis (common centroid).
-# "dummy" is a finger sized as its neighbour, tied off to the row's rail.
+# Bottom to top. Each row lists its left half, outer end first; the right
+# half is drawn as its mirror image about x = 0, each finger replaced by its
+# twin (MINP by MINN, OP by ON), so every P-side net and its N-side twin have
+# the same wiring mirrored. The first stage's pair lies in two rows, each
+# device in four places, two on each side (a 2 x 2 common centroid); the
+# second stage's pair is one row, BAAB BAAB, common centroid along it; the
+# loads interleave. Each device's fingers are shared out evenly over its
+# places; fingers of one device side by side share a source or drain.
+# "dummy" is a finger sized as its inner neighbour, tied off to the row's
+# rail. The PR switches stand outside the loads rows' end dummies.
+# Kind n or p; ^ draws the row upside down on the source/drain channel of
+# the row below; = puts the row's gate channel together with the upside-down
+# row's below it (the second pair's gates and the first loads' are OP and
+# ON).
 # The latch block sits just above the logic row that drives EQ and EQB.
-# row        kind   left                                  centre  right
+# row         kind   left half, outer end first
 set rows {
-  logic      logic  {}                                    {}      {}
-  latch      block  {}                                    {}      {}
-  loads2     n  {dummy M2FBP M2LOADP M2LOADN M2FBN} {M2RST} {M2FBN M2LOADN M2LOADP M2FBP dummy}
-  pair2_lower p {dummy M2INP M2INN}                        {}      {M2INN M2INP dummy}
-  pair2_upper p^ {dummy M2INN M2INP}                       {}      {M2INP M2INN dummy}
-  tail2      p  {dummy M2TAIL1}                            {}      {M2TAIL2 dummy}
-  loads      n  {dummy MFBP MLOADP MLOADN MFBN} {MRST}  {MFBN MLOADN MLOADP MFBP dummy}
-  pair_lower p  {dummy MINP MINN}                          {}      {MINN MINP dummy}
-  pair_upper p^ {dummy MINN MINP}                          {}      {MINP MINN dummy}
-  tail       p  {dummy MTAIL1 MTAIL2}                      {}      {MTAIL3 MTAIL4 dummy}
+  logic       logic  {}
+  latch       block  {}
+  loads2      n      {M2RST dummy M2LOADP M2FBP M2LOADN M2FBN}
+  tail2       p      {dummy M2TAIL1}
+  pair2       p^     {dummy M2INN M2INP M2INP M2INN M2INN M2INP M2INP M2INN}
+  loads       n      {MRST dummy MLOADP MFBP MLOADN MFBN}
+  pair_lower  p      {dummy MINP MINN}
+  pair_upper  p^     {dummy MINN MINP}
+  tail        p      {dummy MTAIL1 MTAIL2}
 }
+# Twins other than by a P or N ending (a device with no twin is its own).
+set device_twins {MTAIL1 MTAIL4  MTAIL2 MTAIL3  M2TAIL1 M2TAIL2}
+# Net twins; every other net is its own.
+set net_twins {OP ON  OP2 ON2  INP INN  LP LN  IP IN  XP XN  SETB RSTB  DOUT DOUTB}
 
 # Logic row, left to right: one column a gate, its N device under its P
 # device. A name ending in ~ puts the drain on the left, else the source.
@@ -134,12 +146,20 @@ set logic {
 # Track order in a channel, first nearest the devices' own side. A "|" is a
 # shield track of the row's rail, so that each twin pair has the same
 # neighbours; nets not named here follow in alphabetical order.
-set track_order {VSS VDD | OP | ON | OP2 | ON2 | INP INN | SETB RSTB |
+set track_order {VSS VDD | OP ON | OP2 ON2 | INP INN | SETB RSTB |
                  DOUT DOUTB | TAIL TAIL2 EN ENB EQ PR EQB VBP}
-# Rows whose gate channel takes two nets in the other order: INP and INN,
-# so that each lies next to the pair rows' gates once; VBP above the tail
-# row's VDD track, which shields the lines from the bias.
-set swap_gate_tracks {pair_upper {INP INN}  tail {VDD VBP}  pair2_upper {OP ON}  tail2 {VDD VBP}}
+# Rows whose gate channel takes two nets in the other order: VBP above the
+# tail rows' VDD track, which shields the lines from the bias.
+set swap_gate_tracks {tail {VDD VBP}  tail2 {VDD VBP}}
+# In an analog row's channels a twin pair's tracks swap places at x = 0
+# (the P net nearer on the left, the N net on the right), so that each half
+# of the one is the mirror image of the other's other half; the N net
+# crosses over on metal3, and rows leave a gap about the axis for it.
+set centre_gap 2.0
+set cross_x    0.45
+# A rail or other net with spines at both edges runs a track across the
+# core only where its terminals come this near the axis on both sides.
+set join_x     4.0
 # Metal3 spines join a net's tracks. Twin pairs take slots mirrored about
 # x = 0 (P side left); centre nets take x = 0, or a mirrored pair of slots;
 # the rails run at both outer edges; any other net takes the free slot
@@ -149,8 +169,8 @@ set twins   {OP ON  OP2 ON2  INP INN  DOUT DOUTB  RSTB SETB}
 # spines keep clear of the EQ and EN spines on the axis, since each femtofarad
 # from EQ kicks the pair's gates at release.
 set spine_from {OP 8  OP2 10}
-set centred {EQ EN TAIL TAIL2 EQB PR}
-set edges   {VSS VDD}
+set centred {EQ EN TAIL TAIL2 EQB}
+set edges   {VSS VDD VBP PR}
 # Labels: the ports, and inner nets that benches probe (flat names); the
 # noise bench holds EQB from outside, so it names it even under a layout fault.
 set ports {INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS}
@@ -166,6 +186,7 @@ set track_p    0.46
 set stub_w     0.14   ;# metal1 stub
 set spine_w    0.30   ;# metal3 spine
 set spine_p    0.70
+set mim_clear  1.6    ;# lines' spines above the others, for the MIMs (capm.11)
 set out_dir    build/layout
 # logic row
 set lc_gap     0.08   ;# gate edge to contact edge (0.055 rule; room for gate pads)
@@ -257,7 +278,16 @@ proc finger_step {prev f} {
     return [expr {$pm eq $model ? $unit_gap : $flavour_gap}]
 }
 
+foreach {a b} $net_twins { set twin_net($a) $b; set twin_net($b) $a }
 proc mirror_net {name} {
+    global twin_net
+    if {[info exists twin_net($name)]} {return $twin_net($name)}
+    return $name
+}
+proc twin_device {name} {
+    global device_twins
+    if {[dict exists $device_twins $name]} {return [dict get $device_twins $name]}
+    foreach {a b} $device_twins { if {$b eq $name} {return $a} }
     if {[regexp {^(.*)P$} $name - stem]} {return ${stem}N}
     if {[regexp {^(.*)N$} $name - stem]} {return ${stem}P}
     return $name
@@ -273,9 +303,9 @@ foreach {name model w l fingers d g s} $devices {
     dict set device $name [dict create model $model w $w l $l fingers $fingers d $d g $g s $s]
     set places($name) 0
 }
-foreach {row kind left centre right} $rows {
-    foreach name [concat $left $centre $right] {
-        if {$name ne "dummy"} {incr places($name)}
+foreach {row kind left} $rows {
+    foreach name $left {
+        if {$name ne "dummy"} {incr places($name); incr places([twin_device $name])}
     }
 }
 foreach {n p} $logic {
@@ -288,39 +318,101 @@ foreach name [dict keys $device] {
     }
 }
 
-# Fingers of each row, left to right: model w l drain gate source.
-proc row_fingers {kind left centre right} {
+# Fingers of a row's left half, outer end first: name model w l, the nets
+# of the finger's left stripe, gate and right stripe. Counted from the axis,
+# the first finger faces its drain outward and each next one turns about, so
+# that fingers of one device side by side share a stripe; the rows' orders
+# give a device and its twin as many fingers each way.
+proc row_fingers {kind left} {
     global device places
     set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set list {}
-    foreach part {left centre right} flip {0 0 1} {
-        foreach name [set $part] {
-            if {$name eq "dummy"} {lappend list dummy; continue}
-            set d [dict get $device $name]
-            set count [expr {[dict get $d fingers] / $places($name)}]
-            set w [expr {[dict get $d w] / double([dict get $d fingers])}]
-            set nets [list [dict get $d d] [dict get $d g] [dict get $d s]]
-            if {$flip} {set nets [lreverse $nets]}
-            for {set i 0} {$i < $count} {incr i} {
-                lappend list [list [dict get $d model] $w [dict get $d l] {*}$nets]
-            }
+    foreach name $left {
+        if {$name eq "dummy"} {lappend list dummy; continue}
+        set d [dict get $device $name]
+        set count [expr {[dict get $d fingers] / $places($name)}]
+        set w [grid [expr {[dict get $d w] / double([dict get $d fingers])}]]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend list [list $name [dict get $d model] $w [dict get $d l] [dict get $d d] [dict get $d g] [dict get $d s]]
         }
     }
-    for {set i 0} {$i < [llength $list]} {incr i} {
-        if {[lindex $list $i] ne "dummy"} continue
-        set near [lindex $list [expr {$i == 0 ? 1 : $i - 1}]]
-        lset list $i [list [lindex $near 0] [lindex $near 1] [lindex $near 2] $rail $rail $rail]
-    }
-    # Every other finger, counted from the axis, turned about, so that
-    # neighbours face each other drain to drain and source to source.
     set n [llength $list]
     for {set i 0} {$i < $n} {incr i} {
-        if {int(floor(abs($i - ($n - 1) / 2.0))) % 2 == 1} {
-            lassign [lindex $list $i] model w l d g s
-            lset list $i [list $model $w $l $s $g $d]
-        }
+        if {[lindex $list $i] eq "dummy" || ($n - 1 - $i) % 2 == 0} continue
+        lassign [lindex $list $i] name model w l a g b
+        lset list $i [list $name $model $w $l $b $g $a]
+    }
+    for {set i [expr {[llength $list] - 1}]} {$i >= 0} {incr i -1} {
+        if {[lindex $list $i] ne "dummy"} continue
+        set near [lindex $list [expr {$i + 1}]]
+        lset list $i [list dummy {*}[lrange $near 1 3] $rail $rail $rail]
     }
     return $list
+}
+
+# The mirror twin of a finger: the twin device, its stripes' nets mirrored
+# and exchanged.
+proc twin_finger {f} {
+    lassign $f name model w l a g b
+    set twin [expr {$name eq "dummy" ? "dummy" : [twin_device $name]}]
+    return [list $twin $model $w $l [mirror_net $b] [mirror_net $g] [mirror_net $a]]
+}
+
+# Fingers of a whole row, left to right, each with the x of its cell's left
+# edge: the left half ends centre_gap / 2 left of the axis, and the right
+# half is its mirror image.
+proc place_row {kind left} {
+    global centre_gap
+    set half [row_fingers $kind $left]
+    set x [expr {-$centre_gap / 2.0}]
+    set placed {}
+    set next ""
+    foreach f [lreverse $half] {
+        set c [finger_cell {*}[lrange $f 1 3]]
+        if {$next ne ""} {
+            set x [expr {$x - [finger_step [lrange $f 1 end] [lrange $next 1 end]]}]
+        }
+        set x [expr {$x - [dict get $c width]}]
+        set placed [linsert $placed 0 [list $f [grid $x]]]
+        set next $f
+    }
+    set row $placed
+    foreach p [lreverse $placed] {
+        lassign $p f x
+        set c [finger_cell {*}[lrange $f 1 3]]
+        lappend row [list [twin_finger $f] [grid [expr {-$x - [dict get $c width]}]]]
+    }
+    return $row
+}
+
+# A device and its twin have their drains to the same side equally often;
+# the log gives each device's finger count each way and centroid.
+proc check_row {row} {
+    global device
+    set out {}
+    foreach p $row {
+        lassign $p f x
+        lassign $f name model w l a g b
+        if {$name eq "dummy"} continue
+        set c [finger_cell $model $w $l]
+        dict incr out "$name [expr {$a eq [dict get $device $name d] ? {drain-left} : {drain-right}}]"
+        dict lappend sum $name [expr {$x + [dict get $c width] / 2.0}]
+    }
+    dict for {name xs} $sum {
+        set twin [twin_device $name]
+        set same 1
+        foreach t {d g s} {
+            if {[dict get $device $twin $t] ne [dict get $device $name $t]} {set same 0}
+        }
+        if {$same} continue
+        foreach way {drain-left drain-right} {
+            set m [expr {[dict exists $out "$name $way"] ? [dict get $out "$name $way"] : 0}]
+            set n [expr {[dict exists $out "$twin $way"] ? [dict get $out "$twin $way"] : 0}]
+            if {$m != $n} {error "$name has $m fingers $way, its twin $twin $n"}
+        }
+        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        puts "device $name: [llength $xs] fingers, centroid x = [format %.3f $mean] um"
+    }
 }
 
 proc in_order {nets} {
@@ -334,7 +426,17 @@ proc in_order {nets} {
         }
     }
     if {[lindex $list end] eq "|"} {set list [lrange $list 0 end-1]}
-    return $list
+    # A free place between a twin pair's tracks ("_"): side by side they
+    # coupled 10 fF.
+    global twin_net
+    set out {}
+    foreach net $list {
+        if {[llength $out] && [info exists twin_net($net)] && [lindex $out end] eq $twin_net($net)} {
+            lappend out _
+        }
+        lappend out $net
+    }
+    return $out
 }
 
 # ------------------------------- logic row ----------------------------------
@@ -1022,7 +1124,7 @@ proc lay_tracks {ch nets base rail} {
     set i 0
     foreach net $nets {
         set ty [expr {$base + $i * $track_p}]
-        if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $ch $net $ty}
+        if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net ne "_"} {dict set track $ch $net $ty}
         incr i
     }
     return [expr {$base + ($i - 1) * $track_p}]
@@ -1031,6 +1133,7 @@ proc lay_tracks {ch nets base rail} {
 # Place the rows; record each terminal as net, x and the channel it joins.
 set y 0.0
 set channel 0
+set analog_channels {}
 set nwell_top ""
 set shields {}
 set in_logic {}
@@ -1039,7 +1142,13 @@ set outside [concat $ports $latch_down $latch_up]
 dict for {name d} $device {
     if {$name ni $in_logic} {lappend outside [dict get $d d] [dict get $d g] [dict get $d s]}
 }
-foreach {row kind left centre right} $rows {
+set kinds {}
+foreach {row kind left} $rows {lappend kinds $kind}
+set row_index -1
+set open_gate ""
+foreach {row kind left} $rows {
+    incr row_index
+    set next_kind [lindex $kinds [expr {$row_index + 1}]]
     if {$kind eq "logic"} {
         set r [logic_row $y $outside]
         set sd_channel $channel; incr channel
@@ -1081,19 +1190,14 @@ foreach {row kind left centre right} $rows {
     # A kind ending in ^ is drawn upside down on the row below's
     # source/drain channel, its gate channel above it.
     set flip [string match *^ $kind]
-    set kind [string trimright $kind ^]
-    set fingers [row_fingers $kind $left $centre $right]
+    set shares_gate [string match *= $kind]
+    set kind [string trimright $kind ^=]
+    set placed [place_row $kind $left]
+    check_row $placed
     set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set gate_nets {}; set sd_nets [list $rail]
-    set width 0.0; set last ""
-    foreach f $fingers {
-        lassign $f model w l d g s
-        set c [finger_cell $model $w $l]
-        if {$last ne ""} {
-            set width [expr {$width + [finger_step $last $f]}]
-        }
-        set width [expr {$width + [dict get $c width]}]
-        set last $f
+    foreach p $placed {
+        lassign [lindex $p 0] - model w l d g s
         lappend gate_nets $g; lappend sd_nets $d $s
     }
     if {$flip} {lappend gate_nets $rail}
@@ -1113,7 +1217,7 @@ foreach {row kind left centre right} $rows {
         dict for {net ty} [dict get $track $sd_channel] {
             if {$ty > $last_y} {set last_net $net; set last_y $ty}
         }
-        set up_channel $channel; incr channel
+        set up_channel $channel; incr channel; lappend analog_channels $up_channel
         set i 0
         foreach net [lreverse $sd_nets] {
             if {$i == 0 && $net eq $last_net} {
@@ -1122,29 +1226,35 @@ foreach {row kind left centre right} $rows {
             }
             incr i
             set ty [expr {$last_y + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $up_channel $net $ty}
+            if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net ne "_"} {dict set track $up_channel $net $ty}
         }
-        set gate_channel $channel; incr channel
+        set gate_channel $channel; incr channel; lappend analog_channels $gate_channel
         set row_y [expr {$last_y + $i * $track_p + 0.65}]
+    } elseif {$shares_gate} {
+        # One gate channel with the upside-down row below: its rail nearest
+        # it, this row's rail nearest this row.
+        lassign $open_gate gate_channel below_nets below_rail base
+        set nets {}
+        foreach net [concat $below_nets $gate_nets] {
+            if {$net ni [list $rail $below_rail | _]} {lappend nets $net}
+        }
+        set nets [concat $below_rail [in_order [lsort -unique $nets]] $rail]
+        set row_y [expr {[lay_tracks $gate_channel $nets $base $rail] + 0.65}]
+        set open_gate ""
     } else {
         # Gate channel below the row, nearest track last.
-        set gate_channel $channel; incr channel
+        set gate_channel $channel; incr channel; lappend analog_channels $gate_channel
         set row_y [expr {[lay_tracks $gate_channel [lreverse $gate_nets] [expr {$y + 0.3}] $rail] + 0.65}]
     }
 
-    set x [grid [expr {-$width / 2.0}]]
-    set row_left $x
-    set top $row_y; set last ""
-    foreach f $fingers {
-        lassign $f model w l d g s
+    set row_left [lindex $placed 0 1]
+    set top $row_y; set last_end ""
+    foreach p $placed {
+        lassign $p f x
+        lassign $f - model w l d g s
         set c [finger_cell $model $w $l]
-        set shared 0
-        if {$last ne ""} {
-            set step [finger_step $last $f]
-            set shared [expr {$step < 0}]
-            set x [expr {$x + $step}]
-        }
-        set last $f
+        set shared [expr {$last_end ne "" && $x < $last_end - 0.001}]
+        set last_end [expr {$x + [dict get $c width]}]
         box values [grid $x]um [grid $row_y]um [grid $x]um [grid $row_y]um
         getcell [dict get $c cell]
         set origin [expr {[grid $x] - [dict get $c x1]}]
@@ -1192,18 +1302,29 @@ foreach {row kind left centre right} $rows {
         set above $gate_channel
         set above_nets $gate_nets
     } else {
-        set sd_channel $channel; incr channel
+        set sd_channel $channel; incr channel; lappend analog_channels $sd_channel
         foreach t $pending {
             lappend terminals($sd_channel) [list {*}$t up]
         }
         set pending {}
         set above $sd_channel
         set above_nets $sd_nets
+        # The upside-down row above shares the last track; its via pads
+        # keep a free place from this row's next track.
+        if {[string match *^ $next_kind] && [lindex $above_nets end-1] ni {| _}} {
+            set above_nets [linsert $above_nets end-1 _]
+        }
     }
     foreach xt [list [expr {$tap_left + 0.085}] [expr {$tap_right - 0.085}]] {
         lappend terminals($above) [list $rail $xt $tap_y up]
     }
-    set last_track [lay_tracks $above $above_nets [expr {$tap_y + 0.75}] $rail]
+    if {$flip && [string match *= $next_kind]} {
+        # The row above lays this gate channel with its own.
+        set open_gate [list $above $above_nets $rail [expr {$tap_y + 0.75}]]
+        set last_track [expr {$tap_y + 0.75 - 0.8}]
+    } else {
+        set last_track [lay_tracks $above $above_nets [expr {$tap_y + 0.75}] $rail]
+    }
     if {$kind eq "p"} {
         set well_bottom [expr {$nwell_top ne "" ? $nwell_top : $row_y}]
         rect nwell [expr {$tap_left - 0.4}] $well_bottom [expr {$tap_right + 0.4}] [expr {$tap_y + 0.45}]
@@ -1233,10 +1354,10 @@ foreach shield $shields {
     lappend spans($rail) $ty
 }
 proc span_of {net} {
-    global spans to_top core_top
+    global spans to_top core_top mim_clear
     set lo [expr {[tcl::mathfunc::min {*}$spans($net)] - 0.2}]
     set hi [expr {[tcl::mathfunc::max {*}$spans($net)] + 0.2}]
-    if {$net in $to_top} {set hi $core_top}
+    if {$net in $to_top} {set hi [expr {$core_top + $mim_clear}]}
     return [list $lo $hi]
 }
 proc free {slot span} {
@@ -1252,13 +1373,39 @@ proc free {slot span} {
 proc take {net slot x} {
     global used spine spine_w
     set span [span_of $net]
+    puts "spine $net: slot $slot, x = $x, y [format %.2f [lindex $span 0]] to [format %.2f [lindex $span 1]]"
     lappend used($slot) $span
     lappend spine($net) [list $x {*}$span]
     rect m3 [expr {$x - $spine_w / 2}] [lindex $span 0] [expr {$x + $spine_w / 2}] [lindex $span 1]
 }
+foreach ch [lsort -integer [dict keys $track]] {
+    set list {}
+    dict for {net ty} [dict get $track $ch] {lappend list [list $net $ty]}
+    puts "channel $ch: [lsort -real -index 1 $list]"
+}
+foreach shield $shields { puts "shield $shield" }
+# Twin crossings, and the metal3 they take about x = 0: no spine passes
+# there.
+set crossings {}
+foreach ch [lsort -unique -integer $analog_channels] {
+    foreach {p n} $twins {
+        if {![dict exists $track $ch $p] || ![dict exists $track $ch $n]} continue
+        set yp [dict get $track $ch $p]; set yn [dict get $track $ch $n]
+        if {abs(abs($yp - $yn) - 2 * $track_p) > 0.001} {error "$p and $n: tracks not a place apart in channel $ch"}
+        lappend crossings [list $ch $p $n]
+        set swapped($ch,$p) $n; set swapped($ch,$n) $p
+        # The net that crosses over on metal3 takes turns, P net and N net.
+        set bridge($ch,$p) [expr {[incr bridges($p)] % 2 == 0}]
+        set bridge($ch,$n) [expr {!$bridge($ch,$p)}]
+        lappend spans($p) $yn; lappend spans($n) $yp
+        foreach slot {-1 0 1} {
+            lappend used($slot) [list [expr {min($yp, $yn) - 0.2}] [expr {max($yp, $yn) + 0.2}]]
+        }
+    }
+}
 set needed {}
 foreach net [array names spans] {
-    if {[llength $spans($net)] > 1 || $net in $to_top} {lappend needed $net}
+    if {[llength [lsort -unique -real $spans($net)]] > 1 || $net in $to_top} {lappend needed $net}
 }
 foreach {p n} $twins {
     if {$p ni $needed} continue
@@ -1340,40 +1487,122 @@ foreach {line out} $neutralizers {
     set core_top [expr {max($core_top, $y0 + $my2 - $my1)}]
 }
 
-# Tracks, stubs and vias.
+# Tracks, stubs and vias. Of a swapped twin pair, each half of a net's
+# track takes its own y; the P net jogs across on metal2 at x = 0, the N net
+# crosses over it on metal3 between x = -cross_x and cross_x.
+# Each net with spines at both edges runs across the core at least in the
+# channel where its terminals come nearest the axis.
+foreach net $edges {
+    set best ""
+    foreach ch [dict keys $track] {
+        if {![dict exists $track $ch $net]} continue
+        foreach t $terminals($ch) {
+            if {[lindex $t 0] ne $net} continue
+            if {$best eq "" || abs([lindex $t 1]) < [lindex $best 1]} {set best [list $ch [expr {abs([lindex $t 1])}]]}
+        }
+    }
+    if {$best ne ""} {set join_channel($net,[lindex $best 0]) 1}
+}
+proc draw_track {net ty xs {lo ""} {hi ""}} {
+    global track_w
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {$lo ne ""} {set x1 $lo}
+    if {$hi ne ""} {set x2 $hi}
+    rect m2 $x1 [expr {$ty - $track_w / 2}] $x2 [expr {$ty + $track_w / 2}]
+    # Via pads are taller than a track: join pads closer than a spacing.
+    set xs [lsort -real $xs]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.7} {rect m2 $a [expr {$ty - 0.14}] $b [expr {$ty + 0.14}]}
+    }
+    return [list $x1 $x2]
+}
 foreach ch [lsort -integer [dict keys $track]] {
     foreach net [dict keys [dict get $track $ch]] {
         set ty [dict get $track $ch $net]
-        set xs {}
+        set ys [list $ty $ty]
+        if {[info exists swapped($ch,$net)]} {
+            set ys [list $ty [dict get $track $ch $swapped($ch,$net)]]
+        }
+        set xs {{} {}}
         foreach t $terminals($ch) {
             lassign $t tnet tx tyy dir
             if {$tnet ne $net} continue
-            lappend xs $tx
+            set side [expr {$tx > 0}]
+            set y [lindex $ys $side]
+            lset xs $side [concat [lindex $xs $side] $tx]
             if {$dir eq "up"} {
-                rect m1 [expr {$tx - $stub_w / 2}] [expr {$tyy - 0.1}] [expr {$tx + $stub_w / 2}] $ty
+                rect m1 [expr {$tx - $stub_w / 2}] [expr {$tyy - 0.1}] [expr {$tx + $stub_w / 2}] $y
             } else {
-                rect m1 [expr {$tx - $stub_w / 2}] $ty [expr {$tx + $stub_w / 2}] [expr {$tyy + 0.1}]
+                rect m1 [expr {$tx - $stub_w / 2}] $y [expr {$tx + $stub_w / 2}] [expr {$tyy + 0.1}]
             }
-            via1_at $tx $ty
+            via1_at $tx $y
+            lappend pads($y) $tx
+        }
+        foreach y [array names pads] {
+            set xs1 [lsort -real $pads($y)]
+            foreach a [lrange $xs1 0 end-1] b [lrange $xs1 1 end] {
+                if {$b - $a < 0.6} {rect m1 $a [expr {$y - 0.18}] $b [expr {$y + 0.18}]}
+            }
+        }
+        array unset pads
+        # A net with a spine at each edge takes each half of its track to the
+        # spine on its own side, and leaves out a half with no terminal,
+        # unless its terminals come within join_x of the axis on both sides.
+        set halves [expr {$net in $edges}]
+        if {$halves && ([info exists join_channel($net,$ch)] || [llength [lindex $xs 0]] && [llength [lindex $xs 1]]
+            && [tcl::mathfunc::max {*}[lindex $xs 0]] > -$join_x
+            && [tcl::mathfunc::min {*}[lindex $xs 1]] < $join_x)} {
+            set halves 0
+            set joined($net) 1
         }
         if {[info exists spine($net)]} {
             foreach sp $spine($net) {
-                lappend xs [lindex $sp 0]
-                via2_at [lindex $sp 0] $ty
+                set sx [lindex $sp 0]
+                set side [expr {$sx > 0}]
+                if {$halves && ![llength [lindex $xs $side]]} continue
+                lset xs $side [concat [lindex $xs $side] $sx]
+                via2_at $sx [lindex $ys $side]
             }
         }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-        rect m2 $x1 [expr {$ty - $track_w / 2}] $x2 [expr {$ty + $track_w / 2}]
-        # Via pads are taller than a track: join pads closer than a spacing.
-        set xs [lsort -real $xs]
-        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-            if {$b - $a < 0.7} {rect m2 $a [expr {$ty - 0.14}] $b [expr {$ty + 0.14}]}
+        if {$halves} {
+            foreach side {0 1} {
+                if {[llength [lindex $xs $side]]} {
+                    lassign [draw_track $net $ty [lindex $xs $side]] x1 x2
+                }
+            }
+        } elseif {![info exists swapped($ch,$net)]} {
+            lassign [draw_track $net $ty [concat {*}$xs]] x1 x2
+        } else {
+            lassign $ys yl yr
+            set pnet [expr {!$bridge($ch,$net)}]
+            set c [expr {$pnet ? -0.07 : $cross_x}]
+            if {[llength [lindex $xs 0]] && [llength [lindex $xs 1]]} {
+                lassign [draw_track $net $yl [lindex $xs 0] "" [expr {-$c}]] x1
+                draw_track $net $yr [lindex $xs 1] $c
+                if {$pnet} {
+                    rect m2 -0.07 [expr {min($yl, $yr) - 0.07}] 0.07 [expr {max($yl, $yr) + 0.07}]
+                } else {
+                    via2_at -$c $yl
+                    via2_at $c $yr
+                    rect m3 [expr {-$c - 0.19}] [expr {min($yl, $yr) - 0.19}] [expr {$c + 0.19}] [expr {max($yl, $yr) + 0.19}]
+                }
+                set x2 [expr {$x1 + 0.4}]
+            } else {
+                set side [expr {[llength [lindex $xs 1]] > 0}]
+                lassign [draw_track $net [lindex $ys $side] [lindex $xs $side]] x1 x2
+                set ty [lindex $ys $side]
+            }
+            set ty $yl
         }
         if {![info exists label_at($net)]} {
             set label_at($net) [list m2 [expr {($x1 + $x2) / 2}] $ty]
         }
     }
+}
+
+foreach net $edges {
+    if {![info exists joined($net)]} {error "$net: no track joins its two spines"}
 }
 
 # Shield tracks, from the rail's left spine to its right one.
