@@ -168,7 +168,7 @@ set twins   {OP ON  OP2 ON2  INP INN  DOUT DOUTB  RSTB SETB}
 # OP and ON reach the injection pair's gates beside the latch block; their
 # spines keep clear of the EQ and EN spines on the axis, since each femtofarad
 # from EQ kicks the pair's gates at release.
-set spine_from {OP 8  OP2 10}
+set spine_from {OP 9  INP 7  OP2 10}
 set centred {EQ EN TAIL TAIL2 EQB}
 set edges   {VSS VDD VBP PR}
 # Labels: the ports, and inner nets that benches probe (flat names); the
@@ -186,7 +186,7 @@ set track_p    0.46
 set stub_w     0.14   ;# metal1 stub
 set spine_w    0.30   ;# metal3 spine
 set spine_p    0.70
-set mim_clear  1.6    ;# lines' spines above the others, for the MIMs (capm.11)
+set mim_gap    1.45   ;# output spine's end to the MIM above it (capm.11, 1.34)
 set out_dir    build/layout
 # logic row
 set lc_gap     0.08   ;# gate edge to contact edge (0.055 rule; room for gate pads)
@@ -1354,10 +1354,10 @@ foreach shield $shields {
     lappend spans($rail) $ty
 }
 proc span_of {net} {
-    global spans to_top core_top mim_clear
+    global spans to_top core_top
     set lo [expr {[tcl::mathfunc::min {*}$spans($net)] - 0.2}]
     set hi [expr {[tcl::mathfunc::max {*}$spans($net)] + 0.2}]
-    if {$net in $to_top} {set hi [expr {$core_top + $mim_clear}]}
+    if {$net in $to_top} {set hi $core_top}
     return [list $lo $hi]
 }
 proc free {slot span} {
@@ -1441,9 +1441,9 @@ foreach net [lsort $needed] {
 }
 
 # Neutralizing capacitors (the preamp's CNP and CNN, 2 x 2 um MIMs from the
-# kit's generator): one above the core's top edge on each side, its bottom
-# plate (metal3) on the end of the line's spine, its top plate strapped on
-# metal4 down to the end of the same side's output spine. The right one is
+# kit's generator): each centred on its line's spine, which runs on through
+# the bottom plate (metal3), mim_gap above the end of the same side's output
+# spine, to which a short metal4 strap joins the top plate. The right one is
 # the left one turned about x = 0.
 set neutralizers {INP OP  INN ON}
 set mim_w 2
@@ -1454,21 +1454,18 @@ load $mim
 select top cell
 lassign [box values] mx1 my1 mx2 my2
 select clear; select area mimcap
-lassign [select bbox] cx1 - cx2 -
+lassign [select bbox] cx1 cy1 cx2 cy2
 select clear
 load comparator_core
 foreach {line out} $neutralizers {
-    lassign [lindex $spine($line) 0] xl - hi
+    lassign [lindex $spine($line) 0] xl
     lassign [lindex $spine($out) 0] xo - ohi
     set right [expr {$xl > 0}]
-    # The bottom plate's edge on the spine's outer edge, overlapping its end.
-    set y0 [expr {$hi - 0.4}]
+    set y0 [expr {$ohi + $mim_gap - ($cy1 - $my1)}]
     if {$right} {
-        set x0 [expr {$xl - $spine_w / 2}]
-        set plate [expr {$x0 + ($mx2 - ($cx1 + $cx2) / 2)}]
+        set x0 [expr {$xl - ($mx2 - ($cx1 + $cx2) / 2)}]
     } else {
-        set x0 [expr {$xl + $spine_w / 2 - ($mx2 - $mx1)}]
-        set plate [expr {$x0 + (($cx1 + $cx2) / 2 - $mx1)}]
+        set x0 [expr {$xl - (($cx1 + $cx2) / 2 - $mx1)}]
     }
     box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
     getcell $mim
@@ -1478,13 +1475,12 @@ foreach {line out} $neutralizers {
         move [grid [expr {$x0 - $bx1}]]um [grid [expr {$y0 - $by1}]]um
     }
     select clear
-    set yc [expr {$y0 + ($my2 - $my1) / 2}]
+    set yc [expr {$y0 + ($cy1 + $cy2) / 2 - $my1}]
     set yv [expr {$ohi - 0.25}]
     rect m3 [expr {$xo - 0.2}] [expr {$yv - 0.2}] [expr {$xo + 0.2}] [expr {$yv + 0.2}]
     rect via3 [expr {$xo - 0.16}] [expr {$yv - 0.16}] [expr {$xo + 0.16}] [expr {$yv + 0.16}]
     rect m4 [expr {$xo - 0.2}] [expr {$yv - 0.2}] [expr {$xo + 0.2}] [expr {$yc + 0.2}]
-    rect m4 [expr {min($plate, $xo)}] [expr {$yc - 0.2}] [expr {max($plate, $xo)}] [expr {$yc + 0.2}]
-    set core_top [expr {max($core_top, $y0 + $my2 - $my1)}]
+    rect m4 [expr {min($xl, $xo)}] [expr {$yc - 0.2}] [expr {max($xl, $xo)}] [expr {$yc + 0.2}]
 }
 
 # Tracks, stubs and vias. Of a swapped twin pair, each half of a net's
