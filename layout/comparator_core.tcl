@@ -46,6 +46,35 @@ set devices {
   M2FBP    nfet_01v8      2.6    1     2        OP2      ON2      VSS
   M2FBN    nfet_01v8      2.6    1     2        ON2      OP2      VSS
   M2RST    nfet_01v8      1      0.15  2        OP2      PR       ON2
+  MINJP    nfet_01v8      18     0.25  4        IP       ON2      VSS
+  MINJN    nfet_01v8      18     0.25  4        IN       OP2      VSS
+  MSTP     nfet_01v8      0.42   0.15  1        LP       EN       IP
+  MSTN     nfet_01v8      0.42   0.15  1        LN       EN       IN
+  MDUP     nfet_01v8      0.42   0.15  1        VDD      ENB      IP
+  MDUN     nfet_01v8      0.42   0.15  1        VDD      ENB      IN
+  MEQIP    nfet_01v8      0.42   0.15  1        IP       ENB      IM
+  MEQIN    nfet_01v8      0.42   0.15  1        IN       ENB      IM
+  MEQN     nfet_01v8_lvt  2.52   0.15  1        LP       EQ       LN
+  MEQDP    nfet_01v8_lvt  1.9    0.15  1        LP       EQB      LP
+  MEQDN    nfet_01v8_lvt  1.9    0.15  1        LN       EQB      LN
+  MEQP     pfet_01v8_lvt  1.68   0.35  1        LP       EQB      LN
+  MEQDPP   pfet_01v8_lvt  0.84   0.35  1        LP       EQ       LP
+  MEQDPN   pfet_01v8_lvt  0.84   0.35  1        LN       EQ       LN
+  MPREP    pfet_01v8      0.42   0.15  1        LP       EN       VDD
+  MPREN    pfet_01v8      0.42   0.15  1        LN       EN       VDD
+  MTAIL    nfet_01v8      0.75   0.3   1        T        EN       VSS
+  MXNP     nfet_01v8      4      0.3   4        LP       LN       T
+  MXNN     nfet_01v8      4      0.3   4        LN       LP       T
+  MXPP     pfet_01v8      8      0.3   4        LP       LN       VDD
+  MXPN     pfet_01v8      8      0.3   4        LN       LP       VDD
+  MDETP    nfet_01v8      0.84   0.15  1        XP       LP       LN
+  MDETN    nfet_01v8      0.84   0.15  1        XN       LN       LP
+  MGATP    nfet_01v8      0.84   0.15  1        SETB     EN       XP
+  MGATN    nfet_01v8      0.84   0.15  1        RSTB     EN       XN
+  MPULP    pfet_01v8      0.42   0.15  1        SETB     LP       VDD
+  MPULN    pfet_01v8      0.42   0.15  1        RSTB     LN       VDD
+  MHOLDP   pfet_01v8      0.42   0.15  1        SETB     EN       VDD
+  MHOLDN   pfet_01v8      0.42   0.15  1        RSTB     EN       VDD
   MNENB    nfet_01v8      0.42   0.15  1        ENB      EN       VSS
   MPENB    pfet_01v8      0.84   0.15  1        ENB      EN       VDD
   MNDLY1   nfet_01v8      0.42   0.8   1        D1       EN       VSS
@@ -101,6 +130,10 @@ set devices {
 # ON).
 # The latch block sits just above the logic row that drives EQ and EQB.
 # row         kind   left half, outer end first
+# Drawn by the latch block (latch_block below), one finger width each.
+set block_devices {MINJP MINJN MSTP MSTN MDUP MDUN MEQIP MEQIN MEQN MEQDP MEQDN
+                   MEQP MEQDPP MEQDPN MPREP MPREN MTAIL MXNP MXNN MXPP MXPN
+                   MDETP MDETN MGATP MGATN MPULP MPULN MHOLDP MHOLDN}
 set rows {
   logic       logic  {}
   latch       block  {}
@@ -284,6 +317,14 @@ proc mirror_net {name} {
     if {[info exists twin_net($name)]} {return $twin_net($name)}
     return $name
 }
+proc device_of {name} {
+    global device
+    return [dict get $device $name]
+}
+proc finger_w {name} {
+    set d [device_of $name]
+    return [grid [expr {[dict get $d w] / double([dict get $d fingers])}]]
+}
 proc twin_device {name} {
     global device_twins
     if {[dict exists $device_twins $name]} {return [dict get $device_twins $name]}
@@ -312,6 +353,7 @@ foreach {n p} $logic {
     foreach name [list $n $p] { set places([string trimright $name ~]) 1 }
 }
 foreach name [dict keys $device] {
+    if {$name in $block_devices} continue
     set fingers [dict get $device $name fingers]
     if {$places($name) == 0 || $fingers % $places($name) != 0} {
         error "$name: $fingers fingers do not share out over $places($name) places"
@@ -865,216 +907,362 @@ proc contact_x {strip net {k 0}} {
     return [lindex [lsort -real -decreasing $xs] $k]
 }
 
+# The latch's interdigitated strip, one side from the axis outward: A, B
+# fingers of width w and length l (A: gate LN, drain LP; B: gate LP, drain
+# LN), AABB, the sources on net src, then an end dummy with its gate on dg.
+proc latch_side {w l src dg} {
+    set g0 [list g LN $w $l std]
+    set g1 [list g LP $w $l std]
+    return [list {sp 0.13} $g0 {sp 0.13} {c LP} {sp 0.13} $g0 {sp 0.13} [list c $src] \
+        {sp 0.13} $g1 {sp 0.13} {c LN} {sp 0.13} $g1 {sp 0.13} [list c $src] \
+        {sp 0.13} [list g $dg $w $l std] {sp 0.13} [list c $src]]
+}
+# A poly contact with its li pad along y, and its mirror image.
+proc mpc {x y} {
+    pc_at $x $y v
+    pc_at [expr {-$x}] $y v
+}
+# A rectangle and its mirror image about x = 0.
+proc mrect {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+# li top of the k-th contact of a net left of the axis, nearest first.
+proc contact_top {strip net {k 0}} {
+    set cs {}
+    foreach c [dict get $strip contacts] {
+        if {[lindex $c 0] eq $net && [lindex $c 1] < 0.001} {lappend cs $c}
+    }
+    return [lindex [lsort -real -decreasing -index 1 $cs] $k 3]
+}
 # Draws the block with its VSS tap's centre at y0; returns the terminals
-# that the channels below and above join, and the block's extent.
+# that the channels below and above join, and the block's extent. From the
+# bottom: the injection pair, the equalizer N strip, the tail switch, the
+# latch N strip, the cross-coupling, the latch P strip, the equalizer P
+# strip. Every strip is mirrored about x = 0 with its nets exchanged.
 proc latch_block {y0} {
+    # finger widths and lengths from the device table
+    foreach {var name} {w_inj MINJP w_sw MSTP w_du MDUP w_eqi MEQIP w_eqn MEQN w_eqd MEQDP
+                        w_eqp MEQP w_eqpd MEQDPP w_pre MPREP w_tail MTAIL w_xf MXNP w_xpf MXPP
+                        w_sr MDETP w_gat MGATP w_pu MPULP w_hold MHOLDP} {
+        set $var [finger_w $name]
+    }
+    set l_inj [dict get [device_of MINJP] l]
+    set l_sw [dict get [device_of MSTP] l]
+    set l_tail [dict get [device_of MTAIL] l]
+    set l_x [dict get [device_of MXNP] l]
     set down {}; set up {}
 
-    # ---- equalizer N: MEQN in the centre, its dummies, the EN switch to IP
-    # and, outermost, the injection-node equalizer MEQIP from IP to IM
-    set yd [expr {$y0 + 1.6}]
-    set D [strip n $yd {g EQ 2.52 0.15 lvt} {
-        {sp 0.18} {c LP} {sp 0.13} {g EQB 1.9 0.15 lvt} {sp 0.13} {c LP}
-        {sp 0.2} {g EN 0.42 0.15 std} {c IP} {g ENB 0.42 0.15 std} {c IM}}]
-    set d_top [expr {$yd + 2.52}]
-    # IM: the two equalizer halves' outer contacts, each on li up over the
-    # strip and in, joined on metal1 across the axis (clear of the EN drop
-    # just outside the contact)
-    set x_im [contact_x $D IM]
-    set y_im [expr {$yd + 0.72}]
-    set x_imc [expr {$x_im + 0.25}]
-    both li_wire $x_im [expr {$yd + 0.3}] $x_im $y_im
-    both li_wire $x_im $y_im $x_imc $y_im
-    both mcon_at $x_imc $y_im
-    rect m1 $x_imc [expr {$y_im - 0.07}] [expr {-$x_imc}] [expr {$y_im + 0.07}]
-    # ENB: each equalizer half's gate down to a contact below the strip
-    set xe [gate_x $D ENB]
-    set y_enbi [expr {$yd - 0.7}]
-    both poly_wire $xe [expr {$yd - 0.13}] $xe $y_enbi
-    both pc_at $xe $y_enbi
-    both mcon_at $xe $y_enbi
-    lappend down [list ENB $xe $y_enbi] [list ENB [expr {-$xe}] $y_enbi]
-
-    # EQ: MEQN's gate to a bar below, contacted each side
-    set y_eq [expr {$y0 + 0.5}]
-    poly_wire 0 [expr {$yd - 0.13}] 0 $y_eq
-    poly_wire -0.45 $y_eq 0.45 $y_eq
-    foreach x {-0.45 0.45} {
-        pc_at $x $y_eq v
-        mcon_at $x $y_eq
-        lappend down [list EQ $x $y_eq]
-    }
-    # EQB: each dummy's gate out to a contact below the strip
-    set y_eqb [expr {$yd - 0.55}]
-    set xq [gate_x $D EQB]
-    set x_eqb [expr {$xq - 0.45}]
-    both poly_wire $xq [expr {$yd - 0.13}] $xq $y_eqb
-    both poly_wire $xq $y_eqb $x_eqb $y_eqb
-    both pc_at $x_eqb $y_eqb
-    both mcon_at $x_eqb $y_eqb
-    lappend down [list EQB $x_eqb $y_eqb] [list EQB [expr {-$x_eqb}] $y_eqb]
-    # ---- injection pair: MINJP's four fingers beside the equalizer strip,
-    # sharing IP with the switch MSTP; MDUP holds IP up while EN is low
-    set J [strip n $yd {gap 2.55} {
-        {c IP} {g ON 4.5 0.25 std} {c VSS} {g ON 4.5 0.25 std} {c IP}
-        {g ON 4.5 0.25 std} {c VSS} {g ON 4.5 0.25 std} {sp 0.13} {c IP}
-        {sp 0.13} {g ENB 0.42 0.15 std} {c VDD}}]
-    set y_on [expr {$yd - 0.4}]
-    set x_on [contact_x $J IP 1]
-    foreach k {0 1 2 3} {
-        set gx [gate_x $J ON $k]
-        foreach x [list $gx [expr {-$gx}]] {
-            rect poly [expr {$x - 0.125}] [expr {$y_on - 0.075}] [expr {$x + 0.125}] $yd
+    # ---- injection pair: one strip, BBAA BBAA, drains up, gates paired
+    # below each drain; an end dummy each side on VSS, and past it the
+    # hold-up switch MDUN (MDUP on the right)
+    set yj [expr {$y0 + 1.2}]
+    set inj [list g ON2 $w_inj $l_inj std]
+    set jn  [list g OP2 $w_inj $l_inj std]
+    set J [strip n $yj {c VSS} [list \
+        $inj {c IP} $inj {c VSS} $jn {c IN} $jn {c VSS} \
+        [list g VSS $w_inj $l_inj std] {c VSS} \
+        {sp 0.45} {c IN} [list g ENB $w_du $l_sw std] {c VDD}]]
+    set j_top [expr {$yj + $w_inj}]
+    # gates of each drain's two fingers joined below it, contacted there
+    set y_u [expr {$yj - 0.45}]
+    foreach c [dict get $J contacts] {
+        lassign $c net cx
+        if {$net ni {IP IN} || abs($cx) > -[contact_x $J VSS 3]} continue
+        set gates {}
+        foreach g [dict get $J gates] {
+            if {abs([lindex $g 1] - $cx) < 0.4} {lappend gates $g}
         }
+        if {[llength $gates] != 2} {error "injection pair: drain at $cx has [llength $gates] gates"}
+        lassign [lsort -real [list [lindex $gates 0 1] [lindex $gates 1 1]]] ga gb
+        rect poly [expr {$ga - $l_inj / 2}] [expr {$y_u - 0.165}] [expr {$gb + $l_inj / 2}] [expr {$yj - 0.13}]
+        pc_at $cx $y_u v
+        mcon_at $cx $y_u
+        lappend down [list [lindex $gates 0 0] $cx $y_u]
     }
-    both poly_wire [gate_x $J ON 0] $y_on [gate_x $J ON 3] $y_on
-    set y_onpc [expr {$y_on - 0.2}]
-    both pc_at $x_on $y_onpc
-    both mcon_at $x_on $y_onpc
-    lappend down [list ON2 $x_on $y_onpc] [list OP2 [expr {-$x_on}] $y_onpc]
-    set gx [gate_x $J ENB]
-    set x_enb [expr {$gx + 0.45}]
-    set y_enb [expr {$y0 + 0.7}]
-    both poly_wire $gx [expr {$yd - 0.13}] $gx $y_enb
-    both poly_wire $gx $y_enb $x_enb $y_enb
-    both pc_at $x_enb $y_enb
-    both mcon_at $x_enb $y_enb
-    lappend down [list ENB $x_enb $y_enb] [list ENB [expr {-$x_enb}] $y_enb]
-    set xv [contact_x $J VDD]
-    both mcon_at $xv [expr {$yd + 0.21}]
-    lappend down [list VDD $xv [expr {$yd + 0.21}]] [list VDD [expr {-$xv}] [expr {$yd + 0.21}]]
-    foreach k {0 1} {
-        set xs [contact_x $J VSS $k]
-        both li_wire $xs [expr {$yd + 0.1}] $xs $y0
+    # sources down to the tap; each end dummy's gate to its outer source
+    foreach c [dict get $J contacts] {
+        lassign $c net cx y1
+        if {$net eq "VSS"} {li_wire $cx [expr {$y1 + 0.1}] $cx $y0}
     }
-    set y_ip [expr {$yd + 4.5 + 0.35}]
-    foreach k {0 1 2} {
-        set xi [contact_x $J IP $k]
-        both li_wire $xi [expr {$yd + 4.4}] $xi $y_ip
-    }
-    both li_wire [contact_x $J IP 0] $y_ip [contact_x $J IP 2] $y_ip
-    # IP from the switch's contact to the injection pair's, under the
-    # equalizer half and IM's contact
-    set y_iplink [expr {$yd - 0.28}]
-    both li_wire [contact_x $D IP] [expr {$yd + 0.1}] [contact_x $D IP] $y_iplink
-    both li_wire [contact_x $D IP] $y_iplink [contact_x $J IP 0] $y_iplink
-    both li_wire [contact_x $J IP 0] $y_iplink [contact_x $J IP 0] [expr {$yd + 0.1}]
-    # LP: the strip's contacts to a bar above it
-    set y_lpbar [expr {$d_top - 0.01}]
-    set x_in [contact_x $D LP 0]; set x_out [contact_x $D LP 1]
-    both li_wire $x_in [expr {$yd + 0.5}] $x_in $y_lpbar
-    both li_wire $x_out [expr {$yd + 0.3}] $x_out $y_lpbar
-    both li_wire $x_out $y_lpbar $x_in $y_lpbar
+    set xd [gate_x $J VSS]
+    set xs [contact_x $J VSS 3]
+    mrect poly [expr {$xd - 0.135}] $y_u [expr {$xd + 0.135}] [expr {$yj - 0.13}]
+    mpc $xd $y_u
+    mrect li [expr {$xs - 0.085}] [expr {$y_u - 0.165}] [expr {[contact_x $J VSS 2] + 0.085}] [expr {$y_u + 0.165}]
+    # hold-up switch: gate jogged in under its IN contact, VDD straight down
+    set x_hin [contact_x $J IN 1]
+    set x_hg [gate_x $J ENB]
+    set x_hv [contact_x $J VDD]
+    both poly_wire $x_hg [expr {$yj - 0.13}] $x_hg $y_u
+    mrect poly [expr {$x_hg - 0.075}] [expr {$y_u - 0.165}] [expr {$x_hin + 0.135}] [expr {$y_u + 0.165}]
+    mpc $x_hin $y_u
+    both mcon_at $x_hin $y_u
+    lappend down [list ENB $x_hin $y_u] [list ENB [expr {-$x_hin}] $y_u]
+    both mcon_at $x_hv [expr {$yj + 0.21}]
+    lappend down [list VDD $x_hv [expr {$yj + 0.21}]] [list VDD [expr {-$x_hv}] [expr {$yj + 0.21}]]
 
-    # ---- tail switch, upright under the latch's common source
-    set yt [expr {$d_top + 0.3}]
-    set t_top [expr {$yt + 1.18}]
-    set tg [expr {$yt + 0.59}]
-    rect ndiff -0.375 $yt 0.375 $t_top
+    # ---- equalizer N strip: MEQN in the centre, its dummies, the EN switch
+    # MSTP to IP and, outermost, the injection-node equalizer MEQIP to IM
+    set y_ip [expr {$j_top + 0.35}]
+    set y_in [expr {$y_ip + 0.45}]
+    set y_im [expr {$y_in + 0.45}]
+    set yd [expr {$y_im + 1.4}]
+    set D [strip n $yd [list g EQ $w_eqn 0.15 lvt] [list \
+        {sp 0.18} {c LP} {sp 0.18} [list g EQB $w_eqd 0.15 lvt] {sp 0.18} {c LP} \
+        {sp 0.2} [list g EN $w_sw $l_sw std] {c IP} [list g ENB $w_eqi $l_sw std] {c IM}]]
+    set d_top [expr {$yd + $w_eqn}]
+    # IP and IN: the injection drains, the hold-up switch and MSTP's
+    # contact on metal1 bars above the injection strip
+    foreach net {IP IN} y [list $y_ip $y_in] {
+        set xs {}
+        foreach c [dict get $J contacts] {
+            lassign $c cnet cx - cy2
+            if {$cnet ne $net} continue
+            li_wire $cx [expr {$cy2 - 0.1}] $cx $y
+            mcon_at $cx $y
+            lappend xs $cx
+        }
+        # MSTP's contact stands over an injection drain of the other net:
+        # its li steps inward at the IM bar's height on the way down
+        foreach c [dict get $D contacts] {
+            lassign $c cnet cx cy1
+            if {$cnet ne $net} continue
+            set xj [expr {$cx < 0 ? $cx + 0.32 : $cx - 0.32}]
+            li_wire $cx [expr {$cy1 + 0.1}] $cx $y_im
+            li_wire $cx $y_im $xj $y_im
+            li_wire $xj $y_im $xj $y
+            mcon_at $xj $y
+            lappend xs $xj
+        }
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {$y - 0.115}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.115}] [expr {$y + 0.115}]
+    }
+    # IM: both outer contacts on a metal1 bar across
+    set x_im [contact_x $D IM]
+    both li_wire $x_im [expr {$yd + 0.1}] $x_im $y_im
+    both mcon_at $x_im $y_im
+    rect m1 [expr {$x_im - 0.115}] [expr {$y_im - 0.115}] [expr {-$x_im + 0.115}] [expr {$y_im + 0.115}]
+    # EQB: each dummy's gate down to a contact, out on metal2 to the edge
+    # terminals that the channel below takes beside the injection strip,
+    # half a micron apart, outward from x_e0
+    set x_e0 [expr {[contact_x $J VDD] - 0.6}]
+    set x_edge [expr {$x_e0 - 0.5}]
+    set xq [gate_x $D EQB]
+    set y_eqb [expr {$yd - 0.45}]
+    both poly_wire $xq [expr {$yd - 0.13}] $xq $y_eqb
+    mpc $xq $y_eqb
+    both mcon_at $xq $y_eqb
+    both via1_at $xq $y_eqb
+    both m2_wire $xq $y_eqb $x_edge $y_eqb
+    both via1_at $x_edge $y_eqb
+    lappend down [list EQB $x_edge $y_eqb] [list EQB [expr {-$x_edge}] $y_eqb]
+    # ENB: MEQIP's gate down and out past IM, on metal2 to the edge
+    set xe [gate_x $D ENB]
+    set x_ec [expr {$x_im - 0.35}]
+    set y_enb [expr {$yd - 0.9}]
+    both poly_wire $xe [expr {$yd - 0.13}] $xe $y_eqb
+    both poly_wire $xe $y_eqb $x_ec $y_eqb
+    mpc $x_ec $y_eqb
+    both mcon_at $x_ec $y_eqb
+    mrect m1 [expr {$x_ec - 0.115}] $y_enb [expr {$x_ec + 0.115}] $y_eqb
+    both via1_at $x_ec $y_enb
+    set x_edge2 [expr {$x_e0 - 1.0}]
+    both m2_wire $x_ec $y_enb $x_edge2 $y_enb
+    both via1_at $x_edge2 $y_enb
+    lappend down [list ENB $x_edge2 $y_enb] [list ENB [expr {-$x_edge2}] $y_enb]
+    # LP: the strip's two contacts to a bar above it
+    set y_lpbar [expr {$d_top + 0.3}]
+    set x_in [contact_x $D LP 0]; set x_out [contact_x $D LP 1]
+    both li_wire $x_in [expr {$d_top - 0.1}] $x_in $y_lpbar
+    both li_wire $x_out [expr {[contact_top $D LP 1] - 0.1}] $x_out $y_lpbar
+    both li_wire $x_out $y_lpbar $x_in $y_lpbar
+    # EQ: MEQN's gate up to a contact on the EQ spine
+    set y_eqc $y_lpbar
+    poly_wire 0 [expr {$d_top + 0.13}] 0 $y_eqc
+    pc_at 0 $y_eqc v
+    mcon_at 0 $y_eqc
+    via1_at 0 $y_eqc
+    via2_at 0 $y_eqc
+    set tap [list EQ 0.0 $y_eqc]
+
+    # ---- tail switch, upright on the axis: source to a VSS bar out to the
+    # edges, drain to the T bar under the latch N strip
+    set yt [expr {$y_eqc + 0.8}]
+    # W = 0.75 across, L along y, a contact row at each end
+    set t_top [expr {$yt + 2 * (0.23 + 0.21) + $l_tail}]
+    set tg [expr {($yt + $t_top) / 2.0}]
+    set lt [expr {$l_tail / 2.0}]
+    set wt [expr {$w_tail / 2.0}]
+    rect ndiff -$wt $yt $wt $t_top
     rect ndc -0.29 [expr {$yt + 0.06}] 0.29 [expr {$yt + 0.23}]
     rect li -0.29 [expr {$yt - 0.02}] 0.29 [expr {$yt + 0.31}]
     rect ndc -0.29 [expr {$t_top - 0.23}] 0.29 [expr {$t_top - 0.06}]
     rect li -0.29 [expr {$t_top - 0.31}] 0.29 [expr {$t_top + 0.02}]
-    rect poly -0.505 [expr {$tg - 0.15}] 0.505 [expr {$tg + 0.15}]
-    # source to the VSS tap, down the axis between LP's and LN's contacts
-    li_wire 0 [expr {$yt + 0.1}] 0 $y0
-
-    # ---- latch N: MXNP, MDETN and MGATN; narrow devices along the bottom
-    set ya [expr {$t_top + 0.3}]
-    set A [strip n $ya {c T} {
-        {sp 0.13} {g LN 4 0.3 std} {sp 0.13} {c LP} {sp 0.13}
-        {g LN 0.84 0.15 std} {c XN} {g EN 0.84 0.15 std} {c RSTB}}]
-    set a_top [expr {$ya + 4}]
-    li_wire 0 [expr {$t_top - 0.1}] 0 [expr {$ya + 0.1}]
-    # EN: the tail's gate, MGATN's and MSTP's, as one poly bar
-    set x_en [expr {[contact_x $A RSTB] - 0.5}]
-    poly_wire $x_en $tg [expr {-$x_en}] $tg
-    both poly_wire [gate_x $D EN] [expr {$yd + 0.42 + 0.13}] [gate_x $D EN] $tg
-    both poly_wire [gate_x $A EN] [expr {$ya - 0.13}] [gate_x $A EN] $tg
-    both pc_at $x_en $tg
-    both mcon_at $x_en $tg
-    lappend down [list EN $x_en $tg] [list EN [expr {-$x_en}] $tg]
-    # LP down from the latch to the equalizer's bar
-    set x_lp [contact_x $A LP]
-    both li_wire $x_lp $y_lpbar $x_lp [expr {$ya + 0.1}]
-    # RSTB and SETB out on metal2 to the block's edge
-    set x_r [contact_x $A RSTB]
-    set y_r [expr {$ya + 0.21}]
-    set x_edge [expr {$x_en - 0.7}]
-    both mcon_at $x_r $y_r
-    both via1_at $x_r $y_r
-    both m2_wire $x_r $y_r $x_edge $y_r
-    both via1_at $x_edge $y_r
-    lappend down [list RSTB $x_edge $y_r] [list SETB [expr {-$x_edge}] $y_r]
-
-    # ---- cross-coupling between the latch strips
-    set y1 [expr {$a_top + 0.3}]
-    set y2 [expr {$y1 + 0.45}]
-    set yb [expr {$y2 + 0.35}]
-    set B [strip p $yb {c VDD} {
-        {sp 0.13} {g LN 4 0.3 std} {sp 0.13} {c LP} {sp 0.13} {g LN 4 0.3 std}
-        {sp 0.13} {c VDD} {sp 0.13} {g LN 0.42 0.15 std} {c RSTB}
-        {g EN 0.42 0.15 std} {c VDD}}]
-    set b_top [expr {$yb + 4}]
-    # first fingers' gates run from strip to strip
-    foreach x [list [gate_x $A LN 0] [expr {-[gate_x $A LN 0]}]] {
-        rect poly [expr {$x - 0.15}] [expr {$a_top + 0.1}] [expr {$x + 0.15}] [expr {$yb - 0.1}]
+    foreach x {-0.2 0.2} {
+        mcon_at $x [expr {$yt + 0.145}]
+        mcon_at $x [expr {$t_top - 0.145}]
     }
-    # left gates (LN) on a bar at y1, right gates (LP) on a bar at y2
-    set xg0 [gate_x $A LN 0]
-    set xm [gate_x $A LN 1]
-    set xf2 [gate_x $B LN 1]
-    set xpu [gate_x $B LN 2]
-    poly_wire $xpu $y1 $xg0 $y1
-    poly_wire [expr {-$xpu}] $y2 [expr {-$xg0}] $y2
-    poly_wire $xm [expr {$ya + 0.84 + 0.13}] $xm $y1
-    poly_wire [expr {-$xm}] [expr {$ya + 0.84 + 0.13}] [expr {-$xm}] $y2
-    rect poly [expr {$xf2 - 0.15}] [expr {$y1 - 0.075}] [expr {$xf2 + 0.15}] $yb
-    rect poly [expr {-$xf2 - 0.15}] [expr {$y2 - 0.075}] [expr {-$xf2 + 0.15}] $yb
-    poly_wire $xpu [expr {$yb - 0.13}] $xpu $y1
-    poly_wire [expr {-$xpu}] [expr {$yb - 0.13}] [expr {-$xpu}] $y2
-    pc_at $xg0 $y1 v
-    pc_at [expr {-$xg0}] $y2 v
-    li_wire $xg0 $y1 [expr {-$x_lp}] $y1
-    li_wire [expr {-$xg0}] $y2 $x_lp $y2
-    # LP through to the P strip
-    both li_wire $x_lp [expr {$a_top - 0.1}] $x_lp [expr {$yb + 0.1}]
-    # RSTB from strip to strip
-    set x_rb [contact_x $B RSTB]
-    set y_mid [expr {($y1 + $y2) / 2.0}]
-    both li_wire $x_r [expr {$ya + 0.3}] $x_r $y_mid
-    both li_wire $x_r $y_mid $x_rb $y_mid
-    both li_wire $x_rb $y_mid $x_rb [expr {$yb + 0.1}]
+    set y_vss [expr {$yt + 0.145}]
+    rect m1 $x_e0 [expr {$y_vss - 0.115}] [expr {-$x_e0}] [expr {$y_vss + 0.115}]
+    lappend down [list VSS $x_e0 $y_vss] [list VSS [expr {-$x_e0}] $y_vss]
+    # the gate: one EN bar across, with MSTP's gates and the SR gates
+    set y_en $tg
+    rect poly [expr {-$wt - 0.13}] [expr {$tg - $lt}] [expr {$wt + 0.13}] [expr {$tg + $lt}]
 
-    # ---- VDD of the P strip on a metal2 bar near its top
-    set y_vdd [expr {$b_top - 0.3}]
-    set x_v1 [contact_x $B VDD 1]; set x_v2 [contact_x $B VDD 2]
-    mcon_at 0 $y_vdd; via1_at 0 $y_vdd
-    both mcon_at $x_v1 $y_vdd
-    both via1_at $x_v1 $y_vdd
-    both li_wire $x_v2 [expr {$yb + 0.3}] $x_v2 $y_vdd
-    both mcon_at $x_v2 $y_vdd
-    both via1_at $x_v2 $y_vdd
-    m2_wire $x_v2 $y_vdd [expr {-$x_v2}] $y_vdd
-    lappend up [list VDD $x_v2 $y_vdd] [list VDD [expr {-$x_v2}] $y_vdd]
+    # ---- latch N strip: BBAA | BBAA with T between, an end dummy each side
+    # on T, and past it the SR stage's detector and gate
+    set ya [expr {$t_top + 0.65}]
+    set a_top [expr {$ya + $w_xf}]
+    set A [strip n $ya {c T} [concat [latch_side $w_xf $l_x T DUMMY] \
+        {{sp 0.45} {c LN}} [list [list g LP $w_sr $l_sw std] {c XP} [list g EN $w_gat $l_sw std] {c SETB}]]]
+    # T: every source to a metal1 bar below, the tail's drain on it
+    set y_T [expr {$ya - 0.3}]
+    set xs_T {}
+    foreach c [dict get $A contacts] {
+        lassign $c net cx y1
+        if {$net ne "T"} continue
+        li_wire $cx [expr {$y1 + 0.1}] $cx $y_T
+        mcon_at $cx $y_T
+        lappend xs_T $cx
+    }
+    rect m1 [tcl::mathfunc::min {*}$xs_T] [expr {$y_T - 0.115}] [tcl::mathfunc::max {*}$xs_T] [expr {$y_T + 0.115}]
+    rect m1 -0.315 [expr {$t_top - 0.29}] 0.315 $y_T
+    # end dummies' gates to their outer T contact
+    set xd [gate_x $A DUMMY]
+    set xo [contact_x $A T 3]
+    set y_dg [expr {$ya - 0.55}]
+    mrect poly [expr {$xd - $l_x / 2}] $y_dg [expr {$xd + $l_x / 2}] $ya
+    mpc $xd $y_dg
+    both li_wire $xd $y_dg $xo $y_dg
+    both li_wire $xo $y_dg $xo $y_T
+    # LP down from the latch to the equalizer's bar
+    set x_lp [contact_x $A LP 0]
+    both li_wire $x_lp [expr {$ya + 0.1}] $x_lp $y_lpbar
 
-    # ---- equalizer P: MEQP in the centre, its dummies, the precharge MPREP
-    set yf [expr {$b_top + 0.55}]
-    set F [strip p $yf {g EQB 1.68 0.35 lvt} {
-        {sp 0.18} {c LP} {sp 0.13} {g EQ 0.84 0.35 lvt} {sp 0.1} {c LP}
-        {sp 0.2} {g EN 0.42 0.15 std} {c VDD}}]
-    set f_top [expr {$yf + 1.68}]
-    # LP: the strip's contacts to a bar below it, joined by the latch's
-    set y_fbar [expr {$yf - 0.3}]
+    # ---- latch P strip: the same columns, VDD between, and past the end
+    # dummy the SR stage's pull-up and hold switch
+    set y1 [expr {$a_top + 0.45}]
+    set y2 [expr {$y1 + 0.45}]
+    set yb [expr {$y2 + 0.8}]
+    set b_top [expr {$yb + $w_xpf}]
+    set B [strip p $yb {c VDD} [concat [latch_side $w_xpf $l_x VDD VDD] \
+        [list {sp 0.13} [list g LP $w_pu $l_sw std] {c SETB} [list g EN $w_hold $l_sw std] {c VDD}]]]
+
+    # ---- cross-coupling between the strips: gate columns run on from
+    # strip to strip; LP on li at y1 to the gates on LP, LN at y2
+    foreach g [dict get $A gates] {
+        lassign $g net gx
+        if {$net ni {LP LN} || abs($gx) > 3} continue
+        rect poly [expr {$gx - 0.15}] [expr {$a_top + 0.1}] [expr {$gx + 0.15}] [expr {$yb - 0.1}]
+    }
+    # on each side the two gates of one net side by side joined at their
+    # net's level; the inner pair contacted, and joined on li to the drain
+    # column (the outer pair's own contact joins the far column)
+    foreach net {LP LN} y [list $y1 $y2] {
+        set gs {}; set cs {}
+        foreach g [dict get $A gates] {
+            if {[lindex $g 0] eq $net && abs([lindex $g 1]) < 3} {lappend gs [lindex $g 1]}
+        }
+        foreach c [dict get $A contacts] {
+            if {[lindex $c 0] eq $net && abs([lindex $c 1]) < 3} {lappend cs [lindex $c 1]}
+        }
+        set gs [lsort -real $gs]
+        foreach {a b} $gs {
+            poly_wire $a $y $b $y
+        }
+        # the inner gate of each pair contacted; li from it to the nearest
+        # drain column of the net
+        foreach {a b} $gs {
+            foreach gx [list $a $b] {
+                set near ""
+                foreach cx $cs {
+                    if {$near eq "" || abs($cx - $gx) < abs($near - $gx)} {set near $cx}
+                }
+                if {abs($near - $gx) < 1.2} {
+                    pc_at $gx $y v
+                    li_wire $gx $y $near $y
+                }
+            }
+        }
+        foreach cx $cs {
+            li_wire $cx [expr {$a_top - 0.1}] $cx [expr {$yb + 0.1}]
+        }
+    }
+    # SR detector MDETP: source on LN (li at y2 out to it), gate on LP (the
+    # LP bar at y1 out to it), and the pull-up MPULP's gate on the same bar
+    set x_dl [contact_x $A LN 1]
+    set x_dg [gate_x $A LP 2]
+    set x_pg [gate_x $B LP 2]
+    set x_bl [gate_x $A LP 1]
+    both li_wire $x_dl [expr {[contact_top $A LN 1] - 0.1}] $x_dl $y2
+    both li_wire $x_dl $y2 [contact_x $A LN 0] $y2
+    both poly_wire $x_dg [expr {$ya + $w_sr + 0.13}] $x_dg $y1
+    both poly_wire $x_pg [expr {$yb - 0.13}] $x_pg $y1
+    both poly_wire $x_bl $y1 [expr {min($x_dg, $x_pg)}] $y1
+    # SETB: the detector gate's drain and the pull-up's drain on metal1,
+    # out on metal2 to the edge
+    set x_sa [contact_x $A SETB]
+    set x_sb [contact_x $B SETB]
+    set y_sa [expr {$ya + $w_sr - 0.1}]
+    set y_sb [expr {$yb + 0.25}]
+    set y_s [expr {($y2 + $yb) / 2.0}]
+    both mcon_at $x_sa $y_sa
+    both mcon_at $x_sb $y_sb
+    mrect m1 [expr {$x_sa - 0.115}] $y_sa [expr {$x_sa + 0.115}] $y_s
+    mrect m1 [expr {$x_sb - 0.115}] $y_s [expr {$x_sb + 0.115}] $y_sb
+    mrect m1 [expr {$x_sa - 0.115}] [expr {$y_s - 0.115}] [expr {$x_sb + 0.115}] [expr {$y_s + 0.115}]
+    both via1_at $x_sa $y_s
+    set x_edge3 [expr {$x_e0 - 2.0}]
+    both m2_wire $x_sa $y_s $x_edge3 $y_s
+    both via1_at $x_edge3 $y_s
+    lappend down [list SETB $x_edge3 $y_s] [list RSTB [expr {-$x_edge3}] $y_s]
+    # EN: the SR gate down to the EN bar, which runs out to both edges
+    set x_ga [gate_x $A EN]
+    both poly_wire $x_ga [expr {$ya - 0.13}] $x_ga $y_en
+    both poly_wire [gate_x $D EN] [expr {$yd + $w_sw + 0.13}] [gate_x $D EN] $y_en
+    set x_enc [expr {$x_e0 - 1.5}]
+    poly_wire $x_enc $y_en [expr {-$x_enc}] $y_en
+    both pc_at $x_enc $y_en
+    both mcon_at $x_enc $y_en
+    lappend down [list EN $x_enc $y_en] [list EN [expr {-$x_enc}] $y_en]
+
+    # ---- VDD of the P strip: each source's top on a metal1 bar
+    set y_vdd [expr {$b_top - 0.25}]
+    set xs_V {}
+    foreach c [dict get $B contacts] {
+        lassign $c net cx - cy2
+        if {$net ne "VDD"} continue
+        if {$cy2 < $y_vdd} {li_wire $cx [expr {$cy2 - 0.1}] $cx $y_vdd}
+        mcon_at $cx $y_vdd
+        lappend xs_V $cx
+    }
+    rect m1 [tcl::mathfunc::min {*}$xs_V] [expr {$y_vdd - 0.115}] [tcl::mathfunc::max {*}$xs_V] [expr {$y_vdd + 0.115}]
+    # end dummies' gates to their outer VDD contact, below the strip
+    set xd [gate_x $B VDD]
+    set xo [contact_x $B VDD 3]
+    set y_pd [expr {$yb - 0.35}]
+    mrect poly [expr {$xd - $l_x / 2}] $y_pd [expr {$xd + $l_x / 2}] $yb
+    mpc $xd $y_pd
+    both li_wire $xd $y_pd $xo $y_pd
+    both li_wire $xo $y_pd $xo [expr {$yb + 0.1}]
+
+    # ---- equalizer P strip: MEQP in the centre, its dummies, the precharge
+    set yf [expr {$b_top + 0.75}]
+    set F [strip p $yf [list g EQB $w_eqp 0.35 lvt] [list \
+        {sp 0.18} {c LP} {sp 0.18} [list g EQ $w_eqpd 0.35 lvt] {sp 0.18} {c LP} \
+        {sp 0.2} [list g EN $w_pre $l_sw std] {c VDD}]]
+    set f_top [expr {$yf + $w_eqp}]
+    set y_fbar [expr {$yf - 0.25}]
     set x_fin [contact_x $F LP 0]; set x_fout [contact_x $F LP 1]
     both li_wire $x_fin [expr {$yf + 0.1}] $x_fin $y_fbar
     both li_wire $x_fout [expr {$yf + 0.1}] $x_fout $y_fbar
     both li_wire $x_fout $y_fbar $x_fin $y_fbar
     both li_wire $x_lp [expr {$b_top - 0.1}] $x_lp $y_fbar
-    # EN: MHOLDN's gate joins MPREP's on a bar between the strips
+    # EN: the hold switch's gate up to MPREP's on a bar between the strips
     set x_ho [gate_x $B EN]; set x_pre [gate_x $F EN]
-    set y_enbar [expr {$b_top + 0.27}]
-    both poly_wire $x_ho [expr {$yb + 0.42 + 0.13}] $x_ho $y_enbar
+    set y_enbar [expr {$b_top + 0.45}]
+    both poly_wire $x_ho [expr {$yb + $w_hold + 0.13}] $x_ho $y_enbar
     both poly_wire $x_ho $y_enbar $x_pre $y_enbar
     both poly_wire $x_pre $y_enbar $x_pre [expr {$yf - 0.13}]
     # gates above the strip: EQB in the centre, EQ each side, EN outside
@@ -1083,38 +1271,44 @@ proc latch_block {y0} {
     pc_at 0 $y_pc; mcon_at 0 $y_pc
     lappend up [list EQB 0.0 $y_pc]
     set xd [gate_x $F EQ]
-    both poly_wire $xd [expr {$yf + 0.84 + 0.13}] $xd $y_pc
+    both poly_wire $xd [expr {$yf + $w_eqpd + 0.13}] $xd $y_pc
     both pc_at $xd $y_pc
     both mcon_at $xd $y_pc
     lappend up [list EQ $xd $y_pc] [list EQ [expr {-$xd}] $y_pc]
     set x_enp [expr {$x_pre + 0.17}]
-    both poly_wire $x_pre [expr {$yf + 0.42 + 0.13}] $x_pre [expr {$y_pc - 0.2}]
+    both poly_wire $x_pre [expr {$yf + $w_pre + 0.13}] $x_pre [expr {$y_pc - 0.2}]
     both poly_wire $x_pre [expr {$y_pc - 0.2}] $x_enp [expr {$y_pc - 0.2}]
     both poly_wire $x_enp [expr {$y_pc - 0.2}] $x_enp $y_pc
     pc_at $x_enp $y_pc v
     pc_at [expr {-$x_enp}] $y_pc v
     both mcon_at $x_enp $y_pc
     lappend up [list EN $x_enp $y_pc] [list EN [expr {-$x_enp}] $y_pc]
-    # precharge's VDD up to the tap
     set y_tap [expr {$f_top + 0.9}]
     both li_wire [contact_x $F VDD] [expr {$yf + 0.3}] [contact_x $F VDD] $y_tap
 
-    # ---- taps and well
-    set xl [expr {[contact_x $J VDD] - 0.6}]
+    # ---- taps, well, and VDD from the P strip's bar to the tap
+    set xl [expr {$x_e0 - 2.6}]
     tap_strip n $xl [expr {-$xl}] $y0
     tap_strip p $xl [expr {-$xl}] $y_tap
+    set x_vb [expr {[tcl::mathfunc::min {*}$xs_V] - 0.5}]
+    mrect m1 [expr {$x_vb - 0.115}] [expr {$y_vdd - 0.115}] [tcl::mathfunc::min {*}$xs_V] [expr {$y_vdd + 0.115}]
+    mrect m1 [expr {$x_vb - 0.115}] [expr {$y_vdd - 0.115}] [expr {$x_vb + 0.115}] $y_tap
+    both mcon_at $x_vb $y_tap
     foreach x [list [expr {$xl + 0.085}] [expr {-$xl - 0.085}]] {
         lappend down [list VSS $x $y0]
         lappend up [list VDD $x $y_tap]
     }
     rect nwell [expr {$xl - 0.4}] [expr {$yb - 0.35}] [expr {-$xl + 0.4}] [expr {$y_tap + 0.45}]
 
+    puts "latch block: injection $yj, equalizer N $yd, tail $yt, latch N $ya, LP $y1, LN $y2,\
+ latch P $yb, equalizer P $yf, taps $y0 $y_tap"
     return [dict create down $down up $up top [expr {$y_tap + 0.45}] \
-        left [expr {$xl - 0.4}] right [expr {-$xl + 0.4}] \
+        left [expr {$xl - 0.4}] right [expr {-$xl + 0.4}] tap $tap \
         lp [list $x_lp [expr {$a_top + 0.2}]]]
 }
+
 # Nets that the latch block takes from the channel below and the one above.
-set latch_down {VSS VDD EQ EQB EN ENB ON2 OP2 RSTB SETB}
+set latch_down {VSS VDD EQB EN ENB ON2 OP2 RSTB SETB}
 set latch_up   {VDD EQ EQB EN}
 
 # Tracks of one channel, the first at base and each next one a pitch up; a
@@ -1134,6 +1328,7 @@ proc lay_tracks {ch nets base rail} {
 set y 0.0
 set channel 0
 set analog_channels {}
+set block_taps {}
 set nwell_top ""
 set shields {}
 set in_logic {}
@@ -1168,6 +1363,7 @@ foreach {row kind left} $rows {
         set gate_channel $channel; incr channel
         set block_y [expr {[lay_tracks $gate_channel [lreverse [in_order $latch_down]] [expr {$y + 0.3}] VSS] + 0.8}]
         set r [latch_block $block_y]
+        lappend block_taps [dict get $r tap]
         foreach t [dict get $r down] {lappend terminals($gate_channel) [list {*}$t down]}
         set sd_channel $channel; incr channel
         foreach t [dict get $r up] {lappend terminals($sd_channel) [list {*}$t up]}
@@ -1352,6 +1548,11 @@ foreach ch [dict keys $track] {
 foreach shield $shields {
     lassign $shield ty rail
     lappend spans($rail) $ty
+}
+# The latch block's contacts straight onto a spine at x = 0.
+foreach t $block_taps {
+    lassign $t net x ty
+    lappend spans($net) $ty
 }
 proc span_of {net} {
     global spans to_top core_top
@@ -1599,6 +1800,15 @@ foreach ch [lsort -integer [dict keys $track]] {
 
 foreach net $edges {
     if {![info exists joined($net)]} {error "$net: no track joins its two spines"}
+}
+foreach t $block_taps {
+    lassign $t net x ty
+    set ok 0
+    foreach sp $spine($net) {
+        lassign $sp sx lo hi
+        if {abs($sx - $x) < 0.001 && $lo <= $ty && $ty <= $hi} {set ok 1}
+    }
+    if {!$ok} {error "latch block: no $net spine at x = $x over y = $ty"}
 }
 
 # Shield tracks, from the rail's left spine to its right one.
