@@ -1077,9 +1077,9 @@ proc latch_block {y0} {
     both li_wire $x_in [expr {$d_top - 0.1}] $x_in $y_lpbar
     both li_wire $x_out [expr {[contact_top $D LP 1] - 0.1}] $x_out $y_lpbar
     both li_wire $x_out $y_lpbar $x_in $y_lpbar
-    # EQ: MEQN's gate up to a contact on the EQ spine
-    set y_eqc $y_lpbar
-    poly_wire 0 [expr {$d_top + 0.13}] 0 $y_eqc
+    # EQ: MEQN's gate down to a contact on the EQ spine
+    set y_eqc $y_eqb
+    poly_wire 0 [expr {$yd - 0.13}] 0 $y_eqc
     pc_at 0 $y_eqc v
     mcon_at 0 $y_eqc
     via1_at 0 $y_eqc
@@ -1088,7 +1088,7 @@ proc latch_block {y0} {
 
     # ---- tail switch, upright on the axis: source to a VSS bar out to the
     # edges, drain to the T bar under the latch N strip
-    set yt [expr {$y_eqc + 0.8}]
+    set yt [expr {$y_lpbar + 0.28}]
     # W = 0.75 across, L along y, a contact row at each end
     set t_top [expr {$yt + 2 * (0.23 + 0.21) + $l_tail}]
     set tg [expr {($yt + $t_top) / 2.0}]
@@ -1112,16 +1112,21 @@ proc latch_block {y0} {
 
     # ---- latch N strip: BBAA | BBAA with T between, an end dummy each side
     # on T, and past it the SR stage's detector and gate
-    set ya [expr {$t_top + 0.65}]
+    set ya [expr {$t_top + 0.35}]
     set a_top [expr {$ya + $w_xf}]
     set A [strip n $ya {c T} [concat [latch_side $w_xf $l_x T DUMMY] \
         {{sp 0.45} {c LN}} [list [list g LP $w_sr $l_sw std] {c XP} [list g EN $w_gat $l_sw std] {c SETB}]]]
     # T: every source to a metal1 bar below, the tail's drain on it
-    set y_T [expr {$ya - 0.3}]
+    set y_T [expr {$ya - 0.2}]
     set xs_T {}
     foreach c [dict get $A contacts] {
         lassign $c net cx y1
         if {$net ne "T"} continue
+        if {abs($cx) < 0.001} {
+            # the centre contact straight down into the tail's drain
+            li_wire $cx [expr {$y1 + 0.1}] $cx [expr {$t_top - 0.1}]
+            continue
+        }
         li_wire $cx [expr {$y1 + 0.1}] $cx $y_T
         mcon_at $cx $y_T
         lappend xs_T $cx
@@ -1131,7 +1136,7 @@ proc latch_block {y0} {
     # end dummies' gates to their outer T contact
     set xd [gate_x $A DUMMY]
     set xo [contact_x $A T 3]
-    set y_dg [expr {$ya - 0.55}]
+    set y_dg [expr {$ya - 0.3}]
     mrect poly [expr {$xd - $l_x / 2}] $y_dg [expr {$xd + $l_x / 2}] $ya
     mpc $xd $y_dg
     both li_wire $xd $y_dg $xo $y_dg
@@ -1142,9 +1147,9 @@ proc latch_block {y0} {
 
     # ---- latch P strip: the same columns, VDD between, and past the end
     # dummy the SR stage's pull-up and hold switch
-    set y1 [expr {$a_top + 0.45}]
+    set y1 [expr {$a_top + 0.42}]
     set y2 [expr {$y1 + 0.45}]
-    set yb [expr {$y2 + 0.8}]
+    set yb [expr {$y2 + 0.33}]
     set b_top [expr {$yb + $w_xpf}]
     set B [strip p $yb {c VDD} [concat [latch_side $w_xpf $l_x VDD VDD] \
         [list {sp 0.13} [list g LP $w_pu $l_sw std] {c SETB} [list g EN $w_hold $l_sw std] {c VDD}]]]
@@ -1238,17 +1243,17 @@ proc latch_block {y0} {
         lappend xs_V $cx
     }
     rect m1 [tcl::mathfunc::min {*}$xs_V] [expr {$y_vdd - 0.115}] [tcl::mathfunc::max {*}$xs_V] [expr {$y_vdd + 0.115}]
-    # end dummies' gates to their outer VDD contact, below the strip
+    # end dummies' gates to their outer VDD contact, above the strip
     set xd [gate_x $B VDD]
     set xo [contact_x $B VDD 3]
-    set y_pd [expr {$yb - 0.35}]
-    mrect poly [expr {$xd - $l_x / 2}] $y_pd [expr {$xd + $l_x / 2}] $yb
+    set y_pd [expr {$b_top + 0.35}]
+    mrect poly [expr {$xd - $l_x / 2}] $b_top [expr {$xd + $l_x / 2}] $y_pd
     mpc $xd $y_pd
     both li_wire $xd $y_pd $xo $y_pd
-    both li_wire $xo $y_pd $xo [expr {$yb + 0.1}]
+    both li_wire $xo $y_pd $xo [expr {$b_top - 0.1}]
 
     # ---- equalizer P strip: MEQP in the centre, its dummies, the precharge
-    set yf [expr {$b_top + 0.75}]
+    set yf [expr {$b_top + 1.05}]
     set F [strip p $yf [list g EQB $w_eqp 0.35 lvt] [list \
         {sp 0.18} {c LP} {sp 0.18} [list g EQ $w_eqpd 0.35 lvt] {sp 0.18} {c LP} \
         {sp 0.2} [list g EN $w_pre $l_sw std] {c VDD}]]
@@ -1261,7 +1266,7 @@ proc latch_block {y0} {
     both li_wire $x_lp [expr {$b_top - 0.1}] $x_lp $y_fbar
     # EN: the hold switch's gate up to MPREP's on a bar between the strips
     set x_ho [gate_x $B EN]; set x_pre [gate_x $F EN]
-    set y_enbar [expr {$b_top + 0.45}]
+    set y_enbar [expr {$b_top + 0.8}]
     both poly_wire $x_ho [expr {$yb + $w_hold + 0.13}] $x_ho $y_enbar
     both poly_wire $x_ho $y_enbar $x_pre $y_enbar
     both poly_wire $x_pre $y_enbar $x_pre [expr {$yf - 0.13}]
