@@ -457,12 +457,15 @@ proc check_row {row} {
     }
 }
 
-proc in_order {nets} {
+# With shield_rails, a rail also takes a shield between it and the next
+# net (the latch block's channels, whose twin tracks do not swap sides).
+proc in_order {nets {shield_rails 0}} {
     global track_order
     set list {}
     foreach net [concat $track_order | [lsort $nets]] {
         if {$net eq "|"} {
-            if {[llength $list] && [lindex $list end] ni {| VSS VDD}} {lappend list |}
+            set after [expr {$shield_rails ? {|} : {| VSS VDD}}]
+            if {[llength $list] && [lindex $list end] ni $after} {lappend list |}
         } elseif {$net in $nets && $net ni $list} {
             lappend list $net
         }
@@ -1366,7 +1369,7 @@ foreach {row kind left} $rows {
     if {$kind eq "block"} {
         # Channel below, the block, and a channel above for its upper strips.
         set gate_channel $channel; incr channel
-        set block_y [expr {[lay_tracks $gate_channel [lreverse [in_order $latch_down]] [expr {$y + 0.3}] VSS] + 0.8}]
+        set block_y [expr {[lay_tracks $gate_channel [lreverse [in_order $latch_down 1]] [expr {$y + 0.3}] VSS] + 0.8}]
         set r [latch_block $block_y]
         lappend block_taps [dict get $r tap]
         foreach t [dict get $r down] {lappend terminals($gate_channel) [list {*}$t down]}
