@@ -5,25 +5,26 @@
 #   layout/comparator_core.tcl
 # writes build/layout/comparator_core.mag and build/layout/comparator_core.gds.
 #
-# Analog rows: every device finger is one nf=1 device from the kit's
-# generator. Rows run left to right about x = 0; a row's right half mirrors
-# its left half, so each P-side net has an N-side twin with the same wiring.
-# Each row has a channel of gate tracks below it and a channel of source/drain
-# tracks above it (metal2), reached by metal1 stubs; vertical metal3 spines
-# join a net's tracks. The upper input pair row is drawn upside down, so both
-# pair rows' drains meet in one channel, with the loads in the row just
-# below. Wires are of minimum width.
-# Latch block: every device on LP and LN, drawn by hand in four strips about
-# x = 0 (latch_block below), so that LP and LN stay on local interconnect.
-# Logic row: the EQ delay chain, its gates and the SR stage's output NANDs
-# drawn as one standard-cell style row (N under P, gates joined through a
+# Analog rows (preamp and preamp2): every device finger is one nf=1 device
+# from the kit's generator. Each row is drawn as its left half and that
+# half's mirror image about x = 0 with every net exchanged for its twin, so
+# OP's wiring is ON's mirrored. Each row has a channel of gate tracks below
+# it and a channel of source/drain tracks above it (metal2), reached by
+# metal1 stubs; a twin pair's tracks change sides at x = 0. Vertical metal3
+# spines join a net's tracks. Folded rows are drawn upside down, so that two
+# rows' source/drain channels meet. Wires are of minimum width.
+# Latch block: the injection pair, equalizers, steering and hold switches,
+# latch and the SR stage's inputs, drawn by hand in strips about x = 0
+# (latch_block below); LP and LN stay on local interconnect and poly.
+# Logic row: the EQ pulse generator and the SR stage's output NANDs drawn as
+# one standard-cell style row (N under P, gates joined through a
 # local-interconnect channel), so that each stage-to-stage node is a micron
 # or two of li.
 
 # ------------------------------- sizes --------------------------------------
 # Taken from build/xschem/comparator_core.spice. W is the device's total
-# width; each finger is one nf=1 device of width W/fingers. The latch block's
-# devices are sized where latch_block draws them.
+# width; each finger is one nf=1 device of width W/fingers (the latch
+# block's devices too, which latch_block draws by hand from these sizes).
 # device   model          W      L     fingers  drain    gate     source
 set devices {
   MTAIL1   pfet_01v8      4      1     1        TAIL     VBP      VDD
@@ -198,9 +199,11 @@ set join_x     4.0
 # the rails run at both outer edges; any other net takes the free slot
 # nearest its own devices.
 set twins   {OP ON  OP2 ON2  INP INN  DOUT DOUTB  RSTB SETB}
-# OP and ON reach the injection pair's gates beside the latch block; their
-# spines keep clear of the EQ and EN spines on the axis, since each femtofarad
-# from EQ kicks the pair's gates at release.
+# First slots tried: OP2 and ON2 reach the injection pair's gates from
+# outside the latch block, clear of LP and LN and of the EQ and EN spines on
+# the axis (each femtofarad from EQ kicks the pair's gates at release); the
+# lines' spines stand clear of the tail spines by the MIMs' 1.34 um, and
+# OP's and ON's end just below them.
 set spine_from {OP 9  INP 7  OP2 10}
 set centred {EQ EN TAIL TAIL2 EQB}
 set edges   {VSS VDD VBP PR}
@@ -1308,8 +1311,6 @@ proc latch_block {y0} {
     }
     rect nwell [expr {$xl - 0.4}] [expr {$yb - 0.35}] [expr {-$xl + 0.4}] [expr {$y_tap + 0.45}]
 
-    puts "latch block: injection $yj, equalizer N $yd, tail $yt, latch N $ya, LP $y1, LN $y2,\
- latch P $yb, equalizer P $yf, taps $y0 $y_tap"
     return [dict create down $down up $up top [expr {$y_tap + 0.45}] \
         left [expr {$xl - 0.4}] right [expr {-$xl + 0.4}] tap $tap \
         lp [list $x_lp [expr {$a_top + 0.2}]]]
@@ -1582,17 +1583,10 @@ proc free {slot span} {
 proc take {net slot x} {
     global used spine spine_w
     set span [span_of $net]
-    puts "spine $net: slot $slot, x = $x, y [format %.2f [lindex $span 0]] to [format %.2f [lindex $span 1]]"
     lappend used($slot) $span
     lappend spine($net) [list $x {*}$span]
     rect m3 [expr {$x - $spine_w / 2}] [lindex $span 0] [expr {$x + $spine_w / 2}] [lindex $span 1]
 }
-foreach ch [lsort -integer [dict keys $track]] {
-    set list {}
-    dict for {net ty} [dict get $track $ch] {lappend list [list $net $ty]}
-    puts "channel $ch: [lsort -real -index 1 $list]"
-}
-foreach shield $shields { puts "shield $shield" }
 # Twin crossings, and the metal3 they take about x = 0: no spine passes
 # there.
 set crossings {}
