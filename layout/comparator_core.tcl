@@ -198,13 +198,14 @@ set join_x     4.0
 # x = 0 (P side left); centre nets take x = 0, or a mirrored pair of slots;
 # the rails run at both outer edges; any other net takes the free slot
 # nearest its own devices.
-set twins   {OP ON  OP2 ON2  INP INN  DOUT DOUTB  RSTB SETB}
+set twins   {OP ON  OP2 ON2  INP INN  DOUT DOUTB  SETB RSTB}
 # First slots tried: OP2 and ON2 reach the injection pair's gates from
 # outside the latch block, clear of LP and LN and of the EQ and EN spines on
 # the axis (each femtofarad from EQ kicks the pair's gates at release); the
 # lines' spines stand clear of the tail spines by the MIMs' 1.34 um, and
-# OP's and ON's end just below them.
-set spine_from {OP 9  INP 7  OP2 10}
+# OP's and ON's end just below them; SETB and RSTB come down over the SR
+# stage's drains in the latch block.
+set spine_from {OP 9  INP 7  OP2 10  SETB 7}
 set centred {EQ EN TAIL TAIL2 EQB}
 set edges   {VSS VDD VBP PR}
 # Labels: the ports, and inner nets that benches probe (flat names); the
@@ -957,7 +958,7 @@ proc latch_block {y0} {
     set l_sw [dict get [device_of MSTP] l]
     set l_tail [dict get [device_of MTAIL] l]
     set l_x [dict get [device_of MXNP] l]
-    set down {}; set up {}
+    set down {}; set up {}; set taps {}
 
     # ---- injection pair: one strip, BBAA BBAA, drains up, gates paired
     # below each drain; an end dummy each side on VSS, and past it the
@@ -1089,8 +1090,7 @@ proc latch_block {y0} {
     pc_at 0 $y_eqc v
     mcon_at 0 $y_eqc
     via1_at 0 $y_eqc
-    via2_at 0 $y_eqc
-    set tap [list EQ 0.0 $y_eqc]
+    lappend taps [list EQ 0.0 $y_eqc]
 
     # ---- tail switch, upright on the axis: source to a VSS bar out to the
     # edges, drain to the T bar under the latch N strip
@@ -1212,7 +1212,7 @@ proc latch_block {y0} {
     both poly_wire $x_pg [expr {$yb - 0.13}] $x_pg $y1
     both poly_wire $x_bl $y1 [expr {min($x_dg, $x_pg)}] $y1
     # SETB: the detector gate's drain and the pull-up's drain on metal1,
-    # out on metal2 to the edge
+    # straight onto the SETB spine
     set x_sa [contact_x $A SETB]
     set x_sb [contact_x $B SETB]
     set y_sa [expr {$ya + $w_sr - 0.1}]
@@ -1224,10 +1224,7 @@ proc latch_block {y0} {
     mrect m1 [expr {$x_sb - 0.115}] $y_s [expr {$x_sb + 0.115}] $y_sb
     mrect m1 [expr {$x_sa - 0.115}] [expr {$y_s - 0.115}] [expr {$x_sb + 0.115}] [expr {$y_s + 0.115}]
     both via1_at $x_sa $y_s
-    set x_edge3 [expr {$x_e0 - 2.0}]
-    both m2_wire $x_sa $y_s $x_edge3 $y_s
-    both via1_at $x_edge3 $y_s
-    lappend down [list SETB $x_edge3 $y_s] [list RSTB [expr {-$x_edge3}] $y_s]
+    lappend taps [list SETB $x_sa $y_s] [list RSTB [expr {-$x_sa}] $y_s]
     # EN: the SR gate down to the EN bar, which runs out to both edges
     set x_ga [gate_x $A EN]
     both poly_wire $x_ga [expr {$ya - 0.13}] $x_ga $y_en
@@ -1312,12 +1309,12 @@ proc latch_block {y0} {
     rect nwell [expr {$xl - 0.4}] [expr {$yb - 0.35}] [expr {-$xl + 0.4}] [expr {$y_tap + 0.45}]
 
     return [dict create down $down up $up top [expr {$y_tap + 0.45}] \
-        left [expr {$xl - 0.4}] right [expr {-$xl + 0.4}] tap $tap \
+        left [expr {$xl - 0.4}] right [expr {-$xl + 0.4}] taps $taps \
         lp [list $x_lp [expr {$a_top + 0.2}]]]
 }
 
 # Nets that the latch block takes from the channel below and the one above.
-set latch_down {VSS VDD EQB EN ENB ON2 OP2 RSTB SETB}
+set latch_down {VSS VDD EQB EN ENB ON2 OP2}
 set latch_up   {VDD EQ EQB EN}
 
 # Tracks of one channel, the first at base and each next one a pitch up; a
@@ -1372,7 +1369,7 @@ foreach {row kind left} $rows {
         set gate_channel $channel; incr channel
         set block_y [expr {[lay_tracks $gate_channel [lreverse [in_order $latch_down 1]] [expr {$y + 0.3}] VSS] + 0.8}]
         set r [latch_block $block_y]
-        lappend block_taps [dict get $r tap]
+        lappend block_taps {*}[dict get $r taps]
         foreach t [dict get $r down] {lappend terminals($gate_channel) [list {*}$t down]}
         set sd_channel $channel; incr channel
         foreach t [dict get $r up] {lappend terminals($sd_channel) [list {*}$t up]}
@@ -1558,7 +1555,8 @@ foreach shield $shields {
     lassign $shield ty rail
     lappend spans($rail) $ty
 }
-# The latch block's contacts straight onto a spine at x = 0.
+# Contacts in the latch block that join a net's spine on metal2 where they
+# stand (taps): the spine reaches down or up to them.
 foreach t $block_taps {
     lassign $t net x ty
     lappend spans($net) $ty
@@ -1805,12 +1803,14 @@ foreach net $edges {
 }
 foreach t $block_taps {
     lassign $t net x ty
-    set ok 0
+    set best ""
     foreach sp $spine($net) {
         lassign $sp sx lo hi
-        if {abs($sx - $x) < 0.001 && $lo <= $ty && $ty <= $hi} {set ok 1}
+        if {$lo <= $ty && $ty <= $hi && ($best eq "" || abs($sx - $x) < abs($best - $x))} {set best $sx}
     }
-    if {!$ok} {error "latch block: no $net spine at x = $x over y = $ty"}
+    if {$best eq "" || abs($best - $x) > 1.0} {error "latch block: no $net spine near x = $x over y = $ty"}
+    m2_wire $x $ty $best $ty
+    via2_at $best $ty
 }
 
 # Shield tracks, from the rail's left spine to its right one.

@@ -15,8 +15,11 @@ LAYERS = [
     ((68, 20), 0x3070f0),  # metal1
     ((69, 20), 0xe070e0),  # metal2
     ((70, 20), 0x30c0c0),  # metal3
+    ((89, 44), 0xf0c040),  # MIM top plate
+    ((71, 20), 0xa06030),  # metal4
     ((69, 44), 0x202020),  # via1
     ((70, 44), 0x606060),  # via2
+    ((71, 44), 0x303030),  # via3
 ]
 
 gds = globals().get("gds")
