@@ -1050,7 +1050,7 @@ proc latch_block {y0} {
     both li_wire $x_im [expr {$yd + 0.1}] $x_im $y_im
     both mcon_at $x_im $y_im
     rect m1 [expr {$x_im - 0.115}] [expr {$y_im - 0.115}] [expr {-$x_im + 0.115}] [expr {$y_im + 0.115}]
-    # EQB: each dummy's gate down to a contact, out on metal2 to the edge
+    # EQB: each dummy's gate down to a contact, onto the EQB spine
     # terminals that the channel below takes beside the injection strip,
     # half a micron apart, outward from x_e0
     set x_e0 [expr {[contact_x $J VDD] - 0.6}]
@@ -1061,9 +1061,7 @@ proc latch_block {y0} {
     mpc $xq $y_eqb
     both mcon_at $xq $y_eqb
     both via1_at $xq $y_eqb
-    both m2_wire $xq $y_eqb $x_edge $y_eqb
-    both via1_at $x_edge $y_eqb
-    lappend down [list EQB $x_edge $y_eqb] [list EQB [expr {-$x_edge}] $y_eqb]
+    lappend taps [list EQB $xq $y_eqb] [list EQB [expr {-$xq}] $y_eqb]
     # ENB: MEQIP's gate down and out past IM, on metal2 to the edge
     set xe [gate_x $D ENB]
     set x_ec [expr {$x_im - 0.35}]
@@ -1225,15 +1223,17 @@ proc latch_block {y0} {
     mrect m1 [expr {$x_sa - 0.115}] [expr {$y_s - 0.115}] [expr {$x_sb + 0.115}] [expr {$y_s + 0.115}]
     both via1_at $x_sa $y_s
     lappend taps [list SETB $x_sa $y_s] [list RSTB [expr {-$x_sa}] $y_s]
-    # EN: the SR gate down to the EN bar, which runs out to both edges
+    # EN: the SR gate down to the EN bar, contacted over MSTP's gate onto
+    # the EN spines
     set x_ga [gate_x $A EN]
     both poly_wire $x_ga [expr {$ya - 0.13}] $x_ga $y_en
     both poly_wire [gate_x $D EN] [expr {$yd + $w_sw + 0.13}] [gate_x $D EN] $y_en
-    set x_enc [expr {$x_e0 - 1.5}]
-    poly_wire $x_enc $y_en [expr {-$x_enc}] $y_en
-    both pc_at $x_enc $y_en
+    poly_wire $x_ga $y_en [expr {-$x_ga}] $y_en
+    set x_enc [gate_x $D EN]
+    mpc $x_enc $y_en
     both mcon_at $x_enc $y_en
-    lappend down [list EN $x_enc $y_en] [list EN [expr {-$x_enc}] $y_en]
+    both via1_at $x_enc $y_en
+    lappend taps [list EN $x_enc $y_en] [list EN [expr {-$x_enc}] $y_en]
 
     # ---- VDD of the P strip: each source's top on a metal1 bar
     set y_vdd [expr {$b_top - 0.25}]
@@ -1314,7 +1314,7 @@ proc latch_block {y0} {
 }
 
 # Nets that the latch block takes from the channel below and the one above.
-set latch_down {VSS VDD EQB EN ENB ON2 OP2}
+set latch_down {VSS VDD ENB ON2 OP2}
 set latch_up   {VDD EQ EQB EN}
 
 # Tracks of one channel, the first at base and each next one a pitch up; a
@@ -1808,7 +1808,7 @@ foreach t $block_taps {
         lassign $sp sx lo hi
         if {$lo <= $ty && $ty <= $hi && ($best eq "" || abs($sx - $x) < abs($best - $x))} {set best $sx}
     }
-    if {$best eq "" || abs($best - $x) > 1.0} {error "latch block: no $net spine near x = $x over y = $ty"}
+    if {$best eq "" || abs($best - $x) > 2.0} {error "latch block: no $net spine near x = $x over y = $ty"}
     m2_wire $x $ty $best $ty
     via2_at $best $ty
 }
