@@ -205,7 +205,7 @@ set twins   {OP ON  OP2 ON2  INP INN  DOUT DOUTB  SETB RSTB}
 # lines' spines stand clear of the tail spines by the MIMs' 1.34 um, and
 # OP's and ON's end just below them; SETB and RSTB come down over the SR
 # stage's drains in the latch block.
-set spine_from {OP 9  INP 7  OP2 10  SETB 7}
+set spine_from {OP 9  INP 7  OP2 2  SETB 7}
 set centred {EQ EN TAIL TAIL2 EQB}
 set edges   {VSS VDD VBP PR}
 # Labels: the ports, and inner nets that benches probe (flat names); the
@@ -963,7 +963,7 @@ proc latch_block {y0} {
     # ---- injection pair: one strip, BBAA BBAA, drains up, gates paired
     # below each drain; an end dummy each side on VSS, and past it the
     # hold-up switch MDUN (MDUP on the right)
-    set yj [expr {$y0 + 1.2}]
+    set yj [expr {$y0 + 1.4}]
     set inj [list g ON2 $w_inj $l_inj std]
     set jn  [list g OP2 $w_inj $l_inj std]
     set J [strip n $yj {c VSS} [list \
@@ -985,7 +985,20 @@ proc latch_block {y0} {
         rect poly [expr {$ga - $l_inj / 2}] [expr {$y_u - 0.165}] [expr {$gb + $l_inj / 2}] [expr {$yj - 0.13}]
         pc_at $cx $y_u v
         mcon_at $cx $y_u
-        lappend down [list [lindex $gates 0 0] $cx $y_u]
+        lappend ugates([lindex $gates 0 0]) $cx
+    }
+    # each net's two gate contacts on metal1 down to a metal2 bar of its own
+    # below the strip (ON2's the nearer), which joins the net's spine on its
+    # side
+    foreach net {ON2 OP2} yb [list [expr {$y_u - 0.4}] [expr {$y_u - 0.8}]] {
+        foreach x $ugates($net) {
+            rect m1 [expr {$x - 0.115}] $yb [expr {$x + 0.115}] $y_u
+            via1_at $x $yb
+        }
+        set xs [lsort -real $ugates($net)]
+        m2_wire [lindex $xs 0] $yb [lindex $xs end] $yb
+        set xt [expr {$net eq "ON2" ? [lindex $xs end] : [lindex $xs 0]}]
+        lappend taps [list $net $xt $yb]
     }
     # sources down to the tap; each end dummy's gate to its outer source
     foreach c [dict get $J contacts] {
@@ -1314,7 +1327,7 @@ proc latch_block {y0} {
 }
 
 # Nets that the latch block takes from the channel below and the one above.
-set latch_down {VSS VDD ENB ON2 OP2}
+set latch_down {VSS VDD ENB}
 set latch_up   {VDD EQ EQB EN}
 
 # Tracks of one channel, the first at base and each next one a pitch up; a
@@ -1808,7 +1821,7 @@ foreach t $block_taps {
         lassign $sp sx lo hi
         if {$lo <= $ty && $ty <= $hi && ($best eq "" || abs($sx - $x) < abs($best - $x))} {set best $sx}
     }
-    if {$best eq "" || abs($best - $x) > 2.0} {error "latch block: no $net spine near x = $x over y = $ty"}
+    if {$best eq "" || abs($best - $x) > 3.0} {error "latch block: no $net spine near x = $x over y = $ty"}
     m2_wire $x $ty $best $ty
     via2_at $best $ty
 }
