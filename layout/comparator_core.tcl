@@ -758,14 +758,16 @@ proc tap_rail {kind x1 x2 y ends {cuts {}}} {
 }
 
 # ------------------------------- latch block --------------------------------
-# Every device on LP and LN, drawn by hand about x = 0 as four diffusion
-# strips: equalizer N (with the EN switches to IP and IN), latch N (with the
-# SR stage's N inputs), latch P (with the SR stage's pull-ups) and equalizer
-# P (with the precharge), the tail switch between the two N strips, and the
-# injection pair beside the equalizer N strip. LP and LN
-# stay on local interconnect inside the block, so that each carries a few
-# femtofarads and its twin the same; the other nets reach the channel below
-# (terminals down) or above (terminals up) on metal1.
+# Every device of eq_latch and the SR stage's inputs, drawn by hand about
+# x = 0 as six diffusion strips, bottom to top: the injection pair (BBAA
+# BBAA, end dummies, the hold-up switches past them), equalizer N (with the
+# EN switches to IP and IN and the injection-node equalizer), the tail
+# switch, latch N (interdigitated, end dummies, the SR detector past them),
+# latch P (the same, the SR pull-up and hold switch past them) and
+# equalizer P (with the precharge). LP and LN stay on local interconnect and
+# poly, each the other's mirror image; the other nets reach the channel
+# below (terminals down) or above (terminals up) on metal1, or a spine where
+# they stand (taps).
 
 # One strip of gates and contacts, mirrored about x = 0, bottom edge at y0.
 # centre: {c NET}, {g NET W L FLAVOUR} or {gap X} (two strips, their inner
@@ -943,10 +945,8 @@ proc contact_top {strip net {k 0}} {
     return [lindex [lsort -real -decreasing -index 1 $cs] $k 3]
 }
 # Draws the block with its VSS tap's centre at y0; returns the terminals
-# that the channels below and above join, and the block's extent. From the
-# bottom: the injection pair, the equalizer N strip, the tail switch, the
-# latch N strip, the cross-coupling, the latch P strip, the equalizer P
-# strip. Every strip is mirrored about x = 0 with its nets exchanged.
+# that the channels below and above join, the taps (net, x, y of a via1 that
+# a metal2 jog joins to the net's nearest spine), and the block's extent.
 proc latch_block {y0} {
     # finger widths and lengths from the device table
     foreach {var name} {w_inj MINJP w_sw MSTP w_du MDUP w_eqi MEQIP w_eqn MEQN w_eqd MEQDP
@@ -1063,11 +1063,10 @@ proc latch_block {y0} {
     both li_wire $x_im [expr {$yd + 0.1}] $x_im $y_im
     both mcon_at $x_im $y_im
     rect m1 [expr {$x_im - 0.115}] [expr {$y_im - 0.115}] [expr {-$x_im + 0.115}] [expr {$y_im + 0.115}]
-    # EQB: each dummy's gate down to a contact, onto the EQB spine
-    # terminals that the channel below takes beside the injection strip,
-    # half a micron apart, outward from x_e0
+    # terminals that the channel below takes beside the injection strip
+    # (the tail's VSS and ENB), a micron apart, outward from x_e0
     set x_e0 [expr {[contact_x $J VDD] - 0.6}]
-    set x_edge [expr {$x_e0 - 0.5}]
+    # EQB: each dummy's gate down to a contact, onto the EQB spine
     set xq [gate_x $D EQB]
     set y_eqb [expr {$yd - 0.45}]
     both poly_wire $xq [expr {$yd - 0.13}] $xq $y_eqb
@@ -1075,7 +1074,8 @@ proc latch_block {y0} {
     both mcon_at $xq $y_eqb
     both via1_at $xq $y_eqb
     lappend taps [list EQB $xq $y_eqb] [list EQB [expr {-$xq}] $y_eqb]
-    # ENB: MEQIP's gate down and out past IM, on metal2 to the edge
+    # ENB: MEQIP's gate down and out past IM, on metal2 beside the
+    # injection strip
     set xe [gate_x $D ENB]
     set x_ec [expr {$x_im - 0.35}]
     set y_enb [expr {$yd - 0.9}]
