@@ -177,65 +177,88 @@ previous states), and from EN rising to DOUT (`signoff run signoff/yarcol.toml`,
 ## 5. Drawn core
 
 The core is drawn by `layout/comparator_core.tcl` (Magic, the kit's devices) in
-24.5 x 87.8 um (2154.5 um^2 as `signoff/comparator_core.toml` reads it). From the
-top: the two neutralizing MIMs above the ends of the INP and INN spines, their top
-plates strapped on metal4 to the OP and ON spines; the tail row; the two
-input-pair rows folded so that their drains meet in one channel; the loads row,
-the latch block and the logic row (EQ delay chain, EQ, EQB and PR gates, SR
-output gates). Neighbouring fingers of one device share a source or drain
-stripe, as a multi-finger device, and turn about so that drains face drains. The
-latch block is drawn by hand: four strips mirrored about the core's axis
-(equalizer N with the EN switches, latch N with the SR detectors, latch P with
-the SR pull-ups, equalizer P with the precharge), the tail switch between the N
-strips, and the injection pair with its hold-up switch beside the equalizer
-strip, sharing IP and IN with the EN switches. LP and LN run on local
-interconnect only. Its own configuration finds no DRC error, an LVS match, and
-no wrong decision of the extracted core alone for alternating 2 mV inputs at tt,
-ss_cold and ff_hot.
+30.1 x 118.9 um, 3575.3 um^2 as `signoff/comparator_core.toml` reads it. Its own
+configuration (`signoff run -j 2 signoff/comparator_core.toml`, 2026-12-26, layout
+at b806171; 40 s wall, 60 s CPU) finds no DRC error, an LVS match against the
+revised cells' netlist, no wrong decision of the extracted core alone for
+alternating 2 mV inputs at tt, ss_cold and ff_hot, and catches the planted
+latch_gate_net fault by LVS (SIGNOFF PASS).
 
-The extraction (capacitance only, Magic run on the core's GDS, 2026-12-26) puts
-the wiring below on the core's nodes, each figure being the sum of its
-capacitors to every other net.
+From the top, the rows are: the first stage's tail; its input pair in two rows
+drawn upside down to each other, so that their drains meet in one channel; its
+loads; the second stage's pair, one row drawn upside down onto its tail row;
+the second stage's loads; the latch block; and the logic row (EQ pulse
+generator, SR output gates). Every analog row is drawn as its left half and
+that half's mirror image about the core's axis with each device and net
+exchanged for its twin (MINP for MINN, OP for ON), so that OP's wiring is ON's
+mirrored. The two neutralizing MIMs stand on the INP and INN spines, which run
+through their bottom plates, 1.45 um above the ends of the OP and ON spines, to
+which short metal4 straps join their top plates; they lie over the outer run
+of four fingers on each side of the upper input-pair row (MINN's on the left,
+MINP's on the right).
+
+The matched groups are placed as follows.
+
+| group | arrangement | fingers (each device) | centroid |
+|---|---|---|---|
+| first input pair | 2 x 2 common centroid over the two rows, end dummies | 16 of 6/0.18, four runs of four sharing stripes | -1.415 and +1.415 um in the two rows, 0 overall |
+| second input pair | one row, BAAB BAAB mirrored (common centroid), end dummies | 8 of 3/0.18 | 0 |
+| diode and cross-coupled loads, both stages | LOADP FBP LOADN FBN, mirrored, interleaved; end dummies, the PR switch past them | 2 each | -1.88 and +1.88 um |
+| injection pair | one strip, BBAA BBAA, end dummies, the hold-up switches past them | 4 of 4.5/0.25 | one finger pitch (0.58 um) each side of the axis |
+| latch NMOS, latch PMOS | AABB AABB about the centre source, end dummies, the SR detector or pull-up past them | 4 of 1/0.3, 4 of 2/0.3 | one contact pitch (0.73 um) each side of the axis |
+
+Counted from the axis, each finger faces its drain outward and the next turns
+about, so that fingers of one device share stripes and each device has as many
+fingers each way as its twin; the script checks this and prints each device's
+centroid to build/layout/magic.log. In each analog row's channels a twin
+pair's tracks change sides at the axis, two free places apart (side by side
+they coupled 10 fF), the one net jogging on metal2 and the other crossing over
+on metal3, in turn; so each half of OP's track is the mirror image of the
+other half of ON's. The latch block's six strips are mirrored the same way;
+the latch's cross-coupling runs on local interconnect and poly between its N
+and P strips, LP at one height and LN at the next. In the latch block's own
+channel, where twin tracks keep their sides, shields flank OP2's and ON2's
+neighbours alike.
+
+The extraction of that run (capacitance only, Magic) gives the twin pairs
+below, each figure the sum of the capacitors of the node, or between the two
+nodes named.
+
+| twin pair | first (fF) | second (fF) | difference |
+|---|---|---|---|
+| LP, LN | 5.89 | 5.88 | 0.17 % |
+| OP, ON | 37.22 | 37.44 | 0.59 % |
+| OP2, ON2 | 28.32 | 28.19 | 0.47 % |
+| INP, INN | 15.29 | 15.16 | 0.88 % |
+| OP-TAIL, ON-TAIL | 10.75 | 10.93 | 1.65 % |
+| INP-ON, INN-OP | 1.69 | 1.71 | 1.26 % |
+| OP2-TAIL2, ON2-TAIL2 (second stage) | 3.56 | 3.58 | 0.52 % |
+| OP-ON2, ON-OP2 (second stage's input to output) | 0.36 | 0.36 | 0.00 % |
+
+The other nodes' wiring from the same extraction is in the next table; the
+core's total is 442.5 fF.
 
 | node | wiring (fF) | node | wiring (fF) |
 |---|---|---|---|
-| LP, LN | 3.9, 4.0 | EQ | 11.5 |
-| OP, ON | 38.5, 39.3 | TAIL | 38.8 |
-| INP, INN | 15.9, 15.8 | | |
+| TAIL, TAIL2 | 39.8, 14.4 | EQ, EQB | 11.9, 15.6 |
+| OP-ON, OP2-ON2, LP-LN | 7.6, 7.4, 1.7 | EN, ENB, PR | 26.8, 12.0, 23.8 |
+| T (latch tail) | 2.4 | SETB, RSTB | 6.2, 6.1 |
+| IP, IN | 3.2, 3.5 | DOUT, DOUTB | 4.3, 4.2 |
 
-comparator_core_sch carries OP, ON, LP and LN's figures as wire estimates (CW
-capacitors), and eq_latch and sr_stage carry the logic row's (EQ, EQB, PR, the
-delay chain, SETB and RSTB), so that the schematic twin times its EQ phase as the
-drawn one does; comparator_core itself has none, since the column's rows judge
-it drawn and extracted.
-
-`signoff/yarcol.toml` gives comparator_core its layout key: every bench that
-instantiates the core simulates it drawn and extracted with capacitance. The
-table gives the comparator's and the lines' rows from the whole run
-(`signoff run signoff/yarcol.toml`, 2026-12-26, at 578c365, before the noise
-bench took the core as configured; its noise figure is the noise bench's on the
-extracted core, §3). The last column is the schematic core before the
-neutralizing MIMs, from the CI run of c0a8e8a (2026-12-25).
-
-| row | limit | drawn core extracted | schematic core, c0a8e8a |
-|---|---|---|---|
-| codes | 0 | 0 at every corner | 0 |
-| offset_2to1 | 2 mV | 1.63 (tt), 1.00 (ss_cold), 1.88 (ff_hot), 1.00 (sf_cold), 1.88 (fs_cold) | 1.63 (fs_cold) |
-| offset_sigma (40 samples, tt) | 5 mV | 6.07 | 5.61 |
-| noise | 0.6 mV | 0.29 to 0.49 (ff_hot) | 0.475 |
-| resolve (ss_cold, -20 C) | 4 ns | 3.88 | 3.67 |
-| resolve_frame (EN to DOUT) | 10 ns | 6.85 | 6.29 |
-| power (tt) | 120 uW | 111.7 | 109.1 |
-| thresholds | 1 mV | 0.049 (ff_hot) | 0.049 |
-| rl_settle | 0.2 mV | 0.077 (ff_hot) to 0.186 (ss_cold) | 0.135 (ff_hot) |
-| cl_settle | 0.2 mV | 0.045 to 0.072 | 0.044 |
-| eq_residual | 0.1 mV | 0.002 to 0.20 (fs_cold) | 0.04 to 0.23 (fs_cold) |
-| eq_release | 0.5 mV | up to 3.40 (sf_cold) | up to 2.49 (sf_cold) |
-| eq_repeats | 0 | 0 | 0 |
-
-Every row that the schematic core met, the drawn core meets extracted; the rows
-still missed (offset_sigma, eq_residual, eq_release) are in signoff/pending with
-their records in doc/attempts/.
+OP and ON carry less wiring than on the previous drawing (38.5 and 39.3 fF), but
+LP and LN carry more (3.9 and 4.0 fF there): the equalizer's devices are twice
+as wide, each latch device has two drain columns and four gate columns that
+cross between its N and P strips, and the SR detector sits past the end
+dummy. On the extracted core the resolve bench (`signoff sim
+signoff/yarcol.toml resolve --corner ss_cold --samples 0 -j 1`, 2026-12-26,
+layout at b806171) reads 2.90 to 3.64 ns from EQ's release to DOUT at -20 C
+(limit 4 ns, design target 3.2 ns) and 6.69 ns from EN; the schematic core
+reads 3.00 ns with the same command and `--schematic`. In the extracted netlist
+EQB is the core's own net eqb, OP2 and ON2 are op2 and on2, and the second
+stage's tail is xpre2_tail. The column's configuration has not been run on this
+drawing. comparator_core_sch carries wire estimates of 38.5 and 39.3 fF on OP
+and ON, 15 fF on OP2 and ON2 and 4 fF on LP and LN (cells/comparator_core_sch.sch);
+the drawn core carries the figures above.
 
 ## 6. Metastable line and the rail-precharged twin
 
