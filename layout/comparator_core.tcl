@@ -37,7 +37,7 @@ set devices {
   MLOADN   nfet_01v8      7.5    1     2        ON       ON       VSS
   MFBP     nfet_01v8      5.2    1     2        OP       ON       VSS
   MFBN     nfet_01v8      5.2    1     2        ON       OP       VSS
-  MRST     nfet_01v8      1      0.15  2        OP       PR       ON
+  MRST     nfet_01v8      2      0.15  2        OP       PR       ON
   M2TAIL1  pfet_01v8      4      1     1        TAIL2    VBP      VDD
   M2TAIL2  pfet_01v8      4      1     1        TAIL2    VBP      VDD
   M2INP    pfet_01v8      24     0.18  8        ON2      OP       TAIL2
@@ -46,7 +46,7 @@ set devices {
   M2LOADN  nfet_01v8      3.75   1     2        ON2      ON2      VSS
   M2FBP    nfet_01v8      2.6    1     2        OP2      ON2      VSS
   M2FBN    nfet_01v8      2.6    1     2        ON2      OP2      VSS
-  M2RST    nfet_01v8      1      0.15  2        OP2      PR       ON2
+  M2RST    nfet_01v8      2      0.15  2        OP2      PR       ON2
   MINJP    nfet_01v8      18     0.25  4        IP       ON2      VSS
   MINJN    nfet_01v8      18     0.25  4        IN       OP2      VSS
   MSTP     nfet_01v8      0.42   0.15  1        LP       EN       IP
@@ -59,8 +59,8 @@ set devices {
   MEQDP    nfet_01v8_lvt  1.9    0.15  1        LP       EQB      LP
   MEQDN    nfet_01v8_lvt  1.9    0.15  1        LN       EQB      LN
   MEQP     pfet_01v8_lvt  1.68   0.35  1        LP       EQB      LN
-  MEQDPP   pfet_01v8_lvt  0.84   0.35  1        LP       EQ       LP
-  MEQDPN   pfet_01v8_lvt  0.84   0.35  1        LN       EQ       LN
+  MEQDPP   pfet_01v8_lvt  1.26   0.35  1        LP       EQ       LP
+  MEQDPN   pfet_01v8_lvt  1.26   0.35  1        LN       EQ       LN
   MPREP    pfet_01v8      0.42   0.15  1        LP       EN       VDD
   MPREN    pfet_01v8      0.42   0.15  1        LN       EN       VDD
   MTAIL    nfet_01v8      0.75   0.3   1        T        EN       VSS
