@@ -198,7 +198,7 @@ previous states), and from EN rising to DOUT (`signoff run signoff/yarcol.toml`,
 The core is drawn by `layout/comparator_core.tcl` (Magic, the kit's devices) in
 30.1 x 118.9 um, 3575.3 um^2 as `signoff/comparator_core.toml` reads it. Its own
 configuration (`signoff run -j 2 signoff/comparator_core.toml`, 2026-12-26, layout
-at b806171; 40 s wall, 60 s CPU) finds no DRC error, an LVS match against the
+at a4980bc; 40 s wall, 61 s CPU) finds no DRC error, an LVS match against the
 revised cells' netlist, no wrong decision of the extracted core alone for
 alternating 2 mV inputs at tt, ss_cold and ff_hot, and catches the planted
 latch_gate_net fault by LVS (SIGNOFF PASS).
@@ -245,9 +245,9 @@ nodes named.
 
 | twin pair | first (fF) | second (fF) | difference |
 |---|---|---|---|
-| LP, LN | 5.89 | 5.88 | 0.17 % |
-| OP, ON | 37.22 | 37.44 | 0.59 % |
-| OP2, ON2 | 28.32 | 28.19 | 0.47 % |
+| LP, LN | 5.93 | 5.92 | 0.17 % |
+| OP, ON | 37.21 | 37.43 | 0.59 % |
+| OP2, ON2 | 28.31 | 28.17 | 0.47 % |
 | INP, INN | 15.29 | 15.16 | 0.88 % |
 | OP-TAIL, ON-TAIL | 10.75 | 10.93 | 1.65 % |
 | INP-ON, INN-OP | 1.69 | 1.71 | 1.26 % |
@@ -255,7 +255,7 @@ nodes named.
 | OP-ON2, ON-OP2 (second stage's input to output) | 0.36 | 0.36 | 0.00 % |
 
 The other nodes' wiring from the same extraction is in the next table; the
-core's total is 442.5 fF.
+core's total is 442.4 fF.
 
 | node | wiring (fF) | node | wiring (fF) |
 |---|---|---|---|
@@ -266,15 +266,15 @@ core's total is 442.5 fF.
 
 OP and ON carry less wiring than on the previous drawing (38.5 and 39.3 fF), but
 LP and LN carry more (3.9 and 4.0 fF there): the equalizer's devices are twice
-as wide, each latch device has two drain columns and four gate columns that
-cross between its N and P strips, and the SR detector sits past the end
-dummy. On the extracted core the resolve bench (`signoff sim
+as wide, LP and LN each have two drain columns and four gate columns that
+cross between the latch's N and P strips, and the SR detector sits past the
+end dummy. On the extracted core the resolve bench (`signoff sim
 signoff/yarcol.toml resolve --corner ss_cold --samples 0 -j 1`, 2026-12-26,
-layout at b806171) reads 2.90 to 3.64 ns from EQ's release to DOUT at -20 C
-(limit 4 ns, design target 3.2 ns) and 6.69 ns from EN; the schematic core
-reads 3.00 ns with the same command and `--schematic`. In the extracted netlist
-EQB is the core's own net eqb, OP2 and ON2 are op2 and on2, and the second
-stage's tail is xpre2_tail. The column's configuration has not been run on this
+layout at a4980bc) reads 2.92 to 3.12 ns from EQ's release to DOUT at -20 C
+(limit 4 ns, design target 3.2 ns) and up to 6.18 ns from EN; the schematic
+core reads 3.02 to 3.03 ns with the same command and `--schematic`. In the
+extracted netlist EQB is the core's own net eqb, OP2 and ON2 are op2 and on2,
+and the second stage's tail is xpre2_tail. The column's configuration has not been run on this
 drawing. comparator_core_sch carries wire estimates of 38.5 and 39.3 fF on OP
 and ON, 15 fF on OP2 and ON2 and 4 fF on LP and LN (cells/comparator_core_sch.sch);
 the drawn core carries the figures above.
