@@ -33,10 +33,10 @@ set devices {
   MTAIL4   pfet_01v8      4      1     1        TAIL     VBP      VDD
   MINP     pfet_01v8      96     0.18  16       ON       INP      TAIL
   MINN     pfet_01v8      96     0.18  16       OP       INN      TAIL
-  MLOADP   nfet_01v8      7.5    1     2        OP       OP       VSS
-  MLOADN   nfet_01v8      7.5    1     2        ON       ON       VSS
-  MFBP     nfet_01v8      5.2    1     2        OP       ON       VSS
-  MFBN     nfet_01v8      5.2    1     2        ON       OP       VSS
+  MLOADP   nfet_01v8_lvt  7.5    1     2        OP       OP       VSS
+  MLOADN   nfet_01v8_lvt  7.5    1     2        ON       ON       VSS
+  MFBP     nfet_01v8_lvt  5.2    1     2        OP       ON       VSS
+  MFBN     nfet_01v8_lvt  5.2    1     2        ON       OP       VSS
   MRST     nfet_01v8      2      0.15  2        OP       PR       ON
   M2TAIL1  pfet_01v8      4      1     1        TAIL2    VBP      VDD
   M2TAIL2  pfet_01v8      4      1     1        TAIL2    VBP      VDD
