@@ -196,9 +196,9 @@ previous states), and from EN rising to DOUT (`signoff run signoff/yarcol.toml`,
 ## 5. Drawn core
 
 The core is drawn by `layout/comparator_core.tcl` (Magic, the kit's devices) in
-30.1 x 118.9 um, 3575.3 um^2 as `signoff/comparator_core.toml` reads it. Its own
+31.1 x 118.9 um, 3694.3 um^2 as `signoff/comparator_core.toml` reads it. Its own
 configuration (`signoff run -j 2 signoff/comparator_core.toml`, 2026-12-26, layout
-at a4980bc; 40 s wall, 61 s CPU) finds no DRC error, an LVS match against the
+at 55f72f3; 46 s wall, 70 s CPU) finds no DRC error, an LVS match against the
 revised cells' netlist, no wrong decision of the extracted core alone for
 alternating 2 mV inputs at tt, ss_cold and ff_hot, and catches the planted
 latch_gate_net fault by LVS (SIGNOFF PASS).
@@ -246,8 +246,8 @@ nodes named.
 | twin pair | first (fF) | second (fF) | difference |
 |---|---|---|---|
 | LP, LN | 5.93 | 5.92 | 0.17 % |
-| OP, ON | 37.21 | 37.43 | 0.59 % |
-| OP2, ON2 | 28.31 | 28.17 | 0.47 % |
+| OP, ON | 37.26 | 37.48 | 0.59 % |
+| OP2, ON2 | 28.29 | 28.16 | 0.47 % |
 | INP, INN | 15.29 | 15.16 | 0.88 % |
 | OP-TAIL, ON-TAIL | 10.75 | 10.93 | 1.65 % |
 | INP-ON, INN-OP | 1.69 | 1.71 | 1.26 % |
@@ -255,13 +255,13 @@ nodes named.
 | OP-ON2, ON-OP2 (second stage's input to output) | 0.36 | 0.36 | 0.00 % |
 
 The other nodes' wiring from the same extraction is in the next table; the
-core's total is 442.4 fF.
+core's total is 444.0 fF.
 
 | node | wiring (fF) | node | wiring (fF) |
 |---|---|---|---|
 | TAIL, TAIL2 | 39.8, 14.4 | EQ, EQB | 11.9, 15.6 |
-| OP-ON, OP2-ON2, LP-LN | 7.6, 7.4, 1.7 | EN, ENB, PR | 26.8, 12.0, 23.8 |
-| T (latch tail) | 2.4 | SETB, RSTB | 6.2, 6.1 |
+| OP-ON, OP2-ON2, LP-LN | 7.6, 7.4, 1.7 | EN, ENB, PR | 26.8, 12.0, 24.0 |
+| T (latch tail) | 2.4 | SETB, RSTB | 6.3, 6.2 |
 | IP, IN | 3.2, 3.5 | DOUT, DOUTB | 4.3, 4.2 |
 
 OP and ON carry less wiring than on the previous drawing (38.5 and 39.3 fF), but
@@ -270,9 +270,9 @@ as wide, LP and LN each have two drain columns and four gate columns that
 cross between the latch's N and P strips, and the SR detector sits past the
 end dummy. On the extracted core the resolve bench (`signoff sim
 signoff/yarcol.toml resolve --corner ss_cold --samples 0 -j 1`, 2026-12-26,
-layout at a4980bc) reads 2.92 to 3.12 ns from EQ's release to DOUT at -20 C
+layout at 55f72f3) reads 2.92 to 3.12 ns from EQ's release to DOUT at -20 C
 (limit 4 ns, design target 3.2 ns) and up to 6.18 ns from EN; the schematic
-core reads 3.02 to 3.03 ns with the same command and `--schematic`. In the
+core reads 2.97 ns with the same command and `--schematic`. In the
 extracted netlist EQB is the core's own net eqb, OP2 and ON2 are op2 and on2,
 and the second stage's tail is xpre2_tail. The column's configuration has not been run on this
 drawing. comparator_core_sch carries wire estimates of 38.5 and 39.3 fF on OP
