@@ -5,25 +5,26 @@
 #   layout/comparator_core.tcl
 # writes build/layout/comparator_core.mag and build/layout/comparator_core.gds.
 #
-# Analog rows: every device finger is one nf=1 device from the kit's
-# generator. Rows run left to right about x = 0; a row's right half mirrors
-# its left half, so each P-side net has an N-side twin with the same wiring.
-# Each row has a channel of gate tracks below it and a channel of source/drain
-# tracks above it (metal2), reached by metal1 stubs; vertical metal3 spines
-# join a net's tracks. The upper input pair row is drawn upside down, so both
-# pair rows' drains meet in one channel, with the loads in the row just
-# below. Wires are of minimum width.
-# Latch block: every device on LP and LN, drawn by hand in four strips about
-# x = 0 (latch_block below), so that LP and LN stay on local interconnect.
-# Logic row: the EQ delay chain, its gates and the SR stage's output NANDs
-# drawn as one standard-cell style row (N under P, gates joined through a
+# Analog rows (preamp and preamp2): every device finger is one nf=1 device
+# from the kit's generator. Each row is drawn as its left half and that
+# half's mirror image about x = 0 with every net exchanged for its twin, so
+# OP's wiring is ON's mirrored. Each row has a channel of gate tracks below
+# it and a channel of source/drain tracks above it (metal2), reached by
+# metal1 stubs; a twin pair's tracks change sides at x = 0. Vertical metal3
+# spines join a net's tracks. Folded rows are drawn upside down, so that two
+# rows' source/drain channels meet. Wires are of minimum width.
+# Latch block: the injection pair, equalizers, steering and hold switches,
+# latch and the SR stage's inputs, drawn by hand in strips about x = 0
+# (latch_block below); LP and LN stay on local interconnect and poly.
+# Logic row: the EQ pulse generator and the SR stage's output NANDs drawn as
+# one standard-cell style row (N under P, gates joined through a
 # local-interconnect channel), so that each stage-to-stage node is a micron
 # or two of li.
 
 # ------------------------------- sizes --------------------------------------
 # Taken from build/xschem/comparator_core.spice. W is the device's total
-# width; each finger is one nf=1 device of width W/fingers. The latch block's
-# devices are sized where latch_block draws them.
+# width; each finger is one nf=1 device of width W/fingers (the latch
+# block's devices too, which latch_block draws by hand from these sizes).
 # device   model          W      L     fingers  drain    gate     source
 set devices {
   MTAIL1   pfet_01v8      4      1     1        TAIL     VBP      VDD
@@ -32,11 +33,49 @@ set devices {
   MTAIL4   pfet_01v8      4      1     1        TAIL     VBP      VDD
   MINP     pfet_01v8      96     0.18  16       ON       INP      TAIL
   MINN     pfet_01v8      96     0.18  16       OP       INN      TAIL
-  MLOADP   nfet_01v8      7.5    1     2        OP       OP       VSS
-  MLOADN   nfet_01v8      7.5    1     2        ON       ON       VSS
-  MFBP     nfet_01v8      5.2    1     2        OP       ON       VSS
-  MFBN     nfet_01v8      5.2    1     2        ON       OP       VSS
-  MRST     nfet_01v8      1      0.15  1        OP       PR       ON
+  MLOADP   nfet_01v8_lvt  7.5    1     2        OP       OP       VSS
+  MLOADN   nfet_01v8_lvt  7.5    1     2        ON       ON       VSS
+  MFBP     nfet_01v8_lvt  5.2    1     2        OP       ON       VSS
+  MFBN     nfet_01v8_lvt  5.2    1     2        ON       OP       VSS
+  MRST     nfet_01v8      2      0.15  2        OP       PR       ON
+  M2TAIL1  pfet_01v8      4      1     1        TAIL2    VBP      VDD
+  M2TAIL2  pfet_01v8      4      1     1        TAIL2    VBP      VDD
+  M2INP    pfet_01v8      24     0.18  8        ON2      OP       TAIL2
+  M2INN    pfet_01v8      24     0.18  8        OP2      ON       TAIL2
+  M2LOADP  nfet_01v8      3.75   1     2        OP2      OP2      VSS
+  M2LOADN  nfet_01v8      3.75   1     2        ON2      ON2      VSS
+  M2FBP    nfet_01v8      2.6    1     2        OP2      ON2      VSS
+  M2FBN    nfet_01v8      2.6    1     2        ON2      OP2      VSS
+  M2RST    nfet_01v8      2      0.15  2        OP2      PR       ON2
+  MINJP    nfet_01v8      18     0.25  4        IP       ON2      VSS
+  MINJN    nfet_01v8      18     0.25  4        IN       OP2      VSS
+  MSTP     nfet_01v8      0.42   0.15  1        LP       EN       IP
+  MSTN     nfet_01v8      0.42   0.15  1        LN       EN       IN
+  MDUP     nfet_01v8      0.42   0.15  1        VDD      ENB      IP
+  MDUN     nfet_01v8      0.42   0.15  1        VDD      ENB      IN
+  MEQIP    nfet_01v8      0.42   0.15  1        IP       ENB      IM
+  MEQIN    nfet_01v8      0.42   0.15  1        IN       ENB      IM
+  MEQN     nfet_01v8_lvt  2.52   0.15  1        LP       EQ       LN
+  MEQDP    nfet_01v8_lvt  1.9    0.15  1        LP       EQB      LP
+  MEQDN    nfet_01v8_lvt  1.9    0.15  1        LN       EQB      LN
+  MEQP     pfet_01v8_lvt  1.68   0.35  1        LP       EQB      LN
+  MEQDPP   pfet_01v8_lvt  1.26   0.35  1        LP       EQ       LP
+  MEQDPN   pfet_01v8_lvt  1.26   0.35  1        LN       EQ       LN
+  MPREP    pfet_01v8      0.42   0.15  1        LP       EN       VDD
+  MPREN    pfet_01v8      0.42   0.15  1        LN       EN       VDD
+  MTAIL    nfet_01v8      0.75   0.3   1        T        EN       VSS
+  MXNP     nfet_01v8      4      0.3   4        LP       LN       T
+  MXNN     nfet_01v8      4      0.3   4        LN       LP       T
+  MXPP     pfet_01v8      8      0.3   4        LP       LN       VDD
+  MXPN     pfet_01v8      8      0.3   4        LN       LP       VDD
+  MDETP    nfet_01v8      0.84   0.15  1        XP       LP       LN
+  MDETN    nfet_01v8      0.84   0.15  1        XN       LN       LP
+  MGATP    nfet_01v8      0.84   0.15  1        SETB     EN       XP
+  MGATN    nfet_01v8      0.84   0.15  1        RSTB     EN       XN
+  MPULP    pfet_01v8      0.42   0.15  1        SETB     LP       VDD
+  MPULN    pfet_01v8      0.42   0.15  1        RSTB     LN       VDD
+  MHOLDP   pfet_01v8      0.42   0.15  1        SETB     EN       VDD
+  MHOLDN   pfet_01v8      0.42   0.15  1        RSTB     EN       VDD
   MNENB    nfet_01v8      0.42   0.15  1        ENB      EN       VSS
   MPENB    pfet_01v8      0.84   0.15  1        ENB      EN       VDD
   MNDLY1   nfet_01v8      0.42   0.8   1        D1       EN       VSS
@@ -47,8 +86,8 @@ set devices {
   MPDLY3   pfet_01v8      0.42   0.8   1        D3       D2       VDD
   MNDLY4   nfet_01v8      0.42   0.8   1        D4       D3       VSS
   MPDLY4   pfet_01v8      0.42   0.8   1        D4       D3       VDD
-  MNDLY5   nfet_01v8      0.42   0.15  1        DB       D4       VSS
-  MPDLY5   pfet_01v8      0.84   0.15  1        DB       D4       VDD
+  MNDLY5   nfet_01v8      0.84   0.15  1        DB       D4       VSS
+  MPDLY5   pfet_01v8      1.68   0.15  1        DB       D4       VDD
   MNDLY6   nfet_01v8      0.42   0.15  1        D        DB       VSS
   MPDLY6   pfet_01v8      0.84   0.15  1        D        DB       VDD
   MSKN     nfet_01v8      0.42   0.15  1        DBS      VDD      DB
@@ -57,10 +96,10 @@ set devices {
   MNBEQ    nfet_01v8      0.84   0.15  1        EQ_mid   D        VSS
   MPAEQ    pfet_01v8      0.84   0.15  1        EQ       EN       VDD
   MPBEQ    pfet_01v8      0.84   0.15  1        EQ       D        VDD
-  MNAEQB   nfet_01v8      0.42   0.15  1        EQB      ENB      VSS
-  MNBEQB   nfet_01v8      0.42   0.15  1        EQB      DBS      VSS
-  MPAEQB   pfet_01v8      1.68   0.15  1        EQB_mid  ENB      VDD
-  MPBEQB   pfet_01v8      1.68   0.15  1        EQB      DBS      EQB_mid
+  MNAEQB   nfet_01v8      0.84   0.15  1        EQB      ENB      VSS
+  MNBEQB   nfet_01v8      0.84   0.15  1        EQB      DBS      VSS
+  MPAEQB   pfet_01v8      5      0.15  1        EQB_mid  ENB      VDD
+  MPBEQB   pfet_01v8      5      0.15  1        EQB      DBS      EQB_mid
   MNAPR    nfet_01v8      0.42   0.15  1        PR       EN       VSS
   MNBPR    nfet_01v8      0.42   0.15  1        PR       DB       VSS
   MPAPR    pfet_01v8      0.84   0.15  1        PR_mid   EN       VDD
@@ -76,21 +115,41 @@ set devices {
 }
 
 # ------------------------------- rows ---------------------------------------
-# Bottom to top. Each device's fingers are shared out evenly over its places.
-# Left, centre and right parts; the right part's fingers are mirrored, so the
-# drain of a P-side finger and of its N-side twin both face outward. A device
-# named on both sides has one finger each side of the axis (common centroid).
-# "dummy" is a finger sized as its neighbour, tied off to the row's rail.
+# Bottom to top. Each row lists its left half, outer end first; the right
+# half is drawn as its mirror image about x = 0, each finger replaced by its
+# twin (MINP by MINN, OP by ON), so every P-side net and its N-side twin have
+# the same wiring mirrored. The first stage's pair lies in two rows, each
+# device in four places, two on each side (a 2 x 2 common centroid); the
+# second stage's pair is one row, BAAB BAAB, common centroid along it; the
+# loads interleave. Each device's fingers are shared out evenly over its
+# places; fingers of one device side by side share a source or drain.
+# "dummy" is a finger sized as its inner neighbour, tied off to the row's
+# rail. The PR switches stand outside the loads rows' end dummies.
+# Kind n or p; ^ draws the row upside down on the source/drain channel of
+# the row below; = puts the row's gate channel together with the upside-down
+# row's below it (the second pair's gates and the first loads' are OP and
+# ON).
 # The latch block sits just above the logic row that drives EQ and EQB.
-# row        kind   left                                  centre  right
+# row         kind   left half, outer end first
+# Drawn by the latch block (latch_block below), one finger width each.
+set block_devices {MINJP MINJN MSTP MSTN MDUP MDUN MEQIP MEQIN MEQN MEQDP MEQDN
+                   MEQP MEQDPP MEQDPN MPREP MPREN MTAIL MXNP MXNN MXPP MXPN
+                   MDETP MDETN MGATP MGATN MPULP MPULN MHOLDP MHOLDN}
 set rows {
-  logic      logic  {}                                    {}      {}
-  latch      block  {}                                    {}      {}
-  loads      n  {dummy MFBP MLOADP MLOADN MFBN} {MRST}  {MFBN MLOADN MLOADP MFBP dummy}
-  pair_lower p  {dummy MINP MINN}                          {}      {MINN MINP dummy}
-  pair_upper p^ {dummy MINN MINP}                          {}      {MINP MINN dummy}
-  tail       p  {dummy MTAIL1 MTAIL2}                      {}      {MTAIL3 MTAIL4 dummy}
+  logic       logic  {}
+  latch       block  {}
+  loads2      n      {M2RST dummy M2LOADP M2FBP M2LOADN M2FBN}
+  tail2       p      {dummy M2TAIL1}
+  pair2       p^     {dummy M2INN M2INP M2INP M2INN M2INN M2INP M2INP M2INN}
+  loads       n      {MRST dummy MLOADP MFBP MLOADN MFBN}
+  pair_lower  p      {dummy MINP MINN}
+  pair_upper  p^     {dummy MINN MINP}
+  tail        p      {dummy MTAIL1 MTAIL2}
 }
+# Twins other than by a P or N ending (a device with no twin is its own).
+set device_twins {MTAIL1 MTAIL4  MTAIL2 MTAIL3  M2TAIL1 M2TAIL2}
+# Net twins; every other net is its own.
+set net_twins {OP ON  OP2 ON2  INP INN  LP LN  IP IN  XP XN  SETB RSTB  DOUT DOUTB}
 
 # Logic row, left to right: one column a gate, its N device under its P
 # device. A name ending in ~ puts the drain on the left, else the source.
@@ -121,27 +180,38 @@ set logic {
 # Track order in a channel, first nearest the devices' own side. A "|" is a
 # shield track of the row's rail, so that each twin pair has the same
 # neighbours; nets not named here follow in alphabetical order.
-set track_order {VSS VDD | OP | ON | INP INN | SETB RSTB |
-                 DOUT DOUTB | TAIL EN ENB EQ PR EQB VBP}
-# Rows whose gate channel takes two nets in the other order: INP and INN,
-# so that each lies next to the pair rows' gates once; VBP above the tail
-# row's VDD track, which shields the lines from the bias.
-set swap_gate_tracks {pair_upper {INP INN}  tail {VDD VBP}}
+set track_order {VSS VDD | OP ON | OP2 ON2 | INP INN | SETB RSTB |
+                 DOUT DOUTB | TAIL TAIL2 EN ENB EQ PR EQB VBP}
+# Rows whose gate channel takes two nets in the other order: VBP above the
+# tail rows' VDD track, which shields the lines from the bias.
+set swap_gate_tracks {tail {VDD VBP}  tail2 {VDD VBP}}
+# In an analog row's channels a twin pair's tracks swap places at x = 0
+# (the P net nearer on the left, the N net on the right), so that each half
+# of the one is the mirror image of the other's other half; the N net
+# crosses over on metal3, and rows leave a gap about the axis for it.
+set centre_gap 2.0
+set cross_x    0.45
+# A rail or other net with spines at both edges runs a track across the
+# core only where its terminals come this near the axis on both sides.
+set join_x     4.0
 # Metal3 spines join a net's tracks. Twin pairs take slots mirrored about
 # x = 0 (P side left); centre nets take x = 0, or a mirrored pair of slots;
 # the rails run at both outer edges; any other net takes the free slot
 # nearest its own devices.
-set twins   {OP ON  INP INN  DOUT DOUTB  RSTB SETB}
-# OP and ON reach the injection pair's gates beside the latch block; their
-# spines keep clear of the EQ and EN spines on the axis, since each femtofarad
-# from EQ kicks the pair's gates at release.
-set spine_from {OP 8}
-set centred {EQ EN TAIL EQB PR}
-set edges   {VSS VDD}
+set twins   {OP ON  OP2 ON2  INP INN  DOUT DOUTB  SETB RSTB}
+# First slots tried: OP2 and ON2 reach the injection pair's gates from
+# outside the latch block, clear of LP and LN and of the EQ and EN spines on
+# the axis (each femtofarad from EQ kicks the pair's gates at release); the
+# lines' spines stand clear of the tail spines by the MIMs' 1.34 um, and
+# OP's and ON's end just below them; SETB and RSTB come down over the SR
+# stage's drains in the latch block.
+set spine_from {OP 9  INP 7  OP2 2  SETB 7}
+set centred {EQ EN TAIL TAIL2 EQB}
+set edges   {VSS VDD VBP PR}
 # Labels: the ports, and inner nets that benches probe (flat names); the
 # noise bench holds EQB from outside, so it names it even under a layout fault.
 set ports {INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS}
-set probes {OP OP  ON ON  TAIL xpre_tail  EQB xlat_eqb}
+set probes {OP OP  ON ON  OP2 OP2  ON2 ON2  TAIL xpre_tail  TAIL2 xpre2_tail  EQB EQB}
 # Spines that run to the core's top edge, where the lines arrive.
 set to_top {INP INN}
 
@@ -153,6 +223,7 @@ set track_p    0.46
 set stub_w     0.14   ;# metal1 stub
 set spine_w    0.30   ;# metal3 spine
 set spine_p    0.70
+set mim_gap    1.45   ;# output spine's end to the MIM above it (capm.11, 1.34)
 set out_dir    build/layout
 # logic row
 set lc_gap     0.08   ;# gate edge to contact edge (0.055 rule; room for gate pads)
@@ -244,7 +315,24 @@ proc finger_step {prev f} {
     return [expr {$pm eq $model ? $unit_gap : $flavour_gap}]
 }
 
+foreach {a b} $net_twins { set twin_net($a) $b; set twin_net($b) $a }
 proc mirror_net {name} {
+    global twin_net
+    if {[info exists twin_net($name)]} {return $twin_net($name)}
+    return $name
+}
+proc device_of {name} {
+    global device
+    return [dict get $device $name]
+}
+proc finger_w {name} {
+    set d [device_of $name]
+    return [grid [expr {[dict get $d w] / double([dict get $d fingers])}]]
+}
+proc twin_device {name} {
+    global device_twins
+    if {[dict exists $device_twins $name]} {return [dict get $device_twins $name]}
+    foreach {a b} $device_twins { if {$b eq $name} {return $a} }
     if {[regexp {^(.*)P$} $name - stem]} {return ${stem}N}
     if {[regexp {^(.*)N$} $name - stem]} {return ${stem}P}
     return $name
@@ -260,68 +348,144 @@ foreach {name model w l fingers d g s} $devices {
     dict set device $name [dict create model $model w $w l $l fingers $fingers d $d g $g s $s]
     set places($name) 0
 }
-foreach {row kind left centre right} $rows {
-    foreach name [concat $left $centre $right] {
-        if {$name ne "dummy"} {incr places($name)}
+foreach {row kind left} $rows {
+    foreach name $left {
+        if {$name ne "dummy"} {incr places($name); incr places([twin_device $name])}
     }
 }
 foreach {n p} $logic {
     foreach name [list $n $p] { set places([string trimright $name ~]) 1 }
 }
 foreach name [dict keys $device] {
+    if {$name in $block_devices} continue
     set fingers [dict get $device $name fingers]
     if {$places($name) == 0 || $fingers % $places($name) != 0} {
         error "$name: $fingers fingers do not share out over $places($name) places"
     }
 }
 
-# Fingers of each row, left to right: model w l drain gate source.
-proc row_fingers {kind left centre right} {
+# Fingers of a row's left half, outer end first: name model w l, the nets
+# of the finger's left stripe, gate and right stripe. Counted from the axis,
+# the first finger faces its drain outward and each next one turns about, so
+# that fingers of one device side by side share a stripe; the rows' orders
+# give a device and its twin as many fingers each way.
+proc row_fingers {kind left} {
     global device places
     set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set list {}
-    foreach part {left centre right} flip {0 0 1} {
-        foreach name [set $part] {
-            if {$name eq "dummy"} {lappend list dummy; continue}
-            set d [dict get $device $name]
-            set count [expr {[dict get $d fingers] / $places($name)}]
-            set w [expr {[dict get $d w] / double([dict get $d fingers])}]
-            set nets [list [dict get $d d] [dict get $d g] [dict get $d s]]
-            if {$flip} {set nets [lreverse $nets]}
-            for {set i 0} {$i < $count} {incr i} {
-                lappend list [list [dict get $d model] $w [dict get $d l] {*}$nets]
-            }
+    foreach name $left {
+        if {$name eq "dummy"} {lappend list dummy; continue}
+        set d [dict get $device $name]
+        set count [expr {[dict get $d fingers] / $places($name)}]
+        set w [grid [expr {[dict get $d w] / double([dict get $d fingers])}]]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend list [list $name [dict get $d model] $w [dict get $d l] [dict get $d d] [dict get $d g] [dict get $d s]]
         }
     }
-    for {set i 0} {$i < [llength $list]} {incr i} {
-        if {[lindex $list $i] ne "dummy"} continue
-        set near [lindex $list [expr {$i == 0 ? 1 : $i - 1}]]
-        lset list $i [list [lindex $near 0] [lindex $near 1] [lindex $near 2] $rail $rail $rail]
-    }
-    # Every other finger, counted from the axis, turned about, so that
-    # neighbours face each other drain to drain and source to source.
     set n [llength $list]
     for {set i 0} {$i < $n} {incr i} {
-        if {int(floor(abs($i - ($n - 1) / 2.0))) % 2 == 1} {
-            lassign [lindex $list $i] model w l d g s
-            lset list $i [list $model $w $l $s $g $d]
-        }
+        if {[lindex $list $i] eq "dummy" || ($n - 1 - $i) % 2 == 0} continue
+        lassign [lindex $list $i] name model w l a g b
+        lset list $i [list $name $model $w $l $b $g $a]
+    }
+    for {set i [expr {[llength $list] - 1}]} {$i >= 0} {incr i -1} {
+        if {[lindex $list $i] ne "dummy"} continue
+        set near [lindex $list [expr {$i + 1}]]
+        lset list $i [list dummy {*}[lrange $near 1 3] $rail $rail $rail]
     }
     return $list
 }
 
-proc in_order {nets} {
+# The mirror twin of a finger: the twin device, its stripes' nets mirrored
+# and exchanged.
+proc twin_finger {f} {
+    lassign $f name model w l a g b
+    set twin [expr {$name eq "dummy" ? "dummy" : [twin_device $name]}]
+    return [list $twin $model $w $l [mirror_net $b] [mirror_net $g] [mirror_net $a]]
+}
+
+# Fingers of a whole row, left to right, each with the x of its cell's left
+# edge: the left half ends centre_gap / 2 left of the axis, and the right
+# half is its mirror image.
+proc place_row {kind left} {
+    global centre_gap
+    set half [row_fingers $kind $left]
+    set x [expr {-$centre_gap / 2.0}]
+    set placed {}
+    set next ""
+    foreach f [lreverse $half] {
+        set c [finger_cell {*}[lrange $f 1 3]]
+        if {$next ne ""} {
+            set x [expr {$x - [finger_step [lrange $f 1 end] [lrange $next 1 end]]}]
+        }
+        set x [expr {$x - [dict get $c width]}]
+        set placed [linsert $placed 0 [list $f [grid $x]]]
+        set next $f
+    }
+    set row $placed
+    foreach p [lreverse $placed] {
+        lassign $p f x
+        set c [finger_cell {*}[lrange $f 1 3]]
+        lappend row [list [twin_finger $f] [grid [expr {-$x - [dict get $c width]}]]]
+    }
+    return $row
+}
+
+# A device and its twin have their drains to the same side equally often;
+# the log gives each device's finger count each way and centroid.
+proc check_row {row} {
+    global device
+    set out {}
+    foreach p $row {
+        lassign $p f x
+        lassign $f name model w l a g b
+        if {$name eq "dummy"} continue
+        set c [finger_cell $model $w $l]
+        dict incr out "$name [expr {$a eq [dict get $device $name d] ? {drain-left} : {drain-right}}]"
+        dict lappend sum $name [expr {$x + [dict get $c width] / 2.0}]
+    }
+    dict for {name xs} $sum {
+        set twin [twin_device $name]
+        set same 1
+        foreach t {d g s} {
+            if {[dict get $device $twin $t] ne [dict get $device $name $t]} {set same 0}
+        }
+        if {$same} continue
+        foreach way {drain-left drain-right} {
+            set m [expr {[dict exists $out "$name $way"] ? [dict get $out "$name $way"] : 0}]
+            set n [expr {[dict exists $out "$twin $way"] ? [dict get $out "$twin $way"] : 0}]
+            if {$m != $n} {error "$name has $m fingers $way, its twin $twin $n"}
+        }
+        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        puts "device $name: [llength $xs] fingers, centroid x = [format %.3f $mean] um"
+    }
+}
+
+# With shield_rails, a rail also takes a shield between it and the next
+# net (the latch block's channels, whose twin tracks do not swap sides).
+proc in_order {nets {shield_rails 0}} {
     global track_order
     set list {}
     foreach net [concat $track_order | [lsort $nets]] {
         if {$net eq "|"} {
-            if {[llength $list] && [lindex $list end] ni {| VSS VDD}} {lappend list |}
+            set after [expr {$shield_rails ? {|} : {| VSS VDD}}]
+            if {[llength $list] && [lindex $list end] ni $after} {lappend list |}
         } elseif {$net in $nets && $net ni $list} {
             lappend list $net
         }
     }
     if {[lindex $list end] eq "|"} {set list [lrange $list 0 end-1]}
-    return $list
+    # A free place between a twin pair's tracks ("_"): side by side they
+    # coupled 10 fF.
+    global twin_net
+    set out {}
+    foreach net $list {
+        if {[llength $out] && [info exists twin_net($net)] && [lindex $out end] eq $twin_net($net)} {
+            lappend out _
+        }
+        lappend out $net
+    }
+    return $out
 }
 
 # ------------------------------- logic row ----------------------------------
@@ -594,14 +758,16 @@ proc tap_rail {kind x1 x2 y ends {cuts {}}} {
 }
 
 # ------------------------------- latch block --------------------------------
-# Every device on LP and LN, drawn by hand about x = 0 as four diffusion
-# strips: equalizer N (with the EN switches to IP and IN), latch N (with the
-# SR stage's N inputs), latch P (with the SR stage's pull-ups) and equalizer
-# P (with the precharge), the tail switch between the two N strips, and the
-# injection pair beside the equalizer N strip. LP and LN
-# stay on local interconnect inside the block, so that each carries a few
-# femtofarads and its twin the same; the other nets reach the channel below
-# (terminals down) or above (terminals up) on metal1.
+# Every device of eq_latch and the SR stage's inputs, drawn by hand about
+# x = 0 as six diffusion strips, bottom to top: the injection pair (BBAA
+# BBAA, end dummies, the hold-up switches past them), equalizer N (with the
+# EN switches to IP and IN and the injection-node equalizer), the tail
+# switch, latch N (interdigitated, end dummies, the SR detector past them),
+# latch P (the same, the SR pull-up and hold switch past them) and
+# equalizer P (with the precharge). LP and LN stay on local interconnect and
+# poly, each the other's mirror image; the other nets reach the channel
+# below (terminals down) or above (terminals up) on metal1, or a spine where
+# they stand (taps).
 
 # One strip of gates and contacts, mirrored about x = 0, bottom edge at y0.
 # centre: {c NET}, {g NET W L FLAVOUR} or {gap X} (two strips, their inner
@@ -750,216 +916,374 @@ proc contact_x {strip net {k 0}} {
     return [lindex [lsort -real -decreasing $xs] $k]
 }
 
+# The latch's interdigitated strip, one side from the axis outward: A, B
+# fingers of width w and length l (A: gate LN, drain LP; B: gate LP, drain
+# LN), AABB, the sources on net src, then an end dummy with its gate on dg.
+proc latch_side {w l src dg} {
+    set g0 [list g LN $w $l std]
+    set g1 [list g LP $w $l std]
+    return [list {sp 0.13} $g0 {sp 0.13} {c LP} {sp 0.13} $g0 {sp 0.13} [list c $src] \
+        {sp 0.13} $g1 {sp 0.13} {c LN} {sp 0.13} $g1 {sp 0.13} [list c $src] \
+        {sp 0.13} [list g $dg $w $l std] {sp 0.13} [list c $src]]
+}
+# A poly contact with its li pad along y, and its mirror image.
+proc mpc {x y} {
+    pc_at $x $y v
+    pc_at [expr {-$x}] $y v
+}
+# A rectangle and its mirror image about x = 0.
+proc mrect {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+# li top of the k-th contact of a net left of the axis, nearest first.
+proc contact_top {strip net {k 0}} {
+    set cs {}
+    foreach c [dict get $strip contacts] {
+        if {[lindex $c 0] eq $net && [lindex $c 1] < 0.001} {lappend cs $c}
+    }
+    return [lindex [lsort -real -decreasing -index 1 $cs] $k 3]
+}
 # Draws the block with its VSS tap's centre at y0; returns the terminals
-# that the channels below and above join, and the block's extent.
+# that the channels below and above join, the taps (net, x, y of a via1 that
+# a metal2 jog joins to the net's nearest spine), and the block's extent.
 proc latch_block {y0} {
-    set down {}; set up {}
-
-    # ---- equalizer N: MEQN in the centre, its dummies, the EN switch to IP
-    # and, outermost, the injection-node equalizer MEQIP from IP to IM
-    set yd [expr {$y0 + 1.6}]
-    set D [strip n $yd {g EQ 1.26 0.15 lvt} {
-        {sp 0.18} {c LP} {sp 0.13} {g EQB 0.95 0.15 lvt} {sp 0.13} {c LP}
-        {sp 0.2} {g EN 0.42 0.15 std} {c IP} {g ENB 0.42 0.15 std} {c IM}}]
-    set d_top [expr {$yd + 1.26}]
-    # IM: the two equalizer halves' outer contacts, each on li up over the
-    # strip and in, joined on metal1 across the axis (clear of the EN drop
-    # just outside the contact)
-    set x_im [contact_x $D IM]
-    set y_im [expr {$yd + 0.72}]
-    set x_imc [expr {$x_im + 0.25}]
-    both li_wire $x_im [expr {$yd + 0.3}] $x_im $y_im
-    both li_wire $x_im $y_im $x_imc $y_im
-    both mcon_at $x_imc $y_im
-    rect m1 $x_imc [expr {$y_im - 0.07}] [expr {-$x_imc}] [expr {$y_im + 0.07}]
-    # ENB: each equalizer half's gate down to a contact below the strip
-    set xe [gate_x $D ENB]
-    set y_enbi [expr {$yd - 0.7}]
-    both poly_wire $xe [expr {$yd - 0.13}] $xe $y_enbi
-    both pc_at $xe $y_enbi
-    both mcon_at $xe $y_enbi
-    lappend down [list ENB $xe $y_enbi] [list ENB [expr {-$xe}] $y_enbi]
-
-    # EQ: MEQN's gate to a bar below, contacted each side
-    set y_eq [expr {$y0 + 0.5}]
-    poly_wire 0 [expr {$yd - 0.13}] 0 $y_eq
-    poly_wire -0.45 $y_eq 0.45 $y_eq
-    foreach x {-0.45 0.45} {
-        pc_at $x $y_eq v
-        mcon_at $x $y_eq
-        lappend down [list EQ $x $y_eq]
+    # finger widths and lengths from the device table
+    foreach {var name} {w_inj MINJP w_sw MSTP w_du MDUP w_eqi MEQIP w_eqn MEQN w_eqd MEQDP
+                        w_eqp MEQP w_eqpd MEQDPP w_pre MPREP w_tail MTAIL w_xf MXNP w_xpf MXPP
+                        w_sr MDETP w_gat MGATP w_pu MPULP w_hold MHOLDP} {
+        set $var [finger_w $name]
     }
-    # EQB: each dummy's gate out to a contact below the strip
-    set y_eqb [expr {$yd - 0.55}]
-    set xq [gate_x $D EQB]
-    set x_eqb [expr {$xq - 0.45}]
-    both poly_wire $xq [expr {$yd - 0.13}] $xq $y_eqb
-    both poly_wire $xq $y_eqb $x_eqb $y_eqb
-    both pc_at $x_eqb $y_eqb
-    both mcon_at $x_eqb $y_eqb
-    lappend down [list EQB $x_eqb $y_eqb] [list EQB [expr {-$x_eqb}] $y_eqb]
-    # ---- injection pair: MINJP's four fingers beside the equalizer strip,
-    # sharing IP with the switch MSTP; MDUP holds IP up while EN is low
-    set J [strip n $yd {gap 2.55} {
-        {c IP} {g ON 4.5 0.25 std} {c VSS} {g ON 4.5 0.25 std} {c IP}
-        {g ON 4.5 0.25 std} {c VSS} {g ON 4.5 0.25 std} {sp 0.13} {c IP}
-        {sp 0.13} {g ENB 0.42 0.15 std} {c VDD}}]
-    set y_on [expr {$yd - 0.4}]
-    set x_on [contact_x $J IP 1]
-    foreach k {0 1 2 3} {
-        set gx [gate_x $J ON $k]
-        foreach x [list $gx [expr {-$gx}]] {
-            rect poly [expr {$x - 0.125}] [expr {$y_on - 0.075}] [expr {$x + 0.125}] $yd
+    set l_inj [dict get [device_of MINJP] l]
+    set l_sw [dict get [device_of MSTP] l]
+    set l_tail [dict get [device_of MTAIL] l]
+    set l_x [dict get [device_of MXNP] l]
+    set down {}; set up {}; set taps {}
+
+    # ---- injection pair: one strip, BBAA BBAA, drains up, gates paired
+    # below each drain; an end dummy each side on VSS, and past it the
+    # hold-up switch MDUN (MDUP on the right)
+    set yj [expr {$y0 + 1.4}]
+    set inj [list g ON2 $w_inj $l_inj std]
+    set jn  [list g OP2 $w_inj $l_inj std]
+    set J [strip n $yj {c VSS} [list \
+        $inj {c IP} $inj {c VSS} $jn {c IN} $jn {c VSS} \
+        [list g VSS $w_inj $l_inj std] {c VSS} \
+        {sp 0.45} {c IN} [list g ENB $w_du $l_sw std] {c VDD}]]
+    set j_top [expr {$yj + $w_inj}]
+    # gates of each drain's two fingers joined below it, contacted there
+    set y_u [expr {$yj - 0.45}]
+    foreach c [dict get $J contacts] {
+        lassign $c net cx
+        if {$net ni {IP IN} || abs($cx) > -[contact_x $J VSS 3]} continue
+        set gates {}
+        foreach g [dict get $J gates] {
+            if {abs([lindex $g 1] - $cx) < 0.4} {lappend gates $g}
         }
+        if {[llength $gates] != 2} {error "injection pair: drain at $cx has [llength $gates] gates"}
+        lassign [lsort -real [list [lindex $gates 0 1] [lindex $gates 1 1]]] ga gb
+        rect poly [expr {$ga - $l_inj / 2}] [expr {$y_u - 0.165}] [expr {$gb + $l_inj / 2}] [expr {$yj - 0.13}]
+        pc_at $cx $y_u v
+        mcon_at $cx $y_u
+        lappend ugates([lindex $gates 0 0]) $cx
     }
-    both poly_wire [gate_x $J ON 0] $y_on [gate_x $J ON 3] $y_on
-    set y_onpc [expr {$y_on - 0.2}]
-    both pc_at $x_on $y_onpc
-    both mcon_at $x_on $y_onpc
-    lappend down [list ON $x_on $y_onpc] [list OP [expr {-$x_on}] $y_onpc]
-    set gx [gate_x $J ENB]
-    set x_enb [expr {$gx + 0.45}]
-    set y_enb [expr {$y0 + 0.7}]
-    both poly_wire $gx [expr {$yd - 0.13}] $gx $y_enb
-    both poly_wire $gx $y_enb $x_enb $y_enb
-    both pc_at $x_enb $y_enb
-    both mcon_at $x_enb $y_enb
-    lappend down [list ENB $x_enb $y_enb] [list ENB [expr {-$x_enb}] $y_enb]
-    set xv [contact_x $J VDD]
-    both mcon_at $xv [expr {$yd + 0.21}]
-    lappend down [list VDD $xv [expr {$yd + 0.21}]] [list VDD [expr {-$xv}] [expr {$yd + 0.21}]]
-    foreach k {0 1} {
-        set xs [contact_x $J VSS $k]
-        both li_wire $xs [expr {$yd + 0.1}] $xs $y0
+    # each net's two gate contacts on metal1 down to a metal2 bar of its own
+    # below the strip (ON2's the nearer), which joins the net's spine on its
+    # side
+    foreach net {ON2 OP2} yb [list [expr {$y_u - 0.4}] [expr {$y_u - 0.8}]] {
+        foreach x $ugates($net) {
+            rect m1 [expr {$x - 0.115}] $yb [expr {$x + 0.115}] $y_u
+            via1_at $x $yb
+        }
+        set xs [lsort -real $ugates($net)]
+        m2_wire [lindex $xs 0] $yb [lindex $xs end] $yb
+        set xt [expr {$net eq "ON2" ? [lindex $xs end] : [lindex $xs 0]}]
+        lappend taps [list $net $xt $yb]
     }
-    set y_ip [expr {$yd + 4.5 + 0.35}]
-    foreach k {0 1 2} {
-        set xi [contact_x $J IP $k]
-        both li_wire $xi [expr {$yd + 4.4}] $xi $y_ip
+    # sources down to the tap; each end dummy's gate to its outer source
+    foreach c [dict get $J contacts] {
+        lassign $c net cx y1
+        if {$net eq "VSS"} {li_wire $cx [expr {$y1 + 0.1}] $cx $y0}
     }
-    both li_wire [contact_x $J IP 0] $y_ip [contact_x $J IP 2] $y_ip
-    # IP from the switch's contact to the injection pair's, under the
-    # equalizer half and IM's contact
-    set y_iplink [expr {$yd - 0.28}]
-    both li_wire [contact_x $D IP] [expr {$yd + 0.1}] [contact_x $D IP] $y_iplink
-    both li_wire [contact_x $D IP] $y_iplink [contact_x $J IP 0] $y_iplink
-    both li_wire [contact_x $J IP 0] $y_iplink [contact_x $J IP 0] [expr {$yd + 0.1}]
-    # LP: the strip's contacts to a bar above it
-    set y_lpbar [expr {$d_top - 0.01}]
-    set x_in [contact_x $D LP 0]; set x_out [contact_x $D LP 1]
-    both li_wire $x_in [expr {$yd + 0.5}] $x_in $y_lpbar
-    both li_wire $x_out [expr {$yd + 0.3}] $x_out $y_lpbar
-    both li_wire $x_out $y_lpbar $x_in $y_lpbar
+    set xd [gate_x $J VSS]
+    set xs [contact_x $J VSS 3]
+    mrect poly [expr {$xd - 0.135}] $y_u [expr {$xd + 0.135}] [expr {$yj - 0.13}]
+    mpc $xd $y_u
+    mrect li [expr {$xs - 0.085}] [expr {$y_u - 0.165}] [expr {[contact_x $J VSS 2] + 0.085}] [expr {$y_u + 0.165}]
+    # hold-up switch: gate jogged in under its IN contact, VDD straight down
+    set x_hin [contact_x $J IN 1]
+    set x_hg [gate_x $J ENB]
+    set x_hv [contact_x $J VDD]
+    both poly_wire $x_hg [expr {$yj - 0.13}] $x_hg $y_u
+    mrect poly [expr {$x_hg - 0.075}] [expr {$y_u - 0.165}] [expr {$x_hin + 0.135}] [expr {$y_u + 0.165}]
+    mpc $x_hin $y_u
+    both mcon_at $x_hin $y_u
+    lappend down [list ENB $x_hin $y_u] [list ENB [expr {-$x_hin}] $y_u]
+    both mcon_at $x_hv [expr {$yj + 0.21}]
+    lappend down [list VDD $x_hv [expr {$yj + 0.21}]] [list VDD [expr {-$x_hv}] [expr {$yj + 0.21}]]
 
-    # ---- tail switch, upright under the latch's common source
-    set yt [expr {$d_top + 0.3}]
-    set t_top [expr {$yt + 1.18}]
-    set tg [expr {$yt + 0.59}]
-    rect ndiff -0.375 $yt 0.375 $t_top
+    # ---- equalizer N strip: MEQN in the centre, its dummies, the EN switch
+    # MSTP to IP and, outermost, the injection-node equalizer MEQIP to IM
+    set y_ip [expr {$j_top + 0.35}]
+    set y_in [expr {$y_ip + 0.45}]
+    set y_im [expr {$y_in + 0.45}]
+    set yd [expr {$y_im + 1.4}]
+    set D [strip n $yd [list g EQ $w_eqn 0.15 lvt] [list \
+        {sp 0.18} {c LP} {sp 0.18} [list g EQB $w_eqd 0.15 lvt] {sp 0.18} {c LP} \
+        {sp 0.2} [list g EN $w_sw $l_sw std] {c IP} [list g ENB $w_eqi $l_sw std] {c IM}]]
+    set d_top [expr {$yd + $w_eqn}]
+    # IP and IN: the injection drains, the hold-up switch and MSTP's
+    # contact on metal1 bars above the injection strip
+    foreach net {IP IN} y [list $y_ip $y_in] {
+        set xs {}
+        foreach c [dict get $J contacts] {
+            lassign $c cnet cx - cy2
+            if {$cnet ne $net} continue
+            li_wire $cx [expr {$cy2 - 0.1}] $cx $y
+            mcon_at $cx $y
+            lappend xs $cx
+        }
+        # MSTP's contact stands over an injection drain of the other net:
+        # its li steps inward at the IM bar's height on the way down
+        foreach c [dict get $D contacts] {
+            lassign $c cnet cx cy1
+            if {$cnet ne $net} continue
+            set xj [expr {$cx < 0 ? $cx + 0.32 : $cx - 0.32}]
+            li_wire $cx [expr {$cy1 + 0.1}] $cx $y_im
+            li_wire $cx $y_im $xj $y_im
+            li_wire $xj $y_im $xj $y
+            mcon_at $xj $y
+            lappend xs $xj
+        }
+        rect m1 [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {$y - 0.115}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.115}] [expr {$y + 0.115}]
+    }
+    # IM: both outer contacts on a metal1 bar across
+    set x_im [contact_x $D IM]
+    both li_wire $x_im [expr {$yd + 0.1}] $x_im $y_im
+    both mcon_at $x_im $y_im
+    rect m1 [expr {$x_im - 0.115}] [expr {$y_im - 0.115}] [expr {-$x_im + 0.115}] [expr {$y_im + 0.115}]
+    # terminals that the channel below takes beside the injection strip
+    # (the tail's VSS and ENB), a micron apart, outward from x_e0
+    set x_e0 [expr {[contact_x $J VDD] - 0.6}]
+    # EQB: each dummy's gate down to a contact, onto the EQB spine
+    set xq [gate_x $D EQB]
+    set y_eqb [expr {$yd - 0.45}]
+    both poly_wire $xq [expr {$yd - 0.13}] $xq $y_eqb
+    mpc $xq $y_eqb
+    both mcon_at $xq $y_eqb
+    both via1_at $xq $y_eqb
+    lappend taps [list EQB $xq $y_eqb] [list EQB [expr {-$xq}] $y_eqb]
+    # ENB: MEQIP's gate down and out past IM, on metal2 beside the
+    # injection strip
+    set xe [gate_x $D ENB]
+    set x_ec [expr {$x_im - 0.35}]
+    set y_enb [expr {$yd - 0.9}]
+    both poly_wire $xe [expr {$yd - 0.13}] $xe $y_eqb
+    both poly_wire $xe $y_eqb $x_ec $y_eqb
+    mpc $x_ec $y_eqb
+    both mcon_at $x_ec $y_eqb
+    mrect m1 [expr {$x_ec - 0.115}] $y_enb [expr {$x_ec + 0.115}] $y_eqb
+    both via1_at $x_ec $y_enb
+    set x_edge2 [expr {$x_e0 - 1.0}]
+    both m2_wire $x_ec $y_enb $x_edge2 $y_enb
+    both via1_at $x_edge2 $y_enb
+    lappend down [list ENB $x_edge2 $y_enb] [list ENB [expr {-$x_edge2}] $y_enb]
+    # LP: the strip's two contacts to a bar above it
+    set y_lpbar [expr {$d_top + 0.3}]
+    set x_in [contact_x $D LP 0]; set x_out [contact_x $D LP 1]
+    both li_wire $x_in [expr {$d_top - 0.1}] $x_in $y_lpbar
+    both li_wire $x_out [expr {[contact_top $D LP 1] - 0.1}] $x_out $y_lpbar
+    both li_wire $x_out $y_lpbar $x_in $y_lpbar
+    # EQ: MEQN's gate down to a contact on the EQ spine
+    set y_eqc $y_eqb
+    poly_wire 0 [expr {$yd - 0.13}] 0 $y_eqc
+    pc_at 0 $y_eqc v
+    mcon_at 0 $y_eqc
+    via1_at 0 $y_eqc
+    lappend taps [list EQ 0.0 $y_eqc]
+
+    # ---- tail switch, upright on the axis: source to a VSS bar out to the
+    # edges, drain to the T bar under the latch N strip
+    set yt [expr {$y_lpbar + 0.28}]
+    # W = 0.75 across, L along y, a contact row at each end
+    set t_top [expr {$yt + 2 * (0.23 + 0.21) + $l_tail}]
+    set tg [expr {($yt + $t_top) / 2.0}]
+    set lt [expr {$l_tail / 2.0}]
+    set wt [expr {$w_tail / 2.0}]
+    rect ndiff -$wt $yt $wt $t_top
     rect ndc -0.29 [expr {$yt + 0.06}] 0.29 [expr {$yt + 0.23}]
     rect li -0.29 [expr {$yt - 0.02}] 0.29 [expr {$yt + 0.31}]
     rect ndc -0.29 [expr {$t_top - 0.23}] 0.29 [expr {$t_top - 0.06}]
     rect li -0.29 [expr {$t_top - 0.31}] 0.29 [expr {$t_top + 0.02}]
-    rect poly -0.505 [expr {$tg - 0.15}] 0.505 [expr {$tg + 0.15}]
-    # source to the VSS tap, down the axis between LP's and LN's contacts
-    li_wire 0 [expr {$yt + 0.1}] 0 $y0
-
-    # ---- latch N: MXNP, MDETN and MGATN; narrow devices along the bottom
-    set ya [expr {$t_top + 0.3}]
-    set A [strip n $ya {c T} {
-        {sp 0.13} {g LN 4 0.3 std} {sp 0.13} {c LP} {sp 0.13}
-        {g LN 0.84 0.15 std} {c XN} {g EN 0.84 0.15 std} {c RSTB}}]
-    set a_top [expr {$ya + 4}]
-    li_wire 0 [expr {$t_top - 0.1}] 0 [expr {$ya + 0.1}]
-    # EN: the tail's gate, MGATN's and MSTP's, as one poly bar
-    set x_en [expr {[contact_x $A RSTB] - 0.5}]
-    poly_wire $x_en $tg [expr {-$x_en}] $tg
-    both poly_wire [gate_x $D EN] [expr {$yd + 0.42 + 0.13}] [gate_x $D EN] $tg
-    both poly_wire [gate_x $A EN] [expr {$ya - 0.13}] [gate_x $A EN] $tg
-    both pc_at $x_en $tg
-    both mcon_at $x_en $tg
-    lappend down [list EN $x_en $tg] [list EN [expr {-$x_en}] $tg]
-    # LP down from the latch to the equalizer's bar
-    set x_lp [contact_x $A LP]
-    both li_wire $x_lp $y_lpbar $x_lp [expr {$ya + 0.1}]
-    # RSTB and SETB out on metal2 to the block's edge
-    set x_r [contact_x $A RSTB]
-    set y_r [expr {$ya + 0.21}]
-    set x_edge [expr {$x_en - 0.7}]
-    both mcon_at $x_r $y_r
-    both via1_at $x_r $y_r
-    both m2_wire $x_r $y_r $x_edge $y_r
-    both via1_at $x_edge $y_r
-    lappend down [list RSTB $x_edge $y_r] [list SETB [expr {-$x_edge}] $y_r]
-
-    # ---- cross-coupling between the latch strips
-    set y1 [expr {$a_top + 0.3}]
-    set y2 [expr {$y1 + 0.45}]
-    set yb [expr {$y2 + 0.35}]
-    set B [strip p $yb {c VDD} {
-        {sp 0.13} {g LN 4 0.3 std} {sp 0.13} {c LP} {sp 0.13} {g LN 4 0.3 std}
-        {sp 0.13} {c VDD} {sp 0.13} {g LN 0.42 0.15 std} {c RSTB}
-        {g EN 0.42 0.15 std} {c VDD}}]
-    set b_top [expr {$yb + 4}]
-    # first fingers' gates run from strip to strip
-    foreach x [list [gate_x $A LN 0] [expr {-[gate_x $A LN 0]}]] {
-        rect poly [expr {$x - 0.15}] [expr {$a_top + 0.1}] [expr {$x + 0.15}] [expr {$yb - 0.1}]
+    foreach x {-0.2 0.2} {
+        mcon_at $x [expr {$yt + 0.145}]
+        mcon_at $x [expr {$t_top - 0.145}]
     }
-    # left gates (LN) on a bar at y1, right gates (LP) on a bar at y2
-    set xg0 [gate_x $A LN 0]
-    set xm [gate_x $A LN 1]
-    set xf2 [gate_x $B LN 1]
-    set xpu [gate_x $B LN 2]
-    poly_wire $xpu $y1 $xg0 $y1
-    poly_wire [expr {-$xpu}] $y2 [expr {-$xg0}] $y2
-    poly_wire $xm [expr {$ya + 0.84 + 0.13}] $xm $y1
-    poly_wire [expr {-$xm}] [expr {$ya + 0.84 + 0.13}] [expr {-$xm}] $y2
-    rect poly [expr {$xf2 - 0.15}] [expr {$y1 - 0.075}] [expr {$xf2 + 0.15}] $yb
-    rect poly [expr {-$xf2 - 0.15}] [expr {$y2 - 0.075}] [expr {-$xf2 + 0.15}] $yb
-    poly_wire $xpu [expr {$yb - 0.13}] $xpu $y1
-    poly_wire [expr {-$xpu}] [expr {$yb - 0.13}] [expr {-$xpu}] $y2
-    pc_at $xg0 $y1 v
-    pc_at [expr {-$xg0}] $y2 v
-    li_wire $xg0 $y1 [expr {-$x_lp}] $y1
-    li_wire [expr {-$xg0}] $y2 $x_lp $y2
-    # LP through to the P strip
-    both li_wire $x_lp [expr {$a_top - 0.1}] $x_lp [expr {$yb + 0.1}]
-    # RSTB from strip to strip
-    set x_rb [contact_x $B RSTB]
-    set y_mid [expr {($y1 + $y2) / 2.0}]
-    both li_wire $x_r [expr {$ya + 0.3}] $x_r $y_mid
-    both li_wire $x_r $y_mid $x_rb $y_mid
-    both li_wire $x_rb $y_mid $x_rb [expr {$yb + 0.1}]
+    set y_vss [expr {$yt + 0.145}]
+    rect m1 $x_e0 [expr {$y_vss - 0.115}] [expr {-$x_e0}] [expr {$y_vss + 0.115}]
+    lappend down [list VSS $x_e0 $y_vss] [list VSS [expr {-$x_e0}] $y_vss]
+    # the gate: one EN bar across, with MSTP's gates and the SR gates
+    set y_en $tg
+    rect poly [expr {-$wt - 0.13}] [expr {$tg - $lt}] [expr {$wt + 0.13}] [expr {$tg + $lt}]
 
-    # ---- VDD of the P strip on a metal2 bar near its top
-    set y_vdd [expr {$b_top - 0.3}]
-    set x_v1 [contact_x $B VDD 1]; set x_v2 [contact_x $B VDD 2]
-    mcon_at 0 $y_vdd; via1_at 0 $y_vdd
-    both mcon_at $x_v1 $y_vdd
-    both via1_at $x_v1 $y_vdd
-    both li_wire $x_v2 [expr {$yb + 0.3}] $x_v2 $y_vdd
-    both mcon_at $x_v2 $y_vdd
-    both via1_at $x_v2 $y_vdd
-    m2_wire $x_v2 $y_vdd [expr {-$x_v2}] $y_vdd
-    lappend up [list VDD $x_v2 $y_vdd] [list VDD [expr {-$x_v2}] $y_vdd]
+    # ---- latch N strip: BBAA | BBAA with T between, an end dummy each side
+    # on T, and past it the SR stage's detector and gate
+    set ya [expr {$t_top + 0.35}]
+    set a_top [expr {$ya + $w_xf}]
+    set A [strip n $ya {c T} [concat [latch_side $w_xf $l_x T DUMMY] \
+        {{sp 0.45} {c LN}} [list [list g LP $w_sr $l_sw std] {c XP} [list g EN $w_gat $l_sw std] {c SETB}]]]
+    # T: every source to a metal1 bar below, the tail's drain on it
+    set y_T [expr {$ya - 0.2}]
+    set xs_T {}
+    foreach c [dict get $A contacts] {
+        lassign $c net cx y1
+        if {$net ne "T"} continue
+        if {abs($cx) < 0.001} {
+            # the centre contact straight down into the tail's drain
+            li_wire $cx [expr {$y1 + 0.1}] $cx [expr {$t_top - 0.1}]
+            continue
+        }
+        li_wire $cx [expr {$y1 + 0.1}] $cx $y_T
+        mcon_at $cx $y_T
+        lappend xs_T $cx
+    }
+    rect m1 [tcl::mathfunc::min {*}$xs_T] [expr {$y_T - 0.115}] [tcl::mathfunc::max {*}$xs_T] [expr {$y_T + 0.115}]
+    rect m1 -0.315 [expr {$t_top - 0.29}] 0.315 $y_T
+    # end dummies' gates to their outer T contact
+    set xd [gate_x $A DUMMY]
+    set xo [contact_x $A T 3]
+    set y_dg [expr {$ya - 0.3}]
+    mrect poly [expr {$xd - $l_x / 2}] $y_dg [expr {$xd + $l_x / 2}] $ya
+    mpc $xd $y_dg
+    both li_wire $xd $y_dg $xo $y_dg
+    both li_wire $xo $y_dg $xo $y_T
+    # LP down from the latch to the equalizer's bar
+    set x_lp [contact_x $A LP 0]
+    both li_wire $x_lp [expr {$ya + 0.1}] $x_lp $y_lpbar
 
-    # ---- equalizer P: MEQP in the centre, its dummies, the precharge MPREP
-    set yf [expr {$b_top + 0.55}]
-    set F [strip p $yf {g EQB 0.84 0.35 lvt} {
-        {sp 0.18} {c LP} {sp 0.13} {g EQ 0.42 0.35 lvt} {sp 0.1} {c LP}
-        {sp 0.2} {g EN 0.42 0.15 std} {c VDD}}]
-    set f_top [expr {$yf + 0.84}]
-    # LP: the strip's contacts to a bar below it, joined by the latch's
-    set y_fbar [expr {$yf - 0.3}]
+    # ---- latch P strip: the same columns, VDD between, and past the end
+    # dummy the SR stage's pull-up and hold switch
+    set y1 [expr {$a_top + 0.42}]
+    set y2 [expr {$y1 + 0.45}]
+    set yb [expr {$y2 + 0.33}]
+    set b_top [expr {$yb + $w_xpf}]
+    set B [strip p $yb {c VDD} [concat [latch_side $w_xpf $l_x VDD VDD] \
+        [list {sp 0.13} [list g LP $w_pu $l_sw std] {c SETB} [list g EN $w_hold $l_sw std] {c VDD}]]]
+
+    # ---- cross-coupling between the strips: gate columns run on from
+    # strip to strip; LP on li at y1 to the gates on LP, LN at y2
+    foreach g [dict get $A gates] {
+        lassign $g net gx
+        if {$net ni {LP LN} || abs($gx) > 3} continue
+        rect poly [expr {$gx - 0.15}] [expr {$a_top + 0.1}] [expr {$gx + 0.15}] [expr {$yb - 0.1}]
+    }
+    # on each side the two gates of one net side by side joined at their
+    # net's level; the inner pair contacted, and joined on li to the drain
+    # column (the outer pair's own contact joins the far column)
+    foreach net {LP LN} y [list $y1 $y2] {
+        set gs {}; set cs {}
+        foreach g [dict get $A gates] {
+            if {[lindex $g 0] eq $net && abs([lindex $g 1]) < 3} {lappend gs [lindex $g 1]}
+        }
+        foreach c [dict get $A contacts] {
+            if {[lindex $c 0] eq $net && abs([lindex $c 1]) < 3} {lappend cs [lindex $c 1]}
+        }
+        set gs [lsort -real $gs]
+        foreach {a b} $gs {
+            poly_wire $a $y $b $y
+        }
+        # the inner gate of each pair contacted; li from it to the nearest
+        # drain column of the net
+        foreach {a b} $gs {
+            foreach gx [list $a $b] {
+                set near ""
+                foreach cx $cs {
+                    if {$near eq "" || abs($cx - $gx) < abs($near - $gx)} {set near $cx}
+                }
+                if {abs($near - $gx) < 1.2} {
+                    pc_at $gx $y v
+                    li_wire $gx $y $near $y
+                }
+            }
+        }
+        foreach cx $cs {
+            li_wire $cx [expr {$a_top - 0.1}] $cx [expr {$yb + 0.1}]
+        }
+    }
+    # SR detector MDETP: source on LN (li at y2 out to it), gate on LP (the
+    # LP bar at y1 out to it), and the pull-up MPULP's gate on the same bar
+    set x_dl [contact_x $A LN 1]
+    set x_dg [gate_x $A LP 2]
+    set x_pg [gate_x $B LP 2]
+    set x_bl [gate_x $A LP 1]
+    both li_wire $x_dl [expr {[contact_top $A LN 1] - 0.1}] $x_dl $y2
+    both li_wire $x_dl $y2 [contact_x $A LN 0] $y2
+    both poly_wire $x_dg [expr {$ya + $w_sr + 0.13}] $x_dg $y1
+    both poly_wire $x_pg [expr {$yb - 0.13}] $x_pg $y1
+    both poly_wire $x_bl $y1 [expr {min($x_dg, $x_pg)}] $y1
+    # SETB: the detector gate's drain and the pull-up's drain on metal1,
+    # straight onto the SETB spine
+    set x_sa [contact_x $A SETB]
+    set x_sb [contact_x $B SETB]
+    set y_sa [expr {$ya + $w_sr - 0.1}]
+    set y_sb [expr {$yb + 0.25}]
+    set y_s [expr {($y2 + $yb) / 2.0}]
+    both mcon_at $x_sa $y_sa
+    both mcon_at $x_sb $y_sb
+    mrect m1 [expr {$x_sa - 0.115}] $y_sa [expr {$x_sa + 0.115}] $y_s
+    mrect m1 [expr {$x_sb - 0.115}] $y_s [expr {$x_sb + 0.115}] $y_sb
+    mrect m1 [expr {$x_sa - 0.115}] [expr {$y_s - 0.115}] [expr {$x_sb + 0.115}] [expr {$y_s + 0.115}]
+    both via1_at $x_sa $y_s
+    lappend taps [list SETB $x_sa $y_s] [list RSTB [expr {-$x_sa}] $y_s]
+    # EN: the SR gate down to the EN bar, contacted over MSTP's gate onto
+    # the EN spines
+    set x_ga [gate_x $A EN]
+    both poly_wire $x_ga [expr {$ya - 0.13}] $x_ga $y_en
+    both poly_wire [gate_x $D EN] [expr {$yd + $w_sw + 0.13}] [gate_x $D EN] $y_en
+    poly_wire $x_ga $y_en [expr {-$x_ga}] $y_en
+    set x_enc [gate_x $D EN]
+    mpc $x_enc $y_en
+    both mcon_at $x_enc $y_en
+    both via1_at $x_enc $y_en
+    lappend taps [list EN $x_enc $y_en] [list EN [expr {-$x_enc}] $y_en]
+
+    # ---- VDD of the P strip: each source's top on a metal1 bar
+    set y_vdd [expr {$b_top - 0.25}]
+    set xs_V {}
+    foreach c [dict get $B contacts] {
+        lassign $c net cx - cy2
+        if {$net ne "VDD"} continue
+        if {$cy2 < $y_vdd} {li_wire $cx [expr {$cy2 - 0.1}] $cx $y_vdd}
+        mcon_at $cx $y_vdd
+        lappend xs_V $cx
+    }
+    rect m1 [tcl::mathfunc::min {*}$xs_V] [expr {$y_vdd - 0.115}] [tcl::mathfunc::max {*}$xs_V] [expr {$y_vdd + 0.115}]
+    # end dummies' gates to their outer VDD contact, above the strip
+    set xd [gate_x $B VDD]
+    set xo [contact_x $B VDD 3]
+    set y_pd [expr {$b_top + 0.35}]
+    mrect poly [expr {$xd - $l_x / 2}] $b_top [expr {$xd + $l_x / 2}] $y_pd
+    mpc $xd $y_pd
+    both li_wire $xd $y_pd $xo $y_pd
+    both li_wire $xo $y_pd $xo [expr {$b_top - 0.1}]
+
+    # ---- equalizer P strip: MEQP in the centre, its dummies, the precharge
+    set yf [expr {$b_top + 1.05}]
+    set F [strip p $yf [list g EQB $w_eqp 0.35 lvt] [list \
+        {sp 0.18} {c LP} {sp 0.18} [list g EQ $w_eqpd 0.35 lvt] {sp 0.18} {c LP} \
+        {sp 0.2} [list g EN $w_pre $l_sw std] {c VDD}]]
+    set f_top [expr {$yf + $w_eqp}]
+    set y_fbar [expr {$yf - 0.25}]
     set x_fin [contact_x $F LP 0]; set x_fout [contact_x $F LP 1]
     both li_wire $x_fin [expr {$yf + 0.1}] $x_fin $y_fbar
     both li_wire $x_fout [expr {$yf + 0.1}] $x_fout $y_fbar
     both li_wire $x_fout $y_fbar $x_fin $y_fbar
     both li_wire $x_lp [expr {$b_top - 0.1}] $x_lp $y_fbar
-    # EN: MHOLDN's gate joins MPREP's on a bar between the strips
+    # EN: the hold switch's gate up to MPREP's on a bar between the strips
     set x_ho [gate_x $B EN]; set x_pre [gate_x $F EN]
-    set y_enbar [expr {$b_top + 0.27}]
-    both poly_wire $x_ho [expr {$yb + 0.42 + 0.13}] $x_ho $y_enbar
+    set y_enbar [expr {$b_top + 0.8}]
+    both poly_wire $x_ho [expr {$yb + $w_hold + 0.13}] $x_ho $y_enbar
     both poly_wire $x_ho $y_enbar $x_pre $y_enbar
     both poly_wire $x_pre $y_enbar $x_pre [expr {$yf - 0.13}]
     # gates above the strip: EQB in the centre, EQ each side, EN outside
@@ -968,26 +1292,29 @@ proc latch_block {y0} {
     pc_at 0 $y_pc; mcon_at 0 $y_pc
     lappend up [list EQB 0.0 $y_pc]
     set xd [gate_x $F EQ]
-    both poly_wire $xd [expr {$yf + 0.42 + 0.13}] $xd $y_pc
+    both poly_wire $xd [expr {$yf + $w_eqpd + 0.13}] $xd $y_pc
     both pc_at $xd $y_pc
     both mcon_at $xd $y_pc
     lappend up [list EQ $xd $y_pc] [list EQ [expr {-$xd}] $y_pc]
     set x_enp [expr {$x_pre + 0.17}]
-    both poly_wire $x_pre [expr {$yf + 0.42 + 0.13}] $x_pre [expr {$y_pc - 0.2}]
+    both poly_wire $x_pre [expr {$yf + $w_pre + 0.13}] $x_pre [expr {$y_pc - 0.2}]
     both poly_wire $x_pre [expr {$y_pc - 0.2}] $x_enp [expr {$y_pc - 0.2}]
     both poly_wire $x_enp [expr {$y_pc - 0.2}] $x_enp $y_pc
     pc_at $x_enp $y_pc v
     pc_at [expr {-$x_enp}] $y_pc v
     both mcon_at $x_enp $y_pc
     lappend up [list EN $x_enp $y_pc] [list EN [expr {-$x_enp}] $y_pc]
-    # precharge's VDD up to the tap
     set y_tap [expr {$f_top + 0.9}]
     both li_wire [contact_x $F VDD] [expr {$yf + 0.3}] [contact_x $F VDD] $y_tap
 
-    # ---- taps and well
-    set xl [expr {[contact_x $J VDD] - 0.6}]
+    # ---- taps, well, and VDD from the P strip's bar to the tap
+    set xl [expr {$x_e0 - 2.6}]
     tap_strip n $xl [expr {-$xl}] $y0
     tap_strip p $xl [expr {-$xl}] $y_tap
+    set x_vb [expr {[tcl::mathfunc::min {*}$xs_V] - 0.5}]
+    mrect m1 [expr {$x_vb - 0.115}] [expr {$y_vdd - 0.115}] [tcl::mathfunc::min {*}$xs_V] [expr {$y_vdd + 0.115}]
+    mrect m1 [expr {$x_vb - 0.115}] [expr {$y_vdd - 0.115}] [expr {$x_vb + 0.115}] $y_tap
+    both mcon_at $x_vb $y_tap
     foreach x [list [expr {$xl + 0.085}] [expr {-$xl - 0.085}]] {
         lappend down [list VSS $x $y0]
         lappend up [list VDD $x $y_tap]
@@ -995,11 +1322,12 @@ proc latch_block {y0} {
     rect nwell [expr {$xl - 0.4}] [expr {$yb - 0.35}] [expr {-$xl + 0.4}] [expr {$y_tap + 0.45}]
 
     return [dict create down $down up $up top [expr {$y_tap + 0.45}] \
-        left [expr {$xl - 0.4}] right [expr {-$xl + 0.4}] \
+        left [expr {$xl - 0.4}] right [expr {-$xl + 0.4}] taps $taps \
         lp [list $x_lp [expr {$a_top + 0.2}]]]
 }
+
 # Nets that the latch block takes from the channel below and the one above.
-set latch_down {VSS VDD EQ EQB EN ENB ON OP RSTB SETB}
+set latch_down {VSS VDD ENB}
 set latch_up   {VDD EQ EQB EN}
 
 # Tracks of one channel, the first at base and each next one a pitch up; a
@@ -1009,7 +1337,7 @@ proc lay_tracks {ch nets base rail} {
     set i 0
     foreach net $nets {
         set ty [expr {$base + $i * $track_p}]
-        if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $ch $net $ty}
+        if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net ne "_"} {dict set track $ch $net $ty}
         incr i
     }
     return [expr {$base + ($i - 1) * $track_p}]
@@ -1018,6 +1346,8 @@ proc lay_tracks {ch nets base rail} {
 # Place the rows; record each terminal as net, x and the channel it joins.
 set y 0.0
 set channel 0
+set analog_channels {}
+set block_taps {}
 set nwell_top ""
 set shields {}
 set in_logic {}
@@ -1026,7 +1356,13 @@ set outside [concat $ports $latch_down $latch_up]
 dict for {name d} $device {
     if {$name ni $in_logic} {lappend outside [dict get $d d] [dict get $d g] [dict get $d s]}
 }
-foreach {row kind left centre right} $rows {
+set kinds {}
+foreach {row kind left} $rows {lappend kinds $kind}
+set row_index -1
+set open_gate ""
+foreach {row kind left} $rows {
+    incr row_index
+    set next_kind [lindex $kinds [expr {$row_index + 1}]]
     if {$kind eq "logic"} {
         set r [logic_row $y $outside]
         set sd_channel $channel; incr channel
@@ -1044,8 +1380,9 @@ foreach {row kind left centre right} $rows {
     if {$kind eq "block"} {
         # Channel below, the block, and a channel above for its upper strips.
         set gate_channel $channel; incr channel
-        set block_y [expr {[lay_tracks $gate_channel [lreverse [in_order $latch_down]] [expr {$y + 0.3}] VSS] + 0.8}]
+        set block_y [expr {[lay_tracks $gate_channel [lreverse [in_order $latch_down 1]] [expr {$y + 0.3}] VSS] + 0.8}]
         set r [latch_block $block_y]
+        lappend block_taps {*}[dict get $r taps]
         foreach t [dict get $r down] {lappend terminals($gate_channel) [list {*}$t down]}
         set sd_channel $channel; incr channel
         foreach t [dict get $r up] {lappend terminals($sd_channel) [list {*}$t up]}
@@ -1068,19 +1405,14 @@ foreach {row kind left centre right} $rows {
     # A kind ending in ^ is drawn upside down on the row below's
     # source/drain channel, its gate channel above it.
     set flip [string match *^ $kind]
-    set kind [string trimright $kind ^]
-    set fingers [row_fingers $kind $left $centre $right]
+    set shares_gate [string match *= $kind]
+    set kind [string trimright $kind ^=]
+    set placed [place_row $kind $left]
+    check_row $placed
     set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
     set gate_nets {}; set sd_nets [list $rail]
-    set width 0.0; set last ""
-    foreach f $fingers {
-        lassign $f model w l d g s
-        set c [finger_cell $model $w $l]
-        if {$last ne ""} {
-            set width [expr {$width + [finger_step $last $f]}]
-        }
-        set width [expr {$width + [dict get $c width]}]
-        set last $f
+    foreach p $placed {
+        lassign [lindex $p 0] - model w l d g s
         lappend gate_nets $g; lappend sd_nets $d $s
     }
     if {$flip} {lappend gate_nets $rail}
@@ -1100,7 +1432,7 @@ foreach {row kind left centre right} $rows {
         dict for {net ty} [dict get $track $sd_channel] {
             if {$ty > $last_y} {set last_net $net; set last_y $ty}
         }
-        set up_channel $channel; incr channel
+        set up_channel $channel; incr channel; lappend analog_channels $up_channel
         set i 0
         foreach net [lreverse $sd_nets] {
             if {$i == 0 && $net eq $last_net} {
@@ -1109,29 +1441,35 @@ foreach {row kind left centre right} $rows {
             }
             incr i
             set ty [expr {$last_y + $i * $track_p}]
-            if {$net eq "|"} {lappend shields [list $ty $rail]} else {dict set track $up_channel $net $ty}
+            if {$net eq "|"} {lappend shields [list $ty $rail]} elseif {$net ne "_"} {dict set track $up_channel $net $ty}
         }
-        set gate_channel $channel; incr channel
+        set gate_channel $channel; incr channel; lappend analog_channels $gate_channel
         set row_y [expr {$last_y + $i * $track_p + 0.65}]
+    } elseif {$shares_gate} {
+        # One gate channel with the upside-down row below: its rail nearest
+        # it, this row's rail nearest this row.
+        lassign $open_gate gate_channel below_nets below_rail base
+        set nets {}
+        foreach net [concat $below_nets $gate_nets] {
+            if {$net ni [list $rail $below_rail | _]} {lappend nets $net}
+        }
+        set nets [concat $below_rail [in_order [lsort -unique $nets]] $rail]
+        set row_y [expr {[lay_tracks $gate_channel $nets $base $rail] + 0.65}]
+        set open_gate ""
     } else {
         # Gate channel below the row, nearest track last.
-        set gate_channel $channel; incr channel
+        set gate_channel $channel; incr channel; lappend analog_channels $gate_channel
         set row_y [expr {[lay_tracks $gate_channel [lreverse $gate_nets] [expr {$y + 0.3}] $rail] + 0.65}]
     }
 
-    set x [grid [expr {-$width / 2.0}]]
-    set row_left $x
-    set top $row_y; set last ""
-    foreach f $fingers {
-        lassign $f model w l d g s
+    set row_left [lindex $placed 0 1]
+    set top $row_y; set last_end ""
+    foreach p $placed {
+        lassign $p f x
+        lassign $f - model w l d g s
         set c [finger_cell $model $w $l]
-        set shared 0
-        if {$last ne ""} {
-            set step [finger_step $last $f]
-            set shared [expr {$step < 0}]
-            set x [expr {$x + $step}]
-        }
-        set last $f
+        set shared [expr {$last_end ne "" && $x < $last_end - 0.001}]
+        set last_end [expr {$x + [dict get $c width]}]
         box values [grid $x]um [grid $row_y]um [grid $x]um [grid $row_y]um
         getcell [dict get $c cell]
         set origin [expr {[grid $x] - [dict get $c x1]}]
@@ -1179,18 +1517,29 @@ foreach {row kind left centre right} $rows {
         set above $gate_channel
         set above_nets $gate_nets
     } else {
-        set sd_channel $channel; incr channel
+        set sd_channel $channel; incr channel; lappend analog_channels $sd_channel
         foreach t $pending {
             lappend terminals($sd_channel) [list {*}$t up]
         }
         set pending {}
         set above $sd_channel
         set above_nets $sd_nets
+        # The upside-down row above shares the last track; its via pads
+        # keep a free place from this row's next track.
+        if {[string match *^ $next_kind] && [lindex $above_nets end-1] ni {| _}} {
+            set above_nets [linsert $above_nets end-1 _]
+        }
     }
     foreach xt [list [expr {$tap_left + 0.085}] [expr {$tap_right - 0.085}]] {
         lappend terminals($above) [list $rail $xt $tap_y up]
     }
-    set last_track [lay_tracks $above $above_nets [expr {$tap_y + 0.75}] $rail]
+    if {$flip && [string match *= $next_kind]} {
+        # The row above lays this gate channel with its own.
+        set open_gate [list $above $above_nets $rail [expr {$tap_y + 0.75}]]
+        set last_track [expr {$tap_y + 0.75 - 0.8}]
+    } else {
+        set last_track [lay_tracks $above $above_nets [expr {$tap_y + 0.75}] $rail]
+    }
     if {$kind eq "p"} {
         set well_bottom [expr {$nwell_top ne "" ? $nwell_top : $row_y}]
         rect nwell [expr {$tap_left - 0.4}] $well_bottom [expr {$tap_right + 0.4}] [expr {$tap_y + 0.45}]
@@ -1219,6 +1568,12 @@ foreach shield $shields {
     lassign $shield ty rail
     lappend spans($rail) $ty
 }
+# Contacts in the latch block that join a net's spine on metal2 where they
+# stand (taps): the spine reaches down or up to them.
+foreach t $block_taps {
+    lassign $t net x ty
+    lappend spans($net) $ty
+}
 proc span_of {net} {
     global spans to_top core_top
     set lo [expr {[tcl::mathfunc::min {*}$spans($net)] - 0.2}]
@@ -1243,9 +1598,28 @@ proc take {net slot x} {
     lappend spine($net) [list $x {*}$span]
     rect m3 [expr {$x - $spine_w / 2}] [lindex $span 0] [expr {$x + $spine_w / 2}] [lindex $span 1]
 }
+# Twin crossings, and the metal3 they take about x = 0: no spine passes
+# there.
+set crossings {}
+foreach ch [lsort -unique -integer $analog_channels] {
+    foreach {p n} $twins {
+        if {![dict exists $track $ch $p] || ![dict exists $track $ch $n]} continue
+        set yp [dict get $track $ch $p]; set yn [dict get $track $ch $n]
+        if {abs(abs($yp - $yn) - 2 * $track_p) > 0.001} {error "$p and $n: tracks not a place apart in channel $ch"}
+        lappend crossings [list $ch $p $n]
+        set swapped($ch,$p) $n; set swapped($ch,$n) $p
+        # The net that crosses over on metal3 takes turns, P net and N net.
+        set bridge($ch,$p) [expr {[incr bridges($p)] % 2 == 0}]
+        set bridge($ch,$n) [expr {!$bridge($ch,$p)}]
+        lappend spans($p) $yn; lappend spans($n) $yp
+        foreach slot {-1 0 1} {
+            lappend used($slot) [list [expr {min($yp, $yn) - 0.2}] [expr {max($yp, $yn) + 0.2}]]
+        }
+    }
+}
 set needed {}
 foreach net [array names spans] {
-    if {[llength $spans($net)] > 1 || $net in $to_top} {lappend needed $net}
+    if {[llength [lsort -unique -real $spans($net)]] > 1 || $net in $to_top} {lappend needed $net}
 }
 foreach {p n} $twins {
     if {$p ni $needed} continue
@@ -1281,9 +1655,9 @@ foreach net [lsort $needed] {
 }
 
 # Neutralizing capacitors (the preamp's CNP and CNN, 2 x 2 um MIMs from the
-# kit's generator): one above the core's top edge on each side, its bottom
-# plate (metal3) on the end of the line's spine, its top plate strapped on
-# metal4 down to the end of the same side's output spine. The right one is
+# kit's generator): each centred on its line's spine, which runs on through
+# the bottom plate (metal3), mim_gap above the end of the same side's output
+# spine, to which a short metal4 strap joins the top plate. The right one is
 # the left one turned about x = 0.
 set neutralizers {INP OP  INN ON}
 set mim_w 2
@@ -1294,21 +1668,18 @@ load $mim
 select top cell
 lassign [box values] mx1 my1 mx2 my2
 select clear; select area mimcap
-lassign [select bbox] cx1 - cx2 -
+lassign [select bbox] cx1 cy1 cx2 cy2
 select clear
 load comparator_core
 foreach {line out} $neutralizers {
-    lassign [lindex $spine($line) 0] xl - hi
+    lassign [lindex $spine($line) 0] xl
     lassign [lindex $spine($out) 0] xo - ohi
     set right [expr {$xl > 0}]
-    # The bottom plate's edge on the spine's outer edge, overlapping its end.
-    set y0 [expr {$hi - 0.4}]
+    set y0 [expr {$ohi + $mim_gap - ($cy1 - $my1)}]
     if {$right} {
-        set x0 [expr {$xl - $spine_w / 2}]
-        set plate [expr {$x0 + ($mx2 - ($cx1 + $cx2) / 2)}]
+        set x0 [expr {$xl - ($mx2 - ($cx1 + $cx2) / 2)}]
     } else {
-        set x0 [expr {$xl + $spine_w / 2 - ($mx2 - $mx1)}]
-        set plate [expr {$x0 + (($cx1 + $cx2) / 2 - $mx1)}]
+        set x0 [expr {$xl - (($cx1 + $cx2) / 2 - $mx1)}]
     }
     box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
     getcell $mim
@@ -1318,49 +1689,141 @@ foreach {line out} $neutralizers {
         move [grid [expr {$x0 - $bx1}]]um [grid [expr {$y0 - $by1}]]um
     }
     select clear
-    set yc [expr {$y0 + ($my2 - $my1) / 2}]
+    set yc [expr {$y0 + ($cy1 + $cy2) / 2 - $my1}]
     set yv [expr {$ohi - 0.25}]
     rect m3 [expr {$xo - 0.2}] [expr {$yv - 0.2}] [expr {$xo + 0.2}] [expr {$yv + 0.2}]
     rect via3 [expr {$xo - 0.16}] [expr {$yv - 0.16}] [expr {$xo + 0.16}] [expr {$yv + 0.16}]
     rect m4 [expr {$xo - 0.2}] [expr {$yv - 0.2}] [expr {$xo + 0.2}] [expr {$yc + 0.2}]
-    rect m4 [expr {min($plate, $xo)}] [expr {$yc - 0.2}] [expr {max($plate, $xo)}] [expr {$yc + 0.2}]
-    set core_top [expr {max($core_top, $y0 + $my2 - $my1)}]
+    rect m4 [expr {min($xl, $xo)}] [expr {$yc - 0.2}] [expr {max($xl, $xo)}] [expr {$yc + 0.2}]
 }
 
-# Tracks, stubs and vias.
+# Tracks, stubs and vias. Of a swapped twin pair, each half of a net's
+# track takes its own y; the P net jogs across on metal2 at x = 0, the N net
+# crosses over it on metal3 between x = -cross_x and cross_x.
+# Each net with spines at both edges runs across the core at least in the
+# channel where its terminals come nearest the axis.
+foreach net $edges {
+    set best ""
+    foreach ch [dict keys $track] {
+        if {![dict exists $track $ch $net]} continue
+        foreach t $terminals($ch) {
+            if {[lindex $t 0] ne $net} continue
+            if {$best eq "" || abs([lindex $t 1]) < [lindex $best 1]} {set best [list $ch [expr {abs([lindex $t 1])}]]}
+        }
+    }
+    if {$best ne ""} {set join_channel($net,[lindex $best 0]) 1}
+}
+proc draw_track {net ty xs {lo ""} {hi ""}} {
+    global track_w
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {$lo ne ""} {set x1 $lo}
+    if {$hi ne ""} {set x2 $hi}
+    rect m2 $x1 [expr {$ty - $track_w / 2}] $x2 [expr {$ty + $track_w / 2}]
+    # Via pads are taller than a track: join pads closer than a spacing.
+    set xs [lsort -real $xs]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.7} {rect m2 $a [expr {$ty - 0.14}] $b [expr {$ty + 0.14}]}
+    }
+    return [list $x1 $x2]
+}
 foreach ch [lsort -integer [dict keys $track]] {
     foreach net [dict keys [dict get $track $ch]] {
         set ty [dict get $track $ch $net]
-        set xs {}
+        set ys [list $ty $ty]
+        if {[info exists swapped($ch,$net)]} {
+            set ys [list $ty [dict get $track $ch $swapped($ch,$net)]]
+        }
+        set xs {{} {}}
         foreach t $terminals($ch) {
             lassign $t tnet tx tyy dir
             if {$tnet ne $net} continue
-            lappend xs $tx
+            set side [expr {$tx > 0}]
+            set y [lindex $ys $side]
+            lset xs $side [concat [lindex $xs $side] $tx]
             if {$dir eq "up"} {
-                rect m1 [expr {$tx - $stub_w / 2}] [expr {$tyy - 0.1}] [expr {$tx + $stub_w / 2}] $ty
+                rect m1 [expr {$tx - $stub_w / 2}] [expr {$tyy - 0.1}] [expr {$tx + $stub_w / 2}] $y
             } else {
-                rect m1 [expr {$tx - $stub_w / 2}] $ty [expr {$tx + $stub_w / 2}] [expr {$tyy + 0.1}]
+                rect m1 [expr {$tx - $stub_w / 2}] $y [expr {$tx + $stub_w / 2}] [expr {$tyy + 0.1}]
             }
-            via1_at $tx $ty
+            via1_at $tx $y
+            lappend pads($y) $tx
+        }
+        foreach y [array names pads] {
+            set xs1 [lsort -real $pads($y)]
+            foreach a [lrange $xs1 0 end-1] b [lrange $xs1 1 end] {
+                if {$b - $a < 0.6} {rect m1 $a [expr {$y - 0.18}] $b [expr {$y + 0.18}]}
+            }
+        }
+        array unset pads
+        # A net with a spine at each edge takes each half of its track to the
+        # spine on its own side, and leaves out a half with no terminal,
+        # unless its terminals come within join_x of the axis on both sides.
+        set halves [expr {$net in $edges}]
+        if {$halves && ([info exists join_channel($net,$ch)] || [llength [lindex $xs 0]] && [llength [lindex $xs 1]]
+            && [tcl::mathfunc::max {*}[lindex $xs 0]] > -$join_x
+            && [tcl::mathfunc::min {*}[lindex $xs 1]] < $join_x)} {
+            set halves 0
+            set joined($net) 1
         }
         if {[info exists spine($net)]} {
             foreach sp $spine($net) {
-                lappend xs [lindex $sp 0]
-                via2_at [lindex $sp 0] $ty
+                set sx [lindex $sp 0]
+                set side [expr {$sx > 0}]
+                if {$halves && ![llength [lindex $xs $side]]} continue
+                lset xs $side [concat [lindex $xs $side] $sx]
+                via2_at $sx [lindex $ys $side]
             }
         }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
-        rect m2 $x1 [expr {$ty - $track_w / 2}] $x2 [expr {$ty + $track_w / 2}]
-        # Via pads are taller than a track: join pads closer than a spacing.
-        set xs [lsort -real $xs]
-        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-            if {$b - $a < 0.7} {rect m2 $a [expr {$ty - 0.14}] $b [expr {$ty + 0.14}]}
+        if {$halves} {
+            foreach side {0 1} {
+                if {[llength [lindex $xs $side]]} {
+                    lassign [draw_track $net $ty [lindex $xs $side]] x1 x2
+                }
+            }
+        } elseif {![info exists swapped($ch,$net)]} {
+            lassign [draw_track $net $ty [concat {*}$xs]] x1 x2
+        } else {
+            lassign $ys yl yr
+            set pnet [expr {!$bridge($ch,$net)}]
+            set c [expr {$pnet ? -0.07 : $cross_x}]
+            if {[llength [lindex $xs 0]] && [llength [lindex $xs 1]]} {
+                lassign [draw_track $net $yl [lindex $xs 0] "" [expr {-$c}]] x1
+                draw_track $net $yr [lindex $xs 1] $c
+                if {$pnet} {
+                    rect m2 -0.07 [expr {min($yl, $yr) - 0.07}] 0.07 [expr {max($yl, $yr) + 0.07}]
+                } else {
+                    via2_at -$c $yl
+                    via2_at $c $yr
+                    rect m3 [expr {-$c - 0.19}] [expr {min($yl, $yr) - 0.19}] [expr {$c + 0.19}] [expr {max($yl, $yr) + 0.19}]
+                }
+                set x2 [expr {$x1 + 0.4}]
+            } else {
+                set side [expr {[llength [lindex $xs 1]] > 0}]
+                lassign [draw_track $net [lindex $ys $side] [lindex $xs $side]] x1 x2
+                set ty [lindex $ys $side]
+            }
+            set ty $yl
         }
         if {![info exists label_at($net)]} {
             set label_at($net) [list m2 [expr {($x1 + $x2) / 2}] $ty]
         }
     }
+}
+
+foreach net $edges {
+    if {![info exists joined($net)]} {error "$net: no track joins its two spines"}
+}
+foreach t $block_taps {
+    lassign $t net x ty
+    set best ""
+    foreach sp $spine($net) {
+        lassign $sp sx lo hi
+        if {$lo <= $ty && $ty <= $hi && ($best eq "" || abs($sx - $x) < abs($best - $x))} {set best $sx}
+    }
+    if {$best eq "" || abs($best - $x) > 3.0} {error "latch block: no $net spine near x = $x over y = $ty"}
+    m2_wire $x $ty $best $ty
+    via2_at $best $ty
 }
 
 # Shield tracks, from the rail's left spine to its right one.
