@@ -99,42 +99,42 @@ C {lab_wire.sym} 580 280 0 0 {name=l23 sig_type=std_logic lab=EQB}
 C {lab_wire.sym} 580 300 0 0 {name=l24 sig_type=std_logic lab=ENB}
 C {capa.sym} 160 110 0 0 {name=CWOP
 m=1
-value=38.5f
+value=37.3f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 160 160 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {capa.sym} 220 110 0 0 {name=CWON
 m=1
-value=39.3f
+value=37.5f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 220 160 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {capa.sym} 560 110 0 0 {name=CWOP2
 m=1
-value=15f
+value=28.3f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 560 160 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {capa.sym} 600 110 0 0 {name=CWON2
 m=1
-value=15f
+value=28.2f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 600 160 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {capa.sym} 960 110 0 0 {name=CWLP
 m=1
-value=4f
+value=5.9f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 960 160 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {capa.sym} 1000 110 0 0 {name=CWLN
 m=1
-value=4f
+value=5.9f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 1000 160 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {CWOP, CWON: wire estimates, preamp to preamp2, from the drawn core's extraction; CWOP2, CWON2: preamp2 to the latch;
-CWLP, CWLN: LP and LN} -300 560 0 0 0.15 0.15 {}
+T {CWOP, CWON: wire estimates, preamp to preamp2, from the drawn core's extraction (signoff/comparator_core.toml run of 2026-12-26);
+CWOP2, CWON2: preamp2 to the latch; CWLP, CWLN: LP and LN} -300 560 0 0 0.15 0.15 {}
 T {---------------------------------------------------------------------------
 comparator_core_sch  schematic twin of the comparator core
 ---------------------------------------------------------------------------} -300 -320 0 0 0.3 0.3 {}
