@@ -82,10 +82,6 @@ N -460 70 -460 150 {}
 N -100 70 -100 150 {}
 N 100 70 100 150 {}
 N 460 70 460 150 {}
-N -200 -180 -200 -200 {}
-N -200 -120 -200 -100 {}
-N 200 -180 200 -200 {}
-N 200 -120 200 -100 {}
 C {ipin.sym} -620 -160 0 0 {name=p1 lab=INP}
 C {ipin.sym} 620 -160 0 1 {name=p2 lab=INN}
 C {ipin.sym} -620 -300 0 0 {name=p3 lab=VBP}
@@ -245,19 +241,6 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 130 40 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -150 0 0 {name=CNP model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} -200 -200 0 1 {name=l21 sig_type=std_logic lab=OP}
-C {lab_pin.sym} -200 -100 0 1 {name=l22 sig_type=std_logic lab=INP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -150 0 0 {name=CNN model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 -200 0 1 {name=l23 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 200 -100 0 1 {name=l24 sig_type=std_logic lab=INN}
-T {neutralizing MIMs, top plate (c0) on
-the output: each line to the drain of
-the other line's device, against the
-pair's C_gd; 2 x 2 um (9.2 fF, the kit's
-smallest) so that the outputs' slow
-differential settling leaves the lines
-(rl_settle within 0.2 mV 10 ns after phi1)} -90 -225 0 0 0.12 0.12 {}
 T {---------------------------------------------------------------------------
 preamp  PMOS-input preamp with diode and cross-coupled loads
 ---------------------------------------------------------------------------} -620 -620 0 0 0.3 0.3 {}

@@ -201,10 +201,8 @@ set join_x     4.0
 set twins   {OP ON  OP2 ON2  INP INN  DOUT DOUTB  SETB RSTB}
 # First slots tried: OP2 and ON2 reach the injection pair's gates from
 # outside the latch block, clear of LP and LN and of the EQ and EN spines on
-# the axis (each femtofarad from EQ kicks the pair's gates at release); the
-# lines' spines stand clear of the tail spines by the MIMs' 1.34 um, and
-# OP's and ON's end just below them; SETB and RSTB come down over the SR
-# stage's drains in the latch block.
+# the axis (each femtofarad from EQ kicks the pair's gates at release); SETB
+# and RSTB come down over the SR stage's drains in the latch block.
 set spine_from {OP 9  INP 7  OP2 2  SETB 7}
 set centred {EQ EN TAIL TAIL2 EQB}
 set edges   {VSS VDD VBP PR}
@@ -223,7 +221,6 @@ set track_p    0.46
 set stub_w     0.14   ;# metal1 stub
 set spine_w    0.30   ;# metal3 spine
 set spine_p    0.70
-set mim_gap    1.45   ;# output spine's end to the MIM above it (capm.11, 1.34)
 set out_dir    build/layout
 # logic row
 set lc_gap     0.08   ;# gate edge to contact edge (0.055 rule; room for gate pads)
@@ -1652,49 +1649,6 @@ foreach net [lsort $needed] {
         if {[free [expr {$home - $d}] [span_of $net]]} {set k [expr {$home - $d}]; break}
     }
     take $net $k [expr {$k * $spine_p}]
-}
-
-# Neutralizing capacitors (the preamp's CNP and CNN, 2 x 2 um MIMs from the
-# kit's generator): each centred on its line's spine, which runs on through
-# the bottom plate (metal3), mim_gap above the end of the same side's output
-# spine, to which a short metal4 strap joins the top plate. The right one is
-# the left one turned about x = 0.
-set neutralizers {INP OP  INN ON}
-set mim_w 2
-units internal
-set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_w l $mim_w nx 1 ny 1]
-units microns
-load $mim
-select top cell
-lassign [box values] mx1 my1 mx2 my2
-select clear; select area mimcap
-lassign [select bbox] cx1 cy1 cx2 cy2
-select clear
-load comparator_core
-foreach {line out} $neutralizers {
-    lassign [lindex $spine($line) 0] xl
-    lassign [lindex $spine($out) 0] xo - ohi
-    set right [expr {$xl > 0}]
-    set y0 [expr {$ohi + $mim_gap - ($cy1 - $my1)}]
-    if {$right} {
-        set x0 [expr {$xl - ($mx2 - ($cx1 + $cx2) / 2)}]
-    } else {
-        set x0 [expr {$xl - (($cx1 + $cx2) / 2 - $mx1)}]
-    }
-    box values [grid $x0]um [grid $y0]um [grid $x0]um [grid $y0]um
-    getcell $mim
-    if {$right} {
-        sideways
-        lassign [select bbox] bx1 by1
-        move [grid [expr {$x0 - $bx1}]]um [grid [expr {$y0 - $by1}]]um
-    }
-    select clear
-    set yc [expr {$y0 + ($cy1 + $cy2) / 2 - $my1}]
-    set yv [expr {$ohi - 0.25}]
-    rect m3 [expr {$xo - 0.2}] [expr {$yv - 0.2}] [expr {$xo + 0.2}] [expr {$yv + 0.2}]
-    rect via3 [expr {$xo - 0.16}] [expr {$yv - 0.16}] [expr {$xo + 0.16}] [expr {$yv + 0.16}]
-    rect m4 [expr {$xo - 0.2}] [expr {$yv - 0.2}] [expr {$xo + 0.2}] [expr {$yc + 0.2}]
-    rect m4 [expr {min($xl, $xo)}] [expr {$yc - 0.2}] [expr {max($xl, $xo)}] [expr {$yc + 0.2}]
 }
 
 # Tracks, stubs and vias. Of a swapped twin pair, each half of a net's
