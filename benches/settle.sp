@@ -159,15 +159,19 @@ let rl = v(xcolumn.rl)
 
 * RL 10 ns after the edge's midpoint and CL as EN rises (the decision of that
 * trial), each against its level 0.2 ns before the next edge, EN still high, so
-* the decision's own kick counts against it. The rows read the trials whose
-* lines are within a count (40 mV at 1.8 V, with the supply) of each other at
-* the read, the decisions that a settling error can turn; trials farther
-* apart, where the input pair is steered hard and its common source drags the
-* lines by millivolts for tens of nanoseconds, are printed as *_all_mv.
+* the decision's own kick counts against it; and CL - RL as EN rises against
+* its level before the next edge, which is what the decision sees (both lines
+* move together through the input pair's common source). The *_pulsed_mv
+* figures and split_settle_mv read the trials whose lines are within a count
+* (40 mV at 1.8 V, with the supply) of each other at the read, the decisions
+* that a settling error can turn; trials farther apart, where the input pair
+* is steered hard and its common source drags the lines by millivolts for
+* tens of nanoseconds, are printed as *_all_mv.
 * RL to CL coupling at the trial edges, which move RL alone, from both lines
 * 10 ns after this edge and the one before.
-let rl_settle_mv = 0
-let cl_settle_mv = 0
+let rl_settle_pulsed_mv = 0
+let cl_settle_pulsed_mv = 0
+let split_settle_mv = 0
 let rl_settle_all_mv = 0
 let cl_settle_all_mv = 0
 let near_trials = 0
@@ -181,10 +185,12 @@ while k < 11
   meas tran rl_read find rl at=$&t_read
   meas tran cl_read find cl at=$&t_read
   meas tran cl_decide find cl at=$&t_decide
+  meas tran rl_decide find rl at=$&t_decide
   meas tran rl_final find rl at=$&t_final
   meas tran cl_final find cl at=$&t_final
   let rl_error = 1000*abs(rl_read - rl_final)
   let cl_error = 1000*abs(cl_decide - cl_final)
+  let split_error = 1000*abs((cl_decide - rl_decide) - (cl_final - rl_final))
   if rl_error > rl_settle_all_mv
     let rl_settle_all_mv = rl_error
   end
@@ -193,11 +199,14 @@ while k < 11
   end
   if abs(cl_read - rl_read) < count_v
     let near_trials = near_trials + 1
-    if rl_error > rl_settle_mv
-      let rl_settle_mv = rl_error
+    if rl_error > rl_settle_pulsed_mv
+      let rl_settle_pulsed_mv = rl_error
     end
-    if cl_error > cl_settle_mv
-      let cl_settle_mv = cl_error
+    if cl_error > cl_settle_pulsed_mv
+      let cl_settle_pulsed_mv = cl_error
+    end
+    if split_error > split_settle_mv
+      let split_settle_mv = split_error
     end
   end
   if k <> 0 & k <> 5 & k <> 6
@@ -214,12 +223,14 @@ end
 * counts 15, 16 and 8 end on five trials within a count: fewer means the lines
 * are not where the codes put them, and no figure
 if near_trials = 5
-  echo "rl_settle_mv = $&rl_settle_mv"
-  echo "cl_settle_mv = $&cl_settle_mv"
+  echo "rl_settle_pulsed_mv = $&rl_settle_pulsed_mv"
+  echo "cl_settle_pulsed_mv = $&cl_settle_pulsed_mv"
+  echo "split_settle_mv = $&split_settle_mv"
 else
   echo "near_trials = $&near_trials"
-  echo "rl_settle_mv = undecided"
-  echo "cl_settle_mv = undecided"
+  echo "rl_settle_pulsed_mv = undecided"
+  echo "cl_settle_pulsed_mv = undecided"
+  echo "split_settle_mv = undecided"
 end
 echo "rl_settle_all_mv = $&rl_settle_all_mv"
 echo "cl_settle_all_mv = $&cl_settle_all_mv"
@@ -254,9 +265,14 @@ let cl_kick = {$pulsing}.cl - cl_idle
 let rl_kick = {$pulsing}.rl - rl_idle
 let split_kick = cl_kick - rl_kick
 
-* settling with the latch idle, as above
+* settling with the latch idle, as above; the MSB edges of counts 15 and 16
+* (trials 0 and 5: evaluate, the largest step of both lines) give rl_settle_mv,
+* RL 10 ns after the edge, and cl_settle_mv, CL at phi2 as EN would rise, each
+* against its level before the next edge
 let rl_settle_idle_mv = 0
 let cl_settle_idle_mv = 0
+let rl_settle_mv = 0
+let cl_settle_mv = 0
 let k = 0
 while k < 11
   let t_read = edge[k] + 50p + 10n
@@ -273,10 +289,22 @@ while k < 11
   if error > cl_settle_idle_mv
     let cl_settle_idle_mv = error
   end
+  if k = 0 | k = 5
+    let t_phi2 = en_rise[k]
+    meas tran cl_phi2 find cl_idle at=$&t_phi2
+    if 1000*abs(rl_read - rl_final) > rl_settle_mv
+      let rl_settle_mv = 1000*abs(rl_read - rl_final)
+    end
+    if 1000*abs(cl_phi2 - cl_final) > cl_settle_mv
+      let cl_settle_mv = 1000*abs(cl_phi2 - cl_final)
+    end
+  end
   let k = k + 1
 end
 echo "rl_settle_idle_mv = $&rl_settle_idle_mv"
 echo "cl_settle_idle_mv = $&cl_settle_idle_mv"
+echo "rl_settle_mv = $&rl_settle_mv"
+echo "cl_settle_mv = $&cl_settle_mv"
 
 * kickback: the largest move of each difference while EN is high, from its
 * value as EN starts to rise; and the kick left on each line at the next DAC

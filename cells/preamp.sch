@@ -291,3 +291,54 @@ decision leaves no memory in the stage;
 W = 2 leaves under 0.1 mV of a saturated
 output by the end of the pulse at fs_cold;
 its release charge lands on both outputs alike} 840 -130 0 0 0.15 0.15 {}
+N -200 -180 -200 -200 {}
+N -200 -120 -200 -100 {}
+N -240 -150 -260 -150 {}
+N -200 -150 -170 -150 {}
+C {sky130_fd_pr/pfet_01v8.sym} -220 -150 0 0 {name=MNEP
+W=48
+L=0.18
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -200 -200 0 1 {name=l3P1 sig_type=std_logic lab=OP}
+C {lab_pin.sym} -200 -100 0 1 {name=l3P2 sig_type=std_logic lab=OP}
+C {lab_pin.sym} -260 -150 0 0 {name=l3P3 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -170 -150 0 1 {name=l3P4 sig_type=std_logic lab=VDD}
+N 200 -180 200 -200 {}
+N 200 -120 200 -100 {}
+N 240 -150 260 -150 {}
+N 200 -150 170 -150 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -150 0 1 {name=MNEN
+W=48
+L=0.18
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 200 -200 0 0 {name=l3N1 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 200 -100 0 0 {name=l3N2 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 260 -150 0 1 {name=l3N3 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 170 -150 0 0 {name=l3N4 sig_type=std_logic lab=VDD}
+T {neutralizers: half the pair's width,
+source and drain on the other line's
+output, off, so their two overlaps
+cancel the pair's gate-drain overlap
+at every corner; 2 x 2 um MIMs were
+larger than that and carried the
+outputs' creep onto the lines} -90 -240 0 0 0.12 0.12 {}

@@ -23,3 +23,16 @@ Next directions: more gain ahead of the latch without slowing the preamp (a
 second preamp stage, or a faster load with the positive feedback kept), a latch
 PMOS of lower gm per current (longer L, narrower W), and a drawn latch block with
 under 10 fF on LP and LN so that the tail can stay small.
+
+Attempts 7 to 11 revise the comparator with a second gain stage (cells/preamp2.sch)
+between the preamp and the latch, each run `signoff sim signoff/yarcol.toml offset
+--corner tt --schematic --samples 40` on the schematic core without wire estimates
+(2026-12-26); the whole run's figure on the drawn core, extracted, is in signoff/pending
+or the README.
+
+| attempt | design | figure (mV) | why it fell short |
+|---|---|---|---|
+| 7 | preamp2: pair 24/0.18, diode loads 3.75/1, cross-coupled 2.6/1 (0.7), 5 uA tail; PR resets both stages; equalizer twice as wide, EQB driver 5 um | 3.72 | met; `make mismatch-shares` at the same design: input pair 1.99, preamp loads 1.00 and 0.76, preamp2 pair 1.67, its loads 0.59 and 0.48, injection 0.31, latch NMOS 1.03, latch PMOS 1.21, root-sum-square 3.40 mV; the preamp pair's V_SD fell to 0.087 V at fs, 85 C, 1.71 V |
+| 8 | attempt 7 with the preamp's loads as nfet_01v8_lvt (pair headroom at fs, 85 C), stage resets W = 2, pfet dummies 1.26 | 4.09 | the lvt loads' coefficient is 1.6 times the regular nfet's; and the EN-pulsed settle bench read 0.24 mV at ss_cold (limit 0.2) |
+| 9 | attempt 8 with the preamp's cross-coupled loads at 0.5 of the diode (3.75/1), for settling | 5.03 | the preamp's gain falls, and every later stage's share rises with it; rejected |
+| 10 | cross-coupled loads at 0.6 (4.5/1); the same with preamp2's pair at 36/0.18 | 4.47; 4.40 | the same, less; rejected when removing the neutralizing MIMs settled the lines at 0.7 (attempt 11) |

@@ -24,3 +24,10 @@ resolve`, 2026-12-25). Its netlist showed where the rest of the time had gone: t
 injection nodes IP and IN (0.7 ns, 17 fF each across the loads row), EQ's coupling
 to the injection pair's gates (0.4 ns) and the SR stage's two 0.42 um devices in
 series (0.1 ns).
+
+Attempt 5, the two-stage comparator (doc/attempts/offset_sigma.md, attempts 7 and
+8; latch unchanged, equalizer twice as wide, LP and LN 5.9 fF of wiring on the
+redrawn core): 2.97 ns on the schematic and 2.92 to 3.12 ns on the drawn core,
+extracted (`signoff sim signoff/yarcol.toml resolve --corner ss_cold`,
+2026-12-26), within the design target of 3.2 ns. The second stage gives the
+latch a larger start, which more than pays for the heavier LP and LN.

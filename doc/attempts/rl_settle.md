@@ -45,3 +45,15 @@ kit generator's smallest MIM (2 x 2 um, 9.2 fF), so they were not taken. With th
 preamp output, which slows it: offset sigma on the extracted core rose from 5.85
 to 6.07 mV (doc/attempts/offset_sigma.md), and resolve at ss_cold from 3.85 to
 3.88 ns.
+
+From attempt 6 the settle bench pulses EN as the column does and reads every
+trial of counts 15, 16 and 8; the rows take the trials whose lines are within
+a count of each other, RL 10 ns after its DAC edge and CL as EN rises, each
+against its level just before the next edge (benches/settle.sp). The figures
+are the worst corner of `signoff sim signoff/yarcol.toml settle` (2026-12-26).
+
+| attempt | design | figure (mV) | why it fell short |
+|---|---|---|---|
+| 6 | two-stage comparator (doc/attempts/offset_sigma.md, attempts 7 and 8) with the neutralizing MIMs | 0.198 (schematic, regular preamp loads), 0.238 (lvt loads), 0.49 (drawn core extracted), all at ss_cold | after each reset the preamp's outputs creep apart for tens of nanoseconds, and the MIMs, larger than the pair's gate-drain capacitance they were to cancel, carry the creep onto the lines |
+| 7 | cross-coupled loads at 0.5 and 0.6 of the diode | 0.05 and 0.12 (schematic) | met, at an offset sigma of 5.03 and 4.47 mV; rejected |
+| 8 | neutralizing MIMs removed (a half-width pfet on each line with source and drain on the other output, tried instead, read 0.110) | 0.130 (schematic, ss_cold) | see the whole run |
