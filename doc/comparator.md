@@ -2,23 +2,42 @@
 
 ## 1. Circuit
 
-The comparator is a PMOS-input preamp (input pair 96/0.18 in 16 fingers, 10 uA
-tail), diode loads 7.5/1 with cross-coupled loads 5.2/1 (0.7 of the diode, a
-differential gain of about 4), an injection pair 18/0.25 that steers the preamp's
-output current into the latch while EN is high, the equalized latch (NMOS 4/0.3,
-PMOS 8/0.3, tail 0.75/0.3) and the SR stage. Each decision starts with EQ
-shorting LP to LN for 1.3 to 2.0 ns after EN rises (schematic; the delay chain is
-sized for the drawn row's load), so that the latch sits on its
-own metastable point, and after each decision an NMOS (1/0.15) shorts OP to ON
-from EN falling until the delayed EN falls, so that the latch's kick leaves no
-memory in the preamp. While EN is low two series NMOS (0.42/0.15 each, gate
-ENB) join the injection pair's drains IP and IN, so that the split a decision
-leaves there does not kick OP and ON apart as they recover (doc/failures.md,
-"Memory through the injection pair's drains"). Two MIMs of 2 x 2 um (9.2 fF at tt) neutralize the input
-pair's gate-drain capacitance: INP to OP and INN to ON, each line to the drain of
-the other line's device, so that the preamp's slow differential settling does not
-pull the lines after phi1 (doc/attempts/rl_settle.md). Sizes and their reasons are
-written beside the devices in cells/preamp.sch and cells/eq_latch.sch.
+The comparator is two gain stages ahead of the equalized latch. The preamp has
+a PMOS input pair (96/0.18 in 16 fingers) on a 10 uA tail and nfet_01v8_lvt
+diode loads 7.5/1 with cross-coupled loads 5.2/1 (0.7 of the diode, a
+differential gain of about 4.6); the lvt loads' lower V_GS leaves the pair
+0.1 V of V_SD at an input common mode of 6 mV at fs, 85 C, 1.71 V. Two pfets
+of half the pair's width (48/0.18), each with its gate on one line and its
+source and drain on the output of the other line's device, cancel the pair's
+gate-drain overlap at every corner. preamp2 repeats the topology on the
+preamp's outputs at half the current: a 24/0.18 pair on a 5 uA tail, diode
+loads 3.75/1 and cross-coupled loads 2.6/1, so that its outputs OP2 and ON2
+sit at the preamp's output common mode and the injection pair (18/0.25)
+carries the current it was sized for. The injection pair steers its current
+into the latch while EN is high; the latch (NMOS 4/0.3, PMOS 8/0.3, tail
+0.75/0.3) and the SR stage follow.
+
+eq_pulse makes EQ, EQB, ENB and PR from EN. Each decision starts with EQ
+shorting LP to LN through an lvt nfet (2.52/0.15) and an lvt pfet (1.68/0.35)
+for 1.8 to 3.0 ns after EN rises, so that the latch sits on its own metastable
+point. The equalizer was sized at fs, 85 C, 1.89 V, where the first cut's,
+half as wide, barely exceeded the latch's own gain (doc/failures.md); its
+conductance against (gm - g)/2 of the latch was not computed, but its effect
+is judged at every process corner at both temperature ends and, for the
+skewed corners at 85 C, both supply ends (rows eq_residual, eq_repeats and
+their _hot twins). Dummies at 0.75 of each
+equalizer device take back its channel charge, and EQB's NOR pfets (5 um) make
+EQB rise as fast as EQ falls, so that both let go together. After each
+decision PR shorts each stage's outputs (nfet 2/0.15 in each stage) from EN
+falling until the delayed EN falls, so that no decision leaves memory in the
+stages. While EN is low two series NMOS (0.42/0.15 each, gate ENB) join the
+injection pair's drains IP and IN. Sizes and their reasons are written beside
+the devices in cells/preamp.sch, cells/preamp2.sch, cells/eq_pulse.sch and
+cells/eq_latch.sch.
+
+The comparator draws 15 uA from the supply in its two stages all the time the
+bias is on (27 uW at 1.8 V), and the latch and injection pair draw their
+current only while EN is high.
 
 ## 2. Offset budget
 
