@@ -364,9 +364,9 @@ def markdown(args, fits, logs):
                   f"over {wall / 60:.1f} minutes of wall time, both benches on 2 cores.", ""]
     lines += [
         "Each latch alone (benches/metastable_eq.sp, benches/metastable_rail.sp, body",
-        "benches/metastable_body.sp), its injection inputs OP and ON from ideal sources at the",
-        f"preamp's output common mode ({logs['eq_latch'][0]:.3f} V, from an unloaded preamp at 0.32 V",
-        "inputs), no SR stage.",
+        "benches/metastable_body.sp), its injection inputs OP and ON from ideal sources at",
+        f"preamp2's output common mode ({logs['eq_latch'][0]:.3f} V, from the two gain stages, the",
+        "second unloaded, at 0.32 V inputs), each beside its own eq_pulse, no SR stage.",
         "",
         "## Metastable line, latch loads 10/20 fF (LP/LN)",
         "",
