@@ -33,6 +33,8 @@ set devices {
   MTAIL4   pfet_01v8      4      1     1        TAIL     VBP      VDD
   MINP     pfet_01v8      96     0.18  16       ON       INP      TAIL
   MINN     pfet_01v8      96     0.18  16       OP       INN      TAIL
+  MNEP     pfet_01v8      48     0.18  8        OP       INP      OP
+  MNEN     pfet_01v8      48     0.18  8        ON       INN      ON
   MLOADP   nfet_01v8_lvt  7.5    1     2        OP       OP       VSS
   MLOADN   nfet_01v8_lvt  7.5    1     2        ON       ON       VSS
   MFBP     nfet_01v8_lvt  5.2    1     2        OP       ON       VSS
@@ -121,8 +123,11 @@ set devices {
 # the same wiring mirrored. The first stage's pair lies in two rows, each
 # device in four places, two on each side (a 2 x 2 common centroid); the
 # second stage's pair is one row, BAAB BAAB, common centroid along it; the
-# loads interleave. Each device's fingers are shared out evenly over its
-# places; fingers of one device side by side share a source or drain.
+# loads interleave. The neutralizers (MNEP, MNEN) stand at the outer ends of
+# the first pair's rows, inside its end dummies, MNEP on OP's (left) side in
+# both rows, in the pair's well and at its finger size. Each device's
+# fingers are shared out evenly over its places; fingers of one device side
+# by side share a source or drain.
 # "dummy" is a finger sized as its inner neighbour, tied off to the row's
 # rail. The PR switches stand outside the loads rows' end dummies.
 # Kind n or p; ^ draws the row upside down on the source/drain channel of
@@ -142,8 +147,8 @@ set rows {
   tail2       p      {dummy M2TAIL1}
   pair2       p^     {dummy M2INN M2INP M2INP M2INN M2INN M2INP M2INP M2INN}
   loads       n      {MRST dummy MLOADP MFBP MLOADN MFBN}
-  pair_lower  p      {dummy MINP MINN}
-  pair_upper  p^     {dummy MINN MINP}
+  pair_lower  p      {dummy MNEP MINP MINN}
+  pair_upper  p^     {dummy MNEP MINN MINP}
   tail        p      {dummy MTAIL1 MTAIL2}
 }
 # Twins other than by a P or N ending (a device with no twin is its own).
