@@ -196,11 +196,12 @@ previous states), and from EN rising to DOUT (`signoff run signoff/yarcol.toml`,
 ## 5. Drawn core
 
 The core is drawn by `layout/comparator_core.tcl` (Magic, the kit's devices) in
-31.1 x 118.9 um, 3694.3 um^2 as `signoff/comparator_core.toml` reads it. Its own
-configuration (`signoff run -j 2 signoff/comparator_core.toml`, 2026-12-26, layout
-at 55f72f3; 46 s wall, 70 s CPU) finds no DRC error, an LVS match against the
-revised cells' netlist, no wrong decision of the extracted core alone for
-alternating 2 mV inputs at tt, ss_cold and ff_hot, and catches the planted
+31.1 x 118.9 um, 3694.3 um^2 as `signoff/comparator_core.toml` reads it; the
+neutralizers left the area as it was, since the first pair's rows stay
+narrower than the loads rows. Its own configuration (`signoff run -j 2
+signoff/comparator_core.toml`, 2026-12-26, layout at fdd5b78) finds no DRC
+error, an LVS match against the netlist with the neutralizing pfets, no wrong
+decision of the extracted core alone for alternating 2 mV inputs at tt, ss_cold and ff_hot, and catches the planted
 latch_gate_net fault by LVS (SIGNOFF PASS).
 
 From the top, the rows are: the first stage's tail; its input pair in two rows
@@ -210,17 +211,21 @@ the second stage's loads; the latch block; and the logic row (EQ pulse
 generator, SR output gates). Every analog row is drawn as its left half and
 that half's mirror image about the core's axis with each device and net
 exchanged for its twin (MINP for MINN, OP for ON), so that OP's wiring is ON's
-mirrored. The two neutralizing MIMs stand on the INP and INN spines, which run
-through their bottom plates, 1.45 um above the ends of the OP and ON spines, to
-which short metal4 straps join their top plates; they lie over the outer run
-of four fingers on each side of the upper input-pair row (MINN's on the left,
-MINP's on the right).
+mirrored. The core has no MIM. The preamp's neutralizing pfets MNEP (gate INP,
+source and drain on OP) and MNEN (gate INN, on ON) are drawn at the pair's
+finger size, 6/0.18, in the pair's two rows and well: each row's outer run
+of four fingers on the left is MNEP's and its mirror image on the right is
+MNEN's, between the pair's outer run and the row's end dummy. So MNEP stands
+on OP's side, as OP's spine and tracks do, and shares the pair's gate and
+source/drain channels (INP below, OP above), with MNEN's wiring the mirror
+image of MNEP's.
 
 The matched groups are placed as follows.
 
 | group | arrangement | fingers (each device) | centroid |
 |---|---|---|---|
 | first input pair | 2 x 2 common centroid over the two rows, end dummies | 16 of 6/0.18, four runs of four sharing stripes | -1.415 and +1.415 um in the two rows, 0 overall |
+| neutralizers MNEP, MNEN | mirrored twins, outer run of each first-pair row, inside its end dummies | 8 of 6/0.18, two runs of four sharing stripes | -7.925 and +7.925 um in both rows |
 | second input pair | one row, BAAB BAAB mirrored (common centroid), end dummies | 8 of 3/0.18 | 0 |
 | diode and cross-coupled loads, both stages | LOADP FBP LOADN FBN, mirrored, interleaved; end dummies, the PR switch past them | 2 each | -1.88 and +1.88 um |
 | injection pair | one strip, BBAA BBAA, end dummies, the hold-up switches past them | 4 of 4.5/0.25 | one finger pitch (0.58 um) each side of the axis |
@@ -239,45 +244,68 @@ and P strips, LP at one height and LN at the next. In the latch block's own
 channel, where twin tracks keep their sides, shields flank OP2's and ON2's
 neighbours alike.
 
-The extraction of that run (capacitance only, Magic) gives the twin pairs
-below, each figure the sum of the capacitors of the node, or between the two
-nodes named.
+The extraction of that run (capacitance only, Magic,
+build/signoff/comparator_core/netlists/comparator_core.spice) gives the twin
+pairs below, each figure the sum of the capacitors of the node, or between
+the two nodes named.
 
 | twin pair | first (fF) | second (fF) | difference |
 |---|---|---|---|
 | LP, LN | 5.93 | 5.92 | 0.17 % |
-| OP, ON | 37.26 | 37.48 | 0.59 % |
+| OP, ON | 40.17 | 40.39 | 0.54 % |
 | OP2, ON2 | 28.29 | 28.16 | 0.47 % |
-| INP, INN | 15.29 | 15.16 | 0.88 % |
-| OP-TAIL, ON-TAIL | 10.75 | 10.93 | 1.65 % |
-| INP-ON, INN-OP | 1.69 | 1.71 | 1.26 % |
+| INP, INN | 17.55 | 17.41 | 0.76 % |
+| OP-TAIL, ON-TAIL | 11.32 | 11.50 | 1.54 % |
+| INP-ON, INN-OP | 1.68 | 1.71 | 1.25 % |
+| INP-OP, INN-ON (across the neutralizers) | 2.77 | 2.82 | 1.76 % |
 | OP2-TAIL2, ON2-TAIL2 (second stage) | 3.56 | 3.58 | 0.52 % |
 | OP-ON2, ON-OP2 (second stage's input to output) | 0.36 | 0.36 | 0.00 % |
 
 The other nodes' wiring from the same extraction is in the next table; the
-core's total is 444.0 fF.
+core's total is 463.4 fF.
 
 | node | wiring (fF) | node | wiring (fF) |
 |---|---|---|---|
-| TAIL, TAIL2 | 39.8, 14.4 | EQ, EQB | 11.9, 15.6 |
+| TAIL, TAIL2 | 39.2, 14.4 | EQ, EQB | 11.9, 15.6 |
 | OP-ON, OP2-ON2, LP-LN | 7.6, 7.4, 1.7 | EN, ENB, PR | 26.8, 12.0, 24.0 |
 | T (latch tail) | 2.4 | SETB, RSTB | 6.3, 6.2 |
 | IP, IN | 3.2, 3.5 | DOUT, DOUTB | 4.3, 4.2 |
 
-OP and ON carry less wiring than on the previous drawing (38.5 and 39.3 fF), but
-LP and LN carry more (3.9 and 4.0 fF there): the equalizer's devices are twice
-as wide, LP and LN each have two drain columns and four gate columns that
-cross between the latch's N and P strips, and the SR detector sits past the
-end dummy. On the extracted core the resolve bench (`signoff sim
-signoff/yarcol.toml resolve --corner ss_cold --samples 0 -j 1`, 2026-12-26,
-layout at 55f72f3) reads 2.92 to 3.12 ns from EQ's release to DOUT at -20 C
-(limit 4 ns, design target 3.2 ns) and up to 6.18 ns from EN; the schematic
-core reads 2.97 ns with the same command and `--schematic`. In the
-extracted netlist EQB is the core's own net eqb, OP2 and ON2 are op2 and on2,
-and the second stage's tail is xpre2_tail. The column's configuration has not been run on this
-drawing. comparator_core_sch carries wire estimates of 38.5 and 39.3 fF on OP
-and ON, 15 fF on OP2 and ON2 and 4 fF on LP and LN (cells/comparator_core_sch.sch);
-the drawn core carries the figures above.
+The same extraction of the drawing without the neutralizers (the script at
+39f11e6, MIMs removed, on a copy of the tree) gives 36.11 and 36.33 fF on OP
+and ON, 13.82 and 13.68 fF on INP and INN, 1.20 and 1.25 fF from INP to OP
+and INN to ON, and 1.62 and 1.64 fF from INP to ON and INN to OP. The
+neutralizers' fingers, both of whose stripes are OP (or ON), so add 1.6 fF of
+wiring from each line to the output its pfet loads, and the wiring now
+couples each line 1.1 fF more to that output than to the other; the pfets'
+own gate capacitance is in the device models, not in these figures.
+
+On the extracted core the resolve bench (`signoff sim signoff/yarcol.toml
+resolve --corner ss_cold --samples 0 -j 1`, 2026-12-26, layout at fdd5b78)
+reads 2.98 to 3.22 ns from EQ's release to DOUT at -20 C (limit 4 ns, design
+target 3.2 ns; 2.92 to 3.12 ns on the drawing with the MIMs) and up to
+6.27 ns from EN. The settle bench on the extracted core (`signoff sim
+signoff/yarcol.toml settle --corner ss_cold,ff_hot --samples 0 -j 2`, same
+day and layout) misses three of its rows, while the schematic core (the same command with
+`--schematic`; its wire estimates are on the logic nets only, none on OP, ON,
+INP or INN) meets all five; the figures, in mV against a limit of 0.2 each,
+are in the next table.
+
+| row | extracted, ss_cold | extracted, ff_hot | schematic, ss_cold | schematic, ff_hot |
+|---|---|---|---|---|
+| rl_settle | 0.183 | 0.308 | 0.088 | 0.102 |
+| cl_settle | 0.039 | 0.023 | 0.022 | 0.025 |
+| split_settle | 0.051 | 0.074 | 0.018 | 0.048 |
+| rl_settle_pulsed | 0.363 | 0.341 | 0.110 | 0.138 |
+| cl_settle_pulsed | 0.260 | 0.254 | 0.088 | 0.108 |
+
+Whether the 1.1 fF of wiring over-neutralization above causes the misses has
+not been tried. In the extracted netlist EQB is the core's own net eqb, OP2
+and ON2 are op2 and on2, and the second stage's tail is xpre2_tail. The
+column's configuration has not been run on this drawing. comparator_core_sch
+carries wire estimates of 37.3 and 37.5 fF on OP and ON, 28.3 and 28.2 fF on
+OP2 and ON2 and 5.9 fF on LP and LN (cells/comparator_core_sch.sch), from the
+drawing with the MIMs; the drawn core carries the figures above.
 
 ## 6. Metastable line and the rail-precharged twin
 
