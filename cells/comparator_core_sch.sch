@@ -99,13 +99,13 @@ C {lab_wire.sym} 580 280 0 0 {name=l23 sig_type=std_logic lab=EQB}
 C {lab_wire.sym} 580 300 0 0 {name=l24 sig_type=std_logic lab=ENB}
 C {capa.sym} 160 110 0 0 {name=CWOP
 m=1
-value=37.3f
+value=40.2f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 160 160 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {capa.sym} 220 110 0 0 {name=CWON
 m=1
-value=37.5f
+value=40.4f
 footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 220 160 0 0 {name=l26 sig_type=std_logic lab=VSS}

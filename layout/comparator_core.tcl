@@ -210,7 +210,7 @@ set twins   {OP ON  OP2 ON2  INP INN  DOUT DOUTB  SETB RSTB}
 # and RSTB come down over the SR stage's drains in the latch block.
 set spine_from {OP 9  INP 7  OP2 2  SETB 7}
 set centred {EQ EN TAIL TAIL2 EQB}
-set edges   {VSS VDD VBP PR}
+set edges   {VSS VBP VDD PR}
 # Labels: the ports, and inner nets that benches probe (flat names); the
 # noise bench holds EQB from outside, so it names it even under a layout fault.
 set ports {INP INN VBP EN LP LN EQ DOUT DOUTB VDD VSS}
