@@ -112,8 +112,8 @@ spiceprefix=X
 C {lab_pin.sym} -570 -60 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -560 -130 0 0 {name=l3 sig_type=std_logic lab=RUNB}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -240 0 0 {name=MPARK
-W=4
-L=1
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,8 +173,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 150 -240 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -240 0 1 {name=MDIODE
-W=4
-L=1
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -235,8 +235,11 @@ T {IBIAS to parking diode
 while RUN is low} -70 0 0 0 0.15 0.15 {}
 T {VBP to VDD: tail off
 while RUN is low} 130 -216 0 0 0.15 0.15 {}
-T {tail unit; preamp tail
-repeats it 4 times} 350 -216 0 1 0.15 0.15 {}
+T {tail unit, 2/0.5; the preamp repeats
+it 4 times, preamp2 twice; L = 0.5 keeps
+VBP's gate load small, so a line step's
+kick through the tails' C_gd dies out
+in a few ns (rl_settle)} 350 -216 0 1 0.15 0.15 {}
 T {IBIAS to VBP while RUN;
 2.5 uA only} 370 -16 0 0 0.15 0.15 {}
 T {IBIAS to VBP while RUN} 590 0 0 0 0.15 0.15 {}

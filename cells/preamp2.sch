@@ -77,8 +77,8 @@ C {opin.sym} -620 -90 0 1 {name=p5 lab=ON}
 C {iopin.sym} -620 -440 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -620 150 0 1 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -320 -380 0 0 {name=MTAIL1
-W=4
-L=1
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -92,8 +92,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} -270 -380 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -140 -380 0 0 {name=MTAIL2
-W=4
-L=1
+W=2
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -200,7 +200,7 @@ C {lab_pin.sym} 130 40 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {---------------------------------------------------------------------------
 preamp2  second gain stage ahead of the latch
 ---------------------------------------------------------------------------} -620 -620 0 0 0.3 0.3 {}
-T {5 uA tail: 2 bias units} -290 -356 0 0 0.15 0.15 {}
+T {5 uA tail: 2 bias units, 2/0.5} -290 -356 0 0 0.15 0.15 {}
 T {tail unit} -110 -356 0 0 0.15 0.15 {}
 T {short-L pfet_01v8 at the preamp's output CM
 (0.55 to 0.66 V): tail V_SD above 0.15 V at

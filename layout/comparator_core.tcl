@@ -27,10 +27,10 @@
 # block's devices too, which latch_block draws by hand from these sizes).
 # device   model          W      L     fingers  drain    gate     source
 set devices {
-  MTAIL1   pfet_01v8      4      1     1        TAIL     VBP      VDD
-  MTAIL2   pfet_01v8      4      1     1        TAIL     VBP      VDD
-  MTAIL3   pfet_01v8      4      1     1        TAIL     VBP      VDD
-  MTAIL4   pfet_01v8      4      1     1        TAIL     VBP      VDD
+  MTAIL1   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
+  MTAIL2   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
+  MTAIL3   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
+  MTAIL4   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
   MINP     pfet_01v8      96     0.18  16       ON       INP      TAIL
   MINN     pfet_01v8      96     0.18  16       OP       INN      TAIL
   MNEP     pfet_01v8      48     0.18  8        OP       INP      OP
@@ -40,8 +40,8 @@ set devices {
   MFBP     nfet_01v8_lvt  5.2    1     2        OP       ON       VSS
   MFBN     nfet_01v8_lvt  5.2    1     2        ON       OP       VSS
   MRST     nfet_01v8      2      0.15  2        OP       PR       ON
-  M2TAIL1  pfet_01v8      4      1     1        TAIL2    VBP      VDD
-  M2TAIL2  pfet_01v8      4      1     1        TAIL2    VBP      VDD
+  M2TAIL1  pfet_01v8      2      0.5     1        TAIL2    VBP      VDD
+  M2TAIL2  pfet_01v8      2      0.5     1        TAIL2    VBP      VDD
   M2INP    pfet_01v8      24     0.18  8        ON2      OP       TAIL2
   M2INN    pfet_01v8      24     0.18  8        OP2      ON       TAIL2
   M2LOADP  nfet_01v8      3.75   1     2        OP2      OP2      VSS
