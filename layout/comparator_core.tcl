@@ -49,8 +49,8 @@ set devices {
   M2FBP    nfet_01v8      2.6    1     2        OP2      ON2      VSS
   M2FBN    nfet_01v8      2.6    1     2        ON2      OP2      VSS
   M2RST    nfet_01v8      2      0.15  2        OP2      PR       ON2
-  MINJP    nfet_01v8      18     0.25  4        IP       ON2      VSS
-  MINJN    nfet_01v8      18     0.25  4        IN       OP2      VSS
+  MINJP    nfet_01v8      13.5   0.25  4        IP       ON2      VSS
+  MINJN    nfet_01v8      13.5   0.25  4        IN       OP2      VSS
   MSTP     nfet_01v8      0.42   0.15  1        LP       EN       IP
   MSTN     nfet_01v8      0.42   0.15  1        LN       EN       IN
   MDUP     nfet_01v8      0.42   0.15  1        VDD      ENB      IP
