@@ -272,7 +272,7 @@ C {lab_pin.sym} 430 130 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 80 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 130 0 1 {name=l36 sig_type=std_logic lab=ENB}
 C {sky130_fd_pr/nfet_01v8.sym} -740 260 0 0 {name=MINJP
-W=13.5
+W=18
 L=0.25
 nf=1
 mult=1
@@ -287,7 +287,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -690 260 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 740 260 0 1 {name=MINJN
-W=13.5
+W=18
 L=0.25
 nf=1
 mult=1
@@ -364,7 +364,7 @@ T {dumps it to VDD while EN is low:
 IP stays near VDD - Vgs, OP and ON
 see no step} -450 154 0 0 0.15 0.15 {}
 T {dump twin} 450 154 0 1 0.15 0.15 {}
-T {injection: 13.5/0.25, 4.7 uA a side,
+T {injection: 18/0.25, 6.2 uA a side,
 mirrors preamp2's diode load, so it keeps
 pushing through regeneration (resolve);
 conducts whenever the bias is on} -710 284 0 0 0.15 0.15 {}

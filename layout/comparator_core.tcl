@@ -27,10 +27,10 @@
 # block's devices too, which latch_block draws by hand from these sizes).
 # device   model          W      L     fingers  drain    gate     source
 set devices {
-  MTAIL1   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
-  MTAIL2   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
-  MTAIL3   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
-  MTAIL4   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
+  MTAIL1   pfet_01v8      1.5    0.5     1        TAIL     VBP      VDD
+  MTAIL2   pfet_01v8      1.5    0.5     1        TAIL     VBP      VDD
+  MTAIL3   pfet_01v8      1.5    0.5     1        TAIL     VBP      VDD
+  MTAIL4   pfet_01v8      1.5    0.5     1        TAIL     VBP      VDD
   MINP     pfet_01v8      96     0.18  16       ON       INP      TAIL
   MINN     pfet_01v8      96     0.18  16       OP       INN      TAIL
   MNEP     pfet_01v8      48     0.18  8        OP       INP      OP
@@ -49,8 +49,8 @@ set devices {
   M2FBP    nfet_01v8      2.6    1     2        OP2      ON2      VSS
   M2FBN    nfet_01v8      2.6    1     2        ON2      OP2      VSS
   M2RST    nfet_01v8      2      0.15  2        OP2      PR       ON2
-  MINJP    nfet_01v8      13.5   0.25  4        IP       ON2      VSS
-  MINJN    nfet_01v8      13.5   0.25  4        IN       OP2      VSS
+  MINJP    nfet_01v8      18     0.25  4        IP       ON2      VSS
+  MINJN    nfet_01v8      18     0.25  4        IN       OP2      VSS
   MSTP     nfet_01v8      0.42   0.15  1        LP       EN       IP
   MSTN     nfet_01v8      0.42   0.15  1        LN       EN       IN
   MDUP     nfet_01v8      0.42   0.15  1        VDD      ENB      IP

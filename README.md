@@ -14,9 +14,9 @@ offset ("Precise Final State Determination of Mismatched CMOS Latches", Van
 Noije, Liu and Navarro, IEEE JSSC 1995, Sections II and III).
 `make metastable` shows it on the schematic at tt (doc/metastable.md,
 2026-12-26): at 10/20 fF latch loads the equalized start lies within 0.2 mV of
-the latch's separatrix and trips at 1.10 mV between the latch's injection
-inputs OP and ON, while the rail-precharged twin (cells/eq_latch_rail.sch)
-starts 41 mV off it and trips at 196 mV, and beyond the bench's 200 mV at 3:1.
+the latch's separatrix and trips at @TRIP@ mV between the latch's injection
+inputs, while the rail-precharged twin (cells/eq_latch_rail.sch) starts @TWIN@ mV
+off it and trips at @TWINTRIP@ mV, and beyond the bench's 200 mV at 3:1.
 
 ![metastable line](doc/metastable_lines.png)
 
@@ -31,8 +31,9 @@ starts 41 mV off it and trips at 196 mV, and beyond the bench's 200 mV at 3:1.
     | RWL   | WWL    | RSTC    | DAC   | DH, EN                   | VBP
  +--v-------v--+     |     +---v-------v--+          +------------v----------------------+
  | cim_array   |     +---->| ref_dac      |          | comparator_core                   |
- | 16 cim_cell |           | 16 8 4 2 1 Cu|          | preamp -> eq_latch -> sr_stage    |
- | + CL reset  |           | + Cu/2, pads |          | INP = CL   INN = RL   DOUT ------>+--> sar_ctrl
+ | 16 cim_cell |           | 16 8 4 2 1 Cu|          | preamp -> preamp2 -> eq_latch     |
+ | + CL reset  |           | + Cu/2, pads |          |   -> sr_stage; eq_pulse from EN   |
+ |             |           |              |          | INP = CL   INN = RL   DOUT ------>+--> sar_ctrl
  +------+------+           +------+-------+          +-----------------------------------+
         | CL (40 mV a count)      | RL (40c - 20 mV), CL's twin wire    CODE[4:0] VALID WERR
 ```
