@@ -91,7 +91,7 @@ C {opin.sym} -620 -90 0 1 {name=p5 lab=ON}
 C {iopin.sym} -620 -440 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -620 150 0 1 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -320 -380 0 0 {name=MTAIL1
-W=1.5
+W=2
 L=0.5
 nf=1
 mult=1
@@ -106,7 +106,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -270 -380 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} -140 -380 0 0 {name=MTAIL2
-W=1.5
+W=2
 L=0.5
 nf=1
 mult=1
@@ -121,7 +121,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} -90 -380 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 40 -380 0 0 {name=MTAIL3
-W=1.5
+W=2
 L=0.5
 nf=1
 mult=1
@@ -136,7 +136,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 90 -380 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -380 0 0 {name=MTAIL4
-W=1.5
+W=2
 L=0.5
 nf=1
 mult=1
@@ -244,9 +244,8 @@ C {lab_pin.sym} 130 40 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {---------------------------------------------------------------------------
 preamp  PMOS-input preamp with diode and cross-coupled loads
 ---------------------------------------------------------------------------} -620 -620 0 0 0.3 0.3 {}
-T {7.5 uA tail: 4 units of 1.5/0.5 against
-the bias cell's 2/0.5 diode; 10 uA put
-the column over its 120 uW with preamp2} -290 -356 0 0 0.15 0.15 {}
+T {10 uA tail: 4 bias units, 2/0.5; at
+7.5 uA the lines settled to 0.38 mV} -290 -356 0 0 0.15 0.15 {}
 T {tail unit} -110 -356 0 0 0.15 0.15 {}
 T {tail unit} 70 -356 0 0 0.15 0.15 {}
 T {tail unit} 250 -356 0 0 0.15 0.15 {}

@@ -262,3 +262,69 @@ unless a row says otherwise.
      - ``offset`` and ``eq_latch``: offset_2to1 on the drawn core, extracted,
        1.88 mV at worst (ff_hot and fs_cold), met (whole run of 2026-12-26); 1.63 mV
        on the schematic core before the neutralizing MIMs.
+
+4. Review of the drawn core, the model and the logic
+====================================================
+
+The landed column with its drawn core, model and logic was read the same way,
+with short runs on copies at the corner crossings and one whole run on a clean
+clone; it added findings R10 to R17. Rows R10 to R13 concern the comparator and
+are covered below; R14 to R17 (model at every decision, power on the routed
+logic, the metastable-line tool, a first run with an empty HOME) are not worked
+yet and stand in ``signoff/pending`` where they bear on a row. Figures are from
+the whole run named in the README unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 12 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R10
+     - At fs, 85 C (no locked corner) the equalizer no longer held the latch:
+       eq_residual 16 to 33 mV, eq_repeats 9, offset_2to1 up to 9.9 mV on the
+       extracted core; the preamp pair kept 0.098 V of V_SD at fs, 1.71 V, 85 C.
+     - Blocks offset_2to1 and the codes' margin inside the range
+     - Equalizer twice as wide (2.52/0.15 nfet, 1.68/0.35 pfet, lvt), the EQB
+       driver sized to release with EQ; the preamp's loads as lvt nfets (pair
+       V_SD @PAIRHOT@ V there). The skewed corners at 85 C, both supply ends,
+       are rows of their own.
+     - ``eq_latch``, ``offset`` and ``preamp_op`` rows eq_residual_hot,
+       eq_repeats_hot, eq_release_hot, offset_2to1_hot, preamp_pair_hot,
+       preamp_tail_hot, preamp2_hot; ``make crossings`` (doc/crossings.md).
+   * - R11
+     - The noise row integrated LP - LN to 250 MHz, though the equalizer's and
+       latch's noise is sampled at EQ's release with the node's full bandwidth,
+       and referred it by the static gain.
+     - The noise row may read 2 to 3 times low
+     - Two parts: the stages' noise over the decision window, and the
+       equalizer's, injection pair's and latch's noise to 400 GHz (checked to
+       800 GHz), both referred by the gain that a transient measures at the
+       decision (doc/comparator.md, section 3).
+     - ``noise`` (benches/noise.py, benches/noise_gain.sp) with its
+       known-answer tests (tests/test_noise_gain.py): @NOISE@ mV rms at worst.
+   * - R12
+     - Offset sigma 5.83 mV against 5 (95 % interval of a 40-sample sigma
+       about -18 % to +28 %); the latch halves led behind a gain of about 4.
+     - Blocks offset_sigma; least column margin 2.8 sigma at 1.71 V
+     - A second gain stage, preamp2 (24/0.18 pair, 5 uA), ahead of the latch;
+       both stages reset after each decision. The latch halves' shares fell
+       below the input pair's (doc/comparator.md, section 2).
+     - ``offset`` row offset_sigma: @SIGMA@ mV on the drawn core, extracted;
+       ``make mismatch-shares``; ``make column-mismatch`` (doc/column_mismatch.md).
+   * - R13
+     - Unequal latch loads still added offset on the extracted core (0.066 mV
+       a femtofarad at tt); the twins' capacitances differed by 12 %, and the
+       latch halves and injection pair were mirrored, not interdigitated.
+     - Erodes offset_2to1 and the claim that sets the design apart
+     - Core redrawn with every matched group interdigitated or common-centroid
+       with end dummies and every twin within 2 % (doc/comparator.md, section
+       5); release charge balanced with EQ and EQB released together; more
+       gain ahead of the latch. The common-mode step at LP and LN is measured
+       as a row.
+     - ``offset`` row offset_2to1: @OFF21@ mV at worst; ``cm_step``
+       (@CMSTEP@, unmet, pending); ``eq_latch`` row eq_release (@EQREL@ mV,
+       unmet, pending).

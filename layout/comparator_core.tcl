@@ -27,10 +27,10 @@
 # block's devices too, which latch_block draws by hand from these sizes).
 # device   model          W      L     fingers  drain    gate     source
 set devices {
-  MTAIL1   pfet_01v8      1.5    0.5     1        TAIL     VBP      VDD
-  MTAIL2   pfet_01v8      1.5    0.5     1        TAIL     VBP      VDD
-  MTAIL3   pfet_01v8      1.5    0.5     1        TAIL     VBP      VDD
-  MTAIL4   pfet_01v8      1.5    0.5     1        TAIL     VBP      VDD
+  MTAIL1   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
+  MTAIL2   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
+  MTAIL3   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
+  MTAIL4   pfet_01v8      2      0.5     1        TAIL     VBP      VDD
   MINP     pfet_01v8      96     0.18  16       ON       INP      TAIL
   MINN     pfet_01v8      96     0.18  16       OP       INN      TAIL
   MNEP     pfet_01v8      48     0.18  8        OP       INP      OP

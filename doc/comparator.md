@@ -10,7 +10,7 @@ differential gain of about 4.6); the lvt loads' lower V_GS leaves the pair
 of half the pair's width (48/0.18), each with its gate on one line and its
 source and drain on the output of the other line's device, cancel the pair's
 gate-drain overlap at every corner. preamp2 repeats the topology on the
-preamp's outputs at half the current: a 24/0.18 pair on a 5 uA tail, diode
+preamp's outputs: a 24/0.18 pair on a 5 uA tail, diode
 loads 3.75/1 and cross-coupled loads 2.6/1, so that its outputs OP2 and ON2
 sit at the preamp's output common mode and the injection pair (18/0.25)
 carries the current it was sized for. The injection pair steers its current
@@ -35,9 +35,13 @@ injection pair's drains IP and IN. Sizes and their reasons are written beside
 the devices in cells/preamp.sch, cells/preamp2.sch, cells/eq_pulse.sch and
 cells/eq_latch.sch.
 
-The comparator draws 15 uA from the supply in its two stages all the time the
-bias is on (27 uW at 1.8 V), and the latch and injection pair draw their
-current only while EN is high.
+The two stages draw 15 uA and the injection pair 12.4 uA from the supply
+all the time the bias is on (49 uW at 1.8 V); the injection pair's current goes
+to VDD while EN is low, so that OP2 and ON2 see no step, and the latch draws its
+own current only while EN is high. The tail units are 2/0.5, in the bias cell
+and both stages, short so that VBP, with little gate
+capacitance on it, recovers within a few nanoseconds from the kick a line step
+gives it through the tails.
 
 ## 2. Offset budget
 
