@@ -43,34 +43,54 @@ and both stages, short so that VBP, with little gate
 capacitance on it, recovers within a few nanoseconds from the kick a line step
 gives it through the tails.
 
-## 2. Offset budget
+## 2. Budget
+
+The revision was budgeted before it was sized: offset sigma at most 4 mV at tt,
+so that the specification's 5 mV holds on any 40 seeds (a 40-sample sigma has a
+95 % interval of about -18 % to +28 %); input noise at most 0.6 mV rms at
+every corner with both parts of section 3; resolve at most 3.2 ns at ss_cold;
+the second stage's current paid from the control's power levers. Gain ahead
+of the latch divides the latch halves', the injection pair's and the
+equalizer's offset, noise and load residual alike; it costs current and a
+pole, which the settling of CL and RL and the resolve time bound.
 
 The table below gives each device group's share of the offset sigma at tt. A
 1 mV source was put in series with the gate of the group's INP-side device in a
 copy of the offset deck's signed case, without mismatch, and the trip shift was
 multiplied by the device's threshold sigma (the continuous models' coefficient
 over the square root of its area) and by the square root of 2 for the pair.
-Made by `make mismatch-shares` on 2026-12-25, schematic core with the drawn
-core's wire estimates, before the neutralizing MIMs; not re-run since.
+Made by `make mismatch-shares` on 2026-12-26 on the schematic core of attempt 7
+in doc/attempts/offset_sigma.md (preamp loads regular nfets, resets W = 1, the
+neutralizing MIMs); it was not re-run on the final design, whose preamp loads
+are lvt nfets (their coefficient is 1.6 times the regular nfet's, which moves
+the two preamp load groups to about 1.6 and 1.2 mV).
 
 | group | device | W/L (um) | sigma of one device (mV) | trip shift per mV | share at the input (mV) |
 |---|---|---|---|---|---|
 | input pair | preamp.MINP | 96/0.18 | 1.409 | -1.000 | 1.99 |
-| diode loads | preamp.MLOADP | 7.5/1 | 1.225 | +0.586 | 1.02 |
-| cross-coupled loads | preamp.MFBP | 5.2/1 | 1.472 | +0.371 | 0.77 |
-| injection pair | eq_latch.MINJP | 18/0.25 | 1.582 | +0.348 | 0.78 |
-| latch NMOS | eq_latch.MXNP | 4/0.3 | 3.064 | +0.566 | 2.45 |
-| latch PMOS | eq_latch.MXPP | 8/0.3 | 3.780 | +0.574 | 3.07 |
-| steering switches | eq_latch.MSTP | 0.42/0.15 | 13.371 | +0.004 | 0.07 |
-| equalizer | eq_latch.MEQN | 1.26/0.15 | 12.550 | +0.004 | 0.07 |
-| root-sum-square | | | | | 4.65 |
+| diode loads | preamp.MLOADP | 7.5/1 | 1.225 | +0.578 | 1.00 |
+| cross-coupled loads | preamp.MFBP | 5.2/1 | 1.472 | +0.367 | 0.76 |
+| preamp2 pair | preamp2.MINP | 24/0.18 | 2.817 | -0.418 | 1.67 |
+| preamp2 diode loads | preamp2.MLOADP | 3.75/1 | 1.733 | +0.242 | 0.59 |
+| preamp2 cross-coupled loads | preamp2.MFBP | 2.6/1 | 2.081 | +0.164 | 0.48 |
+| injection pair | eq_latch.MINJP | 18/0.25 | 1.582 | +0.141 | 0.31 |
+| latch NMOS | eq_latch.MXNP | 4/0.3 | 3.064 | +0.238 | 1.03 |
+| latch PMOS | eq_latch.MXPP | 8/0.3 | 3.780 | +0.227 | 1.21 |
+| steering switches | eq_latch.MSTP | 0.42/0.15 | 13.371 | +0.000 | 0.00 |
+| equalizer | eq_latch.MEQN | 2.52/0.15 | 8.874 | +0.000 | 0.00 |
+| root-sum-square | | | | | 3.40 |
 
-The 40-sample run of the offset bench reads 6.07 mV at tt on the drawn core,
-extracted (`signoff run signoff/yarcol.toml`, 2026-12-26; 5.85 mV before the
-neutralizing MIMs loaded OP and ON, 5.61 mV on the schematic core before them),
-above the threshold-only sum, since the models also vary the current factor. The
-specification's limit is 5 mV and the design goal 3 mV; the latch halves lead
-because the gain ahead of the latch is only about 4 (doc/attempts/offset_sigma.md).
+Against the single-stage comparator (pair 1.99, loads 1.02 and 0.77, injection
+0.78, latch NMOS 2.45, latch PMOS 3.07 mV; 4.65 mV in all), the latch halves now
+lie below the input pair's share. preamp2's pair is the second largest group:
+the preamp's gain at the decision, not its static 4.6, divides it, since the
+preamp is reset after each decision and settles for only about 15 ns before the
+next (trip shift -0.418 per mV, a gain of 2.4).
+
+The 40-sample run of the offset bench on the final design reads 3.85 mV at tt
+on the drawn core, extracted (`signoff sim signoff/yarcol.toml offset --corner
+tt --samples 40`, 2026-12-26), against 5.83 mV for the single-stage comparator;
+the README names the whole run.
 
 ## 3. Noise
 
@@ -145,6 +165,20 @@ has no net EQB.
 | sf_cold | 0.172 | 0.167 | 0.041 | 0.290 | 8.09 | 593 | 51 | 0.55 |
 | fs_cold | 0.178 | 0.167 | 0.061 | 0.501 | 5.67 | 387 | 57 | 0.23 |
 
+The final design (preamp loads lvt, neutralizing pfets, tail units 2/0.5),
+drawn and extracted, reads as the next table gives (`signoff sim
+signoff/yarcol.toml noise` within a run of the comparator's benches at every
+corner, 2026-12-26; the table above is the schematic of the first two-stage
+sizing, before those changes).
+
+| corner | figure | preamp part | sampled part | static gain | decision gain | tau (ps) |
+|---|---|---|---|---|---|---|
+| tt | 0.189 | 0.149 | 0.116 | 0.477 | 3.31 | 214 |
+| ss_cold | 0.130 | 0.125 | 0.038 | 0.457 | 8.31 | 590 |
+| ff_hot | 0.287 | 0.182 | 0.221 | 0.491 | 2.18 | 125 |
+| sf_cold | 0.131 | 0.125 | 0.040 | 0.288 | 7.78 | 548 |
+| fs_cold | 0.139 | 0.129 | 0.053 | 0.526 | 6.20 | 424 |
+
 On the schematic the figure meets the specification's 0.6 mV at every corner,
 with ff_hot worst at 0.308 mV. It misses the 0.3 mV stretch at ff_hot only.
 The single-stage core's schematic read 0.363 mV at tt. The second stage
@@ -202,28 +236,33 @@ after release, since only the sample at release is counted.
 
 ## 4. Timing
 
-The resolve bench gives, on the drawn core extracted, the time from EN rising to
-EQ's release, from the release to DOUT at full level for a 1 mV input (both
-previous states), and from EN rising to DOUT (`signoff run signoff/yarcol.toml`,
-2026-12-26).
+The resolve bench gives, on the final drawn core extracted, the time from EN
+rising to EQ's release, from the release to DOUT at full level for a 1 mV input
+(both previous states), and from EN rising to DOUT (`signoff sim
+signoff/yarcol.toml resolve` within a run of the comparator's benches at every
+corner, 2026-12-26).
 
 | corner | EN to release (ns) | release to DOUT (ns) | EN to DOUT (ns) |
 |---|---|---|---|
-| tt | 2.27 | 1.59 to 1.86 | 3.87 to 4.13 |
-| ss_cold, -20 C | 2.97 | 3.66 to 3.88 | 6.62 to 6.85 |
-| ss_cold, 85 C | 3.15 | 1.91 to 2.04 | 5.05 to 5.19 |
-| ff_hot | 1.84 | 1.08 to 1.33 | 2.92 to 3.17 |
-| sf_cold | 2.74 | 3.33 to 3.53 | 6.07 to 6.27 |
-| fs_cold | 2.39 | 2.58 to 2.96 | 4.98 to 5.35 |
+| tt | 2.36 | 1.66 to 1.85 | 4.02 to 4.21 |
+| ss_cold, -20 C | 3.06 | 3.09 to 3.38 | 6.15 to 6.44 |
+| ss_cold, 85 C | 3.23 | 2.12 to 2.22 | 5.36 to 5.45 |
+| ff_hot | 1.92 | 1.14 to 1.46 | 3.06 to 3.39 |
+| sf_cold | 2.89 | 2.73 to 3.13 | 5.62 to 6.02 |
+| fs_cold | 2.46 | 2.46 to 2.64 | 4.92 to 5.10 |
+
+The resolve row's 3.38 ns at ss_cold, -20 C misses the design target of 3.2 ns
+(the single-stage core read 3.87 ns): the equalizer, twice as wide, loads LP and
+LN, and the drawn latch block's interdigitated strips put 5.9 fF of wiring on
+each against 3.9 fF before.
 
 ## 5. Drawn core
 
 The core is drawn by `layout/comparator_core.tcl` (Magic, the kit's devices) in
-31.1 x 118.9 um, 3694.3 um^2 as `signoff/comparator_core.toml` reads it; the
-neutralizers left the area as it was, since the first pair's rows stay
-narrower than the loads rows. Its own configuration (`signoff run -j 2
-signoff/comparator_core.toml`, 2026-12-26, layout at fdd5b78) finds no DRC
-error, an LVS match against the netlist with the neutralizing pfets, no wrong
+31.1 x 114.8 um, 3570 um^2 as `signoff/comparator_core.toml` reads it in the whole
+run named in the README (the script prints 3566.8 um^2). That configuration
+finds no DRC error, an LVS match against the netlist with the neutralizing
+pfets, no wrong
 decision of the extracted core alone for alternating 2 mV inputs at tt, ss_cold and ff_hot, and catches the planted
 latch_gate_net fault by LVS (SIGNOFF PASS).
 
@@ -276,16 +315,18 @@ the two nodes named.
 |---|---|---|---|
 | LP, LN | 5.93 | 5.92 | 0.17 % |
 | OP, ON | 40.17 | 40.39 | 0.54 % |
-| OP2, ON2 | 28.29 | 28.16 | 0.47 % |
-| INP, INN | 17.55 | 17.41 | 0.76 % |
+| OP2, ON2 | 28.12 | 27.99 | 0.48 % |
+| INP, INN | 17.31 | 17.18 | 0.77 % |
 | OP-TAIL, ON-TAIL | 11.32 | 11.50 | 1.54 % |
 | INP-ON, INN-OP | 1.68 | 1.71 | 1.25 % |
 | INP-OP, INN-ON (across the neutralizers) | 2.77 | 2.82 | 1.76 % |
-| OP2-TAIL2, ON2-TAIL2 (second stage) | 3.56 | 3.58 | 0.52 % |
+| OP2-TAIL2, ON2-TAIL2 (second stage) | 3.55 | 3.57 | 0.52 % |
 | OP-ON2, ON-OP2 (second stage's input to output) | 0.36 | 0.36 | 0.00 % |
 
-The other nodes' wiring from the same extraction is in the next table; the
-core's total is 463.4 fF.
+The other nodes' wiring, from the extraction of the drawing before the VBP
+shield and the shorter tail units (signoff/comparator_core.toml run of
+2026-12-26 at fdd5b78), is in the next table; that core's total was 463.4 fF,
+the final one's 451.7 fF.
 
 | node | wiring (fF) | node | wiring (fF) |
 |---|---|---|---|
@@ -303,57 +344,50 @@ wiring from each line to the output its pfet loads, and the wiring now
 couples each line 1.1 fF more to that output than to the other; the pfets'
 own gate capacitance is in the device models, not in these figures.
 
-On the extracted core the resolve bench (`signoff sim signoff/yarcol.toml
-resolve --corner ss_cold --samples 0 -j 1`, 2026-12-26, layout at fdd5b78)
-reads 2.98 to 3.22 ns from EQ's release to DOUT at -20 C (limit 4 ns, design
-target 3.2 ns; 2.92 to 3.12 ns on the drawing with the MIMs) and up to
-6.27 ns from EN. The settle bench on the extracted core (`signoff sim
-signoff/yarcol.toml settle --corner ss_cold,ff_hot --samples 0 -j 2`, same
-day and layout) misses three of its rows, while the schematic core (the same command with
-`--schematic`; its wire estimates are on the logic nets only, none on OP, ON,
-INP or INN) meets all five; the figures, in mV against a limit of 0.2 each,
-are in the next table.
-
-| row | extracted, ss_cold | extracted, ff_hot | schematic, ss_cold | schematic, ff_hot |
-|---|---|---|---|---|
-| rl_settle | 0.183 | 0.308 | 0.088 | 0.102 |
-| cl_settle | 0.039 | 0.023 | 0.022 | 0.025 |
-| split_settle | 0.051 | 0.074 | 0.018 | 0.048 |
-| rl_settle_pulsed | 0.363 | 0.341 | 0.110 | 0.138 |
-| cl_settle_pulsed | 0.260 | 0.254 | 0.088 | 0.108 |
-
-Whether the 1.1 fF of wiring over-neutralization above causes the misses has
-not been tried. In the extracted netlist EQB is the core's own net eqb, OP2
-and ON2 are op2 and on2, and the second stage's tail is xpre2_tail. The
-column's configuration has not been run on this drawing. comparator_core_sch
-carries wire estimates of 37.3 and 37.5 fF on OP and ON, 28.3 and 28.2 fF on
-OP2 and ON2 and 5.9 fF on LP and LN (cells/comparator_core_sch.sch), from the
-drawing with the MIMs; the drawn core carries the figures above.
+Two later changes followed from the settle bench on this drawing. Narrower
+neutralizers (40 and 32 um) left the per-line figures where they were, so the
+lines' drift after a step was not the neutralization. Probing the extracted core
+at ff_hot showed VBP kicked by 4.7 mV when a line step moved the first stage's
+common source, and relaxing for some 20 ns; with it the tails' current and the
+common source drifted, and both lines with them. The extraction also coupled
+VBP to PR by 3.4 fF along their neighbouring edge spines, so that every reset
+pulse kicked both tails. The edge spines now run VSS, VBP, VDD, PR from the core's
+sides outward, VBP between the two rails, and every tail unit and the bias
+cell's diode are 2/0.5 instead of 4/1, so that VBP carries a quarter of the gate
+capacitance and recovers within a few nanoseconds (rl_settle at ff_hot from
+0.31 to 0.13 mV, extracted). The twin table above is from the final drawing's
+extraction in the whole run named in the README (VBP carries 28.1 fF, 0.08 fF
+of it to PR; TAIL 38.3 fF); the node table before it is from the drawing
+before these two changes. In the extracted netlist EQB is the core's own net eqb,
+OP2 and ON2 are op2 and on2, and the second stage's tail is xpre2_tail.
+comparator_core_sch carries wire estimates of 40.2 and 40.4 fF on OP and ON,
+28.3 and 28.2 fF on OP2 and ON2 and 5.9 fF on LP and LN
+(cells/comparator_core_sch.sch), from this extraction.
 
 ## 6. Metastable line and the rail-precharged twin
 
 `make metastable` (doc/metastable.md, 2026-12-26; schematic netlists, tt) runs
 eq_latch and its rail-precharged twin, cells/eq_latch_rail.sch (every device of
 eq_latch with its size, less the equalizer and its four dummies; LP and LN
-precharged to VDD by the same 0.42/0.15 PMOS while EN is low), each alone with
-ideal sources on OP and ON at the preamp's output common mode (0.605 V).
+precharged to VDD by the same 0.42/0.15 PMOS while EN is low), each alone beside
+its eq_pulse, with ideal sources on OP and ON at preamp2's output common mode
+(0.607 V). The run was made before the tail units were shortened, which moves
+that common mode by millivolts; the latch itself is as built.
 
 At 10/20 fF on LP/LN the two latches' separatrices nearly coincide (fitted near
-the metastable point: LN = 0.921 LP + 0.060 V and 0.912 LP + 0.067 V, crossing
-LP = LN at 0.756 and 0.754 V); the equalizer changes where a decision starts,
+the metastable point: LN = 0.927 LP + 0.055 V and 0.912 LP + 0.067 V, crossing
+LP = LN at 0.758 and 0.754 V); the equalizer changes where a decision starts,
 not the line. The equalized start (0.758 V on both nodes, 250 ps before EQ
-falls) lies +0.1 mV from the separatrix, within the turning points' 0.2 mV
-resolution; the twin starts at the rail (1.813, 1.810 V as EN rises, lifted
-above VDD by EN's edge through the precharge PMOS), 41 mV above the
-separatrix. The trips between OP and ON follow: 1.10 mV for the equalized latch
-at 2:1 (1.78 mV at 3:1) against 196 mV for the twin (beyond the bench's 200 mV
-at 3:1), both zero within the 0.05 mV bisection step at 1:1, and the same
-magnitude in both orders. Divided by the preamp's gain of about 4 (section 1),
-the equalized latch's 1.10 mV is near 0.3 mV at the comparator input; the trip
-was not run through the preamp here. What sets the equalized latch's remaining
-1.1 mV, with its start on the line, was not separated by this run; the release
-of EQ, whose charge lands on unequal loads, is the candidate
-(doc/attempts/eq_release.md).
+falls) lies on the separatrix within the turning points' 0.2 mV resolution; the
+twin starts at the rail (1.813, 1.810 V as EN rises, lifted above VDD by EN's
+edge through the precharge PMOS), 42 mV above it. The trips between OP and ON
+follow: 0.61 mV for the equalized latch at 2:1 (0.95 mV at 3:1; 1.10 mV before
+the equalizer and its EQB driver were revised) against 196 mV for the twin
+(beyond the bench's 200 mV at 3:1), both zero within the 0.05 mV bisection
+step at 1:1, and the same magnitude in both orders. The equalized latch's
+remaining 0.61 mV, with its start on the line, is the release of EQ, whose
+charge lands on unequal loads (doc/attempts/eq_release.md); at the comparator's
+input it is divided by the two stages' gain.
 
 ## 7. Latch common-mode step
 
@@ -384,23 +418,21 @@ latch linear over the interval: the two signs agree within 0.4 %. The figure
 cm_step_ratio is the magnitude of the sum of both parts over the differential
 step, and its row, cm_step, allows 0.1.
 
-The table gives the worse load order at each corner, with the core drawn and
-extracted with capacitance and the bias block as schematic (`signoff sim
-signoff/yarcol.toml cm_step --samples 0 -j 2`, 2026-12-26).
+The table gives the worse load order at each corner on the final two-stage
+core, drawn and extracted with capacitance (`signoff sim signoff/yarcol.toml
+cm_step` within a run of the comparator's benches at every corner,
+2026-12-26); the single-stage core read 1.55 to 5.40 (doc/attempts/cm_step.md).
 
 | corner | EN's part (mV) | release's part (mV) | differential step (mV) | cm_step_ratio |
 |---|---|---|---|---|
-| tt | +1.37 | -8.00 | 3.17 | 2.09 |
-| ss_cold | +5.27 | -13.14 | 2.23 | 3.53 |
-| ff_hot | +1.45 | -8.82 | 4.75 | 1.55 |
-| sf_cold | +7.37 | -15.95 | 1.59 | 5.40 |
-| fs_cold | +2.55 | -9.58 | 2.35 | 3.01 |
+| tt | -3.34 | +7.81 | 4.57 | 0.98 |
+| ss_cold | +2.07 | +6.82 | 3.91 | 2.28 |
+| ff_hot | -4.39 | -4.77 | 5.95 | 1.54 |
+| sf_cold | +1.58 | +4.89 | 3.26 | 1.98 |
+| fs_cold | -0.48 | +9.51 | 3.83 | 2.36 |
 
-The row is missed at every corner, by 15 to 54 times, and stands in
-signoff/pending. EQ's release dominates: it drops the common mode 8 to 16 mV
-below the equalized level within the release edge. EN's part, the common mode
-not yet settled to the metastable point when EQ falls, is 1.4 to 7.4 mV of the
-other sign and cancels part of it. What sets the release step (the equalizer's
-channel charge against its dummies at the corner's edge rates,
-doc/attempts/eq_release.md) was not separated by this run, and the other input
-common modes and previous state were not run.
+The row is missed at every corner, by 10 to 24 times, and stands in
+signoff/pending. The second stage raised the differential step and the release
+of EQ with EQB now lifts the common mode rather than dropping it; the release's
+part still leads, except at ff_hot, where both edges pull the same way. The
+other input common modes and previous state were not run.
