@@ -14,9 +14,9 @@ offset ("Precise Final State Determination of Mismatched CMOS Latches", Van
 Noije, Liu and Navarro, IEEE JSSC 1995, Sections II and III).
 `make metastable` shows it on the schematic at tt (doc/metastable.md,
 2026-12-26): at 10/20 fF latch loads the equalized start lies within 0.2 mV of
-the latch's separatrix and trips at @TRIP@ mV between the latch's injection
-inputs, while the rail-precharged twin (cells/eq_latch_rail.sch) starts @TWIN@ mV
-off it and trips at @TWINTRIP@ mV, and beyond the bench's 200 mV at 3:1.
+the latch's separatrix and trips at 0.61 mV between the latch's injection
+inputs, while the rail-precharged twin (cells/eq_latch_rail.sch) starts 42 mV
+off it and trips at 196 mV, and beyond the bench's 200 mV at 3:1.
 
 ![metastable line](doc/metastable_lines.png)
 
@@ -56,67 +56,77 @@ core drawn and extracted; doc/datasheet.md has the full set).
 | supply, temperature | 1.71 to 1.89 V, -20 to 85 C | |
 | unit capacitor Cu | 9.245 fF (cap_mim_m3_1, 2 um square) | kit model |
 | line capacitance | 40.5 Cu of MIM and 8 fF of wire on each line | cim_array, ref_dac |
-| column step | 38.8 mV a count (common mode), 34.7 mV at the gates | thresholds |
-| preamp tail | 10.1 uA from a 2.5 uA reference | bias_startup |
-| EQ release after EN rises | 2.3 ns (1.8 to 3.2 ns over corners) | resolve |
-| comparator core, drawn | 24.5 x 87.8 um, 2154.5 um^2 | signoff/comparator_core.toml |
+| column step | 35.6 mV a count (common mode), 33.3 to 33.7 mV at the gates (tt) | thresholds |
+| comparator stage currents | preamp 10 uA, preamp2 5 uA, from a 2.5 uA reference | bias_startup |
+| EQ release after EN rises | 2.36 ns (1.92 to 3.23 ns over corners) | resolve |
+| comparator core, drawn | 31.1 x 114.8 um, 3570 um^2 | signoff/comparator_core.toml |
 | synthesised control | 140 cells, 41 flip-flops, 5 clock gates | make synth |
 | routed control | 74.9 um square, 241 cells, sky130_fd_sc_hd | flow bench, doc/logic.md |
 
 ## 2. Results
 
-The table gives each row of the specification with its latest figure, from one
-whole run, `signoff run signoff/yarcol.toml` at commit 7fd9967 (2026-12-26), at
-all five corners. The comparator core is judged drawn and extracted with
-capacitance (its layout key in `signoff/yarcol.toml`); every other cell is its
-xschem schematic with junction areas and wire estimates; codes_schematic runs
-the core's schematic twin, comparator_core_sch. The corners are tt (1.8 V,
-27 C), ss_cold (1.71 V, -20 C, passives high), ff_hot (1.89 V, 85 C, passives
-low), sf_cold and fs_cold (1.71 V, -20 C).
+The table gives each row of the specification with its latest figure on the
+two-stage comparator, at all five corners. The figures are from `signoff sim
+signoff/yarcol.toml` runs of the comparator's benches at every corner, of 40
+offset samples and of the power bench (2026-12-26, at d427db4, whose circuit
+and benches are those of this commit), and the codes and model rows from the
+whole run `signoff run signoff/yarcol.toml` in `.ci/run` on a clean clone of
+92574da. The comparator core is judged drawn and extracted with capacitance
+(its layout key in `signoff/yarcol.toml`); every other cell is its xschem
+schematic with junction areas and wire estimates; codes_schematic runs the
+core's schematic twin, comparator_core_sch. The corners are tt (1.8 V, 27 C),
+ss_cold (1.71 V, -20 C, passives high), ff_hot (1.89 V, 85 C, passives low),
+sf_cold and fs_cold (1.71 V, -20 C).
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | codes_typ: wrong codes, counts 0..16 and read-back | 0 | 0 | tt | met |
 | codes: the same, every corner, extracted core | 0 | 0 | all five | met |
 | codes_schematic | 0 | 0 | all five | met |
-| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 1.13 mV | ff_hot | met |
-| offset_sigma: 40 samples | 5 mV | 5.83 mV | tt | unmet, pending |
-| noise: .noise estimate over the decision window | 0.6 mV rms | 0.485 mV rms | ff_hot | met |
-| resolve: 1 mV to full level from EQ release | 4 ns | 3.87 ns | ss_cold, -20 C | met |
-| power at 5 MS/s, count 15 and count 16, synthesised control | 120 uW | 112.3 uW | tt, count 15 | met |
+| offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 0.875 mV | ff_hot | met |
+| offset_sigma: 40 samples | 5 mV | 3.85 mV | tt | met |
+| noise: stages over the decision window, equalizer and latch sampled at release | 0.6 mV rms | 0.287 mV rms | ff_hot | met |
+| resolve: 1 mV to full level from EQ release | 4 ns | 3.38 ns | ss_cold, -20 C | met |
+| power at 5 MS/s, count 15 and count 16, synthesised control | 120 uW | 123.6 uW | tt, count 15 | unmet, pending |
 | model_codes: model against transistors, counts 0..16 | 0 | 0 | all five | met |
-| model_vcol: column voltage, model against transistors | 5 mV | 4.17 mV | fs_cold | met |
-| logic_bench: failures of the bench around the model | 0 | 0 (956 checks) | | met |
-| logic_reset: unknown outputs after reset | 0 | 0 | | met |
-| flow_route: routing violations | 0 | 0 | | met |
-| flow_setup, flow_hold: worst slack, slow and fast libraries, 5 % derate | 0 ns | 1.569 ns (slow), 0.197 ns (fast) | | met |
-| noise stretch | 0.3 mV rms | 0.485 mV rms | ff_hot | unmet (stretch) |
-| resolve stretch | 2 ns | 3.87 ns | ss_cold, -20 C | unmet (stretch) |
+| model_vcol: column voltage, model against transistors | 5 mV | 2.39 mV | fs_cold | met |
+| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | as before | as in doc/logic.md | | met |
+| noise stretch | 0.3 mV rms | 0.287 mV rms | ff_hot | met (stretch) |
+| resolve stretch | 2 ns | 3.38 ns | ss_cold, -20 C | unmet (stretch) |
+
+The power figure is from the power bench run before the tail units were
+shortened to L = 0.5 at the same current; the second gain stage costs about
+11 uW, which the control's power levers are to pay (doc/attempts/power.md).
 
 The drawn comparator core (`layout/comparator_core.tcl`) is DRC and LVS clean
 in its own configuration, `signoff/comparator_core.toml`, where the extracted
 core alone decides alternating 2 mV inputs with no error at tt, ss_cold and
-ff_hot. The model (`model/`, doc/model.md) takes its parameters from block
-runs at each corner; the control's bench, reset test and flow are in
-doc/logic.md. All four planted faults are caught in the same run: eq_off
-(offset_2to1), dac_msb_unit (model_own), msb_early (logic_bench) and, in the
-core's configuration, latch_gate_net (LVS).
+ff_hot (SIGNOFF PASS in the whole run above). The model (`model/`,
+doc/model.md) takes its parameters from block runs at each corner; the
+control's bench, reset test and flow are in doc/logic.md. The planted faults
+are eq_off (offset_2to1, which now reads the trip beyond the kick as a
+figure), dac_msb_unit (model_own), msb_early (logic_bench) and, in the core's
+configuration, latch_gate_net (LVS).
 
-The block rows of the project's own review (section 2 of `doc/design_review.rst`)
-are judged by the same run at every corner:
+The block rows of the project's own review (`doc/design_review.rst`) are
+judged at every corner, the _hot rows at fs and sf, 85 C, 1.71 and 1.89 V:
 
 | row | limit | figure | status |
 |---|---|---|---|
-| thresholds: trial level against the count midpoint | 1 mV | 0.049 mV (ff_hot) | met |
-| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 2.65 mV (ff_hot) | unmet, pending |
-| eq_residual: LP - LN just before EQ falls | 0.1 mV | 0.199 mV (fs_cold) | unmet, pending |
-| eq_repeats: alternating +-2 mV decisions | 0 | 0 | met |
-| eq_release: zero-input release residue at the input | 0.5 mV | 3.44 mV (sf_cold) | unmet, pending |
-| resolve_frame: EN rising to DOUT at full level | 10 ns | 6.84 ns (ss_cold, -20 C) | met |
-| preamp_tail, preamp_pair: V_SD in the headroom window | 0.15 V, 0.1 V | 0.215 V (sf_cold), 0.172 V (ff_hot) | met |
-| bias_startup: RUN to tail current within 1 % | 200 ns | 97.6 ns (ff_hot) | met |
-| rl_settle, cl_settle | 0.2 mV | 0.184 mV (ss_cold), 0.070 mV (sf_cold) | met |
-| cell_write: failed writes at fs_cold and every corner | 0 | 0 | met |
+| thresholds: trial level against the count midpoint | 1 mV | 0.089 mV (ff_hot) | met |
+| dh_step: half-unit step against -20 mV x VDD/1.8 | 0.2 mV | 3.33 mV (ff_hot) | unmet, pending |
+| eq_residual, eq_residual_hot: LP - LN just before EQ falls | 0.1 mV | 0.055 mV (fs_cold), 0.089 mV (fs, 85 C, 1.71 V) | met |
+| eq_repeats, eq_repeats_hot: alternating +-2 mV decisions | 0 | 0 | met |
+| eq_release, eq_release_hot: zero-input release residue at the input | 0.5 mV | 1.51 mV (fs_cold), 1.44 mV (fs, 85 C) | unmet, pending |
+| offset_2to1_hot | 2 mV | 0.625 mV (sf, 85 C, 1.89 V) | met |
+| cm_step: latch common-mode step over the differential step | 0.1 | 2.36 (fs_cold) | unmet, pending |
+| resolve_frame: EN rising to DOUT at full level | 10 ns | 6.44 ns (ss_cold, -20 C) | met |
+| preamp_tail, preamp_pair, preamp2_tail, preamp2_pair and their _hot rows | 0.15 V, 0.1 V | 0.223 V (sf_cold), 0.185 V (fs, 85 C, 1.71 V) at worst | met |
+| bias_startup: RUN to tail current within 1 % | 200 ns | 69 ns (ff_hot) | met |
+| rl_settle, cl_settle: lines after the MSB edge, EN held low | 0.2 mV | 0.125 mV (ff_hot), 0.054 mV (sf_cold) | met |
+| split_settle: CL - RL at each decision, EN pulsing | 0.2 mV | 0.070 mV (ff_hot) | met |
+| rl_settle_pulsed, cl_settle_pulsed: each line, EN pulsing | 0.2 mV | 0.378 mV (ss_cold), 0.127 mV (sf_cold) | rl unmet, pending |
+| cell_write: failed writes | 0 | 0 | met |
 | model_own: the model's own codes against counts 0..16 | 0 | 0 | met |
 
 Outside CI, the routed control with its clock tree (`make routed`,

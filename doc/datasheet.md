@@ -5,25 +5,33 @@ weights multiply sixteen binary activations, and a 5-bit successive-approximatio
 converter with an equalized latch gives the count of products that are 1 (0 to 16)
 as its exact code at 5 MS/s.
 
-Unless a line says otherwise, every figure is from one whole sign-off run,
-`signoff run signoff/yarcol.toml` at commit 7fd9967 (2026-12-26, the
-"whole run" below), with the comparator core drawn and extracted with
-capacitance (layout/comparator_core.tcl) and every other cell as its xschem
-schematic with junction areas and wire estimates. Each figure says whether it
-comes from that extracted core, from a schematic, or from the real-number model.
+Unless a line says otherwise, every figure is from `signoff sim
+signoff/yarcol.toml` runs of 2026-12-26 on the two-stage comparator (at d427db4,
+whose circuit is that of this datasheet): the comparator's benches at every
+corner, 40 offset samples and the power bench; the codes and model rows are
+from the whole run `signoff run signoff/yarcol.toml` in `.ci/run` on a clean
+clone of 92574da. The comparator core is drawn and extracted with capacitance
+(layout/comparator_core.tcl) and every other cell is its xschem schematic with
+junction areas and wire estimates. Each figure says whether it comes from that
+extracted core, from a schematic, or from the real-number model. Sections 4,
+8 and 11 keep figures of the single-stage comparator's whole run (7fd9967) where
+they say so.
 
 ## 1. Features
 
 - Exact codes for every count 0 to 16 and read-back of the stored weights, at
   all five corners, drawn core extracted.
 - Equalized latch: the latch starts each decision on its own metastable point,
-  so a 2:1 imbalance of its output loads costs 1.13 mV of offset at the
-  comparator's input at worst, and 1.10 mV at the latch's own injection
+  so a 2:1 imbalance of its output loads costs 0.875 mV of offset at the
+  comparator's input at worst, and 0.61 mV at the latch's own injection
   inputs, where a rail-precharged latch with the same devices is 196 mV off
   (section 7).
+- Two gain stages ahead of the latch: offset sigma 3.85 mV (40 samples, tt),
+  noise 0.29 mV rms at worst.
 - Ratiometric: the array's plates and the DAC switch from the same supply.
-- 5 MS/s from a 40 MHz clock, 112.3 uW at tt (count 15, synthesised control).
-- Comparator core drawn: 2154.5 um^2 (24.5 x 87.8 um).
+- 5 MS/s from a 40 MHz clock, 123.6 uW at tt (count 15, synthesised control;
+  the specification's 120 uW is not met yet).
+- Comparator core drawn: 3570 um^2 (31.1 x 114.8 um).
 
 ## 2. Key parameters
 
@@ -37,12 +45,12 @@ The table gives the column's main figures; section 5 has them over corners.
 | unit capacitor Cu | 9.245 fF (cap_mim_m3_1, 2 um square) | kit model |
 | column step | VDD x Cu/C_CL = 36.7 to 37.9 mV a count over the corners (line fit) | model bench, whole run |
 | wrong codes, counts 0..16 and read-back | 0 at every corner | column, extracted core |
-| comparator offset, latch loads 2:1 | 1.13 mV at worst | offset, extracted core |
-| comparator offset sigma, 40 samples, tt | 5.83 mV (specification 5 mV: not met) | offset, extracted core |
-| comparator noise | 0.485 mV rms at worst | noise (.noise estimate), extracted core |
-| resolve, 1 mV from EQ release, ss_cold | 3.87 ns | resolve, extracted core |
-| power at 5 MS/s, tt | 112.3 uW (count 15), 89.4 uW (count 16) | power, extracted core, synthesised control |
-| comparator core area | 2154.5 um^2 | signoff/comparator_core.toml |
+| comparator offset, latch loads 2:1 | 0.875 mV at worst | offset, extracted core |
+| comparator offset sigma, 40 samples, tt | 3.85 mV | offset, extracted core |
+| comparator noise | 0.287 mV rms at worst | noise (.noise estimate, two parts), extracted core |
+| resolve, 1 mV from EQ release, ss_cold | 3.38 ns | resolve, extracted core |
+| power at 5 MS/s, tt | 123.6 uW (count 15), 100.4 uW (count 16); specification 120 uW, not met | power, extracted core, synthesised control |
+| comparator core area | 3570 um^2 | signoff/comparator_core.toml |
 | control, routed | 74.9 um square, 241 logic cells | flow (doc/logic.md) |
 
 ## 3. Pins
@@ -100,53 +108,59 @@ passives high; ff_hot 1.89 V 85 C, passives low; sf_cold and fs_cold 1.71 V
 |---|---|---|---|---|---|---|
 | codes | wrong codes, counts 0..16 and read-back | 0 | 0 | 0 | 0 | column, extracted core |
 | codes_schematic | the same, schematic twin of the core | 0 | 0 | 0 | 0 | column_schematic |
-| offset_2to1 | offset, latch loads 2:1 (mV, both orders, CM 0.02/0.32/0.62 V) | 0.125 | 0.875 | 1.125 | 2 | offset, extracted core |
-| noise | input noise, .noise estimate (mV rms) | 0.293 | 0.373 | 0.485 | 0.6 | noise, extracted core |
-| resolve | 1 mV to full level from EQ release (ns, ss_cold at -20 and 85 C) | 1.91 | - | 3.87 | 4 | resolve, extracted core |
-| resolve_frame | EN rising to DOUT at full level (ns) | 2.93 | 4.14 | 6.84 | 10 | resolve, extracted core |
-| thresholds | trial level against the count midpoint (mV) | 0.000 | 0.018 | 0.049 | 1 | thresholds |
-| dh_step | half-unit step against -20 mV x VDD/1.8 (mV) | 0.91 | 1.62 | 2.65 | 0.2 (not met) | thresholds |
-| rl_settle | reference line 10 ns after phi1 (mV) | 0.076 | 0.076 | 0.184 | 0.2 | settle, extracted core |
-| cl_settle | column line at phi2 (mV) | 0.044 | 0.068 | 0.070 | 0.2 | settle, extracted core |
-| eq_residual | LP - LN just before EQ falls (mV) | 0.002 | 0.010 | 0.199 | 0.1 (not met) | eq_latch, extracted core |
-| eq_release | zero-input release residue at the input (mV) | 0.00 | 1.92 | 3.44 | 0.5 (not met) | eq_latch, extracted core |
-| preamp_tail | preamp tail V_SD at CM 0.62 V (V) | 0.215 | 0.440 | 0.679 | at least 0.15 | preamp_op |
-| preamp_pair | input pair V_SD at CM 0.02 V (V) | 0.172 | 0.262 | 0.398 | at least 0.1 | preamp_op |
-| bias_startup | RUN to tail current within 1 % (ns) | 87.0 | 93.4 | 97.6 | 200 | bias_startup |
+| offset_2to1 | offset, latch loads 2:1 (mV, both orders, CM 0.02/0.32/0.62 V) | 0.250 | 0.375 | 0.875 | 2 | offset, extracted core |
+| noise | input noise, .noise estimate, two parts (mV rms) | 0.130 | 0.189 | 0.287 | 0.6 | noise, extracted core |
+| resolve | 1 mV to full level from EQ release (ns, ss_cold at -20 and 85 C) | 2.12 | - | 3.38 | 4 | resolve, extracted core |
+| resolve_frame | EN rising to DOUT at full level (ns) | 3.06 | 4.21 | 6.44 | 10 | resolve, extracted core |
+| thresholds | trial level against the count midpoint (mV) | 0.001 | 0.050 | 0.089 | 1 | thresholds |
+| dh_step | half-unit step against -20 mV x VDD/1.8 (mV) | 1.69 | 2.39 | 3.33 | 0.2 (not met) | thresholds |
+| rl_settle | reference line 10 ns after phi1, EN held low (mV) | 0.084 | 0.098 | 0.125 | 0.2 | settle, extracted core |
+| cl_settle | column line at phi2, EN held low (mV) | 0.041 | 0.045 | 0.054 | 0.2 | settle, extracted core |
+| eq_residual | LP - LN just before EQ falls (mV) | 0.002 | 0.024 | 0.055 | 0.1 | eq_latch, extracted core |
+| eq_release | zero-input release residue at the input (mV) | 0.025 | 0.642 | 1.509 | 0.5 (not met) | eq_latch, extracted core |
+| preamp_tail | preamp tail V_SD at CM 0.62 V (V) | 0.223 | 0.447 | 0.688 | at least 0.15 | preamp_op |
+| preamp_pair | input pair V_SD at CM 0.006 V (V) | 0.266 | 0.355 | 0.494 | at least 0.1 | preamp_op |
+| bias_startup | RUN to tail current within 1 % (ns) | 61.4 | 66.3 | 69.0 | 200 | bias_startup |
 | cell_write | failed weight writes | 0 | 0 | 0 | 0 | cell_write |
-| model_vcol | model against transistors, column voltage (mV) | 3.05 | 3.59 | 4.17 | 5 | model, extracted core |
+| model_vcol | model against transistors, column voltage (mV) | 1.73 | 1.98 | 2.39 | 5 | model, extracted core |
 | model_codes | model against transistors, codes that differ | 0 | 0 | 0 | 0 | model, extracted core |
-| offset_sigma | offset sigma, 40 fixed-seed samples (mV) | | 5.83 | | 5 (not met) | offset, extracted core |
-| power | supply power at 5 MS/s, count 15 / count 16 (uW) | | 112.3 / 89.4 | | 120 | power, extracted core, synthesised control |
+| offset_sigma | offset sigma, 40 fixed-seed samples (mV) | | 3.85 | | 5 | offset, extracted core |
+| power | supply power at 5 MS/s, count 15 / count 16 (uW) | | 123.6 / 100.4 | | 120 (not met) | power, extracted core, synthesised control |
 
 ## 6. Comparator: offset and noise by device group
 
 The offset sigma splits by device group as below (1 mV gate sources in a copy
 of the offset bench, times each device's threshold sigma; `make
-mismatch-shares`, 2026-12-25, schematic core before the neutralizing MIMs and
-the injection-node equalizer).
+mismatch-shares`, 2026-12-26, schematic core of the first two-stage sizing,
+with regular-nfet preamp loads, whose lvt successors carry about 1.6 and
+1.2 mV; doc/comparator.md, section 2).
 
 | group | W/L (um) | share at the input (mV) |
 |---|---|---|
 | input pair | 96/0.18 | 1.99 |
-| diode loads | 7.5/1 | 1.02 |
-| cross-coupled loads | 5.2/1 | 0.77 |
-| injection pair | 18/0.25 | 0.78 |
-| latch NMOS | 4/0.3 | 2.45 |
-| latch PMOS | 8/0.3 | 3.07 |
-| steering switches, equalizer | 0.42/0.15, 1.26/0.15 | 0.07 each |
-| root-sum-square (thresholds only) | | 4.65 |
+| preamp diode loads | 7.5/1 | 1.00 |
+| preamp cross-coupled loads | 5.2/1 | 0.76 |
+| preamp2 pair | 24/0.18 | 1.67 |
+| preamp2 diode loads | 3.75/1 | 0.59 |
+| preamp2 cross-coupled loads | 2.6/1 | 0.48 |
+| injection pair | 18/0.25 | 0.31 |
+| latch NMOS | 4/0.3 | 1.03 |
+| latch PMOS | 8/0.3 | 1.21 |
+| steering switches, equalizer | 0.42/0.15, 2.52/0.15 | under 0.01 each |
+| root-sum-square (thresholds only) | | 3.40 |
 
-The noise bench splits its figure alike (mV rms at the input, extracted core,
-whole run):
+The noise bench gives two parts: the stages' noise over the decision window,
+and the equalizer's, injection pair's and latch's noise sampled when EQ
+releases, over its full bandwidth, both referred by the gain a transient
+measures at the decision (mV rms at the input, extracted core, `signoff sim signoff/yarcol.toml noise` at every corner, 2026-12-26):
 
-| corner | total | pair | loads | cross-coupled | injection | latch NMOS | latch PMOS | equalizer | tail and rest |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.373 | 0.080 | 0.137 | 0.114 | 0.092 | 0.167 | 0.101 | 0.233 | 0.009 |
-| ss_cold | 0.293 | 0.069 | 0.117 | 0.096 | 0.082 | 0.042 | 0.060 | 0.215 | 0.011 |
-| ff_hot | 0.485 | 0.096 | 0.162 | 0.136 | 0.108 | 0.281 | 0.143 | 0.264 | 0.008 |
-| sf_cold | 0.315 | 0.069 | 0.117 | 0.098 | 0.079 | 0.042 | 0.056 | 0.246 | 0.005 |
-| fs_cold | 0.324 | 0.071 | 0.119 | 0.097 | 0.090 | 0.096 | 0.082 | 0.229 | 0.019 |
+| corner | total | stages' part | sampled part | decision gain |
+|---|---|---|---|---|
+| tt | 0.189 | 0.149 | 0.116 | 3.31 |
+| ss_cold | 0.130 | 0.125 | 0.038 | 8.31 |
+| ff_hot | 0.287 | 0.182 | 0.221 | 2.18 |
+| sf_cold | 0.131 | 0.125 | 0.040 | 7.78 |
+| fs_cold | 0.139 | 0.129 | 0.053 | 6.20 |
 
 ## 7. Equalized latch against its rail-precharged twin
 
@@ -156,21 +170,21 @@ equalizer: LP and LN are precharged to VDD while EN is low. `make metastable`
 ngspice trajectories at 10/20 fF loads and searches each latch's trip against
 the load ratio, with ideal sources on its injection inputs.
 
-The two latches' metastable lines at 10/20 fF nearly coincide: LN = 0.921 LP +
-0.060 V for eq_latch and 0.912 LP + 0.067 V for the twin, crossing LP = LN at
-0.756 and 0.754 V. The equalizer changes where a decision starts, not the line:
-eq_latch starts at 0.758 V on both nodes, 0.1 mV from its separatrix (within the
-fit's resolution); the twin starts at the rail, 41 mV from it. The trip between
+The two latches' metastable lines at 10/20 fF nearly coincide: LN = 0.927 LP +
+0.055 V for eq_latch and 0.912 LP + 0.067 V for the twin, crossing LP = LN at
+0.758 and 0.754 V. The equalizer changes where a decision starts, not the line:
+eq_latch starts at 0.758 V on both nodes, on its separatrix within the fit's
+0.2 mV resolution; the twin starts at the rail, 42 mV from it. The trip between
 the injection inputs follows the start's distance (ideal OP - ON sources, not
-referred through the preamp):
+referred through the two gain stages):
 
 | loads LP/LN (fF) | eq_latch (mV) | rail-precharged twin (mV) |
 |---|---|---|
 | 10/10 | -0.02 | -0.02 |
-| 10/20 | +1.10 | +196.0 |
-| 20/10 | -1.10 | -196.0 |
-| 10/30 | +1.78 | beyond +200 (bench range) |
-| 30/10 | -1.78 | beyond -200 (bench range) |
+| 10/20 | +0.61 | +196.4 |
+| 20/10 | -0.61 | -196.4 |
+| 10/30 | +0.95 | beyond +200 (bench range) |
+| 30/10 | -0.95 | beyond -200 (bench range) |
 
 ![Metastable lines](metastable_lines.png)
 
@@ -187,25 +201,31 @@ tools/transfer_table.py from the whole run; extracted core).
 ## 9. Power by block
 
 The power bench converts counts 15 and 16 at tt with the control as 140 kit
-cells (synthesised netlist, no routing) and splits the supply current:
+cells (synthesised netlist, no routing) and splits the supply current
+(`signoff sim signoff/yarcol.toml power --corner tt`, 2026-12-26, two-stage
+comparator drawn and extracted, run before the tail units were shortened at the
+same current):
 
 | part | count 15 (uW) | count 16 (uW) |
 |---|---|---|
-| analog (array, DAC, comparator, bias) | 66.1 | 51.4 |
-| line and DAC buffers | 7.2 | 2.8 |
+| analog (array, DAC, comparator, bias) | 77.0 | 62.4 |
+| line and DAC buffers | 7.6 | 2.9 |
 | control logic | 31.7 | 27.8 |
 | clock | 7.3 | 7.3 |
-| total | 112.3 | 89.4 |
+| total | 123.6 | 100.4 |
 
-With the routed control and its clock tree the column draws 139.5 uW at count
-15 (`make routed`, doc/logic.md), against the specification's 120 uW; that
-figure is on the pending list.
+Against the single-stage comparator (66.1 uW analog at count 15) the analog part
+grew by preamp2's 5 uA (9 uW) and about 2 uW more injection current; the
+specification's 120 uW is not met, and the row stands in signoff/pending with
+its attempts (doc/attempts/power.md). With the routed control and its clock
+tree the single-stage column drew 139.5 uW at count 15 (`make routed`,
+doc/logic.md); that was not re-run.
 
 ## 10. Area and layout
 
 | block | area | source |
 |---|---|---|
-| comparator core, drawn | 2154.5 um^2 (24.5 x 87.8 um) | signoff/comparator_core.toml (DRC clean, LVS match) |
+| comparator core, drawn | 3570 um^2 (31.1 x 114.8 um) | signoff/comparator_core.toml (DRC clean, LVS match) |
 | control sar_ctrl, routed | 74.9 x 74.9 um | flow (doc/logic.md) |
 
 The array and the DAC are not drawn yet.
