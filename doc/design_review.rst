@@ -271,8 +271,8 @@ with short runs on copies at the corner crossings and one whole run on a clean
 clone; it added findings R10 to R17. Rows R10 to R13 concern the comparator and
 are covered below; R14 to R17 (model at every decision, power on the routed
 logic, the metastable-line tool, a first run with an empty HOME) are not worked
-yet and stand in ``signoff/pending`` where they bear on a row. Figures are from
-the whole run named in the README unless a row says otherwise.
+yet and stand in ``signoff/pending`` where they bear on a row. Figures are
+those of the README's results (drawn core extracted, 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -290,7 +290,7 @@ the whole run named in the README unless a row says otherwise.
      - Blocks offset_2to1 and the codes' margin inside the range
      - Equalizer twice as wide (2.52/0.15 nfet, 1.68/0.35 pfet, lvt), the EQB
        driver sized to release with EQ; the preamp's loads as lvt nfets (pair
-       V_SD @PAIRHOT@ V there). The skewed corners at 85 C, both supply ends,
+       V_SD 0.185 V there). The skewed corners at 85 C, both supply ends,
        are rows of their own.
      - ``eq_latch``, ``offset`` and ``preamp_op`` rows eq_residual_hot,
        eq_repeats_hot, eq_release_hot, offset_2to1_hot, preamp_pair_hot,
@@ -305,7 +305,7 @@ the whole run named in the README unless a row says otherwise.
        800 GHz), both referred by the gain that a transient measures at the
        decision (doc/comparator.md, section 3).
      - ``noise`` (benches/noise.py, benches/noise_gain.sp) with its
-       known-answer tests (tests/test_noise_gain.py): @NOISE@ mV rms at worst.
+       known-answer tests (tests/test_noise_gain.py): 0.287 mV rms at worst.
    * - R12
      - Offset sigma 5.83 mV against 5 (95 % interval of a 40-sample sigma
        about -18 % to +28 %); the latch halves led behind a gain of about 4.
@@ -313,7 +313,7 @@ the whole run named in the README unless a row says otherwise.
      - A second gain stage, preamp2 (24/0.18 pair, 5 uA), ahead of the latch;
        both stages reset after each decision. The latch halves' shares fell
        below the input pair's (doc/comparator.md, section 2).
-     - ``offset`` row offset_sigma: @SIGMA@ mV on the drawn core, extracted;
+     - ``offset`` row offset_sigma: 3.85 mV on the drawn core, extracted;
        ``make mismatch-shares``; ``make column-mismatch`` (doc/column_mismatch.md).
    * - R13
      - Unequal latch loads still added offset on the extracted core (0.066 mV
@@ -325,6 +325,6 @@ the whole run named in the README unless a row says otherwise.
        5); release charge balanced with EQ and EQB released together; more
        gain ahead of the latch. The common-mode step at LP and LN is measured
        as a row.
-     - ``offset`` row offset_2to1: @OFF21@ mV at worst; ``cm_step``
-       (@CMSTEP@, unmet, pending); ``eq_latch`` row eq_release (@EQREL@ mV,
+     - ``offset`` row offset_2to1: 0.875 mV at worst; ``cm_step``
+       (2.36 at fs_cold, unmet, pending); ``eq_latch`` row eq_release (1.51 mV,
        unmet, pending).

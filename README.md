@@ -184,12 +184,15 @@ functional cell models and `benches/model_tb.sv` (`iverilog -g2012
 
 The bench itself uses Icarus.
 
-One whole run of the column's configuration (`signoff run -j 6
-signoff/yarcol.toml` at commit 7fd9967, 2026-12-26, on the chip machine's eight
-cores beside other work) took 27.5 minutes of wall time and 121.1 CPU-minutes
-(119.3 user, 1.8 system), against the 160 CPU-minutes that a 2-core CI machine
-allows; the drawn core's own configuration takes about a minute more, and the
-builds a few. Each bench's runs in that run, timed from its run folders (one
+The table below is from the single-stage comparator's whole run (`signoff run
+-j 6 signoff/yarcol.toml` at commit 7fd9967, 2026-12-26, 121.1 CPU-minutes,
+against the 160 CPU-minutes that a 2-core CI machine allows). The two-stage
+comparator adds the settle bench's EN-pulsed and idle runs of three conversions
+(about 1.2 CPU-minutes a corner against 0.1), the cm_step bench, the noise
+bench's decision transient and the skewed corners at 85 C on the eq_latch,
+offset and preamp_op benches, about 25 CPU-minutes in all by the runs of
+2026-12-26; the whole run of 92574da in `.ci/run` was not timed bench by bench.
+Each bench's runs in the earlier whole run, timed from its run folders (one
 thread a run; wall minutes of each run on a loaded machine):
 
 | bench | runs | longest run, min | all runs, min |
