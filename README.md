@@ -87,16 +87,15 @@ sf_cold and fs_cold (1.71 V, -20 C).
 | offset_sigma: 40 samples | 5 mV | 3.85 mV | tt | met |
 | noise: stages over the decision window, equalizer and latch sampled at release | 0.6 mV rms | 0.287 mV rms | ff_hot | met |
 | resolve: 1 mV to full level from EQ release | 4 ns | 3.38 ns | ss_cold, -20 C | met |
-| power at 5 MS/s, count 15 and count 16, synthesised control | 120 uW | 123.6 uW | tt, count 15 | unmet, pending |
+| power at 5 MS/s, count 15 and count 16, synthesised control | 120 uW | 122.4 uW (whole run) | tt, count 15 | unmet, pending |
 | model_codes: model against transistors, counts 0..16 | 0 | 0 | all five | met |
 | model_vcol: column voltage, model against transistors | 5 mV | 2.39 mV | fs_cold | met |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | as before | as in doc/logic.md | | met |
 | noise stretch | 0.3 mV rms | 0.287 mV rms | ff_hot | met (stretch) |
 | resolve stretch | 2 ns | 3.38 ns | ss_cold, -20 C | unmet (stretch) |
 
-The power figure is from the power bench run before the tail units were
-shortened to L = 0.5 at the same current; the second gain stage costs about
-11 uW, which the control's power levers are to pay (doc/attempts/power.md).
+The second gain stage costs about 10 uW, which the control's power levers are
+to pay (doc/attempts/power.md).
 
 The drawn comparator core (`layout/comparator_core.tcl`) is DRC and LVS clean
 in its own configuration, `signoff/comparator_core.toml`, where the extracted

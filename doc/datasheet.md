@@ -29,7 +29,7 @@ they say so.
 - Two gain stages ahead of the latch: offset sigma 3.85 mV (40 samples, tt),
   noise 0.29 mV rms at worst.
 - Ratiometric: the array's plates and the DAC switch from the same supply.
-- 5 MS/s from a 40 MHz clock, 123.6 uW at tt (count 15, synthesised control;
+- 5 MS/s from a 40 MHz clock, 122.4 uW at tt (count 15, synthesised control;
   the specification's 120 uW is not met yet).
 - Comparator core drawn: 3570 um^2 (31.1 x 114.8 um).
 
@@ -49,7 +49,7 @@ The table gives the column's main figures; section 5 has them over corners.
 | comparator offset sigma, 40 samples, tt | 3.85 mV | offset, extracted core |
 | comparator noise | 0.287 mV rms at worst | noise (.noise estimate, two parts), extracted core |
 | resolve, 1 mV from EQ release, ss_cold | 3.38 ns | resolve, extracted core |
-| power at 5 MS/s, tt | 123.6 uW (count 15), 100.4 uW (count 16); specification 120 uW, not met | power, extracted core, synthesised control |
+| power at 5 MS/s, tt | 122.4 uW (count 15), 98.8 uW (count 16); specification 120 uW, not met | power, extracted core, synthesised control (whole run) |
 | comparator core area | 3570 um^2 | signoff/comparator_core.toml |
 | control, routed | 74.9 um square, 241 logic cells | flow (doc/logic.md) |
 
@@ -125,7 +125,7 @@ passives high; ff_hot 1.89 V 85 C, passives low; sf_cold and fs_cold 1.71 V
 | model_vcol | model against transistors, column voltage (mV) | 1.73 | 1.98 | 2.39 | 5 | model, extracted core |
 | model_codes | model against transistors, codes that differ | 0 | 0 | 0 | 0 | model, extracted core |
 | offset_sigma | offset sigma, 40 fixed-seed samples (mV) | | 3.85 | | 5 | offset, extracted core |
-| power | supply power at 5 MS/s, count 15 / count 16 (uW) | | 123.6 / 100.4 | | 120 (not met) | power, extracted core, synthesised control |
+| power | supply power at 5 MS/s, count 15 / count 16 (uW) | | 122.4 / 98.8 | | 120 (not met) | power, extracted core, synthesised control (whole run) |
 
 ## 6. Comparator: offset and noise by device group
 
@@ -201,21 +201,19 @@ tools/transfer_table.py from the whole run; extracted core).
 ## 9. Power by block
 
 The power bench converts counts 15 and 16 at tt with the control as 140 kit
-cells (synthesised netlist, no routing) and splits the supply current
-(`signoff sim signoff/yarcol.toml power --corner tt`, 2026-12-26, two-stage
-comparator drawn and extracted, run before the tail units were shortened at the
-same current):
+cells (synthesised netlist, no routing) and splits the supply current (the
+whole run of 92574da in `.ci/run`, two-stage comparator drawn and extracted):
 
 | part | count 15 (uW) | count 16 (uW) |
 |---|---|---|
-| analog (array, DAC, comparator, bias) | 77.0 | 62.4 |
+| analog (array, DAC, comparator, bias) | 75.8 | 60.7 |
 | line and DAC buffers | 7.6 | 2.9 |
 | control logic | 31.7 | 27.8 |
 | clock | 7.3 | 7.3 |
-| total | 123.6 | 100.4 |
+| total | 122.4 | 98.8 |
 
 Against the single-stage comparator (66.1 uW analog at count 15) the analog part
-grew by preamp2's 5 uA (9 uW) and about 2 uW more injection current; the
+grew by preamp2's 5 uA (9 uW) and about 1 uW more injection current; the
 specification's 120 uW is not met, and the row stands in signoff/pending with
 its attempts (doc/attempts/power.md). With the routed control and its clock
 tree the single-stage column drew 139.5 uW at count 15 (`make routed`,

@@ -6,7 +6,8 @@ signoff/yarcol.toml power --corner tt` on the netlists of its day (2026-12-26).
 
 The row was met at 112.3 uW on the single-stage comparator. The second gain
 stage (preamp2, 5 uA, doc/attempts/offset_sigma.md) and the injection current
-that preamp2's output level sets raised it to 123.6 uW.
+that preamp2's output level sets raised it to 123.6 uW, and 122.4 uW with the
+final tail units (whole run of 92574da).
 
 | attempt | design | figure (uW) | why it fell short |
 |---|---|---|---|
