@@ -5,8 +5,8 @@ Made on 2026-12-26 by `make crossings SIM_JOBS=2`, which ran:
     signoff sim sweeps/crossings.toml cell_write settle thresholds bias_startup preamp_op resolve eq_latch offset noise --samples 0 -j 2 --corner x_ss_cold,x_ss_rc_low --at temp=-20 --out build/crossings/cold
     signoff sim sweeps/crossings.toml cell_write settle thresholds bias_startup preamp_op resolve eq_latch offset noise --samples 0 -j 2 --corner x_ff_hot_low,x_ff_rc_high --at temp=85 --out build/crossings/hot
 
-Every figure is simulated with the comparator core drawn and extracted with capacitance (layout/comparator_core.tcl) and every other cell as its xschem schematic with its wire estimates, from commit 7fd9967 with no uncommitted change to the sources (netlist digest d7789a0815c5).
-The runs took 12.4 CPU minutes in 6.2 minutes of wall time.
+Every figure is simulated with the comparator core drawn and extracted with capacitance (layout/comparator_core.tcl) and every other cell as its xschem schematic with its wire estimates, from commit 92574da with no uncommitted change to the sources (netlist digest 5f89a0fa4053).
+The runs took 59.9 CPU minutes in 36.6 minutes of wall time.
 
 The crossings are corners that the specification's ranges allow and the locked corners do not hold:
 
@@ -22,27 +22,40 @@ Each bench ran once at each crossing (cell_write, settle, thresholds, bias_start
 | bench | row: figure | x_ss_cold | x_ff_hot_low | x_ff_rc_high | x_ss_rc_low | limit | status |
 |---|---|---|---|---|---|---|---|
 | cell_write | cell_write: write_fails | 0 | 0 | 0 | 0 | at most 0 writes | met |
-| settle | rl_settle: rl_settle_mv | 0.0979 | 0.0169 | 0.081 | 0.0129 | at most 0.2 mV | met |
-| settle | cl_settle: cl_settle_mv | 0.065 | 0.0385 | 0.0361 | 0.0706 | at most 0.2 mV | met |
-| thresholds | thresholds: thr_err_mv | 0.03745 | 0.02142 | 0.038 | 0.0399 | at most 1 mV | met |
-| thresholds | dh_step: dh_step_err_mv | 1.526 (missed) | 1.8 (missed) | 1.178 (missed) | 2.321 (missed) | at most 0.2 mV | missed at x_ss_cold, x_ff_hot_low, x_ff_rc_high, x_ss_rc_low |
+| settle | rl_settle: rl_settle_mv | 0.0916 | 0.1172 | 0.1023 | 0.0961 | at most 0.2 mV | met |
+| settle | cl_settle: cl_settle_mv | 0.0513 | 0.0331 | 0.0372 | 0.0524 | at most 0.2 mV | met |
+| settle | split_settle: split_settle_mv | 0.0481 | 0.0615 | 0.0561 | 0.0528 | at most 0.2 mV | met |
+| settle | rl_settle_pulsed: rl_settle_pulsed_mv | 0.4649 (missed) | 0.1168 | 0.1162 | 0.5741 (missed) | at most 0.2 mV | missed at x_ss_cold, x_ss_rc_low |
+| settle | cl_settle_pulsed: cl_settle_pulsed_mv | 0.1235 | 0.092 | 0.0945 | 0.1319 | at most 0.2 mV | met |
+| thresholds | thresholds: thr_err_mv | 0.0857 | 0.08235 | 0.093 | 0.0394 | at most 1 mV | met |
+| thresholds | dh_step: dh_step_err_mv | 2.306 (missed) | 2.333 (missed) | 1.793 (missed) | 3.104 (missed) | at most 0.2 mV | missed at x_ss_cold, x_ff_hot_low, x_ff_rc_high, x_ss_rc_low |
 | thresholds | dac_singular: singular_lines | 0 | 0 | 0 | 0 | at most 0 lines | met |
-| bias_startup | bias_startup: t_bias_ns | 89.78 | 97.9 | 97.63 | 89.77 | at most 200 ns | met |
-| preamp_op | preamp_tail: tail_vsd_v | 0.2309 | 0.5243 | 0.6791 | 0.2309 | at least 0.15 V | met |
-| preamp_op | preamp_pair: pair_vsd_v | 0.335 | 0.1526 | 0.1722 | 0.335 | at least 0.1 V | met |
-| resolve | resolve: t_resolve_ns | 3.869 | 1.699 | 1.334 | 3.866 | at most 4 ns | met |
-| resolve | resolve_stretch: t_resolve_ns | 3.869 (missed) | 1.699 | 1.334 | 3.866 (missed) | at most 2 ns | missed at x_ss_cold, x_ss_rc_low (stretch) |
-| resolve | resolve_frame: t_en_dout_ns | 6.837 | 3.926 | 3.177 | 6.835 | at most 10 ns | met |
-| eq_latch | eq_residual: eq_residual_mv | 0.07647 | 0.0068 | 0.05903 | 0.07596 | at most 0.1 mV | met |
+| bias_startup | bias_startup: t_bias_ns | 64.01 | 68.99 | 68.98 | 64.01 | at most 200 ns | met |
+| preamp_op | preamp_tail: tail_vsd_v | 0.2373 | 0.5331 | 0.6875 | 0.2373 | at least 0.15 V | met |
+| preamp_op | preamp_pair: pair_vsd_v | 0.4246 | 0.2468 | 0.2662 | 0.4246 | at least 0.1 V | met |
+| preamp_op | preamp2_tail: tail2_vsd_v | 0.2636 | 0.629 | 0.7838 | 0.2636 | at least 0.15 V | met |
+| preamp_op | preamp2_pair: pair2_vsd_v | 0.7934 | 0.5248 | 0.5487 | 0.7934 | at least 0.1 V | met |
+| preamp_op | preamp_pair_hot: pair_vsd_v | 0.4246 | 0.2468 | 0.2468 | 0.4246 | at least 0.1 V | met |
+| preamp_op | preamp_tail_hot: tail_vsd_v | 0.2373 | 0.5331 | 0.5331 | 0.2373 | at least 0.15 V | met |
+| preamp_op | preamp2_hot: tail2_vsd_v | 0.2636 | 0.629 | 0.629 | 0.2636 | at least 0.15 V | met |
+| resolve | resolve: t_resolve_ns | 3.378 | 1.876 | 1.465 | 3.378 | at most 4 ns | met |
+| resolve | resolve_stretch: t_resolve_ns | 3.378 (missed) | 1.876 | 1.465 | 3.378 (missed) | at most 2 ns | missed at x_ss_cold, x_ss_rc_low (stretch) |
+| resolve | resolve_frame: t_en_dout_ns | 6.437 | 4.207 | 3.387 | 6.437 | at most 10 ns | met |
+| eq_latch | eq_residual: eq_residual_mv | 0.02171 | 0.03402 | 0.04082 | 0.02171 | at most 0.1 mV | met |
 | eq_latch | eq_repeats: repeats | 0 | 0 | 0 | 0 | at most 0 | met |
-| eq_latch | eq_release: release_input_mv | 2.441 (missed) | 1.645 (missed) | 1.629 (missed) | 2.435 (missed) | at most 0.5 mV | missed at x_ss_cold, x_ff_hot_low, x_ff_rc_high, x_ss_rc_low |
-| offset | offset_2to1: offset_abs_mv | 0.375 | 0.875 | 1.125 | 0.375 | at most 2 mV | met |
-| noise | noise: noise_mv_rms | 0.2939 | 0.4417 | 0.4836 | 0.2942 | at most 0.6 mV | met |
-| noise | noise_stretch: noise_mv_rms | 0.2939 | 0.4417 (missed) | 0.4836 (missed) | 0.2942 | at most 0.3 mV | missed at x_ff_hot_low, x_ff_rc_high (stretch) |
+| eq_latch | eq_release: release_input_mv | 0.5871 (missed) | 0.4071 | 0.5232 (missed) | 0.5871 (missed) | at most 0.5 mV | missed at x_ss_cold, x_ff_rc_high, x_ss_rc_low |
+| eq_latch | eq_residual_hot: eq_residual_mv | 0.02171 | 0.04082 | 0.04082 | 0.02171 | at most 0.1 mV | met |
+| eq_latch | eq_repeats_hot: repeats | 0 | 0 | 0 | 0 | at most 0 | met |
+| eq_latch | eq_release_hot: release_input_mv | 0.5871 (missed) | 0.5232 (missed) | 0.5232 (missed) | 0.5871 (missed) | at most 0.5 mV | missed at x_ss_cold, x_ff_hot_low, x_ff_rc_high, x_ss_rc_low |
+| offset | offset_2to1: offset_abs_mv | 0.375 | 0.75 | 0.875 | 0.375 | at most 2 mV | met |
+| offset | offset_2to1_hot: offset_abs_mv | 0.375 | 0.875 | 0.875 | 0.375 | at most 2 mV | met |
+| noise | noise: noise_mv_rms | 0.1304 | 0.2656 | 0.2867 | 0.1304 | at most 0.6 mV | met |
+| noise | noise_stretch: noise_mv_rms | 0.1304 | 0.2656 | 0.2867 | 0.1304 | at most 0.3 mV | met (stretch) |
 
 Missed at the crossings:
 
+- rl_settle_pulsed (settle.rl_settle_pulsed_mv, at most 0.2 mV): x_ss_cold, x_ss_rc_low.
 - dh_step (thresholds.dh_step_err_mv, at most 0.2 mV): x_ss_cold, x_ff_hot_low, x_ff_rc_high, x_ss_rc_low.
 - resolve_stretch (resolve.t_resolve_ns, at most 2 ns) (stretch): x_ss_cold, x_ss_rc_low.
-- eq_release (eq_latch.release_input_mv, at most 0.5 mV): x_ss_cold, x_ff_hot_low, x_ff_rc_high, x_ss_rc_low.
-- noise_stretch (noise.noise_mv_rms, at most 0.3 mV) (stretch): x_ff_hot_low, x_ff_rc_high.
+- eq_release (eq_latch.release_input_mv, at most 0.5 mV): x_ss_cold, x_ff_rc_high, x_ss_rc_low.
+- eq_release_hot (eq_latch.release_input_mv, at most 0.5 mV): x_ss_cold, x_ff_hot_low, x_ff_rc_high, x_ss_rc_low.
