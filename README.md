@@ -84,10 +84,10 @@ sf_cold and fs_cold (1.71 V, -20 C).
 | codes: the same, every corner, extracted core | 0 | 0 | all five | met |
 | codes_schematic | 0 | 0 | all five | met |
 | offset_2to1: systematic offset, latch loads 2:1 | 2 mV | 0.875 mV | ff_hot | met |
-| offset_sigma: 40 samples | 5 mV | 3.85 mV | tt | met |
+| offset_sigma: 40 samples | 5 mV | 3.85 mV (offset bench: inputs held through 1 kohm, a 100 mV decision before each trip search, latch loads 10/20 fF, mean of both previous decisions) | tt | met |
 | noise: stages over the decision window, equalizer and latch sampled at release | 0.6 mV rms | 0.287 mV rms | ff_hot | met |
 | resolve: 1 mV to full level from EQ release | 4 ns | 3.38 ns | ss_cold, -20 C | met |
-| power at 5 MS/s, count 15 and count 16, synthesised control | 120 uW | 122.4 uW (whole run) | tt, count 15 | unmet, pending |
+| power at 5 MS/s, count 15 and count 16 | 120 uW | 122.4 uW with the synthesised control as plain kit netlists, no cell wiring or routing (whole run); 139.5 uW with the routed control on the single-stage comparator (`make routed`) | tt, count 15 | unmet, pending |
 | model_codes: model against transistors, counts 0..16 | 0 | 0 | all five | met |
 | model_vcol: column voltage, model against transistors | 5 mV | 2.39 mV | fs_cold | met |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | as before | as in doc/logic.md | | met |

@@ -88,9 +88,11 @@ preamp is reset after each decision and settles for only about 15 ns before the
 next (trip shift -0.418 per mV, a gain of 2.4).
 
 The 40-sample run of the offset bench on the final design reads 3.85 mV at tt
-on the drawn core, extracted (`signoff sim signoff/yarcol.toml offset --corner
-tt --samples 40`, 2026-12-26), against 5.83 mV for the single-stage comparator;
-the README names the whole run.
+on the drawn core, extracted, with the offset bench's inputs held through
+1 kohm, a 100 mV decision before each trip search, latch loads 10/20 fF and
+the mean of both previous decisions (`signoff sim signoff/yarcol.toml offset
+--corner tt --samples 40`, 2026-12-26), against 5.83 mV for the single-stage
+comparator; the README names the whole run.
 
 ## 3. Noise
 

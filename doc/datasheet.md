@@ -26,11 +26,15 @@ they say so.
   comparator's input at worst, and 0.61 mV at the latch's own injection
   inputs, where a rail-precharged latch with the same devices is 196 mV off
   (section 7).
-- Two gain stages ahead of the latch: offset sigma 3.85 mV (40 samples, tt),
-  noise 0.29 mV rms at worst.
+- Two gain stages ahead of the latch: offset sigma 3.85 mV (40 samples, tt;
+  offset bench: inputs held through 1 kohm, a 100 mV decision before each
+  trip search, latch loads 10/20 fF, mean of both previous decisions), noise
+  0.29 mV rms at worst.
 - Ratiometric: the array's plates and the DAC switch from the same supply.
-- 5 MS/s from a 40 MHz clock, 122.4 uW at tt (count 15, synthesised control;
-  the specification's 120 uW is not met yet).
+- 5 MS/s from a 40 MHz clock, 122.4 uW at tt (count 15) with the synthesised
+  control as plain kit netlists (no cell wiring or routing); 139.5 uW with the
+  routed control on the single-stage comparator; the specification's 120 uW
+  is not met yet.
 - Comparator core drawn: 3570 um^2 (31.1 x 114.8 um).
 
 ## 2. Key parameters
@@ -46,10 +50,10 @@ The table gives the column's main figures; section 5 has them over corners.
 | column step | VDD x Cu/C_CL = 36.7 to 37.9 mV a count over the corners (line fit) | model bench, whole run |
 | wrong codes, counts 0..16 and read-back | 0 at every corner | column, extracted core |
 | comparator offset, latch loads 2:1 | 0.875 mV at worst | offset, extracted core |
-| comparator offset sigma, 40 samples, tt | 3.85 mV | offset, extracted core |
+| comparator offset sigma, 40 samples, tt | 3.85 mV (offset bench: inputs held through 1 kohm, a 100 mV decision before each trip search, latch loads 10/20 fF, mean of both previous decisions) | offset, extracted core |
 | comparator noise | 0.287 mV rms at worst | noise (.noise estimate, two parts), extracted core |
 | resolve, 1 mV from EQ release, ss_cold | 3.38 ns | resolve, extracted core |
-| power at 5 MS/s, tt | 122.4 uW (count 15), 98.8 uW (count 16); specification 120 uW, not met | power, extracted core, synthesised control (whole run) |
+| power at 5 MS/s, tt | 122.4 uW (count 15), 98.8 uW (count 16) with the synthesised control as plain kit netlists (no cell wiring or routing); 139.5 uW (count 15) with the routed control on the single-stage comparator; specification 120 uW, not met | power, extracted core, synthesised control (whole run); power_routed (`make routed`, doc/logic.md) |
 | comparator core area | 3570 um^2 | signoff/comparator_core.toml |
 | control, routed | 74.9 um square, 241 logic cells | flow (doc/logic.md) |
 
@@ -64,11 +68,11 @@ The column's pins, as the control (rtl/sar_ctrl.sv) and the model
 | RST_N | in | asynchronous reset, low active |
 | RUN | in | converts while high; the bias is off while low |
 | ACT[15:0] | in | activations, sampled in the reset cycle of each conversion |
-| WE, WADDR[3:0], WDATA | in | weight write, one row a cycle, only while RUN is low |
+| WE, WADDR[3:0], WDATA | in | weight write, one row every second cycle, only while RUN is low; WE in the cycle after an accepted write is refused |
 | IBIAS | in | 2.5 uA bias current sink |
 | CODE[4:0] | out | the count of the last conversion |
 | VALID | out | high for one cycle when CODE is updated |
-| WERR | out | set by WE while RUN is high (no weight is written) |
+| WERR | out | set by a refused write (WE while RUN is high, or in the cycle after an accepted write); cleared by the next accepted write |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
 ## 4. Timing
@@ -124,8 +128,8 @@ passives high; ff_hot 1.89 V 85 C, passives low; sf_cold and fs_cold 1.71 V
 | cell_write | failed weight writes | 0 | 0 | 0 | 0 | cell_write |
 | model_vcol | model against transistors, column voltage (mV) | 1.73 | 1.98 | 2.39 | 5 | model, extracted core |
 | model_codes | model against transistors, codes that differ | 0 | 0 | 0 | 0 | model, extracted core |
-| offset_sigma | offset sigma, 40 fixed-seed samples (mV) | | 3.85 | | 5 | offset, extracted core |
-| power | supply power at 5 MS/s, count 15 / count 16 (uW) | | 122.4 / 98.8 | | 120 (not met) | power, extracted core, synthesised control (whole run) |
+| offset_sigma | offset sigma, 40 fixed-seed samples (mV; offset bench: inputs held through 1 kohm, a 100 mV decision before each trip search, latch loads 10/20 fF, mean of both previous decisions) | | 3.85 | | 5 | offset, extracted core |
+| power | supply power at 5 MS/s, count 15 / count 16 (uW; synthesised control as plain kit netlists, no cell wiring or routing; 139.5 at count 15 with the routed control on the single-stage comparator) | | 122.4 / 98.8 | | 120 (not met) | power, extracted core, synthesised control (whole run) |
 
 ## 6. Comparator: offset and noise by device group
 
@@ -201,8 +205,9 @@ tools/transfer_table.py from the whole run; extracted core).
 ## 9. Power by block
 
 The power bench converts counts 15 and 16 at tt with the control as 140 kit
-cells (synthesised netlist, no routing) and splits the supply current (the
-whole run of 92574da in `.ci/run`, two-stage comparator drawn and extracted):
+cells (synthesised netlist, the cells as plain kit netlists without their own
+wiring, no routing) and splits the supply current (the whole run of 92574da in
+`.ci/run`, two-stage comparator drawn and extracted):
 
 | part | count 15 (uW) | count 16 (uW) |
 |---|---|---|
