@@ -33,8 +33,8 @@ they say so.
 - Ratiometric: the array's plates and the DAC switch from the same supply.
 - 5 MS/s from a 40 MHz clock, 122.4 uW at tt (count 15) with the synthesised
   control as plain kit netlists (no cell wiring or routing); 139.5 uW with the
-  routed control on the single-stage comparator; the specification's 120 uW
-  is not met yet.
+  routed control on the single-stage comparator (`make routed`, doc/logic.md);
+  the specification's 120 uW is not met yet.
 - Comparator core drawn: 3570 um^2 (31.1 x 114.8 um).
 
 ## 2. Key parameters
@@ -129,7 +129,7 @@ passives high; ff_hot 1.89 V 85 C, passives low; sf_cold and fs_cold 1.71 V
 | model_vcol | model against transistors, column voltage (mV) | 1.73 | 1.98 | 2.39 | 5 | model, extracted core |
 | model_codes | model against transistors, codes that differ | 0 | 0 | 0 | 0 | model, extracted core |
 | offset_sigma | offset sigma, 40 fixed-seed samples (mV; offset bench: inputs held through 1 kohm, a 100 mV decision before each trip search, latch loads 10/20 fF, mean of both previous decisions) | | 3.85 | | 5 | offset, extracted core |
-| power | supply power at 5 MS/s, count 15 / count 16 (uW; synthesised control as plain kit netlists, no cell wiring or routing; 139.5 at count 15 with the routed control on the single-stage comparator) | | 122.4 / 98.8 | | 120 (not met) | power, extracted core, synthesised control (whole run) |
+| power | supply power at 5 MS/s, count 15 / count 16 (uW; synthesised control as plain kit netlists, no cell wiring or routing; 139.5 at count 15 with the routed control on the single-stage comparator) | | 122.4 / 98.8 | | 120 (not met) | power, extracted core, synthesised control (whole run); 139.5: power_routed (`make routed`, doc/logic.md) |
 
 ## 6. Comparator: offset and noise by device group
 
