@@ -70,12 +70,20 @@ Xcolumn      RSTC RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10
 
 * ----------------------------------- run -----------------------------------
 
-* The latch resolves from its equalized point in about a nanosecond; a step
-* grown across the equalizer release integrates that trajectory wrongly, so
-* the step is held to 0.1 ns, with gear against ringing. KLU gives the same
-* codes as the default solver in 5.8 minutes of one core at tt against 7.4.
-.option method=gear klu
-.tran 0.5n {stop_time} 0 0.1n
+* The latch resolves from its equalized point in about a nanosecond; at the
+* default truncation tolerance (trtol 7) a step grown across the equalizer
+* release integrates that trajectory wrongly. trtol 1 holds the step to the
+* regeneration where it happens, with gear against ringing, and lets it grow
+* to 1 ns between decisions: against a 0.1 ns bound on every step it gives
+* the same 42 decisions with regeneration times within 17 ps and column
+* voltages within 0.05 mV, in two thirds of the time (doc/convergence.md,
+* section 9). KLU gave the same codes as the default solver, a fifth faster,
+* on the single-stage comparator.
+* Only the table's vectors are kept, so a run holds 0.5 GB, not 1.5.
+.option method=gear klu trtol=1
+.save v(valid_monitor) v(code4_monitor) v(code3_monitor) v(code2_monitor) v(code1_monitor) v(code0_monitor)
++ v(xcolumn.en_buf) v(xcolumn.cl) v(xcolumn.rl)
+.tran 0.5n {stop_time} 0 1n
 
 .control
 run

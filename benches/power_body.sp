@@ -67,9 +67,13 @@ Vwindow15_to    window15_to   0 {frame4_start}
 Vwindow16_from  window16_from 0 {frame5_start}
 Vwindow16_to    window16_to   0 {frame7_start+200n}
 
-* KLU gives the same figures as the default solver in 17 minutes of one core
-* at tt against 22.
+* KLU gave the same figures as the default solver in 17 minutes of one core
+* at tt against 22, on the single-stage comparator. Only the measured vectors
+* are kept, so a run holds a fraction of the memory that every node's
+* waveform took.
 .option method=gear klu
+.save v(vdd) i(vdd) v(vdd_buf) i(vdd_buf) v(vdd_logic) i(vdd_logic) v(vdd_clk) i(vdd_clock)
++ v(window15_from) v(window15_to) v(window16_from) v(window16_to) v(code0) v(code1) v(code2) v(code3) v(code4)
 .tran 0.5n {stop_time} 0 0.1n
 
 .control

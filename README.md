@@ -103,8 +103,7 @@ core alone decides alternating 2 mV inputs with no error at tt, ss_cold and
 ff_hot (SIGNOFF PASS in the whole run above). The model (`model/`,
 doc/model.md) takes its parameters from block runs at each corner; the
 control's bench, reset test and flow are in doc/logic.md. The planted faults
-are eq_off (offset_2to1, which now reads the trip beyond the kick as a
-figure), dac_msb_unit (model_own), msb_early (logic_bench) and, in the core's
+are eq_off (eq_residual, on the short eq_latch bench), dac_msb_unit (model_own), msb_early (logic_bench) and, in the core's
 configuration, latch_gate_net (LVS).
 
 The block rows of the project's own review (`doc/design_review.rst`) are

@@ -205,3 +205,53 @@ The chosen settings still agree on the later sizes.
 The check covers tt and ff_hot only; ss_cold, sf_cold and fs_cold were not run.
 The mismatch-sample mode of the offset search (0.5 mV bracket) was not run at
 each tolerance. The extracted comparator core was not run.
+
+## 9. Step of the column decks
+
+The column decks (column, column_schematic, and the model bench's transistor
+column, all through `benches/column_body.sp`) judge codes and, in the model
+bench, column voltages within 5 mV, not sub-millivolt figures; but a latch
+decision needs a step that follows the regeneration from the equalized point
+(doc/failures.md, "Latch decisions in the power bench depended on the time
+step"). They ran with gear at a 0.1 ns bound on every step, about 13 time
+points a nanosecond. In a whole run of b0fb407 on the 8-core machine
+(2026-12-27, eight runs at once), all ten column and column_schematic runs
+of 6.2 us reached their 20-minute time-out (doc/failures.md, "Column runs past
+their time-out").
+
+What was run: the column deck of `signoff run -j 8 signoff/yarcol.toml` at tt
+and ss_cold (commit b0fb407, the comparator core drawn and extracted), copied
+from its run folders with sign-off's `.spiceinit`, its stop time cut to
+3061.5 ns (the writes and frames 0 to 9: counts 16, 1, 0, 16, 0, 15, 2, 3, 4, 5;
+42 EN pulses) and `.save` and `wrdata` of EN_BUF, CL, DOUT, LP and LN. Each was
+run at the landed setting (`.option method=gear klu`, `.tran 0.5n {stop_time}
+0 0.1n`) and with `trtol=1` and a 1 ns bound, four runs at once on the 8-core
+machine, 2026-12-27. The regeneration time is from each EN rise (0.9 V) to
+|LP - LN| = 0.9 V; the column voltage is CL 0.5 ns before each EN rise.
+
+| corner | setting | CPU s | time points | iterations | decisions against 0.1 ns | regeneration time | largest change of regeneration time | largest change of CL |
+|---|---|---|---|---|---|---|---|---|
+| tt | gear, 0.1 ns | 564 | 41457 | 127867 | reference | 2.76 to 2.94 ns | reference | reference |
+| tt | gear, trtol 1, 1 ns | 370 | 18763 | 82341 | 42 of 42 the same | 2.76 to 2.94 ns | 7.5 ps | 0.048 mV |
+| ss_cold | gear, 0.1 ns | 588 | 40582 | 126527 | reference | 3.65 to 3.99 ns | reference | reference |
+| ss_cold | gear, trtol 1, 1 ns | 368 | 18639 | 85561 | 42 of 42 the same | 3.65 to 3.99 ns | 17.1 ps | 0.047 mV |
+
+The column decks take trtol 1 and the 1 ns bound. Other settings tried on
+the first 1461.5 ns of the tt deck (no .save of LP and LN, so decisions were
+compared on DOUT and CL alone):
+
+- `.option bypass=1` (device bypass, off by default in ngspice) saved 41 % of
+  the time but moved CL by up to 2.7 mV: stale device currents on the
+  floating line. Not taken.
+- A 0.5 ns or 1 ns bound with a breakpoint source every 0.1 ns or 0.25 ns
+  across each decision (EN rise - 0.8 ns to + 9 ns) saved 26 to 40 %, less
+  than trtol 1 (46 % on that stretch), since ngspice cuts the step to a tenth
+  of the gap after each breakpoint.
+- A 0.5 ns bound alone, at the default trtol 7, saved 42 % with CL within
+  0.04 mV (DOUT was not saved in that run); it is the setting whose step the failure note above found too
+  coarse in the power deck, so it was not taken.
+
+Only the vectors of the codes table are kept (`.save`), so a column run holds
+0.5 GB instead of 1.5 GB. Not run: the other three corners at the two
+settings (the whole run's codes rows judge them), and the full 6167.5 ns deck
+at the landed setting after this change.
