@@ -69,8 +69,9 @@ Vwindow16_to    window16_to   0 {frame7_start+200n}
 
 * KLU gave the same figures as the default solver in 17 minutes of one core
 * at tt against 22, on the single-stage comparator. Only the measured vectors
-* are kept, so a run holds a fraction of the memory that every node's
-* waveform took.
+* are kept. trtol 1 with a 1 ns bound, as the column decks, did not run
+* faster here: the logic's switching sets the step (doc/convergence.md,
+* section 9).
 .option method=gear klu
 .save v(vdd) i(vdd) v(vdd_buf) i(vdd_buf) v(vdd_logic) i(vdd_logic) v(vdd_clk) i(vdd_clock)
 + v(window15_from) v(window15_to) v(window16_from) v(window16_to) v(code0) v(code1) v(code2) v(code3) v(code4)

@@ -235,7 +235,8 @@ unless a row says otherwise.
      - CI may stop landing
      - Whole run under 160 CPU-minutes; mismatch samples run only the signed
        case; faults on short benches.
-     - The README's table of runs and CPU-minutes from one whole run.
+     - The README's table of runs and CPU-minutes from one whole run: 383
+       CPU-minutes at 9ca603c, unmet, listed as cpu_budget in signoff/pending.
    * - R7
      - The comparator cells and cim_cell were grids of devices with net labels.
      - Blocks review

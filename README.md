@@ -182,31 +182,31 @@ functional cell models and `benches/model_tb.sv` (`iverilog -g2012
 
 The bench itself uses Icarus.
 
-The table below is from the single-stage comparator's whole run (`signoff run
--j 6 signoff/yarcol.toml` at commit 7fd9967, 2026-12-26, 121.1 CPU-minutes,
-against the 160 CPU-minutes that a 2-core CI machine allows). The two-stage
-comparator adds the settle bench's EN-pulsed and idle runs of three conversions
-(about 1.2 CPU-minutes a corner against 0.1), the cm_step bench, the noise
-bench's decision transient and the skewed corners at 85 C on the eq_latch,
-offset and preamp_op benches, about 25 CPU-minutes in all by the runs of
-2026-12-26; the whole run of 92574da in `.ci/run` was not timed bench by bench.
-Each bench's runs in the earlier whole run, timed from its run folders (one
-thread a run; wall minutes of each run on a loaded machine):
+The table below is from the whole run of `.ci/run` on a clean clone of commit
+9ca603c (2026-12-27) on the 8-core machine: 62.8 minutes of wall time and 383
+CPU-minutes (user and system) in all, against the 160 CPU-minutes that a 2-core
+CI machine allows (signoff/pending, cpu_budget). Each bench's runs are timed
+from their run folders: one thread a run, eight runs at once, wall minutes of
+each run. Run two at a time on two cores, the column and column_schematic runs
+at tt passed 10.7 minutes of CPU time each unfinished, so the wall minutes
+below are close to each run's CPU time.
 
 | bench | runs | longest run, min | all runs, min |
 |---|---|---|---|
-| column (comparator core extracted) | 5 | 6.6 | 32.0 |
-| column_schematic | 5 | 6.1 | 26.3 |
-| model (block runs, Icarus, transistor column for counts 0..16) | 5 | 4.2 | 19.9 |
-| offset (2:1 at 5 corners, 40 mismatch samples of the signed case) | 45 | 1.1 | 12.6 |
-| power (tt, logic as 140 kit cells) | 1 | 11.9 | 11.9 |
-| eq_latch | 5 | 1.1 | 5.4 |
-| thresholds | 5 | 0.5 | 2.4 |
-| flow (stock OpenROAD flow, one core) | 1 | 1.8 | 1.8 |
-| model_own | 5 | 0.4 | 1.7 |
-| settle, cell_write, resolve, bias_startup, noise, preamp_op | 32 | 0.1 | 2.1 |
+| column (comparator core extracted) | 5 | 17.9 | 81.5 |
+| column_schematic | 5 | 13.4 | 60.6 |
+| model (block runs, Icarus, transistor column for counts 0..16) | 5 | 12.0 | 55.1 |
+| offset (2:1 at 5 corners and 4 hot crossings, 40 mismatch samples of the signed case) | 49 | 3.4 | 50.2 |
+| power (tt, logic as 140 kit cells) | 1 | 29.9 | 29.9 |
+| eq_latch (5 corners and 4 hot crossings) | 9 | 3.0 | 26.0 |
+| settle | 5 | 5.2 | 24.4 |
+| noise | 5 | 2.4 | 10.7 |
+| thresholds | 5 | 2.2 | 9.1 |
+| model_own | 5 | 1.2 | 5.5 |
+| cm_step, cell_write, resolve, bias_startup, preamp_op | 31 | 0.6 | 7.5 |
+| flow (stock OpenROAD flow, one core) | 1 | 2.9 | 2.9 |
 | logic_bench, logic_reset (Icarus) | 2 | under 0.1 | under 0.1 |
-| faults: eq_off, dac_msb_unit, msb_early (their rows on patched copies, side by side) | 11 | | 3.7 wall |
+| faults: eq_off (eq_latch), dac_msb_unit (model_own), msb_early (logic_bench), on patched copies | 11 | 2.7 | 18.3 |
 
 ## 4. Layout of the sources
 

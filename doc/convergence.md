@@ -251,6 +251,17 @@ compared on DOUT and CL alone):
   0.04 mV (DOUT was not saved in that run); it is the setting whose step the failure note above found too
   coarse in the power deck, so it was not taken.
 
+The power deck (`benches/power_body.sp`, the logic as 140 kit cells as
+transistors) was run the same way at tt, from the run folder of `signoff sim
+signoff/yarcol.toml power --corner tt` on b0fb407 with a `.save` of its
+measured vectors: at its 0.1 ns bound it took 1652 CPU seconds (30212 time
+points, 92210 iterations), two runs at once on the 8-core machine, and gave
+122.364 uW at count 15, as the whole run of b0fb407, and 98.79 uW at count
+16, with codes 15 and 16. With trtol 1 and a 1 ns bound it ran at
+the same pace and was stopped after 26 minutes unfinished: the logic's
+switching, not the latch, sets that deck's step. The power deck keeps its
+0.1 ns bound.
+
 Only the vectors of the codes table are kept (`.save`), so a column run holds
 0.5 GB instead of 1.5 GB. Not run: the other three corners at the two
 settings (the whole run's codes rows judge them), and the full 6167.5 ns deck

@@ -256,5 +256,5 @@ planted fault dac_msb_unit (one MSB unit of the DAC on VSS) moves them.
 ## 12. Open items
 
 Rows and parts not met are listed with their best figures in signoff/pending:
-offset_sigma, dh_step, eq_residual, eq_release, routed_power, gate_step and
-line_coupling.
+power, dh_step, rl_settle_pulsed, eq_release, eq_release_hot, cm_step,
+routed_power and gate_step.

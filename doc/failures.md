@@ -505,13 +505,16 @@ ss_cold. Fix: tools/gates_to_spice.py --port-order takes the synthesised
 netlist's order, and checks that both name the same ports.
 
 ### Column runs past their time-out
-CI's whole run of b0fb407 failed after 87 minutes. A whole run of the same
-commit on the 8-core machine (2026-12-27) showed the cause: every column and
+CI's whole run of b0fb407 failed after 87 minutes; the part of its log that
+was read does not name the failing item. A whole run of the same commit on
+the 8-core machine (2026-12-27) gave a cause that fits: every column and
 column_schematic run reached its 20-minute time-out. Each held every node's
-waveform (1.5 GB a run, eight at once) at a 0.1 ns bound on every step, and
-ran at 60 % of its unloaded speed beside the others. Fix: the column decks keep
-only the codes table's vectors (0.5 GB) and step at trtol 1 with a 1 ns bound,
-which gives the same decisions in two thirds of the time (doc/convergence.md,
-section 9); the eq_off fault moved from offset_2to1, whose search ran past 9
-minutes a corner with the equalizer off, to eq_residual on the short eq_latch
-bench.
+waveform (1.5 GB a run, eight at once) at a 0.1 ns bound on every step. Fix:
+the column decks keep only the codes table's vectors (0.5 GB) and step at
+trtol 1 with a 1 ns bound, which gives the same decisions in two thirds of
+the time (doc/convergence.md, section 9); the column, model and power benches
+got time-outs with room over their runs in the whole run of 9ca603c (14.9 to
+17.9 minutes a column run); the eq_off fault moved from offset_2to1, whose
+search ran past 9 minutes a corner with the equalizer off, to eq_residual on
+the short eq_latch bench. The whole run still takes 383 CPU-minutes
+(cpu_budget in signoff/pending).
