@@ -103,7 +103,8 @@ core alone decides alternating 2 mV inputs with no error at tt, ss_cold and
 ff_hot (SIGNOFF PASS in the whole run above). The model (`model/`,
 doc/model.md) takes its parameters from block runs at each corner; the
 control's bench, reset test and flow are in doc/logic.md. The planted faults
-are eq_off (eq_residual, on the short eq_latch bench), dac_msb_unit (model_own), msb_early (logic_bench) and, in the core's
+are eq_off (eq_residual, on the short eq_latch bench), dac_msb_unit
+(model_own), msb_early (logic_bench) and, in the core's
 configuration, latch_gate_net (LVS).
 
 The block rows of the project's own review (`doc/design_review.rst`) are
@@ -188,8 +189,8 @@ CPU-minutes (user and system) in all, against the 160 CPU-minutes that a 2-core
 CI machine allows (signoff/pending, cpu_budget). Each bench's runs are timed
 from their run folders: one thread a run, eight runs at once, wall minutes of
 each run. Run two at a time on two cores, the column and column_schematic runs
-at tt passed 10.7 minutes of CPU time each unfinished, so the wall minutes
-below are close to each run's CPU time.
+at tt passed 10.7 minutes of CPU time each unfinished, against 16.8 and 11.4
+minutes of wall time in this run.
 
 | bench | runs | longest run, min | all runs, min |
 |---|---|---|---|
