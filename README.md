@@ -69,9 +69,12 @@ The table gives each row of the specification with its latest figure on the
 two-stage comparator, at all five corners. The figures are from `signoff sim
 signoff/yarcol.toml` runs of the comparator's benches at every corner, of 40
 offset samples and of the power bench (2026-12-26, at d427db4, whose circuit
-and benches are those of this commit), and the codes and model rows from the
-whole run `signoff run signoff/yarcol.toml` in `.ci/run` on a clean clone of
-92574da. The comparator core is judged drawn and extracted with capacitance
+and comparator benches are those of this commit), and the codes and model rows
+from the whole run `signoff run signoff/yarcol.toml` in `.ci/run` on a clean
+clone of 92574da. The column decks' step changed at 9ca603c (doc/convergence.md,
+section 9); in the whole runs of 9ca603c and 533c67e the codes, codes_schematic
+and model_codes rows held at all five corners and power read 122.364 uW, and
+model_vcol passed its 5 mV there (its figure was not read off those runs). The comparator core is judged drawn and extracted with capacitance
 (its layout key in `signoff/yarcol.toml`); every other cell is its xschem
 schematic with junction areas and wire estimates; codes_schematic runs the
 core's schematic twin, comparator_core_sch. The corners are tt (1.8 V, 27 C),
